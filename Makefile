@@ -1,0 +1,19 @@
+CELLS := tx_mux2 tx_sst tx_ckdrv pad_esd rx_term rx_ckrx rx_dly rx_dac rx_slicer_pair rx_dfe_sel rx_demux
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: netlist block lane test
+
+netlist: $(CELLS:%=build/netlist/%.spice)
+
+# xschem comments out a top cell's .subckt and .ends, and some runs exit 1 with no
+# netlist where HOME has no .xschem, so both are mended here
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist -N $*.spice $<
+	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
+	grep -q '^\.subckt $* ' $@
+
+block:
+	$(PYTHON) -m bench.block $(BENCH) --corner $(CORNER)

@@ -1,0 +1,28 @@
+import argparse
+import sys
+from pathlib import Path
+
+from bench import spice
+
+
+def main():
+    parser = argparse.ArgumentParser(description="run one block bench at one corner")
+    parser.add_argument("bench", help="name of a deck body in benches/")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder", help="run folder (default build/run/BENCH-CORNER)")
+    args = parser.parse_args()
+
+    folder = Path(args.folder or spice.ROOT / "build/run" / f"{args.bench}-{args.corner}")
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = sorted(p.stem for p in (spice.ROOT / "build/netlist").glob("*.spice"))
+    (folder / "header.spice").write_text(spice.header(args.corner))
+    (folder / "cells.spice").write_text(spice.netlist(cells))
+    levels = [level for level in spice.LEVELS if (spice.ROOT / "spice" / f"{level}.spice").exists()]
+    body = (spice.ROOT / "benches" / f"{args.bench}.sp").read_text()
+    log = spice.run(spice.compose(folder / "header.spice", folder / "cells.spice", body, levels), folder)
+    for name, value in spice.figures(log).items():
+        print(f"{name} = {value:g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,72 @@
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+CORNERS = ROOT / "signoff/lane.limits.toml"
+LEVELS = ["channel_3line", "channel_line", "tx_lane", "rx_lane", "rx_clock"]
+
+
+def corner(name):
+    for entry in tomllib.loads(CORNERS.read_text())["corner"]:
+        if entry["name"] == name:
+            return entry
+    raise KeyError(f"no corner {name} in {CORNERS}")
+
+
+def header(name):
+    # the same model set that signoff writes for a corner, for runs outside it
+    entry = corner(name)
+    res = {"high": "high", "low": "low"}.get(entry.get("res"), "nom")
+    cap = {"high": "high", "low": "low"}.get(entry.get("cap"), "nom")
+    rescap = "typical__cap_typical" if res == "nom" else f"{res}__cap_{cap}"
+    process = entry["process"]
+    lines = [f"* {name}"]
+    lines += [f".param {p}" for p in ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
+                                      "process_mc_factor=1", "mismatch_factor=1")]
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
+             f"continuous/parameters_cap_{cap}.spice"]
+    files += [f"continuous/models_{m}.spice" for m in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/res_{rescap}.spice", f"rescap/res_{rescap}__lin.spice"]
+    lines += [f".include {COMBINED / f}" for f in files]
+    lines += [".option seed=1", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    lines += [f".param {k}={v}" for k, v in entry.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def netlist(cells):
+    # leaf netlists with the kit's standard cells, as signoff hands them to a command bench
+    text = [(ROOT / "build/netlist" / f"{cell}.spice").read_text() for cell in cells]
+    stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    return f".include {stdcells}\n" + "\n".join(text)
+
+
+def compose(header_file, netlist_file, body, levels=()):
+    lines = ["* nepad-dfe-rx run", f".include {header_file}", f".include {netlist_file}"]
+    lines += [f".include {ROOT / 'spice' / (level + '.spice')}" for level in levels]
+    lines += [body]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, folder, name="run", timeout=3600):
+    """Run one ngspice deck in batch mode, one thread; return its log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                            timeout=timeout)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*(Error|error):", log, re.M):
+        raise RuntimeError(f"ngspice failed in {path} (exit {result.returncode}), see {name}.log")
+    return log
+
+
+def figures(log):
+    return {m.group(1): float(m.group(2))
+            for m in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)}
