@@ -17,3 +17,13 @@ build/netlist/%.spice: cells/%.sch
 
 block:
 	$(PYTHON) -m bench.block $(BENCH) --corner $(CORNER)
+
+lane: netlist
+	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+# every configuration in signoff/, then the open items
+test: netlist
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=1; done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status

@@ -7,7 +7,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 CORNERS = ROOT / "signoff/lane.limits.toml"
-LEVELS = ["channel_3line", "channel_line", "tx_lane", "rx_lane", "rx_clock"]
 
 
 def corner(name):
@@ -45,11 +44,20 @@ def netlist(cells):
     return f".include {stdcells}\n" + "\n".join(text)
 
 
-def compose(header_file, netlist_file, body, levels=()):
-    lines = ["* nepad-dfe-rx run", f".include {header_file}", f".include {netlist_file}"]
-    lines += [f".include {ROOT / 'spice' / (level + '.spice')}" for level in levels]
-    lines += [body]
-    return "\n".join(lines) + "\n"
+def cells_used(deck):
+    """Netlisted leaf cells named in a deck or in the levels it includes."""
+    text = deck
+    for level in re.findall(r"^\.include\s+\$ROOT/(\S+)", deck, re.M):
+        text += (ROOT / level).read_text()
+    words = set(re.findall(r"\w+", text))
+    return sorted(p.stem for p in (ROOT / "build/netlist").glob("*.spice") if p.stem in words)
+
+
+def compose(header_file, netlist_file, deck):
+    """A bench deck as signoff runs it: its title, the corner's models, the cells, then the deck."""
+    title, _, rest = deck.partition("\n")
+    rest = rest.replace("$ROOT", str(ROOT))
+    return f"{title}\n.include {header_file}\n.include {netlist_file}\n{rest}"
 
 
 def run(deck, folder, name="run", timeout=3600):

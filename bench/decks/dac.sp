@@ -1,0 +1,11 @@
+nepad-dfe-rx threshold DAC over its codes
+vdd_rx vdd_rx 0 {vdd}
+vddl_rx vddl_rx 0 {vddl}
+xdac h1_code4 h1_code3 h1_code2 h1_code1 h1_code0 vth_hi vth_lo vref vdd_rx vddl_rx 0 rx_dac
+@CODES@
+
+.control
+set num_threads=1
+@SWEEP@
+.endc
+.end

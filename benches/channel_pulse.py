@@ -1,0 +1,103 @@
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bench import spice  # noqa: E402
+
+POINTS = 8192
+STEP = 5e-12
+UNIT = 625e-12
+EDGE = 60e-12
+START = 1e-9
+SWING = 0.6
+
+
+def source(time):
+    rise = np.clip((time - START) / EDGE, 0, 1)
+    fall = np.clip((time - START - UNIT) / EDGE, 0, 1)
+    return SWING * (rise - fall)
+
+
+def table(path, columns):
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != columns or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path.name}: expected {columns} finite columns")
+    return data
+
+
+def response(folder):
+    dc = table(folder / "response_dc.txt", 3)
+    ac = table(folder / "response.txt", 3)
+    grid = np.arange(1, POINTS // 2 + 1) / (POINTS * STEP)
+    if len(dc) != 1 or len(ac) != len(grid) or not np.allclose(ac[:, 0], grid, rtol=1e-6):
+        raise ValueError("ac points are not on the FFT grid")
+    return np.concatenate([[dc[0, 1] + 1j * dc[0, 2]], ac[:, 1] + 1j * ac[:, 2]])
+
+
+def sample(time, wave, at):
+    if at < time[0] or at > time[-1]:
+        raise ValueError(f"sample at {at:g} s lies outside the run")
+    return np.interp(at, time, wave)
+
+
+def figures(folder):
+    pulse = table(folder / "pulse.txt", 4)
+    time = pulse[:, 0]
+    if abs(time[1] - time[0] - 1e-12) > 1e-15 or time[-1] < (POINTS - 1) * STEP:
+        raise ValueError("transient is not on a 1 ps grid over the FFT window")
+    bare, victim, crosstalk = (pulse[:, k] - pulse[0, k] for k in (1, 2, 3))
+
+    # ac response times the source spectrum, against the transient of the same trace
+    grid = np.arange(POINTS) * STEP
+    predicted = np.fft.irfft(np.fft.rfft(source(grid)) * response(folder), n=POINTS)
+    simulated = np.interp(grid, time, bare)
+    difference = np.max(np.abs(predicted - simulated)) / np.max(np.abs(simulated))
+
+    # cursors at the peak of the received pulse
+    peak = time[np.argmax(victim)]
+    if peak <= START or peak + 2 * UNIT > time[-1]:
+        raise ValueError("received pulse has no peak inside the run")
+    cursors = {offset: sample(time, victim, peak + offset * UNIT) for offset in (-1, 0, 1, 2)}
+
+    # crosstalk sampled at the victim's own phase, every bit summed at its worst sign
+    phases = peak + UNIT * np.arange(-int((peak - time[0]) // UNIT), int((time[-1] - peak) // UNIT) + 1)
+    worst = np.sum(np.abs(np.interp(phases, time, crosstalk)))
+
+    return {
+        "fft_difference_pct": 100 * difference,
+        "pulse_peak_ps": (peak - START) * 1e12,
+        "h0_mv": 1e3 * cursors[0],
+        "h1_mv": 1e3 * cursors[1],
+        "h2_mv": 1e3 * cursors[2],
+        "precursor_mv": 1e3 * cursors[-1],
+        "crosstalk_cursor_mv": 1e3 * sample(time, crosstalk, peak),
+        "crosstalk_peak_mv": 1e3 * np.max(np.abs(crosstalk)),
+        "crosstalk_worst_mv": 1e3 * worst,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description="channel pulse against the FFT of its S21, cursors and crosstalk")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder", help="read this finished run instead of simulating")
+    args = parser.parse_args()
+
+    if args.folder:
+        folder = Path(args.folder)
+    else:
+        folder = spice.ROOT / "build/run" / f"channel_pulse-{args.corner}"
+        folder.mkdir(parents=True, exist_ok=True)
+        deck = (spice.ROOT / "benches/channel_pulse.sp").read_text()
+        (folder / "header.spice").write_text(spice.header(args.corner))
+        (folder / "cells.spice").write_text(spice.netlist(spice.cells_used(deck)))
+        spice.run(spice.compose(folder / "header.spice", folder / "cells.spice", deck), folder)
+
+    for name, value in figures(folder).items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

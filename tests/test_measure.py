@@ -1,0 +1,287 @@
+import re
+
+import numpy as np
+import pytest
+
+from bench.measure import compare, crossings, energy_pj_per_bit, eye_height, peak_time, prbs7, read_wrdata, sample_bits
+
+
+# prbs7
+
+def test_prbs7_first_bits():
+    # from all ones the register shifts in six zeros before the first one
+    assert prbs7(14) == [0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1, 1]
+
+
+def test_prbs7_recurrence_period_and_balance():
+    bits = prbs7(3 * 127)
+    assert all(bits[n] == bits[n - 6] ^ bits[n - 7] for n in range(7, len(bits)))
+    assert bits[127:] == bits[:-127]
+    assert all(bits[shift:shift + 127] != bits[:127] for shift in range(1, 127))
+    assert sum(bits[:127]) == 64
+    assert sum(bits[200:327]) == 64
+
+
+def test_prbs7_other_state_is_a_shift():
+    pattern = prbs7(127)
+    other = prbs7(127, state=0x01)
+    assert other != pattern
+    assert any(other == pattern[shift:] + pattern[:shift] for shift in range(127))
+
+
+@pytest.mark.parametrize("state", [0, 0x80, -1, 1.5])
+def test_prbs7_bad_state(state):
+    with pytest.raises(ValueError):
+        prbs7(10, state)
+
+
+# read_wrdata
+
+def write(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    return path
+
+
+GOOD = (" time            v(xrx.dout0)    i(vdd_rx)      \n"
+        " 0.00000000e+00  1.80000000e+00 -1.00000000e-03 \n"
+        " 1.00000000e-12  9.00000000e-01 -2.50000000e-03 \n"
+        " 3.00000000e-12  0.00000000e+00  2.16840434e-19 \n")
+
+
+def test_read_wrdata(tmp_path):
+    data = read_wrdata(write(tmp_path, GOOD))
+    assert list(data) == ["time", "v(xrx.dout0)", "i(vdd_rx)"]
+    assert data["time"].tolist() == [0.0, 1e-12, 3e-12]
+    assert data["v(xrx.dout0)"].tolist() == [1.8, 0.9, 0.0]
+    assert data["i(vdd_rx)"][1] == -2.5e-3
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    (GOOD.replace(" time            v(xrx.dout0)    i(vdd_rx)      \n", ""), "header"),
+    (GOOD.replace("i(vdd_rx)", "v(xrx.dout0)"), "more than once"),
+    (GOOD.replace(" -2.50000000e-03", ""), "line 3: 2 fields"),
+    (GOOD.replace("9.00000000e-01", "9.0000e-0x"), "line 3: '9.0000e-0x'"),
+    (GOOD.replace("9.00000000e-01", "9.00000000e-"), "line 3: '9.00000000e-'"),
+    (GOOD.replace("9.00000000e-01", "9_00000000e-01"), "line 3: '9_00000000e-01'"),
+    (GOOD.replace("9.00000000e-01", "nan"), "line 3: 'nan'"),
+    (GOOD.replace("9.00000000e-01", "-inf"), "line 3: '-inf'"),
+    (GOOD.replace("9.00000000e-01", "1e999"), "line 3: value is not finite"),
+    (GOOD.replace("3.00000000e-12", "1.00000000e-12"), "line 4: time does not increase"),
+    (GOOD.replace("3.00000000e-12", "5.00000000e-13"), "line 4: time does not increase"),
+    ("".join(GOOD.splitlines(keepends=True)[:2]), "fewer than 2 rows"),
+], ids=["empty", "no header", "duplicate name", "missing column", "garbled", "cut number", "underscore", "nan",
+        "inf", "overflow", "repeated time", "time backwards", "one row"])
+def test_read_wrdata_refuses(tmp_path, text, message):
+    with pytest.raises(ValueError, match=re.escape(message)):
+        read_wrdata(write(tmp_path, text))
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(ValueError):
+        read_wrdata(tmp_path / "absent.txt")
+
+
+# crossings
+
+def test_crossings_on_a_ramp():
+    t = np.array([0.0, 0.1, 0.25, 0.7, 1.0]) * 1e-9
+    v = t / 1e-9
+    assert crossings(t, v, 0.3) == pytest.approx([0.3e-9], abs=1e-16)
+    assert len(crossings(t, v, 0.3, rising=False)) == 0
+
+
+def test_crossings_rising_and_falling():
+    t = np.linspace(0, 2e-9, 11)
+    v = 1 - abs(t / 1e-9 - 1)
+    assert crossings(t, v, 0.3) == pytest.approx([0.3e-9], abs=1e-16)
+    assert crossings(t, v, 0.3, rising=False) == pytest.approx([1.7e-9], abs=1e-16)
+
+
+def test_crossings_garbled():
+    with pytest.raises(ValueError):
+        crossings([0, 1, 2], [0, 1], 0.5)
+    with pytest.raises(ValueError):
+        crossings([0, 2, 1], [0, 1, 2], 0.5)
+    with pytest.raises(ValueError):
+        crossings([0, 1, 2], [0, np.nan, 2], 0.5)
+
+
+# sample_bits
+
+def ramps(t, levels, times, edge=60e-12):
+    # a level that changes at each given time with a 60 ps edge centred there
+    points = [(0.0, levels[0])]
+    for level, time in zip(levels[1:], times):
+        points += [(time - edge / 2, points[-1][1]), (time + edge / 2, level)]
+    return np.interp(t, *zip(*points))
+
+
+def demux_record():
+    # clock edges at 1, 3 and 5 ns, each word settling 0.2 ns after its edge
+    t = np.arange(0, 6.5e-9, 10e-12)
+    edges = np.array([1, 3, 5]) * 1e-9
+    clock = ramps(t, [0, 1.8, 0, 1.8, 0, 1.8, 0], np.arange(1, 7) * 1e-9)
+    dout0 = ramps(t, [0, 1.8, 0, 1.8], edges + 0.2e-9)
+    dout1 = ramps(t, [0, 0, 1.8, 1.8], edges + 0.2e-9)
+    return {"time": t, "v(clk)": clock, "v(dout0)": dout0, "v(dout1)": dout1}
+
+
+def test_sample_bits_order_and_delay():
+    data = demux_record()
+    assert sample_bits(data, "v(clk)", ["v(dout0)", "v(dout1)"], 0.9, delay=0.5e-9) == [1, 0, 0, 1, 1, 1]
+    assert sample_bits(data, "v(clk)", ["v(dout1)", "v(dout0)"], 0.9, delay=0.5e-9) == [0, 1, 1, 0, 1, 1]
+    assert sample_bits(data, "v(clk)", ["v(dout0)", "v(dout1)"], 0.9) == [0, 0, 1, 0, 0, 1]
+    assert sample_bits(data, "v(clk)", ["v(dout0)", "v(dout1)"], 0.9, delay=1.6e-9) == [1, 0, 0, 1]
+
+
+def test_sample_bits_missing_vector_or_edge():
+    data = demux_record()
+    with pytest.raises(ValueError):
+        sample_bits(data, "v(clk)", ["v(dout0)", "v(dout2)"], 0.9)
+    with pytest.raises(ValueError):
+        sample_bits(data, "v(clkb)", ["v(dout0)"], 0.9)
+    data["v(clk)"] = np.zeros_like(data["time"])
+    with pytest.raises(ValueError):
+        sample_bits(data, "v(clk)", ["v(dout0)"], 0.9)
+
+
+# compare
+
+def stream(offset, count):
+    pattern = prbs7(127)
+    return [pattern[(offset + index) % 127] for index in range(count)]
+
+
+@pytest.mark.parametrize("position", [0, 100, 253])
+def test_compare_single_error(position):
+    received = stream(40, 254)
+    received[position] ^= 1
+    result = compare(prbs7(127), received, period=127)
+    assert result == {"bit_errors": 1, "bits_compared": 254, "offset": 40, "second_best": 127}
+
+
+def test_compare_clean_and_skip():
+    received = [0] * 20 + stream(5, 200)
+    result = compare(prbs7(254), received, skip=20, period=127)
+    assert (result["bit_errors"], result["bits_compared"], result["offset"]) == (0, 200, 5)
+    assert compare(prbs7(127), received, period=127)["bit_errors"] > 0
+
+
+def test_compare_inverted_is_not_a_pass():
+    received = [1 - bit for bit in stream(0, 127)]
+    result = compare(prbs7(127), received, period=127)
+    assert result["bit_errors"] == 63
+    assert result["second_best"] == 63
+
+
+def test_compare_refuses():
+    with pytest.raises(ValueError):
+        compare(prbs7(127), stream(0, 126), period=127)
+    with pytest.raises(ValueError):
+        compare(prbs7(127), stream(0, 137), skip=11, period=127)
+    with pytest.raises(ValueError):
+        compare(prbs7(127), stream(0, 127)[:-1] + [2], period=127)
+    sent = prbs7(254)
+    sent[200] ^= 1
+    with pytest.raises(ValueError):
+        compare(sent, stream(0, 200), period=127)
+
+
+# energy_pj_per_bit
+
+def supply_record():
+    t = np.array([0.0, 3.0, 7.0, 20.0]) * 1e-9
+    return {"time": t, "v(vdd)": np.full(4, 1.0), "i(vdd_rx)": np.full(4, -1e-3),
+            "v(vddl)": np.full(4, 0.6), "i(vddl_tx)": -2e-3 * t / 20e-9}
+
+
+def test_energy_constant_current():
+    total, each = energy_pj_per_bit(supply_record(), [("v(vdd)", "i(vdd_rx)", 1)], 5e-9, 15e-9, 16)
+    assert total == pytest.approx(0.625, rel=1e-12)
+    assert each == {"i(vdd_rx)": pytest.approx(0.625, rel=1e-12)}
+
+
+def test_energy_weight_and_ramp_window():
+    # the vddl ramp averages 1 mA inside the window
+    supplies = [("v(vdd)", "i(vdd_rx)", 1 / 16), ("v(vddl)", "i(vddl_tx)", 1)]
+    total, each = energy_pj_per_bit(supply_record(), supplies, 5e-9, 15e-9, 16)
+    assert each["i(vdd_rx)"] == pytest.approx(0.0390625, rel=1e-12)
+    assert each["i(vddl_tx)"] == pytest.approx(0.375, rel=1e-12)
+    assert total == pytest.approx(0.4140625, rel=1e-12)
+    _, early = energy_pj_per_bit(supply_record(), supplies[1:], 0, 10e-9, 16)
+    assert early["i(vddl_tx)"] == pytest.approx(0.1875, rel=1e-12)
+
+
+def test_energy_refuses():
+    data = supply_record()
+    supplies = [("v(vdd)", "i(vdd_rx)", 1)]
+    data["i(vdd_rx)"] = -data["i(vdd_rx)"]
+    with pytest.raises(ValueError, match="reversed"):
+        energy_pj_per_bit(data, supplies, 5e-9, 15e-9, 16)
+    data = supply_record()
+    with pytest.raises(ValueError):
+        energy_pj_per_bit(data, supplies, 5e-9, 25e-9, 16)
+    with pytest.raises(ValueError):
+        energy_pj_per_bit(data, [("v(vdd)", "i(vdd_tx)", 1)], 5e-9, 15e-9, 16)
+    with pytest.raises(ValueError):
+        energy_pj_per_bit(data, supplies * 2, 5e-9, 15e-9, 16)
+    with pytest.raises(ValueError):
+        energy_pj_per_bit(data, supplies, 5e-9, 15e-9, 0)
+
+
+# eye_height
+
+H1 = 0.05
+
+
+def dfe_samples(corrected, previous):
+    return [value + H1 * (1 if before else -1) for value, before in zip(corrected, previous)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_eye_height_worst_first_and_last(order):
+    corrected = [0.25, 0.30, 0.28, -0.20, -0.22, -0.15][::order]
+    bits = [1, 1, 1, 0, 0, 0][::order]
+    previous = [1, 0, 1, 0, 1, 1][::order]
+    assert eye_height(dfe_samples(corrected, previous), bits, previous, H1) == pytest.approx(0.40)
+
+
+def test_eye_height_h1_sign():
+    assert eye_height([0.35, -0.25], [1, 0], [1, 0], H1) == pytest.approx(0.50)
+    assert eye_height([0.10, 0.25], [1, 0], [1, 0], H1) == pytest.approx(-0.25)
+
+
+def test_eye_height_refuses():
+    with pytest.raises(ValueError, match="ones and zeros"):
+        eye_height([0.1, 0.2], [1, 1], [0, 1], H1)
+    with pytest.raises(ValueError, match="ones and zeros"):
+        eye_height([-0.1, -0.2], [0, 0], [0, 1], H1)
+    with pytest.raises(ValueError):
+        eye_height([0.1, -0.2], [1, 0, 1], [0, 1, 1], H1)
+    with pytest.raises(ValueError):
+        eye_height([0.1, np.nan], [1, 0], [0, 1], H1)
+
+
+# peak_time
+
+def test_peak_time_parabola_uneven_steps():
+    t = np.array([0.0, 0.4, 0.9, 1.1, 1.6, 2.5]) * 1e-9
+    v = 0.2 - ((t - 1.234e-9) / 1e-9) ** 2
+    assert peak_time(t, v) == pytest.approx(1.234e-9, abs=1e-18)
+
+
+def test_peak_time_sampled_pulse():
+    t = np.arange(0, 2.5e-9, 20e-12)
+    v = 0.1 * np.exp(-((t - 1.207e-9) / 0.3e-9) ** 2)
+    assert peak_time(t, v) == pytest.approx(1.207e-9, abs=0.2e-12)
+    assert peak_time(t, v[::-1]) == pytest.approx(t[-1] - 1.207e-9, abs=0.2e-12)
+
+
+def test_peak_time_at_the_end():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError, match="end of the record"):
+        peak_time(t, t)
+    with pytest.raises(ValueError, match="end of the record"):
+        peak_time(t, -t)
