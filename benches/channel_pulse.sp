@@ -1,5 +1,7 @@
 channel pulse against the FFT of its S21, cursors and crosstalk
 .include $ROOT/spice/channel_3line.spice
+* Tolerance is tightened so that the transient can be held to the FFT of
+* the ac response at a few parts in ten thousand.
 .option reltol=1e-5
 
 * one 625 ps bit, 0 to 0.6 V, 60 ps edges

@@ -16,15 +16,15 @@ rcode0 code0_drive code0 1k
 
 xdac code4 code3 code2 code1 code0 vth_hi vth_lo vref vdd vddl 0 rx_dac
 
-* two slicer input gates on each threshold
-xhi_a tail_a vth_hi tail_a_out vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhi_b tail_b vth_hi tail_b_out vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlo_a tail_a vth_lo tail_a_out vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlo_b tail_b vth_lo tail_b_out vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* two slicer input gates on each threshold, pair source near 0.9 V
+xhigh_a drain_a vth_hi tail_a vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhigh_b drain_b vth_hi tail_b vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlow_a drain_a vth_lo tail_a vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlow_b drain_b vth_lo tail_b vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vtail_a tail_a 0 0.9
 vtail_b tail_b 0 0.9
-vdrain_a tail_a_out 0 0.3
-vdrain_b tail_b_out 0 0.3
+vdrain_a drain_a 0 0.3
+vdrain_b drain_b 0 0.3
 
 * wire estimate to the four slicers
 xwire_hi vth_hi 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
@@ -39,23 +39,23 @@ setplot new
 set store = $curplot
 let level = {$first}.supply
 let h1 = vector(32)
-let vhi = vector(32)
-let vlo = vector(32)
-let vrefs = vector(32)
+let upper = vector(32)
+let lower = vector(32)
+let centre = vector(32)
 let current = vector(32)
 let bad = 0
 let k = 0
-while k < 32
-  let b0 = level * (floor(k / 1) - 2 * floor(k / 2))
-  let b1 = level * (floor(k / 2) - 2 * floor(k / 4))
-  let b2 = level * (floor(k / 4) - 2 * floor(k / 8))
-  let b3 = level * (floor(k / 8) - 2 * floor(k / 16))
-  let b4 = level * (floor(k / 16) - 2 * floor(k / 32))
-  alter vcode0 dc = $&b0
-  alter vcode1 dc = $&b1
-  alter vcode2 dc = $&b2
-  alter vcode3 dc = $&b3
-  alter vcode4 dc = $&b4
+while k lt 32
+  let bit0 = level * (floor(k / 1) - 2 * floor(k / 2))
+  let bit1 = level * (floor(k / 2) - 2 * floor(k / 4))
+  let bit2 = level * (floor(k / 4) - 2 * floor(k / 8))
+  let bit3 = level * (floor(k / 8) - 2 * floor(k / 16))
+  let bit4 = level * (floor(k / 16) - 2 * floor(k / 32))
+  alter vcode0 dc = $&bit0
+  alter vcode1 dc = $&bit1
+  alter vcode2 dc = $&bit2
+  alter vcode3 dc = $&bit3
+  alter vcode4 dc = $&bit4
   op
   set result = $curplot
   let pin0 = v(code0)
@@ -65,21 +65,26 @@ while k < 32
   let pin4 = v(code4)
   let high_side = v(vth_hi)
   let low_side = v(vth_lo)
-  let centre = v(vref)
+  let middle = v(vref)
   let drawn = -i(vlow)
   setplot $store
+
   * the code pins must show this code, or this op did not run
-  let miss = abs({$result}.pin0 - b0) + abs({$result}.pin1 - b1) + abs({$result}.pin2 - b2)
-  let miss = miss + abs({$result}.pin3 - b3) + abs({$result}.pin4 - b4)
-  if miss > 0.01
+  let miss = abs({$result}.pin0 - bit0) + abs({$result}.pin1 - bit1) + abs({$result}.pin2 - bit2)
+  let miss = miss + abs({$result}.pin3 - bit3) + abs({$result}.pin4 - bit4)
+  if miss gt 0.01
     let bad = bad + 1
   end
-  let vhi[k] = {$result}.high_side
-  let vlo[k] = {$result}.low_side
-  let vrefs[k] = {$result}.centre
+  let upper[k] = {$result}.high_side
+  let lower[k] = {$result}.low_side
+  let centre[k] = {$result}.middle
   let current[k] = 1e6 * {$result}.drawn
-  let h1[k] = 500 * (vhi[k] - vlo[k])
+  let h1[k] = 500 * (upper[k] - lower[k])
   let k = k + 1
+end
+if bad gt 0
+  echo "Error: $&bad operating points did not take their code"
+  quit 1
 end
 
 let low = h1[0]
@@ -87,30 +92,26 @@ let high = h1[0]
 let step = h1[1] - h1[0]
 let reversals = 0
 let k = 1
-while k < 32
+while k lt 32
   let delta = h1[k] - h1[k - 1]
-  if delta > step
+  if delta gt step
     let step = delta
   end
-  if delta < 0
+  if delta lt 0
     let reversals = reversals + 1
   end
-  if h1[k] < low
+  if h1[k] lt low
     let low = h1[k]
   end
-  if h1[k] > high
+  if h1[k] gt high
     let high = h1[k]
   end
   let k = k + 1
 end
-let vref_mv = 1000 * vrefs[0]
-let vth_lo_min_mv = 1000 * minimum(vlo)
+let vref_mv = 1000 * centre[0]
+let vth_lo_min_mv = 1000 * minimum(lower)
 let dac_current_ua = current[0]
 
-if bad > 0
-  echo "Error: $&bad operating points did not take their code"
-  quit 1
-end
 echo "h1_low_mv = $&low"
 echo "h1_high_mv = $&high"
 echo "h1_step_max_mv = $&step"

@@ -1,7 +1,7 @@
 * The ladder carries its own delay, so no delay is split off and no T line
 * follows it. Coupling is capacitive only, with no mutual inductance, which
 * gives the most far-end crosstalk.
-.subckt channel_3line tx agg1_tx agg2_tx rx agg1_rx agg2_rx gnd capacitance=0.4023p mutual=0.06p
+.subckt channel_3line tx agg1_tx agg2_tx rx agg1_rx agg2_rx gnd capacitance=0.4034p mutual=0.06p
 
 * twenty 1 mm pi sections, half a shunt at each end
 xend tx agg1_tx agg2_tx gnd channel_3line_shunt share=0.5 capacitance={capacitance} mutual={mutual}
@@ -27,7 +27,7 @@ x19 v18 a18 b18 v19 a19 b19 gnd channel_3line_section share=1 capacitance={capac
 x20 v19 a19 b19 rx agg1_rx agg2_rx gnd channel_3line_section share=0.5 capacitance={capacitance} mutual={mutual}
 .ends channel_3line
 
-.subckt channel_3line_section victim_in agg1_in agg2_in victim_out agg1_out agg2_out gnd share=1 capacitance=0.4023p mutual=0.06p
+.subckt channel_3line_section victim_in agg1_in agg2_in victim_out agg1_out agg2_out gnd share=1 capacitance=0.4034p mutual=0.06p
 xvictim victim_in victim_out channel_3line_conductor
 xagg1 agg1_in agg1_out channel_3line_conductor
 xagg2 agg2_in agg2_out channel_3line_conductor
@@ -36,7 +36,7 @@ xshunt victim_out agg1_out agg2_out gnd channel_3line_shunt share={share} capaci
 
 * Each aggressor keeps the same total capacitance as the victim. What it
 * would couple to its outer neighbour goes to ground.
-.subckt channel_3line_shunt victim agg1 agg2 gnd share=1 capacitance=0.4023p mutual=0.06p
+.subckt channel_3line_shunt victim agg1 agg2 gnd share=1 capacitance=0.4034p mutual=0.06p
 xvictim victim gnd channel_3line_dielectric value={share*(capacitance-2*mutual)}
 xagg1 agg1 gnd channel_3line_dielectric value={share*(capacitance-mutual)}
 xagg2 agg2 gnd channel_3line_dielectric value={share*(capacitance-mutual)}
@@ -57,16 +57,16 @@ lskin2 n2 n3 0.09246n
 lext n3 b 0.2397n
 .ends channel_3line_conductor
 
-* capacitance with tan delta near 0.02 from 30 MHz to 3 GHz
+* capacitance with tan delta 0.02 at 800 MHz, 0.019 to 0.024 from 30 MHz to 3 GHz
 * Three Debye branches with poles at 50 MHz, 500 MHz and 5 GHz. The value
-* is the capacitance at 800 MHz, which is 0.9378 of the static one.
+* is the capacitance at 800 MHz, which is 0.94142 of the static one.
 .subckt channel_3line_dielectric a b value=1p
-.param static={value/0.9378}
-cbulk a b {static*0.89435}
-rloss1 a n1 {3.1831n/(static*0.04297)}
-closs1 n1 b {static*0.04297}
-rloss2 a n2 {318.31p/(static*0.02571)}
-closs2 n2 b {static*0.02571}
-rloss3 a n3 {31.831p/(static*0.03697)}
-closs3 n3 b {static*0.03697}
+.param static={value/0.94142}
+cbulk a b {static*0.900528}
+rloss1 a n1 {3.1831n/(static*0.040457)}
+closs1 n1 b {static*0.040457}
+rloss2 a n2 {318.31p/(static*0.024207)}
+closs2 n2 b {static*0.024207}
+rloss3 a n3 {31.831p/(static*0.034808)}
+closs3 n3 b {static*0.034808}
 .ends channel_3line_dielectric

@@ -1,7 +1,7 @@
 * Same cross-section as the victim of channel_3line, with what it couples to
 * its neighbours taken to ground. The ladder carries its own delay, so no
 * delay is split off and no T line follows it.
-.subckt channel_line tx rx gnd capacitance=0.4023p
+.subckt channel_line tx rx gnd capacitance=0.4034p
 
 * twenty 1 mm pi sections, half a shunt at each end
 xend tx gnd channel_line_dielectric value={0.5*capacitance}
@@ -27,7 +27,7 @@ x19 n18 n19 gnd channel_line_section share=1 capacitance={capacitance}
 x20 n19 rx gnd channel_line_section share=0.5 capacitance={capacitance}
 .ends channel_line
 
-.subckt channel_line_section in out gnd share=1 capacitance=0.4023p
+.subckt channel_line_section in out gnd share=1 capacitance=0.4034p
 xconductor in out channel_line_conductor
 xshunt out gnd channel_line_dielectric value={share*capacitance}
 .ends channel_line_section
@@ -45,16 +45,16 @@ lskin2 n2 n3 0.09246n
 lext n3 b 0.2397n
 .ends channel_line_conductor
 
-* capacitance with tan delta near 0.02 from 30 MHz to 3 GHz
+* capacitance with tan delta 0.02 at 800 MHz, 0.019 to 0.024 from 30 MHz to 3 GHz
 * Three Debye branches with poles at 50 MHz, 500 MHz and 5 GHz. The value
-* is the capacitance at 800 MHz, which is 0.9378 of the static one.
+* is the capacitance at 800 MHz, which is 0.94142 of the static one.
 .subckt channel_line_dielectric a b value=1p
-.param static={value/0.9378}
-cbulk a b {static*0.89435}
-rloss1 a n1 {3.1831n/(static*0.04297)}
-closs1 n1 b {static*0.04297}
-rloss2 a n2 {318.31p/(static*0.02571)}
-closs2 n2 b {static*0.02571}
-rloss3 a n3 {31.831p/(static*0.03697)}
-closs3 n3 b {static*0.03697}
+.param static={value/0.94142}
+cbulk a b {static*0.900528}
+rloss1 a n1 {3.1831n/(static*0.040457)}
+closs1 n1 b {static*0.040457}
+rloss2 a n2 {318.31p/(static*0.024207)}
+closs2 n2 b {static*0.024207}
+rloss3 a n3 {31.831p/(static*0.034808)}
+closs3 n3 b {static*0.034808}
 .ends channel_line_dielectric

@@ -44,7 +44,7 @@ wrdata loss.txt db(2*v(victim_rx)) db(2*v(clock_rx))
 
 def main():
     folder = spice.ROOT / "build/run/channel_loss-tt"
-    (folder).mkdir(parents=True, exist_ok=True)
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(spice.header("tt"))
     (folder / "cells.spice").write_text(spice.netlist([]))
     spice.run(spice.compose(folder / "header.spice", folder / "cells.spice", DECK), folder)
