@@ -1,11 +1,20 @@
-far end: tx_mux2, tx_sst and tx_ckdrv sending PRBS7 into link loads
+far end: tx_mux2, tx_sst and tx_ckdrv sending PRBS7 through pads, line and termination
+.include $ROOT/spice/channel_line.spice
 
-* pad, trace resistance, far pad and termination, all kit devices
-.subckt link_load pad vss
-xnear pad vss sky130_fd_pr__cap_mim_m3_1 W=10.35 L=10.35 MF=1 m=1
-xtrace pad far vss sky130_fd_pr__res_high_po W=5.73 L=0.48 mult=2 m=2
-xfar far vss sky130_fd_pr__cap_mim_m3_1 W=10.35 L=10.35 MF=1 m=1
-xterm far vss vss sky130_fd_pr__res_high_po W=5.73 L=0.48 mult=2 m=2
+* pad, 20 mm line, far pad and termination
+.subckt link core vdd vss
+xnear pad core vdd vss pad_esd
+xline pad far vss channel_line
+xfar far far_core vdd vss pad_esd
+xterm far_core vss rx_term
+.ends
+
+* the same with the line's 50 ohm lumped, to time the driver's own edges
+.subckt lumped core vdd vss
+xnear pad core vdd vss pad_esd
+xline pad far vss sky130_fd_pr__res_high_po W=2.85 L=0.935 mult=5 m=5
+xfar far far_core vdd vss pad_esd
+xterm far_core vss rx_term
 .ends
 
 * one supply source per block and rail
@@ -16,6 +25,7 @@ vckdrv vdd_ckdrv 0 {vdd}
 vckdrvl vddl_ckdrv 0 {vddl}
 vstatic vdd_static 0 {vdd}
 vstaticl vddl_static 0 {vddl}
+vpads vdd_pads 0 {vdd}
 
 * 800 MHz clock and 800 Mb/s data through 50 ohm
 * d_even changes on the falling edge of ck and d_odd on the rising edge
@@ -45,15 +55,24 @@ vodd odd_source 0 pwl(
 + 83500p 0 83560p {vdd} 84750p {vdd} 84810p 0 )
 rodd odd_source d_odd 50
 
-* data lane
+* data lane as in tx_lane, with a supply for each block
 xmux d_even d_odd ck ckb out outb vdd_mux 0 tx_mux2
+xwire_out out 0 sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1 m=1
+xwire_outb outb 0 sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1 m=1
 xsst out outb pad vdd_sst vddl_sst 0 tx_sst
-xpad pad 0 link_load
+xlink pad vdd_pads 0 link
+
+* a copy of the lane into the lumped load
+xmux_edge d_even d_odd ck ckb out_edge outb_edge vdd_static 0 tx_mux2
+xwire_out_edge out_edge 0 sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1 m=1
+xwire_outb_edge outb_edge 0 sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1 m=1
+xsst_edge out_edge outb_edge pad_edge vdd_static vddl_static 0 tx_sst
+xlumped pad_edge vdd_pads 0 lumped
 
 * forwarded clock
 xckdrv ck ckb padp padn vdd_ckdrv vddl_ckdrv 0 tx_ckdrv
-xpadp padp 0 link_load
-xpadn padn 0 link_load
+xlinkp padp vdd_pads 0 link
+xlinkn padn vdd_pads 0 link
 
 * static drivers for the output impedance
 vone one_source 0 {vdd}
@@ -61,10 +80,10 @@ rone one_source one 50
 rzero zero 0 50
 xhigh one zero pad_high vdd_static vddl_static 0 tx_sst
 vprobe_high pad_high load_high dc 0 ac 1
-xload_high load_high 0 link_load
+xlink_high load_high vdd_pads 0 link
 xlow zero one pad_low vdd_static vddl_static 0 tx_sst
 vprobe_low pad_low load_low dc 0 ac 1
-xload_low load_low 0 link_load
+xlink_low load_low vdd_pads 0 link
 
 .control
 set num_threads=1
@@ -80,7 +99,7 @@ set rail_low = "$&rail_low"
 echo "pad_high_v = $&pad_high_v"
 echo "pad_low_v = $&pad_low_v"
 
-* output impedance at the loaded operating point, where the pad capacitance is negligible
+* output impedance at the loaded operating point, at 1 MHz
 ac lin 1 1meg 1meg
 let z_high = real(-v(pad_high)/i(vprobe_high))
 let z_low = real(-v(pad_low)/i(vprobe_low))
@@ -89,7 +108,7 @@ echo "z_low_ohm = $&z_low"
 
 tran 1p 86.5n 0 2p
 
-let period = 1.25n
+let period = 1.25e-9
 let ui = period/2
 compose pattern values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0
 let bits = length(pattern)
@@ -105,7 +124,7 @@ let ck_rise = -1
 let ck_fall = -1
 meas tran ck_rise when v(ck)=$&half_rail rise=1 > /dev/null
 meas tran ck_fall when v(ck)=$&half_rail fall=1 > /dev/null
-if ck_rise < 0 or ck_fall < 0
+if ck_rise lt 0 or ck_fall lt 0
   echo "Error: no clock edge at ck"
   quit 1
 end
@@ -115,11 +134,11 @@ let fall_offset = ck_fall - ck_rise
 let count_rise = 0
 let count_fall = 0
 let n = 1
-while n < bits
-  if pattern[n] > pattern[n-1]
+while n lt bits
+  if pattern[n] gt pattern[n-1]
     let count_rise = count_rise + 1
   end
-  if pattern[n] < pattern[n-1]
+  if pattern[n] lt pattern[n-1]
     let count_fall = count_fall + 1
   end
   let n = n + 1
@@ -140,16 +159,16 @@ foreach node pad out
   foreach direction rise fall
     let count = count_{$direction}
     let i = 1
-    while i <= count
+    while i le count
       let crossing = -1
       meas tran crossing when v({$node})=$&threshold {$direction}=$&i > /dev/null
-      if crossing < 0
+      if crossing lt 0
         echo "Error: edge $&i of $node not found"
         quit 1
       end
-      if crossing > 5n
+      if crossing gt 5e-9
         let phase = crossing - ck_rise - floor((crossing - ck_rise)/period)*period
-        if phase < fall_offset
+        if phase lt fall_offset
           let delay = phase
           let sum_even = sum_even + delay
           let number_even = number_even + 1
@@ -158,17 +177,17 @@ foreach node pad out
           let sum_odd = sum_odd + delay
           let number_odd = number_odd + 1
         end
-        if delay < shortest
+        if delay lt shortest
           let shortest = delay
         end
-        if delay > longest
+        if delay gt longest
           let longest = delay
         end
       end
       let i = i + 1
     end
   end
-  if number_even < 1 or number_odd < 1
+  if number_even lt 1 or number_odd lt 1
     echo "Error: $node has no edge from one ck edge"
     quit 1
   end
@@ -194,26 +213,26 @@ let sum_fall = 0
 let shortest = 1
 let longest = -1
 let i = 5
-while i <= 60
+while i le 60
   foreach direction rise fall
     let crossing = -1
     meas tran crossing when v(padp)=$&half_level {$direction}=$&i > /dev/null
     let edge = -1
     meas tran edge when v(ck)=$&half_rail {$direction}=$&i > /dev/null
-    if crossing < 0 or edge < 0
+    if crossing lt 0 or edge lt 0
       echo "Error: edge $&i of padp or ck not found"
       quit 1
     end
     let delay = crossing - edge
-    if delay < 0 or delay > ui
+    if delay lt 0 or delay gt ui
       echo "Error: padp edge $&i is not within half a period of its ck edge"
       quit 1
     end
     let sum_{$direction} = sum_{$direction} + delay
-    if delay < shortest
+    if delay lt shortest
       let shortest = delay
     end
-    if delay > longest
+    if delay gt longest
       let longest = delay
     end
   end
@@ -231,35 +250,33 @@ echo "delay_ck_padp_spread_ps = $&report"
 let report = (delay_padp - delay_pad)*1e12
 echo "clock_data_skew_ps = $&report"
 
-* 20 to 80 % edges at the driver pads
+* 20 to 80 % edges at the driver pad of the copy
 let from_rise = low20
 let to_rise = high80
 let from_fall = high80
 let to_fall = low20
-foreach node pad padp
-  foreach direction rise fall
-    let from = from_{$direction}
-    let to = to_{$direction}
-    let sum = 0
-    let i = 1
-    while i <= 30
-      let edge = -1
-      meas tran edge trig v({$node}) val=$&from {$direction}=$&i targ v({$node}) val=$&to {$direction}=$&i > /dev/null
-      if edge <= 0
-        echo "Error: $direction edge $&i of $node not found"
-        quit 1
-      end
-      let sum = sum + edge
-      let i = i + 1
+foreach direction rise fall
+  let from = from_{$direction}
+  let to = to_{$direction}
+  let sum = 0
+  let i = 1
+  while i le 30
+    let edge = -1
+    meas tran edge trig v(pad_edge) val=$&from {$direction}=$&i targ v(pad_edge) val=$&to {$direction}=$&i > /dev/null
+    if edge le 0
+      echo "Error: $direction edge $&i of pad_edge not found"
+      quit 1
     end
-    let report = sum/30*1e12
-    echo "{$direction}_{$node}_ps = $&report"
+    let sum = sum + edge
+    let i = i + 1
   end
+  let report = sum/30*1e12
+  echo "{$direction}_pad_ps = $&report"
 end
 
 * supply energy over one PRBS7 period, from a quiet point before the launch of bit 8
 * the clock driver is taken over whole clock periods
-let start = ck_rise + 4*period - 125p
+let start = ck_rise + 4*period - 125e-12
 let stop_vmux = start + 127*ui
 let stop_vsst = stop_vmux
 let stop_vsstl = stop_vmux
@@ -293,16 +310,16 @@ echo "far_end_energy_pj_per_bit = $&report"
 * every bit of the measured period, sampled half a UI after its mean edge
 let errors = 0
 let k = 8
-while k < 135
+while k lt 135
   let odd = k - 2*floor(k/2)
-  if odd > 0
+  if odd gt 0
     let sample_time = ck_rise + floor(k/2)*period + fall_offset + delay_odd_pad + ui/2
   else
     let sample_time = ck_rise + floor(k/2)*period + delay_even_pad + ui/2
   end
   let sample = -1
   meas tran sample find v(pad) at=$&sample_time > /dev/null
-  let decision = sample > half_level
+  let decision = sample gt half_level
   if decision ne pattern[k]
     let errors = errors + 1
   end

@@ -20,7 +20,7 @@ N 220.0 170.0 240.0 170.0 {lab=vdd}
 C {lab_pin.sym} 240.0 170.0 0 0 {name=l19 sig_type=std_logic lab=vdd}
 N 220.0 200.0 240.0 200.0 {lab=vdd}
 C {lab_pin.sym} 240.0 200.0 0 0 {name=l21 sig_type=std_logic lab=vdd}
-T {select with tied data} 140 250 0 0 0.2 0.2 {}
+T {mux select copy, data tied} 140 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 200 0 0 {name=M2 L=0.15 W=3 nf=1}
 N 480.0 230.0 500.0 230.0 {lab=p_m}
 C {lab_pin.sym} 500.0 230.0 0 0 {name=l25 sig_type=std_logic lab=p_m}
@@ -156,7 +156,7 @@ N 1000.0 630.0 1020.0 630.0 {lab=vss}
 C {lab_pin.sym} 1020.0 630.0 0 0 {name=l155 sig_type=std_logic lab=vss}
 N 1000.0 600.0 1020.0 600.0 {lab=vss}
 C {lab_pin.sym} 1020.0 600.0 0 0 {name=l157 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 600 0 0 {name=M17 L=0.15 W=5 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 600 0 0 {name=M17 L=0.15 W=6 nf=1}
 N 1260.0 630.0 1280.0 630.0 {lab=p_outb}
 C {lab_pin.sym} 1280.0 630.0 0 0 {name=l160 sig_type=std_logic lab=p_outb}
 N 1220.0 600.0 1200.0 600.0 {lab=p_m}
@@ -165,8 +165,8 @@ N 1260.0 570.0 1280.0 570.0 {lab=vdd}
 C {lab_pin.sym} 1280.0 570.0 0 0 {name=l164 sig_type=std_logic lab=vdd}
 N 1260.0 600.0 1280.0 600.0 {lab=vdd}
 C {lab_pin.sym} 1280.0 600.0 0 0 {name=l166 sig_type=std_logic lab=vdd}
-T {drives pull-up predriver} 1180 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=M18 L=0.15 W=2.5 nf=1}
+T {fanout 3 into pull-up predriver} 1180 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=M18 L=0.15 W=3 nf=1}
 N 1520.0 570.0 1540.0 570.0 {lab=p_outb}
 C {lab_pin.sym} 1540.0 570.0 0 0 {name=l170 sig_type=std_logic lab=p_outb}
 N 1480.0 600.0 1460.0 600.0 {lab=p_m}
@@ -184,7 +184,7 @@ N 220.0 770.0 240.0 770.0 {lab=vdd}
 C {lab_pin.sym} 240.0 770.0 0 0 {name=l183 sig_type=std_logic lab=vdd}
 N 220.0 800.0 240.0 800.0 {lab=vdd}
 C {lab_pin.sym} 240.0 800.0 0 0 {name=l185 sig_type=std_logic lab=vdd}
-T {drives pull-down predriver} 140 850 0 0 0.2 0.2 {}
+T {fanout 3 into pull-down predriver} 140 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 800 0 0 {name=M20 L=0.15 W=2 nf=1}
 N 480.0 770.0 500.0 770.0 {lab=p_out}
 C {lab_pin.sym} 500.0 770.0 0 0 {name=l189 sig_type=std_logic lab=p_out}
@@ -218,7 +218,7 @@ C {lab_pin.sym} 1500.0 750.0 0 0 {name=l216 sig_type=std_logic lab=p_outb}
 N 1500.0 830.0 1500.0 850.0 {lab=vss}
 C {lab_pin.sym} 1500.0 850.0 0 0 {name=l218 sig_type=std_logic lab=vss}
 T {wire estimate} 1440 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=M21 L=0.15 W=16 nf=3}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=M21 L=0.15 W=24 nf=5}
 N 220.0 1030.0 240.0 1030.0 {lab=p_up}
 C {lab_pin.sym} 240.0 1030.0 0 0 {name=l222 sig_type=std_logic lab=p_up}
 N 180.0 1000.0 160.0 1000.0 {lab=p_outb}
@@ -227,8 +227,8 @@ N 220.0 970.0 240.0 970.0 {lab=vdd}
 C {lab_pin.sym} 240.0 970.0 0 0 {name=l226 sig_type=std_logic lab=vdd}
 N 220.0 1000.0 240.0 1000.0 {lab=vdd}
 C {lab_pin.sym} 240.0 1000.0 0 0 {name=l228 sig_type=std_logic lab=vdd}
-T {fanout 10 into the switch} 140 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 1000 0 0 {name=M22 L=0.15 W=8 nf=2}
+T {strong pmos, equal pad edges} 140 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 1000 0 0 {name=M22 L=0.15 W=5 nf=1}
 N 480.0 970.0 500.0 970.0 {lab=p_up}
 C {lab_pin.sym} 500.0 970.0 0 0 {name=l232 sig_type=std_logic lab=p_up}
 N 440.0 1000.0 420.0 1000.0 {lab=p_outb}
@@ -246,7 +246,7 @@ N 740.0 970.0 760.0 970.0 {lab=vdd}
 C {lab_pin.sym} 760.0 970.0 0 0 {name=l245 sig_type=std_logic lab=vdd}
 N 740.0 1000.0 760.0 1000.0 {lab=vdd}
 C {lab_pin.sym} 760.0 1000.0 0 0 {name=l247 sig_type=std_logic lab=vdd}
-T {fanout 10 into the switch} 660 1050 0 0 0.2 0.2 {}
+T {fanout 7 into the switch} 660 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 1000 0 0 {name=M24 L=0.15 W=6 nf=1}
 N 1000.0 970.0 1020.0 970.0 {lab=p_down}
 C {lab_pin.sym} 1020.0 970.0 0 0 {name=l251 sig_type=std_logic lab=p_down}
@@ -268,14 +268,14 @@ C {lab_pin.sym} 1500.0 950.0 0 0 {name=l266 sig_type=std_logic lab=p_down}
 N 1500.0 1030.0 1500.0 1050.0 {lab=vss}
 C {lab_pin.sym} 1500.0 1050.0 0 0 {name=l268 sig_type=std_logic lab=vss}
 T {wire estimate} 1440 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 200 1200 0 0 {name=R1 W=5.73 L=0.566 mult=5}
+C {sky130_fd_pr/res_high_po.sym} 200 1200 0 0 {name=R1 W=2.85 L=0.628 mult=5}
 N 200.0 1230.0 200.0 1250.0 {lab=p_source}
 C {lab_pin.sym} 200.0 1250.0 0 0 {name=l272 sig_type=std_logic lab=p_source}
 N 200.0 1170.0 200.0 1150.0 {lab=vddl}
 C {lab_pin.sym} 200.0 1150.0 0 0 {name=l274 sig_type=std_logic lab=vddl}
 N 180.0 1200.0 160.0 1200.0 {lab=vss}
 C {lab_pin.sym} 160.0 1200.0 0 0 {name=l276 sig_type=std_logic lab=vss}
-T {xhigh poly spreads least over corners} 140 1250 0 0 0.2 0.2 {}
+T {5 short units, heads set most of it} 140 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 1200 0 0 {name=M25 L=0.15 W=160 nf=32}
 N 480.0 1170.0 500.0 1170.0 {lab=p_source}
 C {lab_pin.sym} 500.0 1170.0 0 0 {name=l280 sig_type=std_logic lab=p_source}
@@ -285,8 +285,8 @@ N 480.0 1230.0 500.0 1230.0 {lab=padp}
 C {lab_pin.sym} 500.0 1230.0 0 0 {name=l284 sig_type=std_logic lab=padp}
 N 480.0 1200.0 500.0 1200.0 {lab=vss}
 C {lab_pin.sym} 500.0 1200.0 0 0 {name=l286 sig_type=std_logic lab=vss}
-T {nmos pull-up, about 4 ohm} 400 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 720 1200 0 0 {name=R2 W=5.73 L=0.537 mult=5}
+T {nmos pull-up, about 4 of 49 ohm} 400 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 1200 0 0 {name=R2 W=2.85 L=0.565 mult=5}
 N 720.0 1230.0 720.0 1250.0 {lab=p_sink}
 C {lab_pin.sym} 720.0 1250.0 0 0 {name=l290 sig_type=std_logic lab=p_sink}
 N 720.0 1170.0 720.0 1150.0 {lab=padp}
@@ -302,7 +302,7 @@ N 1000.0 1230.0 1020.0 1230.0 {lab=vss}
 C {lab_pin.sym} 1020.0 1230.0 0 0 {name=l301 sig_type=std_logic lab=vss}
 N 1000.0 1200.0 1020.0 1200.0 {lab=vss}
 C {lab_pin.sym} 1020.0 1200.0 0 0 {name=l303 sig_type=std_logic lab=vss}
-T {pull-down, about 6 ohm} 920 1250 0 0 0.2 0.2 {}
+T {about 6 of 49 ohm} 920 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 1200 0 0 {name=C7 W=2.2 L=2.2 MF=1}
 N 1240.0 1170.0 1240.0 1150.0 {lab=padp}
 C {lab_pin.sym} 1240.0 1150.0 0 0 {name=l307 sig_type=std_logic lab=padp}
@@ -318,7 +318,7 @@ N 1520.0 1170.0 1540.0 1170.0 {lab=vdd}
 C {lab_pin.sym} 1540.0 1170.0 0 0 {name=l317 sig_type=std_logic lab=vdd}
 N 1520.0 1200.0 1540.0 1200.0 {lab=vdd}
 C {lab_pin.sym} 1540.0 1200.0 0 0 {name=l319 sig_type=std_logic lab=vdd}
-T {select with tied data} 1440 1250 0 0 0.2 0.2 {}
+T {mux select copy, data tied} 1440 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1400 0 0 {name=M28 L=0.15 W=3 nf=1}
 N 220.0 1430.0 240.0 1430.0 {lab=n_m}
 C {lab_pin.sym} 240.0 1430.0 0 0 {name=l323 sig_type=std_logic lab=n_m}
@@ -454,7 +454,7 @@ N 740.0 1830.0 760.0 1830.0 {lab=vss}
 C {lab_pin.sym} 760.0 1830.0 0 0 {name=l453 sig_type=std_logic lab=vss}
 N 740.0 1800.0 760.0 1800.0 {lab=vss}
 C {lab_pin.sym} 760.0 1800.0 0 0 {name=l455 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 980 1800 0 0 {name=M43 L=0.15 W=5 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 980 1800 0 0 {name=M43 L=0.15 W=6 nf=1}
 N 1000.0 1830.0 1020.0 1830.0 {lab=n_outb}
 C {lab_pin.sym} 1020.0 1830.0 0 0 {name=l458 sig_type=std_logic lab=n_outb}
 N 960.0 1800.0 940.0 1800.0 {lab=n_m}
@@ -463,8 +463,8 @@ N 1000.0 1770.0 1020.0 1770.0 {lab=vdd}
 C {lab_pin.sym} 1020.0 1770.0 0 0 {name=l462 sig_type=std_logic lab=vdd}
 N 1000.0 1800.0 1020.0 1800.0 {lab=vdd}
 C {lab_pin.sym} 1020.0 1800.0 0 0 {name=l464 sig_type=std_logic lab=vdd}
-T {drives pull-up predriver} 920 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 1800 0 0 {name=M44 L=0.15 W=2.5 nf=1}
+T {fanout 3 into pull-up predriver} 920 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 1800 0 0 {name=M44 L=0.15 W=3 nf=1}
 N 1260.0 1770.0 1280.0 1770.0 {lab=n_outb}
 C {lab_pin.sym} 1280.0 1770.0 0 0 {name=l468 sig_type=std_logic lab=n_outb}
 N 1220.0 1800.0 1200.0 1800.0 {lab=n_m}
@@ -482,7 +482,7 @@ N 1520.0 1770.0 1540.0 1770.0 {lab=vdd}
 C {lab_pin.sym} 1540.0 1770.0 0 0 {name=l481 sig_type=std_logic lab=vdd}
 N 1520.0 1800.0 1540.0 1800.0 {lab=vdd}
 C {lab_pin.sym} 1540.0 1800.0 0 0 {name=l483 sig_type=std_logic lab=vdd}
-T {drives pull-down predriver} 1440 1850 0 0 0.2 0.2 {}
+T {fanout 3 into pull-down predriver} 1440 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2000 0 0 {name=M46 L=0.15 W=2 nf=1}
 N 220.0 1970.0 240.0 1970.0 {lab=n_out}
 C {lab_pin.sym} 240.0 1970.0 0 0 {name=l487 sig_type=std_logic lab=n_out}
@@ -516,7 +516,7 @@ C {lab_pin.sym} 1240.0 1950.0 0 0 {name=l514 sig_type=std_logic lab=n_outb}
 N 1240.0 2030.0 1240.0 2050.0 {lab=vss}
 C {lab_pin.sym} 1240.0 2050.0 0 0 {name=l516 sig_type=std_logic lab=vss}
 T {wire estimate} 1180 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 2000 0 0 {name=M47 L=0.15 W=16 nf=3}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2000 0 0 {name=M47 L=0.15 W=24 nf=5}
 N 1520.0 2030.0 1540.0 2030.0 {lab=n_up}
 C {lab_pin.sym} 1540.0 2030.0 0 0 {name=l520 sig_type=std_logic lab=n_up}
 N 1480.0 2000.0 1460.0 2000.0 {lab=n_outb}
@@ -525,8 +525,8 @@ N 1520.0 1970.0 1540.0 1970.0 {lab=vdd}
 C {lab_pin.sym} 1540.0 1970.0 0 0 {name=l524 sig_type=std_logic lab=vdd}
 N 1520.0 2000.0 1540.0 2000.0 {lab=vdd}
 C {lab_pin.sym} 1540.0 2000.0 0 0 {name=l526 sig_type=std_logic lab=vdd}
-T {fanout 10 into the switch} 1440 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2200 0 0 {name=M48 L=0.15 W=8 nf=2}
+T {strong pmos, equal pad edges} 1440 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2200 0 0 {name=M48 L=0.15 W=5 nf=1}
 N 220.0 2170.0 240.0 2170.0 {lab=n_up}
 C {lab_pin.sym} 240.0 2170.0 0 0 {name=l530 sig_type=std_logic lab=n_up}
 N 180.0 2200.0 160.0 2200.0 {lab=n_outb}
@@ -544,7 +544,7 @@ N 480.0 2170.0 500.0 2170.0 {lab=vdd}
 C {lab_pin.sym} 500.0 2170.0 0 0 {name=l543 sig_type=std_logic lab=vdd}
 N 480.0 2200.0 500.0 2200.0 {lab=vdd}
 C {lab_pin.sym} 500.0 2200.0 0 0 {name=l545 sig_type=std_logic lab=vdd}
-T {fanout 10 into the switch} 400 2250 0 0 0.2 0.2 {}
+T {fanout 7 into the switch} 400 2250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 2200 0 0 {name=M50 L=0.15 W=6 nf=1}
 N 740.0 2170.0 760.0 2170.0 {lab=n_down}
 C {lab_pin.sym} 760.0 2170.0 0 0 {name=l549 sig_type=std_logic lab=n_down}
@@ -566,14 +566,14 @@ C {lab_pin.sym} 1240.0 2150.0 0 0 {name=l564 sig_type=std_logic lab=n_down}
 N 1240.0 2230.0 1240.0 2250.0 {lab=vss}
 C {lab_pin.sym} 1240.0 2250.0 0 0 {name=l566 sig_type=std_logic lab=vss}
 T {wire estimate} 1180 2250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1500 2200 0 0 {name=R3 W=5.73 L=0.566 mult=5}
+C {sky130_fd_pr/res_high_po.sym} 1500 2200 0 0 {name=R3 W=2.85 L=0.628 mult=5}
 N 1500.0 2230.0 1500.0 2250.0 {lab=n_source}
 C {lab_pin.sym} 1500.0 2250.0 0 0 {name=l570 sig_type=std_logic lab=n_source}
 N 1500.0 2170.0 1500.0 2150.0 {lab=vddl}
 C {lab_pin.sym} 1500.0 2150.0 0 0 {name=l572 sig_type=std_logic lab=vddl}
 N 1480.0 2200.0 1460.0 2200.0 {lab=vss}
 C {lab_pin.sym} 1460.0 2200.0 0 0 {name=l574 sig_type=std_logic lab=vss}
-T {xhigh poly spreads least over corners} 1440 2250 0 0 0.2 0.2 {}
+T {5 short units, heads set most of it} 1440 2250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2400 0 0 {name=M51 L=0.15 W=160 nf=32}
 N 220.0 2370.0 240.0 2370.0 {lab=n_source}
 C {lab_pin.sym} 240.0 2370.0 0 0 {name=l578 sig_type=std_logic lab=n_source}
@@ -583,8 +583,8 @@ N 220.0 2430.0 240.0 2430.0 {lab=padn}
 C {lab_pin.sym} 240.0 2430.0 0 0 {name=l582 sig_type=std_logic lab=padn}
 N 220.0 2400.0 240.0 2400.0 {lab=vss}
 C {lab_pin.sym} 240.0 2400.0 0 0 {name=l584 sig_type=std_logic lab=vss}
-T {nmos pull-up, about 4 ohm} 140 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 460 2400 0 0 {name=R4 W=5.73 L=0.537 mult=5}
+T {nmos pull-up, about 4 of 49 ohm} 140 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 460 2400 0 0 {name=R4 W=2.85 L=0.565 mult=5}
 N 460.0 2430.0 460.0 2450.0 {lab=n_sink}
 C {lab_pin.sym} 460.0 2450.0 0 0 {name=l588 sig_type=std_logic lab=n_sink}
 N 460.0 2370.0 460.0 2350.0 {lab=padn}
@@ -600,10 +600,22 @@ N 740.0 2430.0 760.0 2430.0 {lab=vss}
 C {lab_pin.sym} 760.0 2430.0 0 0 {name=l599 sig_type=std_logic lab=vss}
 N 740.0 2400.0 760.0 2400.0 {lab=vss}
 C {lab_pin.sym} 760.0 2400.0 0 0 {name=l601 sig_type=std_logic lab=vss}
-T {pull-down, about 6 ohm} 660 2450 0 0 0.2 0.2 {}
+T {about 6 of 49 ohm} 660 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 980 2400 0 0 {name=C14 W=2.2 L=2.2 MF=1}
 N 980.0 2370.0 980.0 2350.0 {lab=padn}
 C {lab_pin.sym} 980.0 2350.0 0 0 {name=l605 sig_type=std_logic lab=padn}
 N 980.0 2430.0 980.0 2450.0 {lab=vss}
 C {lab_pin.sym} 980.0 2450.0 0 0 {name=l607 sig_type=std_logic lab=vss}
 T {wire estimate} 920 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 2400 0 0 {name=C15 W=1 L=1 MF=1}
+N 1240.0 2370.0 1240.0 2350.0 {lab=ck}
+C {lab_pin.sym} 1240.0 2350.0 0 0 {name=l611 sig_type=std_logic lab=ck}
+N 1240.0 2430.0 1240.0 2450.0 {lab=vss}
+C {lab_pin.sym} 1240.0 2450.0 0 0 {name=l613 sig_type=std_logic lab=vss}
+T {wire estimate} 1180 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 2400 0 0 {name=C16 W=1 L=1 MF=1}
+N 1500.0 2370.0 1500.0 2350.0 {lab=ckb}
+C {lab_pin.sym} 1500.0 2350.0 0 0 {name=l617 sig_type=std_logic lab=ckb}
+N 1500.0 2430.0 1500.0 2450.0 {lab=vss}
+C {lab_pin.sym} 1500.0 2450.0 0 0 {name=l619 sig_type=std_logic lab=vss}
+T {wire estimate} 1440 2450 0 0 0.2 0.2 {}

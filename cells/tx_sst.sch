@@ -10,7 +10,7 @@ C {iopin.sym} -200 80 0 0 {name=p3 lab=pad}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=vddl}
 C {iopin.sym} -200 200 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=M1 L=0.15 W=16 nf=3}
+C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=M1 L=0.15 W=24 nf=5}
 N 220.0 230.0 240.0 230.0 {lab=leg_up}
 C {lab_pin.sym} 240.0 230.0 0 0 {name=l14 sig_type=std_logic lab=leg_up}
 N 180.0 200.0 160.0 200.0 {lab=inb}
@@ -19,8 +19,8 @@ N 220.0 170.0 240.0 170.0 {lab=vdd}
 C {lab_pin.sym} 240.0 170.0 0 0 {name=l18 sig_type=std_logic lab=vdd}
 N 220.0 200.0 240.0 200.0 {lab=vdd}
 C {lab_pin.sym} 240.0 200.0 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {fanout 10 into the switch} 140 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 200 0 0 {name=M2 L=0.15 W=8 nf=2}
+T {strong pmos, equal pad edges} 140 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 200 0 0 {name=M2 L=0.15 W=5 nf=1}
 N 480.0 170.0 500.0 170.0 {lab=leg_up}
 C {lab_pin.sym} 500.0 170.0 0 0 {name=l24 sig_type=std_logic lab=leg_up}
 N 440.0 200.0 420.0 200.0 {lab=inb}
@@ -38,7 +38,7 @@ N 740.0 170.0 760.0 170.0 {lab=vdd}
 C {lab_pin.sym} 760.0 170.0 0 0 {name=l37 sig_type=std_logic lab=vdd}
 N 740.0 200.0 760.0 200.0 {lab=vdd}
 C {lab_pin.sym} 760.0 200.0 0 0 {name=l39 sig_type=std_logic lab=vdd}
-T {fanout 10 into the switch} 660 250 0 0 0.2 0.2 {}
+T {fanout 7 into the switch} 660 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 200 0 0 {name=M4 L=0.15 W=6 nf=1}
 N 1000.0 170.0 1020.0 170.0 {lab=leg_down}
 C {lab_pin.sym} 1020.0 170.0 0 0 {name=l43 sig_type=std_logic lab=leg_down}
@@ -60,14 +60,14 @@ C {lab_pin.sym} 1500.0 150.0 0 0 {name=l58 sig_type=std_logic lab=leg_down}
 N 1500.0 230.0 1500.0 250.0 {lab=vss}
 C {lab_pin.sym} 1500.0 250.0 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {wire estimate} 1440 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 200 400 0 0 {name=R1 W=5.73 L=0.566 mult=5}
+C {sky130_fd_pr/res_high_po.sym} 200 400 0 0 {name=R1 W=2.85 L=0.628 mult=5}
 N 200.0 430.0 200.0 450.0 {lab=leg_source}
 C {lab_pin.sym} 200.0 450.0 0 0 {name=l64 sig_type=std_logic lab=leg_source}
 N 200.0 370.0 200.0 350.0 {lab=vddl}
 C {lab_pin.sym} 200.0 350.0 0 0 {name=l66 sig_type=std_logic lab=vddl}
 N 180.0 400.0 160.0 400.0 {lab=vss}
 C {lab_pin.sym} 160.0 400.0 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {xhigh poly spreads least over corners} 140 450 0 0 0.2 0.2 {}
+T {5 short units, heads set most of it} 140 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 400 0 0 {name=M5 L=0.15 W=160 nf=32}
 N 480.0 370.0 500.0 370.0 {lab=leg_source}
 C {lab_pin.sym} 500.0 370.0 0 0 {name=l72 sig_type=std_logic lab=leg_source}
@@ -77,8 +77,8 @@ N 480.0 430.0 500.0 430.0 {lab=pad}
 C {lab_pin.sym} 500.0 430.0 0 0 {name=l76 sig_type=std_logic lab=pad}
 N 480.0 400.0 500.0 400.0 {lab=vss}
 C {lab_pin.sym} 500.0 400.0 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {nmos pull-up, about 4 ohm} 400 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 720 400 0 0 {name=R2 W=5.73 L=0.537 mult=5}
+T {nmos pull-up, about 4 of 49 ohm} 400 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 400 0 0 {name=R2 W=2.85 L=0.565 mult=5}
 N 720.0 430.0 720.0 450.0 {lab=leg_sink}
 C {lab_pin.sym} 720.0 450.0 0 0 {name=l82 sig_type=std_logic lab=leg_sink}
 N 720.0 370.0 720.0 350.0 {lab=pad}
@@ -94,7 +94,7 @@ N 1000.0 430.0 1020.0 430.0 {lab=vss}
 C {lab_pin.sym} 1020.0 430.0 0 0 {name=l93 sig_type=std_logic lab=vss}
 N 1000.0 400.0 1020.0 400.0 {lab=vss}
 C {lab_pin.sym} 1020.0 400.0 0 0 {name=l95 sig_type=std_logic lab=vss}
-T {pull-down, about 6 ohm} 920 450 0 0 0.2 0.2 {}
+T {about 6 of 49 ohm} 920 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 400 0 0 {name=C3 W=2.2 L=2.2 MF=1}
 N 1240.0 370.0 1240.0 350.0 {lab=pad}
 C {lab_pin.sym} 1240.0 350.0 0 0 {name=l99 sig_type=std_logic lab=pad}
