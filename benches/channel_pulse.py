@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import spice  # noqa: E402
+from bench import measure, spice  # noqa: E402
 
 POINTS = 8192
 STEP = 5e-12
@@ -44,11 +44,16 @@ def sample(time, wave, at):
 
 
 def figures(folder):
-    pulse = table(folder / "pulse.txt", 4)
-    time = pulse[:, 0]
+    # columns by name, with the time axis checked whole
+    pulse = measure.read_wrdata(folder / "pulse.txt")
+    time = pulse["time"]
     if abs(time[1] - time[0] - 1e-12) > 1e-15 or time[-1] < (POINTS - 1) * STEP:
         raise ValueError("transient is not on a 1 ps grid over the FFT window")
-    bare, victim, crosstalk = (pulse[:, k] - pulse[0, k] for k in (1, 2, 3))
+    try:
+        bare, victim, crosstalk = (pulse[f"v({name})"] - pulse[f"v({name})"][0]
+                                   for name in ("bare_rx", "victim_rx", "xtalk_rx"))
+    except KeyError as missing:
+        raise ValueError(f"pulse.txt has no column {missing}") from None
 
     # ac response times the source spectrum, against the transient of the same trace
     grid = np.arange(POINTS) * STEP
