@@ -7,12 +7,12 @@ CORNER ?= tt
 
 netlist: $(CELLS:%=build/netlist/%.spice)
 
-# xschem comments out a top cell's .subckt and .ends, and some runs exit 1 with no
-# netlist where HOME has no .xschem, so both are mended here
+# xschem comments out a top cell's .subckt line, its continuation and .ends, and some
+# runs exit 1 with no netlist where HOME has no .xschem, so both are mended here
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist -N $*.spice $<
-	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
+	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.subckt/,/^[^*]/s/^\*+/+/' $@
 	grep -q '^\.subckt $* ' $@
 
 block:
