@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import resource
@@ -23,27 +24,26 @@ DELAY_BITS = 7
 H1_BITS = 5
 TRIM_BITS = 6
 SLICERS = ["hi_a", "lo_a", "hi_b", "lo_b"]
-SLICER_NODES = {"hi_a": "v(xrx.q_hi_a)", "lo_a": "v(xrx.q_lo_a)", "hi_b": "v(xrx.q_hi_b)", "lo_b": "v(xrx.q_lo_b)"}
 AGGRESSOR_STATES = (0x35, 0x4b)
 
 # pulse bench
 PULSE_BIT = 8
 PULSE_STOP = START + 20 * UI
 
-# clock bench: cycle SKIP is left out, and edges 2 to 4 after the gap are timed
-SKIP = 8
-CLOCK_CYCLES = 20
-TIMED_EDGES = range(2, 5)
+# clock bench: cycle SKIP is left out, and edges 2 and 3 after the gap are timed
+SKIP = 5
+TIMED_EDGES = range(2, 4)
+FIRST_REACH = 4e-9
+STEP_BOUND = 45e-12
 
 # trim bench
-TRIM_CYCLES = 10
-TRIM_COUNTED = range(3, 10)
+TRIM_CYCLES = 8
+TRIM_COUNTED = range(3, 8)
 
-# lane run
-RESET_RELEASE = START + 6 * PERIOD
-VALID = RESET_RELEASE + 4 * PERIOD
-WORDS = 17
-LANE_STOP = VALID + WORDS * 4 * PERIOD + PERIOD
+# lane run: the delay line takes some cycles to load its code, and the demux two words to fill
+LOAD_CYCLES = 5
+WORD = 4 * PERIOD
+WORDS = 16
 SUPPLIES = [("v(vdd_tx)", "i(vdd_tx)", 1.0), ("v(vddl_tx)", "i(vddl_tx)", 1.0),
             ("v(vdd_ckdrv)", "i(vdd_ckdrv)", 1 / 16), ("v(vddl_ckdrv)", "i(vddl_ckdrv)", 1 / 16),
             ("v(vdd_ckrx)", "i(vdd_ckrx)", 1 / 16), ("v(vdd_dly)", "i(vdd_dly)", 1.0),
@@ -52,9 +52,12 @@ DOUT = [f"v(dout{bit})" for bit in range(8)]
 ENABLES = ("v(xrx.xselect_a.enable)", "v(xrx.xselect_b.enable)")
 
 
+class ShortRecord(ValueError):
+    pass
+
+
 class Bench:
-    def __init__(self, corner, folder, header, netlist):
-        self.corner = corner
+    def __init__(self, folder, header, netlist):
         self.folder = Path(folder)
         self.header = Path(header)
         self.netlist = Path(netlist)
@@ -109,12 +112,8 @@ def code_lines(codes):
     return "\n".join(lines)
 
 
-def control_lines(cal=0, force_en=0, force_val=0, reset=None):
-    lines = [f"r{name} {'code_high' if level else '0'} {name} 1k"
-             for name, level in (("cal", cal), ("force_en", force_en), ("force_val", force_val))]
-    if reset is not None:
-        lines.append(f"rrst {'code_high' if reset else '0'} rst 1k")
-    return "\n".join(lines)
+def control_lines(**levels):
+    return "\n".join(f"r{name} {'code_high' if level else '0'} {name} 1k" for name, level in levels.items())
 
 
 def receiver_codes(h1, trims):
@@ -158,7 +157,11 @@ def serial_source(bits, delay, high="{vddl}"):
 
 
 def edge_delay(output, source):
-    """Mean delay from source edges to output edges, both with one missing cycle to match them up."""
+    """Mean delay from source edges to output edges, both with one missing cycle to match them up.
+
+    The last long spacing is taken as the missing cycle, because a delay line that is still
+    loading its code can stretch an earlier one.
+    """
     output = np.asarray(output, dtype=float)
     source = np.asarray(source, dtype=float)
     gaps = []
@@ -166,14 +169,14 @@ def edge_delay(output, source):
         if len(times) < 4:
             raise ValueError(f"{len(times)} edges, too few to find the missing cycle")
         spacing = np.diff(times)
-        longest = int(np.argmax(spacing))
-        if spacing[longest] < 1.5 * np.median(spacing):
+        long = np.flatnonzero(spacing > 1.5 * np.median(spacing))
+        if len(long) == 0:
             raise ValueError("no missing cycle among the edges")
-        gaps.append(longest + 1)
+        gaps.append(int(long[-1]) + 1)
     delays = []
     for k in TIMED_EDGES:
         if gaps[0] + k >= len(output) or gaps[1] + k >= len(source):
-            raise ValueError(f"edge {k} after the missing cycle is not in the record")
+            raise ShortRecord(f"edge {k} after the missing cycle is not in the record")
         delays.append(output[gaps[0] + k] - source[gaps[1] + k])
     return float(np.mean(delays))
 
@@ -189,18 +192,35 @@ def choose_target(launch, low, high):
     return target
 
 
-def nearest_code(delay, target, low=0, high=(1 << DELAY_BITS) - 1):
-    """Code whose delay is nearest the target, by bisection on a delay that rises with the code."""
-    known = {low: delay(low), high: delay(high)}
+def nearest_code(delay, target, known):
+    """Code whose delay is nearest the target, on a delay that rises with the code.
+
+    known holds the delays measured so far, the lowest and highest code among them.
+    The bracket around the target is cut at the interpolated code until a cut leaves more
+    than three quarters of it, and at its middle from then on. A code within half a mean
+    step of the target ends the search.
+    """
+    low, high = min(known), max(known)
     if not known[low] <= target <= known[high]:
         raise ValueError(f"target {target:g} s lies outside {known[low]:g} to {known[high]:g} s")
+    step = (known[high] - known[low]) / (high - low)
+    halve = False
     while high - low > 1:
-        middle = (low + high) // 2
-        known[middle] = delay(middle)
-        if known[middle] < target:
-            low = middle
+        width = high - low
+        if halve or known[high] <= known[low]:
+            cut = (low + high) // 2
         else:
-            high = middle
+            cut = low + round((target - known[low]) / (known[high] - known[low]) * width)
+            cut = min(max(cut, low + 1), high - 1)
+        if cut not in known:
+            known[cut] = delay(cut)
+        if abs(known[cut] - target) <= step / 2:
+            return cut
+        if known[cut] < target:
+            low = cut
+        else:
+            high = cut
+        halve = halve or (high - low) * 4 > width * 3
     return min((low, high), key=lambda code: abs(known[code] - target))
 
 
@@ -276,16 +296,13 @@ def latch_gap(rise_a, fall_a, rise_b, fall_b):
     return float(min(gaps))
 
 
-def wrap(offset):
-    return (offset + UI / 2) % UI - UI / 2
-
-
 def pulse(bench):
     bits = [0] * (2 * int((PULSE_STOP - START) / UI))
     bits[PULSE_BIT] = 1
     ck, ckb = clock_sources(int((PULSE_STOP - START) / PERIOD) + 1)
     even, odd = data_sources(bits)
-    codes = code_lines(receiver_codes(0, {slicer: 32 for slicer in SLICERS})) + "\n" + control_lines(reset=1)
+    codes = code_lines(receiver_codes(0, {slicer: 32 for slicer in SLICERS}))
+    codes += "\n" + control_lines(cal=0, force_en=0, force_val=0, rst=1)
     _, output = bench.run("pulse", "pulse", CK=ck, CKB=ckb, EVEN=even, ODD=odd, CODES=codes,
                           STOP=f"{PULSE_STOP * 1e9:.4f}n")
     data = measure.read_wrdata(output)
@@ -308,35 +325,42 @@ def pulse(bench):
             "h1": (float(np.interp(peak + UI, t, v)) - base) / 2}
 
 
-def clock_delay(bench, code):
-    ck, ckb = clock_sources(CLOCK_CYCLES, skip=SKIP)
+def clock_delay(bench, code, reach):
+    """Far-end clock edge to slicer clock edge, both phases averaged, for a delay code.
+
+    reach bounds the delay from above. A record found too short is run once more, twice as long.
+    """
     codes = code_lines({"delay_code": (gray(code), DELAY_BITS)})
-    codes += "\n" + code_lines(receiver_codes(0, {slicer: 32 for slicer in SLICERS}))
-    codes += "\n" + control_lines(reset=1)
-    stop = START + CLOCK_CYCLES * PERIOD
-    _, output = bench.run("clock", f"clock_{code:03d}", CK=ck, CKB=ckb, CODES=codes, STOP=f"{stop * 1e9:.4f}n")
-    data = measure.read_wrdata(output)
-    check_end(data, stop)
-    t = data["time"]
-    half = data["v(clka)"].max() / 2
-    edges = clock_edges(CLOCK_CYCLES, skip=SKIP)
-    # the delay line loads its code over the first cycles, so earlier edges are not matched
-    settled = START + (SKIP - 1) * PERIOD
-    delays = []
-    for name, level in (("v(clka)", 1), ("v(clkb)", 0)):
-        source = [time for time, value in edges if value == level and time > settled]
-        output = measure.crossings(t, data[name], half)
-        delays.append(edge_delay(output[output > settled], source))
-    return sum(delays) / 2
+    for attempt in range(2):
+        cycles = SKIP + 2 + max(TIMED_EDGES) + math.ceil(reach / PERIOD)
+        ck, ckb = clock_sources(cycles, skip=SKIP)
+        stop = START + cycles * PERIOD
+        _, output = bench.run("clock", f"clock_{code:03d}", CK=ck, CKB=ckb, CODES=codes,
+                              STOP=f"{stop * 1e9:.4f}n")
+        data = measure.read_wrdata(output)
+        check_end(data, stop)
+        t = data["time"]
+        half = data["v(clka)"].max() / 2
+        edges = clock_edges(cycles, skip=SKIP)
+        try:
+            delays = [edge_delay(measure.crossings(t, data[name], half),
+                                 [time for time, value in edges if value == level])
+                      for name, level in (("v(clka)", 1), ("v(clkb)", 0))]
+        except ShortRecord:
+            if attempt:
+                raise
+            reach *= 2
+            continue
+        return sum(delays) / 2
 
 
 def dac_table(bench):
     sources = "\n".join(f"vh1_code{bit} h1_source{bit} 0 0\nrh1_code{bit} h1_source{bit} h1_code{bit} 1k"
                         for bit in range(H1_BITS))
-    sweep = ["op", "let high = v(vdd_rx)"]
+    sweep = ["op", "let high = v(vdd_rx)", 'set high = "$&high"']
     for code in range(1 << H1_BITS):
         for bit, level in zip(reversed(range(H1_BITS)), code_bits(code, H1_BITS)):
-            sweep.append(f"alter vh1_code{bit} dc = {'$&high' if level else 0}")
+            sweep.append(f"alter vh1_code{bit} dc = {'$high' if level else 0}")
         sweep += ["op", f'echo "dac_hi_{code} = $&v(vth_hi)"', f'echo "dac_lo_{code} = $&v(vth_lo)"']
     log, _ = bench.run("dac", "dac", CODES=sources, SWEEP="\n".join(sweep))
     figures = spice.figures(log)
@@ -354,15 +378,11 @@ class TrimRun:
 
     def __call__(self, trims):
         clka, clkb = clock_sources(TRIM_CYCLES)
-        edges = clock_edges(TRIM_CYCLES)
-        delayed = [(time + 80e-12, level) for time, level in edges]
-        clka_d = pwl([(time, "{vdd}" if level else 0) for time, level in delayed], 0)
-        clkb_d = pwl([(time, 0 if level else "{vdd}") for time, level in delayed], "{vdd}")
-        codes = code_lines(receiver_codes(self.h1, trims)) + "\n" + control_lines(cal=1, reset=1)
+        codes = code_lines(receiver_codes(self.h1, trims)) + "\n" + control_lines(cal=1)
         stop = START + TRIM_CYCLES * PERIOD
         self.count += 1
-        _, output = self.bench.run("trim", f"trim_{self.count}", CLKA=clka, CLKB=clkb, CLKA_D=clka_d,
-                                   CLKB_D=clkb_d, CODES=codes, STOP=f"{stop * 1e9:.4f}n")
+        _, output = self.bench.run("trim", f"trim_{self.count}", CLKA=clka, CLKB=clkb, CODES=codes,
+                                   STOP=f"{stop * 1e9:.4f}n")
         data = measure.read_wrdata(output)
         check_end(data, stop)
         half = data["v(clka)"].max() / 2
@@ -371,7 +391,7 @@ class TrimRun:
             # read each decision just before its own slicer's next sampling edge
             phase = 0 if slicer.endswith("a") else UI
             instants = [START + 2 * cycle * UI + phase - 20e-12 for cycle in TRIM_COUNTED]
-            levels = np.interp(instants, data["time"], data[SLICER_NODES[slicer]])
+            levels = np.interp(instants, data["time"], data[f"v(q_{slicer})"])
             decisions[slicer] = int(np.sum(levels > half) * 2 > len(levels))
         return decisions
 
@@ -381,28 +401,39 @@ def check_end(data, stop):
         raise RuntimeError(f"the transient stopped at {data['time'][-1]:g} s, before {stop:g} s")
 
 
-def lane(bench, delay_code, h1_code, trims, driver_delay):
-    count = int((LANE_STOP - START) / UI) + 2
+class Timing:
+    """Times of the whole-lane run, which follow the clock path's delay."""
+
+    def __init__(self, clock_delay):
+        self.steady = START + math.ceil((clock_delay + LOAD_CYCLES * PERIOD) / PERIOD) * PERIOD
+        self.valid = self.steady + 2 * WORD
+        self.stop = self.valid + WORDS * WORD + PERIOD
+
+
+def lane(bench, timing, delay_code, h1_code, trims, driver_delay):
+    count = int((timing.stop - START) / UI) + 2
     sent = measure.prbs7(count)
     ck, ckb = clock_sources(count // 2 + 1)
     even, odd = data_sources(sent)
     aggressors = [serial_source(measure.prbs7(count, state), driver_delay) for state in AGGRESSOR_STATES]
-    reset = pwl([(RESET_RELEASE, 0)], "{vdd}")
+    reset = pwl([(timing.steady, 0)], "{vdd}")
     codes = code_lines({"delay_code": (gray(delay_code), DELAY_BITS)})
-    codes += "\n" + code_lines(receiver_codes(h1_code, trims)) + "\n" + control_lines()
-    vectors = ["v(ck)", "v(rx_core)", "v(clka)", "v(clkb)", "v(clk200)", *DOUT, *ENABLES]
+    codes += "\n" + code_lines(receiver_codes(h1_code, trims))
+    codes += "\n" + control_lines(cal=0, force_en=0, force_val=0)
+    vectors = ["v(ck)", "v(rx_core)", "v(xrx.vth_hi)", "v(xrx.vth_lo)", "v(clka)", "v(clkb)", "v(clk200)",
+               *DOUT, *ENABLES]
     vectors += [name for supply in SUPPLIES for name in supply[:2]]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     _, output = bench.run("lane", "lane", CK=ck, CKB=ckb, EVEN=even, ODD=odd, AGGRESSOR1=aggressors[0],
                           AGGRESSOR2=aggressors[1], RESET=reset, CODES=codes, SAVE=" ".join(vectors),
-                          STOP=f"{LANE_STOP * 1e9:.4f}n")
+                          STOP=f"{timing.stop * 1e9:.4f}n")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     data = measure.read_wrdata(output)
-    check_end(data, LANE_STOP)
+    check_end(data, timing.stop)
     return sent, data, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
-def lane_figures(sent, data, launch, h1):
+def lane_figures(sent, data, timing, launch, h1):
     t = data["time"]
     high = float(np.median(data["v(vdd_rx)"]))
     half = high / 2
@@ -411,17 +442,17 @@ def lane_figures(sent, data, launch, h1):
     clk200 = measure.crossings(t, data["v(clk200)"], half)
     transitions = np.sort(np.concatenate([measure.crossings(t, data[name], half, rising)
                                           for name in DOUT for rising in (True, False)]))
-    delay = quiet_delay(clk200, transitions, 4 * PERIOD)
+    delay = quiet_delay(clk200, transitions[transitions >= timing.steady], WORD)
     received = measure.sample_bits(data, "v(clk200)", DOUT, half, delay)
-    skip = 8 * int(np.sum(clk200 + delay < VALID))
+    skip = 8 * int(np.sum(clk200 + delay < timing.valid))
     result = measure.compare(sent, received, skip=skip, period=PATTERN)
     figures["bit_errors"] = result["bit_errors"]
     figures["bits_compared"] = result["bits_compared"]
     figures["alignment_margin"] = result["second_best"]
 
-    steady = (t >= RESET_RELEASE)
+    steady = t >= timing.steady
     instants = np.sort(np.concatenate([measure.crossings(t, data[name], half) for name in ("v(clka)", "v(clkb)")]))
-    instants = instants[(instants >= RESET_RELEASE) & (instants <= LANE_STOP - UI)]
+    instants = instants[(instants >= timing.steady) & (instants <= timing.stop - UI)]
     slots = np.round((instants - START - launch) / UI).astype(int)
     offsets = instants - (START + slots * UI + launch)
     if np.any(slots < 1) or np.any(slots >= len(sent)):
@@ -440,9 +471,9 @@ def lane_figures(sent, data, launch, h1):
         enables += [rise, fall]
     figures["latch_gap_ps"] = latch_gap(*enables) * 1e12
 
-    periods = int((LANE_STOP - RESET_RELEASE) / PERIOD) - 1
-    stop = RESET_RELEASE + periods * PERIOD
-    total, each = measure.energy_pj_per_bit(data, SUPPLIES, RESET_RELEASE, stop, 2 * periods)
+    periods = int((timing.stop - timing.steady) / PERIOD) - 1
+    stop = timing.steady + periods * PERIOD
+    total, each = measure.energy_pj_per_bit(data, SUPPLIES, timing.steady, stop, 2 * periods)
     figures["energy_pj_per_bit"] = total
     for current, value in each.items():
         figures[f"energy_{current[2:-1]}_pj_per_bit"] = value
@@ -463,24 +494,21 @@ def main():
         header, netlist = folder / "header.spice", folder / "cells.spice"
         header.write_text(spice.header(args.corner))
         netlist.write_text(spice.netlist(CELLS))
-    bench = Bench(args.corner, folder, header, netlist)
+    bench = Bench(folder, header, netlist)
 
     try:
         shape = pulse(bench)
-        delays = {}
-
-        def delay(code):
-            delays[code] = clock_delay(bench, code)
-            return delays[code]
-
-        low, high = delay(0), delay((1 << DELAY_BITS) - 1)
-        target = choose_target(shape["launch"], low, high)
-        delay_code = nearest_code(lambda code: delays[code] if code in delays else delay(code), target)
+        top = (1 << DELAY_BITS) - 1
+        delays = {0: clock_delay(bench, 0, FIRST_REACH)}
+        delays[top] = clock_delay(bench, top, delays[0] + top * STEP_BOUND)
+        target = choose_target(shape["launch"], delays[0], delays[top])
+        delay_code = nearest_code(lambda code: clock_delay(bench, code, delays[top]), target, delays)
         table = dac_table(bench)
         h1_code = nearest_h1(table, shape["h1"])
         trims = trim_search(TrimRun(bench, h1_code))
-        sent, data, cpu = lane(bench, delay_code, h1_code, trims, shape["driver"])
-        figures = lane_figures(sent, data, shape["launch"], table[h1_code])
+        timing = Timing(delays[delay_code])
+        sent, data, cpu = lane(bench, timing, delay_code, h1_code, trims, shape["driver"])
+        figures = lane_figures(sent, data, timing, shape["launch"], table[h1_code])
     except (RuntimeError, ValueError, KeyError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1

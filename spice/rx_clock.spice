@@ -9,11 +9,11 @@ xpad_rxp rxp rxp_core vdd_receiver vss pad_esd
 xpad_rxn rxn rxn_core vdd_receiver vss pad_esd
 xterm_p rxp_core vss rx_term
 xterm_n rxn_core vss rx_term
-xreceiver rxp_core rxn_core cka ckb vdd_receiver vss rx_ckrx
+xreceiver rxp_core rxn_core spine_a spine_b vdd_receiver vss rx_ckrx
 
-* fifteen more lanes' delay-line inputs and the clock spine, as kit capacitance
-xspine_a cka vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 mf=1
-xspine_b ckb vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 mf=1
+* fifteen more lanes' delay-line inputs at 10 fF each and 150 fF of spine wire, as kit capacitance
+xspine_a spine_a vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 mf=1
+xspine_b spine_b vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 mf=1
 
-xdelay cka ckb code6 code5 code4 code3 code2 code1 code0 clka clkb clka_d clkb_d vdd_delay vss rx_dly
+xdelay spine_a spine_b code6 code5 code4 code3 code2 code1 code0 clka clkb clka_d clkb_d vdd_delay vss rx_dly
 .ends

@@ -72,6 +72,9 @@ vcode_high code_high 0 {vdd}
 vrst rst_source 0 pwl(@RESET@)
 rrst rst_source rst 1k
 
+* KLU runs the lane about 1.5 times faster than the default solver
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -46,6 +46,8 @@ xrx rx_core 0 0 0 0 cal force_en force_val rst
 vcode_high code_high 0 {vdd}
 @CODES@
 
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,6 +1,4 @@
 nepad-dfe-rx slicer decisions with the calibration switch closed
-.include $ROOT/spice/rx_lane.spice
-
 vdd_rx vdd_rx 0 {vdd}
 vddl_rx vddl_rx 0 {vddl}
 
@@ -8,29 +6,38 @@ vclka clka_source 0 pwl(@CLKA@)
 rclka clka_source clka 50
 vclkb clkb_source 0 pwl(@CLKB@)
 rclkb clkb_source clkb 50
-vclka_d clka_d_source 0 pwl(@CLKA_D@)
-rclka_d clka_d_source clka_d 50
-vclkb_d clkb_d_source 0 pwl(@CLKB_D@)
-rclkb_d clkb_d_source clkb_d 50
 
-xrx rx_core clka clkb clka_d clkb_d cal force_en force_val rst
-+ h1_code4 h1_code3 h1_code2 h1_code1 h1_code0
+xdac h1_code4 h1_code3 h1_code2 h1_code1 h1_code0 vth_hi vth_lo vref vdd_rx vddl_rx 0 rx_dac
+xwire_vth_hi vth_hi 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mf=1
+xwire_vth_lo vth_lo 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mf=1
+
+xslicer_a in vth_hi vth_lo clka cal
 + trim_hi_a5 trim_hi_a4 trim_hi_a3 trim_hi_a2 trim_hi_a1 trim_hi_a0
 + trim_lo_a5 trim_lo_a4 trim_lo_a3 trim_lo_a2 trim_lo_a1 trim_lo_a0
++ q_hi_a q_lo_a vdd_rx 0 rx_slicer_pair
+xslicer_b in vth_hi vth_lo clkb cal
 + trim_hi_b5 trim_hi_b4 trim_hi_b3 trim_hi_b2 trim_hi_b1 trim_hi_b0
 + trim_lo_b5 trim_lo_b4 trim_lo_b3 trim_lo_b2 trim_lo_b1 trim_lo_b0
-+ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 clk200 vdd_rx vddl_rx 0 rx_lane
-xpad_rx rx_pad rx_core vdd_rx 0 pad_esd
++ q_hi_b q_lo_b vdd_rx 0 rx_slicer_pair
+rin in 0 50
+
+* a selector input and its wire on each decision
+xload_q_hi_a q_hi_a 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mf=1
+xload_q_lo_a q_lo_a 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mf=1
+xload_q_hi_b q_hi_b 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mf=1
+xload_q_lo_b q_lo_b 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mf=1
 
 vcode_high code_high 0 {vdd}
 @CODES@
+
+.option klu
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clka) v(clkb) v(xrx.q_hi_a) v(xrx.q_lo_a) v(xrx.q_hi_b) v(xrx.q_lo_b)
+save v(clka) v(clkb) v(q_hi_a) v(q_lo_a) v(q_hi_b) v(q_lo_b)
 tran 1p @STOP@ 0 5p
-wrdata @OUTPUT@ v(clka) v(clkb) v(xrx.q_hi_a) v(xrx.q_lo_a) v(xrx.q_hi_b) v(xrx.q_lo_b)
+wrdata @OUTPUT@ v(clka) v(clkb) v(q_hi_a) v(q_lo_a) v(q_hi_b) v(q_lo_b)
 .endc
 .end

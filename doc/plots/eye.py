@@ -1,0 +1,45 @@
+# generates doc/plots/eye_tt.png from the tt lane run's waveforms (python3 -m bench.lane --corner tt first)
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from bench import lane, measure  # noqa: E402
+
+
+def main(corner="tt"):
+    data = measure.read_wrdata(ROOT / "build/run" / f"lane-{corner}" / "lane.dat")
+    t, v = data["time"], data["v(rx_core)"]
+    half = float(np.median(data["v(vdd_rx)"])) / 2
+    instants = np.sort(np.concatenate([measure.crossings(t, data[name], half) for name in ("v(clka)", "v(clkb)")]))
+    # as many sampling instants as bits compared, from the end of the run
+    instants = instants[instants <= t[-1] - lane.UI][-8 * lane.WORDS:]
+    if len(instants) < lane.PATTERN:
+        raise SystemExit(f"{len(instants)} sampling instants in the run, {lane.PATTERN} needed")
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    span = np.linspace(-lane.UI, lane.UI, 401)
+    for instant in instants:
+        axes.plot(span * 1e12, np.interp(instant + span, t, v) * 1e3, color="tab:blue", alpha=0.25, linewidth=0.8)
+    axes.axvline(0, color="black", linewidth=1, label="sampling instant")
+    for name, style in (("v(xrx.vth_hi)", "--"), ("v(xrx.vth_lo)", ":")):
+        level = float(np.mean(np.interp(instants, t, data[name]))) * 1e3
+        axes.axhline(level, color="tab:red", linestyle=style, linewidth=1, label=f"{name[6:-1]} {level:.0f} mV")
+    axes.set_xlabel("time from the slicer clock edge (ps)")
+    axes.set_ylabel("slicer input (mV)")
+    axes.set_title(f"slicer input at {corner}, {len(instants)} sampling instants")
+    axes.set_xlim(-lane.UI * 1e12, lane.UI * 1e12)
+    axes.legend(loc="upper right", fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/plots" / f"eye_{corner}.png")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])

@@ -1,0 +1,215 @@
+import numpy as np
+import pytest
+
+from bench import lane
+from bench.lane import PERIOD, START, UI
+
+
+def points(text):
+    values = text.split()
+    return [(float(time[:-1]) * 1e-12, level) for time, level in zip(values[::2], values[1::2])]
+
+
+def test_pwl_centres_each_edge_on_its_time():
+    assert points(lane.pwl([(1e-9, "{vdd}"), (2e-9, 0)], 0, edge=60e-12)) == [
+        (0.0, "0"), (0.97e-9, "0"), (1.03e-9, "{vdd}"), (1.97e-9, "{vdd}"), (2.03e-9, "0")]
+
+
+def test_pwl_skips_repeated_levels_and_refuses_overlap():
+    assert len(points(lane.pwl([(1e-9, 1), (1.5e-9, 1), (2e-9, 0)], 0))) == 5
+    with pytest.raises(ValueError):
+        lane.pwl([(1e-9, 1), (1.05e-9, 0)], 0, edge=60e-12)
+
+
+def test_gray_steps_one_bit_at_a_time():
+    assert [lane.gray(code) for code in range(5)] == [0, 1, 3, 2, 6]
+    assert lane.gray(63) ^ lane.gray(64) == 64
+    assert all(bin(lane.gray(code) ^ lane.gray(code + 1)).count("1") == 1 for code in range(127))
+
+
+def test_code_bits_msb_first_and_range():
+    assert lane.code_bits(5, 4) == [0, 1, 0, 1]
+    with pytest.raises(ValueError):
+        lane.code_bits(32, 5)
+    with pytest.raises(ValueError):
+        lane.code_bits(-1, 5)
+
+
+def test_code_lines_tie_each_pin_through_1k():
+    lines = lane.code_lines({"h1_code": (6, 3)}).splitlines()
+    assert lines == ["rh1_code2 code_high h1_code2 1k", "rh1_code1 code_high h1_code1 1k", "rh1_code0 0 h1_code0 1k"]
+
+
+def test_fill_refuses_a_missing_value():
+    assert lane.fill("a @X@ b", {"X": 3}) == "a 3 b"
+    with pytest.raises(ValueError):
+        lane.fill("a @X@ @Y@", {"X": 3})
+
+
+def test_clock_edges_skip_one_cycle():
+    edges = lane.clock_edges(4, skip=2)
+    assert len(edges) == 6
+    assert edges[0] == (START, 1) and edges[1] == (START + UI, 0)
+    assert edges[4] == (START + 3 * PERIOD, 1)
+
+
+def test_data_bit_is_held_one_ui_either_side_of_its_edge():
+    bits = [0, 1, 0, 0, 1]
+    even, odd = (points(text) for text in lane.data_sources(bits, high=1))
+    # bit 1 (odd) rises around edge 0 and is captured at edge 1
+    assert odd[1][0] == pytest.approx(START - lane.EDGE / 2)
+    # bit 4 (even) rises one UI before its capture edge 4
+    assert even[-1] == (pytest.approx(START + 3 * UI + lane.EDGE / 2), "1")
+    assert len(even) == 3 and len(odd) == 5
+
+
+def edge_list(delay, cycles=12, skip=5):
+    source = np.array([START + 2 * cycle * UI for cycle in range(cycles) if cycle != skip])
+    return source + delay, source
+
+
+@pytest.mark.parametrize("delay", [100e-12, 1.9e-9, 3.3e-9])
+def test_edge_delay_matches_edges_across_whole_periods(delay):
+    output, source = edge_list(delay)
+    # output edges delayed by more than a period still pair with their own source edges
+    assert lane.edge_delay(output[output > START + 2 * PERIOD], source[source > START + 2 * PERIOD]) == \
+        pytest.approx(delay)
+
+
+def test_edge_delay_ignores_a_stretch_while_the_code_loads():
+    output, source = edge_list(1.2e-9)
+    output = output.copy()
+    output[2:] += 1.1e-9
+    assert lane.edge_delay(output, source) == pytest.approx(2.3e-9)
+
+
+def test_edge_delay_needs_the_missing_cycle():
+    source = np.array([START + cycle * PERIOD for cycle in range(10)])
+    with pytest.raises(ValueError):
+        lane.edge_delay(source + 1e-10, source)
+
+
+def test_choose_target_keeps_whole_uis_and_prefers_the_middle():
+    target = lane.choose_target(300e-12, 500e-12, 2500e-12)
+    assert target == pytest.approx(300e-12 + 2 * UI)
+    assert lane.choose_target(300e-12, 100e-12, 700e-12) == pytest.approx(300e-12)
+    with pytest.raises(ValueError):
+        lane.choose_target(300e-12, 400e-12, 500e-12)
+
+
+def search(delay, target):
+    calls = []
+
+    def probe(code):
+        calls.append(code)
+        return delay(code)
+
+    known = {0: delay(0), 127: delay(127)}
+    return lane.nearest_code(probe, target, known), calls
+
+
+def test_nearest_code_interpolates_a_linear_delay():
+    def delay(code):
+        return 500e-12 + 12e-12 * code
+
+    assert search(delay, delay(70.4)) == (70, [70])
+    code, calls = search(delay, delay(70.6))
+    assert code == 71 and len(calls) <= 2
+    with pytest.raises(ValueError):
+        search(delay, 100e-12)
+
+
+def test_nearest_code_brackets_an_uneven_delay():
+    def delay(code):
+        return 500e-12 + 10e-12 * code + (300e-12 if code >= 64 else 0)
+
+    code, calls = search(delay, delay(63) + 4e-12)
+    assert code == 63
+    assert len(calls) <= 9
+
+
+def test_nearest_code_halves_when_interpolation_stalls():
+    def delay(code):
+        # flat, then a cliff above code 120
+        return 500e-12 + 1e-12 * code + (2e-9 if code > 120 else 0)
+
+    target = delay(121) + 3e-12
+    code, calls = search(delay, target)
+    step = (delay(127) - delay(0)) / 127
+    assert abs(delay(code) - target) <= step / 2
+    assert len(calls) <= 10
+
+
+def test_nearest_h1():
+    table = [(code - 0.5) * 2.82e-3 for code in range(32)]
+    assert lane.nearest_h1(table, 7.6e-3) == 3
+    assert lane.nearest_h1(table, -5e-3) == 0
+    assert lane.nearest_h1(table, 1.0) == 31
+
+
+def slicers(offsets, step=2e-3, raises=True):
+    """Decisions with the input at the threshold: 1 while the trimmed trip point is below it."""
+    def decide(codes):
+        return {name: int(offsets[name] + (1 if raises else -1) * (codes[name] - 32) * step < 0)
+                for name in lane.SLICERS}
+    return decide
+
+
+@pytest.mark.parametrize("raises", [True, False])
+def test_trim_search_finds_each_flip(raises):
+    offsets = {"hi_a": 6.1e-3, "lo_a": -3.1e-3, "hi_b": -20.1e-3, "lo_b": 0.9e-3}
+    codes = lane.trim_search(slicers(offsets, raises=raises))
+    for name, offset in offsets.items():
+        exact = 32 - (offset / 2e-3 if raises else -offset / 2e-3)
+        assert abs(codes[name] - exact) < 1, name
+
+
+@pytest.mark.parametrize("raises", [True, False])
+def test_trim_search_pins_an_offset_beyond_range_to_the_right_end(raises):
+    offsets = {"hi_a": 90e-3, "lo_a": -90e-3, "hi_b": 1e-3, "lo_b": -1e-3}
+    codes = lane.trim_search(slicers(offsets, raises=raises))
+    assert codes["hi_a"] == (0 if raises else 63)
+    assert codes["lo_a"] == (63 if raises else 0)
+
+
+def test_trim_search_fails_when_no_slicer_flips():
+    with pytest.raises(ValueError):
+        lane.trim_search(lambda codes: {name: 1 for name in lane.SLICERS})
+
+
+def test_quiet_delay_lands_between_transitions():
+    edges = np.arange(10) * 5e-9
+    transitions = np.concatenate([edges + 0.4e-9, edges + 0.45e-9])
+    assert lane.quiet_delay(edges, np.sort(transitions), 5e-9) == pytest.approx(2.925e-9)
+    transitions = edges[1:] - 0.3e-9
+    assert lane.quiet_delay(edges, transitions, 5e-9) == pytest.approx(2.2e-9)
+    with pytest.raises(ValueError):
+        lane.quiet_delay(edges, np.array([]), 5e-9)
+
+
+def pulses(first, width, count, period=1.25e-9):
+    rise = first + np.arange(count) * period
+    return rise, rise + width
+
+
+def test_latch_gap_takes_the_smaller_side():
+    rise_a, fall_a = pulses(0.08e-9, 0.545e-9, 5)
+    rise_b, fall_b = pulses(0.705e-9, 0.500e-9, 5)
+    assert lane.latch_gap(rise_a, fall_a, rise_b, fall_b) == pytest.approx(80e-12)
+    assert lane.latch_gap(rise_b, fall_b, rise_a, fall_a) == pytest.approx(80e-12)
+    rise_b, fall_b = pulses(0.705e-9, 0.670e-9, 5)
+    assert lane.latch_gap(rise_a, fall_a, rise_b, fall_b) == pytest.approx(-45e-12)
+    assert lane.latch_gap(rise_b, fall_b, rise_a, fall_a) == pytest.approx(-45e-12)
+
+
+def test_latch_gap_sees_overlap_in_one_pulse():
+    rise_a, fall_a = pulses(0.08e-9, 0.545e-9, 5)
+    rise_b, fall_b = pulses(0.705e-9, 0.500e-9, 5)
+    fall_a = fall_a.copy()
+    fall_a[3] += 0.1e-9
+    assert lane.latch_gap(rise_a, fall_a, rise_b, fall_b) == pytest.approx(-20e-12)
+
+
+def test_latch_gap_needs_pulses():
+    with pytest.raises(ValueError):
+        lane.latch_gap(np.array([]), np.array([]), np.array([1e-9]), np.array([1.5e-9]))
