@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A module clock taken from a lane's forwarded clock stops with that clock, and a delay-code jump can put a runt pulse into the divider.
      - high
      - The logic runs on the host's 100 MHz clock. rx_dly registers its code on its own input clock and the sequencer steps the code by one.
-     - rx_dly step bench (``benches/rx_dly_step.sp``); logic bench with the lane clock stopped (not yet run)
+     - rx_dly_step bench, row delay_code_step at ss; logic bench with the lane clock stopped (not yet run)
    * - F3
      - Without a table of offset against trim code the model's calibration converges on noise.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A 5-bit delay line can't give both the range at ff and 40 ps steps at ss.
      - medium
      - A wider code, see R1.
-     - rx_dly bench at every corner
+     - rx_dly bench, row delay_range
    * - F9
      - The successive approximation never measures trim code 0, so a slicer just inside and one far beyond the range look alike.
      - medium
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - An h1 range ending exactly at 0 mV fails on leakage of either sign, and a channel fitted to exactly 7 dB fails on fitting error.
      - medium
      - DAC code 0 gives h1 of minus half a step. The channel is fitted to 7.1 dB.
-     - h1_dac bench; channel bench
+     - rows h1_low and channel_loss
    * - F11
      - Decisions from before a code change reach the sequencer after it and corrupt a majority.
      - medium
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A 5-bit trim can't keep its step in range over supply.
      - medium
      - 6-bit offset-binary trim, step 1.5 to 3.0 mV at every corner.
-     - slicer bench (``benches/slicer.sp``); slicer_offset bench (not yet run)
+     - slicer bench at every corner; slicer_offset bench (not yet run)
    * - F13
      - A four-entry Gray FIFO from 200 MHz into 100 MHz drops words.
      - medium
@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A delay range of 1.5 UI at ff (940 ps) can cut every eye at the code ends: an eye of 0.7 UI needs 1 UI plus its width, so a good lane fails, or a wrong h1 that narrows the eye is picked.
      - high
      - rx_dly covers at least 2 UI (1250 ps) at ff with a 7-bit code, which keeps the steps at ss within 40 ps.
-     - rx_dly bench, range at ff and steps at ss
+     - rx_dly bench, row delay_range at ff; the steps at ss hold only up to code 64 in the first cut
    * - R2
      - With far end at ss and receiver at ff, threshold centring runs out of trim range on one side and centres 16 mV off.
      - high
@@ -96,9 +96,9 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A binary delay code crossing from the 100 MHz domain can be captured half-changed, so the delay jumps by half the range for a cycle.
      - high
      - The code arrives Gray-coded, passes a two-flop synchroniser on the delay line's own clock, and is decoded into the register that switches the loads.
-     - rx_dly step bench with a Gray step at an arbitrary phase
+     - rx_dly_step bench, row delay_code_step at ss
    * - R4
      - Supply and temperature drift after lock move the clock path, about 1 ns of CMOS delay, by about 100 ps against an eye of 94 ps each way.
      - high
      - The sequencer gets a tracking state that moves the delay code one step at a time on periodic PRBS bursts.
-     - model run trained at one supply and temperature end and run at the other (not yet run)
+     - clock_drift bench, which shows the case on the first-cut clock path; model run trained at one supply and temperature end and run at the other (not yet run)

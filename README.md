@@ -21,7 +21,35 @@ Each phase has two PMOS-input StrongARM slicers, one at Vref + h1 and one at Vre
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic, at the corner named, and was made by the run named beside it. `signoff run` is `signoff run signoff/lane.toml` as `make test` calls it, and `block NAME` is `make block BENCH=NAME CORNER=c`. The lane at tt compared LANE_BITS bits, which proves no low error rate. No figure comes from the model, which is not built.
+
+| figure | value | limit | run |
+|---|---|---|---|
+| PRBS7 bit errors, tt | LANE_ERRORS | 0 | signoff run |
+| energy, tt, clock driver and receiver divided by 16 | LANE_ENERGY pJ/bit | at most 20 | signoff run |
+| eye height at the slicer input, tt | LANE_EYE mV | | signoff run |
+| sampling time against the data pulse's peak, tt | LANE_OFFSET ps | | signoff run |
+| gap between one retiming latch closing and the other opening, tt | LANE_GAP ps | above 0 | signoff run |
+| CPU time of the whole-lane transient, tt | LANE_CPU s | | signoff run |
+| victim loss at 800 MHz | 7.10 dB | at least 7 | signoff run, tt |
+| pad and ESD capacitance at 800 MHz | 214 fF | at least 200 | signoff run, tt |
+| return loss, 50 to 800 MHz, tt / ss / ff | 29.1 / 21.4 / 22.0 dB | at least 12 | block rx_rl; signoff run |
+| h1 threshold at the lowest code, tt / ss / ff | -1.42 / -1.34 / -1.49 mV | at most 0 | block h1_dac; signoff run |
+| h1 threshold at the top code, tt / ss / ff | 86.3 / 82.0 / 90.6 mV | at least 80 | block h1_dac; signoff run |
+| largest h1 step, tt / ss / ff | 2.83 / 2.69 / 2.97 mV | at most 4 | block h1_dac; signoff run |
+| slicer offset at trim code 32, tt / ss / ff, no mismatch | 0.35 / 0.64 / -1.70 mV | | block slicer |
+| slicer trim step, tt / ss / ff | 2.14 / 1.67 / 2.58 mV | 1.5 to 3.0 | block slicer |
+| slicer trim range below and above code 32, ss | -56.8 / +47.3 mV | beyond 46 each way | block slicer |
+| slicer clock to settled q, 20 mV input, ss | 516 ps | | block slicer |
+| selector q to d, ss | 143 ps | | block rx_dfe_sel |
+| driver output impedance, tt / ss / ff | 49.1 / 57.7 / 41.5 ohm | 40 to 60 | block tx |
+| delay line range, ff | 1529 ps | at least 1250 | signoff sim rx_dly, ff |
+| delay line largest step, ss, codes 0 to 64 | 23.8 ps | at most 40 | block rx_dly, ss |
+| shortest clock pulse across a Gray code step, ss | 599.9 ps | at least 585 | signoff sim rx_dly_step, ss |
+| clock receiver skew between cka and ckb, ss | 2.6 ps | at most 15 | block rx_ckrx |
+| clock path drift, 1.89 V and 0 C to 1.71 V and 105 C, tt devices, code 64 | 521 ps | | block clock_drift |
+
+The first-cut delay line passes the clock at ss only up to about code 64, so the lane does not run at ss. The figures in the open-items list say what else is not met.
 
 ## Use
 
