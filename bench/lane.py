@@ -3,6 +3,7 @@ import math
 import os
 import re
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -44,6 +45,7 @@ TRIM_COUNTED = range(3, 8)
 LOAD_CYCLES = 5
 WORD = 4 * PERIOD
 WORDS = 16
+LANE_TIMEOUT = 4 * 3600
 SUPPLIES = [("v(vdd_tx)", "i(vdd_tx)", 1.0), ("v(vddl_tx)", "i(vddl_tx)", 1.0),
             ("v(vdd_ckdrv)", "i(vdd_ckdrv)", 1 / 16), ("v(vddl_ckdrv)", "i(vddl_ckdrv)", 1 / 16),
             ("v(vdd_ckrx)", "i(vdd_ckrx)", 1 / 16), ("v(vdd_dly)", "i(vdd_dly)", 1.0),
@@ -62,10 +64,10 @@ class Bench:
         self.header = Path(header)
         self.netlist = Path(netlist)
 
-    def run(self, template, name, **values):
+    def run(self, template, name, timeout=3600, **values):
         values["OUTPUT"] = f"{name}.dat"
         deck = spice.compose(self.header, self.netlist, fill((DECKS / f"{template}.sp").read_text(), values))
-        log = spice.run(deck, self.folder, name)
+        log = spice.run(deck, self.folder, name, timeout=timeout)
         return log, self.folder / f"{name}.dat"
 
 
@@ -424,9 +426,9 @@ def lane(bench, timing, delay_code, h1_code, trims, driver_delay):
                *DOUT, *ENABLES]
     vectors += [name for supply in SUPPLIES for name in supply[:2]]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    _, output = bench.run("lane", "lane", CK=ck, CKB=ckb, EVEN=even, ODD=odd, AGGRESSOR1=aggressors[0],
-                          AGGRESSOR2=aggressors[1], RESET=reset, CODES=codes, SAVE=" ".join(vectors),
-                          STOP=f"{timing.stop * 1e9:.4f}n")
+    _, output = bench.run("lane", "lane", timeout=LANE_TIMEOUT, CK=ck, CKB=ckb, EVEN=even, ODD=odd,
+                          AGGRESSOR1=aggressors[0], AGGRESSOR2=aggressors[1], RESET=reset, CODES=codes,
+                          SAVE=" ".join(vectors), STOP=f"{timing.stop * 1e9:.4f}n")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     data = measure.read_wrdata(output)
     check_end(data, timing.stop)
@@ -509,7 +511,7 @@ def main():
         timing = Timing(delays[delay_code])
         sent, data, cpu = lane(bench, timing, delay_code, h1_code, trims, shape["driver"])
         figures = lane_figures(sent, data, timing, shape["launch"], table[h1_code])
-    except (RuntimeError, ValueError, KeyError) as error:
+    except (RuntimeError, ValueError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
 

@@ -21,16 +21,16 @@ Each phase has two PMOS-input StrongARM slicers, one at Vref + h1 and one at Vre
 
 ## Results
 
-Every figure below is from the schematic, at the corner named, and was made by the run named beside it. `signoff run` is `signoff run signoff/lane.toml` as `make test` calls it, and `block NAME` is `make block BENCH=NAME CORNER=c`. The lane at tt compared LANE_BITS bits, which proves no low error rate. No figure comes from the model, which is not built.
+Every figure below is from the schematic, at the corner named, and was made by the run named beside it. `signoff run` is `signoff run signoff/lane.toml` as `make test` calls it, `signoff sim` is `signoff sim signoff/lane.toml BENCH --corner c`, and `block NAME` is `make block BENCH=NAME CORNER=c`. The lane at tt compared 128 bits, which proves no low error rate. No figure comes from the model, which is not built.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| PRBS7 bit errors, tt | LANE_ERRORS | 0 | signoff run |
-| energy, tt, clock driver and receiver divided by 16 | LANE_ENERGY pJ/bit | at most 20 | signoff run |
-| eye height at the slicer input, tt | LANE_EYE mV | | signoff run |
-| sampling time against the data pulse's peak, tt | LANE_OFFSET ps | | signoff run |
-| gap between one retiming latch closing and the other opening, tt | LANE_GAP ps | above 0 | signoff run |
-| CPU time of the whole-lane transient, tt | LANE_CPU s | | signoff run |
+| PRBS7 bit errors, tt | 0 | 0 | signoff run |
+| energy, tt, clock driver and receiver divided by 16 | 5.91 pJ/bit | at most 20 | signoff run |
+| eye height at the slicer input, tt | 152 mV | | signoff run |
+| sampling time against the data pulse's peak, tt | 7.0 ps | | signoff run |
+| gap between one retiming latch closing and the other opening, tt | 69.7 ps | above 0 | signoff run |
+| CPU time of the whole-lane transient, tt | 1797 s | | signoff run |
 | victim loss at 800 MHz | 7.10 dB | at least 7 | signoff run, tt |
 | pad and ESD capacitance at 800 MHz | 214 fF | at least 200 | signoff run, tt |
 | return loss, 50 to 800 MHz, tt / ss / ff | 29.1 / 21.4 / 22.0 dB | at least 12 | block rx_rl; signoff run |
@@ -49,7 +49,7 @@ Every figure below is from the schematic, at the corner named, and was made by t
 | clock receiver skew between cka and ckb, ss | 2.6 ps | at most 15 | block rx_ckrx |
 | clock path drift, 1.89 V and 0 C to 1.71 V and 105 C, tt devices, code 64 | 521 ps | | block clock_drift |
 
-The first-cut delay line passes the clock at ss only up to about code 64, so the lane does not run at ss. The figures in the open-items list say what else is not met.
+The same signoff run compared 128 bits at ff with no error. The first-cut delay line passes the clock at ss only up to about code 64, so the lane does not run at ss. Its eye at the slicer input at tt is in `doc/plots/eye_tt.png` and the channel's loss in `doc/plots/channel_loss.png`. The figures in the open-items list say what else is not met.
 
 ## Use
 
