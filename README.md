@@ -33,10 +33,10 @@ Every figure below is from the schematic, at the corner named, and was made by t
 | CPU time of the whole-lane transient, tt | 1797 s | | signoff run |
 | victim loss at 800 MHz | 7.10 dB | at least 7 | signoff run, tt |
 | pad and ESD capacitance at 800 MHz | 214 fF | at least 200 | signoff run, tt |
-| return loss, 50 to 800 MHz, tt / ss / ff | 29.1 / 21.4 / 22.0 dB | at least 12 | block rx_rl; signoff run |
-| h1 threshold at the lowest code, tt / ss / ff | -1.42 / -1.34 / -1.49 mV | at most 0 | block h1_dac; signoff run |
-| h1 threshold at the top code, tt / ss / ff | 86.3 / 82.0 / 90.6 mV | at least 80 | block h1_dac; signoff run |
-| largest h1 step, tt / ss / ff | 2.83 / 2.69 / 2.97 mV | at most 4 | block h1_dac; signoff run |
+| return loss, 50 to 800 MHz, tt / ss / ff | 29.2 / 21.4 / 22.0 dB | at least 12 | signoff run |
+| h1 threshold at the lowest code, tt / ss / ff | -1.42 / -1.34 / -1.49 mV | at most 0 | signoff run |
+| h1 threshold at the top code, tt / ss / ff | 86.3 / 82.0 / 90.6 mV | at least 80 | signoff run |
+| largest h1 step, tt / ss / ff | 2.83 / 2.69 / 2.97 mV | at most 4 | signoff run |
 | slicer offset at trim code 32, tt / ss / ff, no mismatch | 0.35 / 0.64 / -1.70 mV | | block slicer |
 | slicer trim step, tt / ss / ff | 2.14 / 1.67 / 2.58 mV | 1.5 to 3.0 | block slicer |
 | slicer trim range below and above code 32, ss | -56.8 / +47.3 mV | beyond 46 each way | block slicer |
@@ -49,7 +49,7 @@ Every figure below is from the schematic, at the corner named, and was made by t
 | clock receiver skew between cka and ckb, ss | 2.6 ps | at most 15 | block rx_ckrx |
 | clock path drift, 1.89 V and 0 C to 1.71 V and 105 C, tt devices, code 64 | 521 ps | | block clock_drift |
 
-The same signoff run compared 128 bits at ff with no error. The first-cut delay line passes the clock at ss only up to about code 64, so the lane does not run at ss. Its eye at the slicer input at tt is in `doc/plots/eye_tt.png` and the channel's loss in `doc/plots/channel_loss.png`. The figures in the open-items list say what else is not met.
+The same signoff run compared 128 bits at ff with no error. The first-cut delay line passes the clock at ss only up to about code 64, so the lane does not run at ss. The lane's eye at the slicer input at tt is in `doc/plots/eye_tt.png` and the channel's loss in `doc/plots/channel_loss.png`. The figures in the open-items list say what else is not met.
 
 ## Use
 
