@@ -1,6 +1,5 @@
 import argparse
 import sys
-from pathlib import Path
 
 from bench import spice
 
@@ -12,12 +11,7 @@ def main():
     parser.add_argument("--folder", help="run folder (default build/run/BENCH-CORNER)")
     args = parser.parse_args()
 
-    folder = Path(args.folder or spice.ROOT / "build/run" / f"{args.bench}-{args.corner}")
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = (spice.ROOT / "benches" / f"{args.bench}.sp").read_text()
-    (folder / "header.spice").write_text(spice.header(args.corner))
-    (folder / "cells.spice").write_text(spice.netlist(spice.cells_used(deck)))
-    log = spice.run(spice.compose(folder / "header.spice", folder / "cells.spice", deck), folder)
+    _, log = spice.run_bench(args.bench, args.corner, args.folder)
     for name, value in spice.figures(log).items():
         print(f"{name} = {value:g}")
 

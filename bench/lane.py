@@ -492,10 +492,7 @@ def main():
         header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
     else:
         folder = spice.ROOT / "build/run" / f"lane-{args.corner}"
-        folder.mkdir(parents=True, exist_ok=True)
-        header, netlist = folder / "header.spice", folder / "cells.spice"
-        header.write_text(spice.header(args.corner))
-        netlist.write_text(spice.netlist(CELLS))
+        header, netlist = spice.setup(folder, args.corner, CELLS)
     bench = Bench(folder, header, netlist)
 
     try:

@@ -44,6 +44,23 @@ def netlist(cells):
     return f".include {stdcells}\n" + "\n".join(text)
 
 
+def setup(folder, corner, cells):
+    """The corner's models and the cells in a run folder, as signoff gives them to a command bench."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header(corner))
+    (folder / "cells.spice").write_text(netlist(cells))
+    return folder / "header.spice", folder / "cells.spice"
+
+
+def run_bench(name, corner, folder=None):
+    """One deck of benches/ at one corner in its own run folder; returns the folder and the log."""
+    folder = Path(folder or ROOT / "build/run" / f"{name}-{corner}")
+    deck = (ROOT / "benches" / f"{name}.sp").read_text()
+    files = setup(folder, corner, cells_used(deck))
+    return folder, run(compose(*files, deck), folder)
+
+
 def cells_used(deck):
     """Netlisted leaf cells named in a deck or in the levels it includes."""
     text = deck

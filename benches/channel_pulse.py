@@ -93,12 +93,7 @@ def main():
     if args.folder:
         folder = Path(args.folder)
     else:
-        folder = spice.ROOT / "build/run" / f"channel_pulse-{args.corner}"
-        folder.mkdir(parents=True, exist_ok=True)
-        deck = (spice.ROOT / "benches/channel_pulse.sp").read_text()
-        (folder / "header.spice").write_text(spice.header(args.corner))
-        (folder / "cells.spice").write_text(spice.netlist(spice.cells_used(deck)))
-        spice.run(spice.compose(folder / "header.spice", folder / "cells.spice", deck), folder)
+        folder, _ = spice.run_bench("channel_pulse", args.corner)
 
     for name, value in figures(folder).items():
         print(f"{name} = {value:.4g}")

@@ -44,10 +44,7 @@ wrdata loss.txt db(2*v(victim_rx)) db(2*v(clock_rx))
 
 def main():
     folder = spice.ROOT / "build/run/channel_loss-tt"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(spice.header("tt"))
-    (folder / "cells.spice").write_text(spice.netlist([]))
-    spice.run(spice.compose(folder / "header.spice", folder / "cells.spice", DECK), folder)
+    spice.run(spice.compose(*spice.setup(folder, "tt", []), DECK), folder)
 
     data = np.loadtxt(folder / "loss.txt", skiprows=1, ndmin=2)
     if data.shape[1] != 3 or len(data) < 200 or not np.all(np.isfinite(data)):
