@@ -88,7 +88,11 @@ With the calibration switch off, force_en still set, force_val at 0 and h1 at co
 Sweep and pick
 ~~~~~~~~~~~~~~
 
-The delay code first walks to 0. The sweep then visits every delay code at each h1 code from 0 to 31, upward on even h1 codes and downward on odd ones, so the delay code moves one step at a time and stays at its end code while h1 steps. Errors are counted at every point over the words per point of CTRL, without waiting for lock. An error-free run of delay codes is a candidate when errors bound it on both sides, so a run touching code 0 or 127 is never one. The pick is the widest candidate, the earliest of equal width, and the h1 code where it was found. The delay is set to the run's centre, and the first failing codes either side are kept as the tracker's probes.
+The delay code first walks to 0. The sweep then visits every delay code at each h1 code from 0 to 31, upward on even h1 codes and downward on odd ones, so the delay code moves one step at a time and stays at its end code while h1 steps. Errors are counted at every point over the words per point of CTRL, without waiting for lock. An error-free run of delay codes is a candidate when errors bound it on both sides, so a run touching code 0 or 127 is never one.
+
+A candidate wider than the run that gave the best so far, both as the sweep saw them, is measured again before the sweep goes on. The delay code walks back to the failing code below the candidate, steps upward through the run to the failing code above it with ``VERIFY_WORDS`` words at each code, and walks back to where the sweep left off. A run of this second pass counts only when codes that fail in the same pass bound it on both sides. Its widest run, the earliest of equal width, becomes the best when it is wider than the best so far. Between two eyes the closed band can be a single delay code wide, and a short point there often reads clean, which joins two eyes into one run whose centre lies in the closed band. The longer window sees that code's errors and splits the run. A bounding code that reads clean in the longer window, such as code 0 below an eye that goes on past it, leaves the run beside it without a bound.
+
+The pick is the widest confirmed run, the earliest of equal width, and the h1 code where it was found. The delay is set to the run's centre, and the first failing codes either side are kept as the tracker's probes.
 
 Fine centring
 ~~~~~~~~~~~~~
@@ -119,6 +123,9 @@ Counts
      - words
    * - per calibration and ref majority (``CAL_WORDS``)
      - 8
+     - words
+   * - per code of a candidate's second pass (``VERIFY_WORDS``)
+     - 64
      - words
    * - per sweep and centring point, CTRL default
      - 4
@@ -213,4 +220,4 @@ With override set, the lane drives the override codes and the CTRL bits force_en
 Checks
 ------
 
-The logic bench (``python3 -m logic.bench``) closes each lane's loop in Verilator and runs the reset test in Icarus. Sixteen lanes train on the model, built from tables of the typical corner, each lane with its own noise and jitter. The other cases need eyes, offsets and drifts that the bench sets at will, so they close their loops around a behavioural lane with the model's interface (``logic.stub``). They are sixteen lanes trained (among them an eye across delay code 0, a start in the closed part of the eye and a mid level 40 mV below Vref), offsets just inside and 5 steps beyond the trim range, an idle line, a stuck-high line, the forwarded clock stopped and restarted, every lane on its own clock phase with no word lost, a lane whose clock path lengthens by 200 ps and whose mid level falls by 12 mV after training, and the code-change latency against the discard. A lane counts as trained when it is done and locked, its delay lies in the middle half of the error-free run of delay codes around it (at least 3 codes either side of the middle), and the Gray code it drives decodes to the code in CODES0. ``make train LANES=16`` trains the lanes on the model built at ``CORNER``.
+The logic bench (``python3 -m logic.bench``) closes each lane's loop in Verilator and runs the reset test in Icarus. Sixteen lanes train on the model, built from tables of the typical corner, each lane with its own noise and jitter. The other cases need eyes, offsets and drifts that the bench sets at will, so they close their loops around a behavioural lane with the model's interface (``logic.stub``). They are sixteen lanes trained (among them an eye across delay code 0, a start in the closed part of the eye, a mid level 40 mV below Vref and an eye split at its middle code by errors once in 100 bits), offsets just inside and 5 steps beyond the trim range, an idle line, a stuck-high line, the forwarded clock stopped and restarted, every lane on its own clock phase with no word lost, a lane whose clock path lengthens by 200 ps and whose mid level falls by 12 mV after training, and the code-change latency against the discard. A lane counts as trained when it is done and locked, its delay lies in the middle half of the error-free run of delay codes around it (at least 3 codes either side of the middle), and the Gray code it drives decodes to the code in CODES0. ``make train LANES=16`` trains the lanes on the model built at ``CORNER``.

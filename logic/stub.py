@@ -50,7 +50,8 @@ def _decide(bits, first, tau, jitter, noise, shape, mid, thresholds, trips, cal,
 class StubLane:
     """Gaussian pulse with two post-cursors, DFE thresholds, trimmed slicer offsets, noise and jitter.
 
-    Every level is in mV and every time in ps. A higher trim code raises a slicer's trip point.
+    Every level is in mV and every time in ps. A higher trim code raises a slicer's trip point. At the
+    delay code band_code every band_period-th data decision is wrong, which a short sweep point often misses.
     """
 
     def __init__(self, tables=None, seed=0, **settings):
@@ -68,6 +69,8 @@ class StubLane:
         self.delay_step = 15.0
         self.noise = 2.0
         self.jitter = 5.0
+        self.band_code = -1
+        self.band_period = 100
         for name, value in settings.items():
             if not hasattr(self, name):
                 raise AttributeError(f"stub lane has no setting {name}")
@@ -109,6 +112,9 @@ class StubLane:
         decisions = _decide(bits.astype(np.float64), HISTORY + shift, tau, self.jitter, noise, shape, self.mid,
                             np.array(self.thresholds(codes)), trips, bool(codes["cal"]), bool(codes["force_en"]),
                             bool(codes["force_val"]), self.previous, self.decisions % 2)
+        if codes["delay"] == self.band_code and not codes["cal"]:
+            wrong = (self.decisions + np.arange(count)) % self.band_period == 0
+            decisions[wrong] ^= 1
         self.previous = int(decisions[-1]) if count else self.previous
         self.decisions += count
         return decisions

@@ -85,9 +85,20 @@ async def train(dut):
 # cases of the logic bench
 
 TRACK_CYCLES = 8_000
+PAUSE_CYCLES = 2_000
 DRIFT_CYCLES = 24_000
 DRIFT_CLOCK_PS = 200.0
 DRIFT_MID_MV = -12.0
+BAND_CODE = 68
+PRBS_PERIOD = 127
+
+
+async def pause_tracking(harness, lanes, words, polarities=None):
+    """Tracking held at the centre codes, because a lane drives a probe's codes during a burst."""
+    for lane in lanes:
+        polarity = 0 if polarities is None else polarities[lane]
+        await harness.write(lane, CTRL, control_word(words, track=False, polarity=polarity))
+    await Timer(PAUSE_CYCLES * bench.HOST_PERIOD_PS, unit="ps")
 
 
 def codes_for(result):
@@ -97,7 +108,10 @@ def codes_for(result):
 
 
 def stream_errors(model, codes, bits=16384, seed=7):
-    """Decision errors of a copy of the lane at fixed codes, over a PRBS7 stream at the best bit lag."""
+    """Decision errors of a copy of the lane at fixed codes, over a PRBS7 stream at the best bit lag.
+
+    Every lag of one PRBS7 period is tried, because the model's latency grows with its pulse's reach.
+    """
     # tables stay shared, and only the lane's own state arrays are copied
     lane = copy.copy(model)
     for name, value in vars(model).items():
@@ -106,7 +120,7 @@ def stream_errors(model, codes, bits=16384, seed=7):
     lane.random = np.random.default_rng(seed)
     sent = Source().take(bits)
     decisions = lane.run(codes, sent)
-    return min(int(np.count_nonzero(decisions[lag:] != sent[:bits - lag])) for lag in range(16))
+    return min(int(np.count_nonzero(decisions[lag:] != sent[:bits - lag])) for lag in range(PRBS_PERIOD))
 
 
 def eye_run(model, codes):
@@ -142,13 +156,17 @@ def trained(result):
 
 @cocotb.test()
 async def lanes(dut):
-    """Sixteen lanes train, among them an eye across code 0, a start in the closed eye and a mid level
-    40 mV below Vref."""
+    """Sixteen lanes train, among them an eye across code 0, a start in the closed eye, a mid level
+    40 mV below Vref and an eye split by a band that short sweep points often read clean."""
     settings = config()
     models = stub_lanes(16, settings["seed"])
     models[1].clock_ps = -70.0
     models[2].clock_ps = -685.0
     models[3].mid = 59.0
+    # an eye of about 70 codes with its middle code wrong once in 100 bits
+    models[4].clock_ps = -600.0
+    models[4].delay_step = 8.0
+    models[4].band_code = BAND_CODE
     harness = Harness(dut, models)
     await harness.start()
     cocotb.start_soon(harness.drive())
@@ -156,6 +174,7 @@ async def lanes(dut):
         await harness.write(lane, CTRL, control_word(settings["words_per_point"], start=True))
     waited = await harness.wait_finished(range(16), TRAIN_LIMIT_CYCLES)
     await Timer(TRACK_CYCLES * bench.HOST_PERIOD_PS, unit="ps")
+    await pause_tracking(harness, range(16), settings["words_per_point"])
     results = [await lane_result(harness, lane) for lane in range(16)]
     harness.running = False
 
@@ -173,6 +192,8 @@ async def lanes(dut):
     checks["eye_across_code_0"] = results[1]["trained"] and results[1]["eye_run"][0] > 0
     checks["closed_start"] = results[2]["trained"]
     checks["mid_level_40mv"] = results[3]["trained"] and abs(results[3]["threshold_error_mv"]) < 5.0
+    split = results[4]
+    checks["split_eye"] = split["trained"] and not split["eye_run"][0] <= BAND_CODE <= split["eye_run"][1]
     save(report)
 
 
@@ -189,6 +210,7 @@ async def model(dut):
                                                      polarity=trim_polarity(models[lane])))
     waited = await harness.wait_finished(range(16), TRAIN_LIMIT_CYCLES)
     await Timer(TRACK_CYCLES * bench.HOST_PERIOD_PS, unit="ps")
+    await pause_tracking(harness, range(16), settings["words_per_point"], [trim_polarity(lane) for lane in models])
     results = [await lane_result(harness, lane) for lane in range(16)]
     harness.running = False
     for model_lane, result in zip(models, results):
@@ -249,6 +271,7 @@ async def faults(dut):
         drift_lane.mid = start_mid + DRIFT_MID_MV * tick / 100
 
     await harness.wait_finished(range(6), TRAIN_LIMIT_CYCLES)
+    await pause_tracking(harness, range(6), words)
     results = [await lane_result(harness, lane) for lane in range(6)]
     harness.running = False
     report["lanes"] = results
@@ -344,8 +367,9 @@ async def record_measurements(dut, lane, points):
         now = int(sequencer.measuring.value)
         if measuring and not now:
             offset = int(sequencer.offset.value)
-            points.append({"state": int(sequencer.state.value), "delay": int(sequencer.delay.value),
-                           "h1": int(sequencer.h1.value), "ref": int(sequencer.reference.value),
+            points.append({"state": int(sequencer.state.value), "step": int(sequencer.step.value),
+                           "delay": int(sequencer.delay.value), "h1": int(sequencer.h1.value),
+                           "ref": int(sequencer.reference.value),
                            "offset": offset - 256 if offset & 0x80 else offset,
                            "errors": int(sequencer.error_sum.value)})
         measuring = now
@@ -355,15 +379,18 @@ async def record_measurements(dut, lane, points):
 async def trace(dut):
     """One lane trained with the errors of every sweep point recorded."""
     settings = config()
-    models = model_lanes(settings["tables"], 1, settings["seed"])
+    # lane n of the model case, with its seed and its PRBS start
+    lane = settings.get("lane", 0)
+    models = model_lanes(settings["tables"], lane + 1, settings["seed"])
+    models[:lane] = [None] * lane
     harness = Harness(dut, models)
     await harness.start()
     cocotb.start_soon(harness.drive())
     points = []
-    cocotb.start_soon(record_measurements(dut, 0, points))
-    await harness.write(0, CTRL, control_word(settings["words_per_point"], start=True, track=False,
-                                              polarity=trim_polarity(models[0])))
-    await harness.wait_finished([0], TRAIN_LIMIT_CYCLES)
-    result = await lane_result(harness, 0)
+    cocotb.start_soon(record_measurements(dut, lane, points))
+    await harness.write(lane, CTRL, control_word(settings["words_per_point"], start=True, track=False,
+                                                 polarity=trim_polarity(models[lane])))
+    await harness.wait_finished([lane], TRAIN_LIMIT_CYCLES)
+    result = await lane_result(harness, lane)
     harness.running = False
     save({"lane": result, "points": points})

@@ -1,6 +1,7 @@
 module rx_sequencer #(
   parameter int DISCARD_WORDS = 16,
   parameter int CAL_WORDS = 8,
+  parameter int VERIFY_WORDS = 64,
   parameter int WATCHDOG_CYCLES = 256,
   parameter int LOCK_TIMEOUT_CYCLES = 4096,
   parameter int TRACK_PERIOD_WORDS = 512,
@@ -99,6 +100,12 @@ module rx_sequencer #(
   logic [4:0]        best_h1;
   logic              ascending;
 
+  // second pass over a candidate run
+  logic [6:0]        verify_high, resume_delay;
+  logic signed [7:0] verify_run_low, verify_best_low, candidate_low, best_raw_low;
+  logic [7:0]        verify_run_length, verify_best_length, candidate_length, best_raw_length;
+  logic              verify_bounded;
+
   // ref code search
   logic [7:0] best_distance, ones_total, ones_distance;
   logic [2:0] reference_pick;
@@ -138,8 +145,12 @@ module rx_sequencer #(
     end
   end
 
-  logic run_better;
+  logic run_better, raw_better, verify_run_better;
   assign run_better = run_length > best_length || (run_length == best_length && run_low < best_low);
+  // against the best's run as the sweep saw it, before its second pass
+  assign raw_better = run_length > best_raw_length || (run_length == best_raw_length && run_low < best_raw_low);
+  assign verify_run_better = verify_run_length > verify_best_length
+                             || (verify_run_length == verify_best_length && verify_run_low < verify_best_low);
 
   function automatic logic [5:0] saturate_trim(input logic [5:0] base, input logic signed [7:0] shift);
     logic signed [8:0] sum;
@@ -196,6 +207,17 @@ module rx_sequencer #(
       best_length <= '0;
       best_h1 <= '0;
       ascending <= 1'b1;
+      verify_high <= '0;
+      resume_delay <= '0;
+      verify_run_low <= '0;
+      verify_run_length <= '0;
+      verify_best_low <= '0;
+      verify_best_length <= '0;
+      candidate_low <= '0;
+      candidate_length <= '0;
+      best_raw_low <= '0;
+      best_raw_length <= '0;
+      verify_bounded <= 1'b0;
       best_distance <= '0;
       reference_pick <= 3'(REF_DEFAULT);
       delay_centre <= '0;
@@ -409,6 +431,8 @@ module rx_sequencer #(
                 run_length <= '0;
                 best_length <= '0;
                 best_low <= '0;
+                best_raw_length <= '0;
+                best_raw_low <= '0;
               end
               default: step <= '0;
             endcase
@@ -426,7 +450,7 @@ module rx_sequencer #(
                 end
               4'd1:
                 if (!measuring) begin
-                  step <= 4'd0;
+                  step <= 4'd2;
                   if (error_free) begin
                     run_length <= run_length + 8'd1;
                     if (run_length == '0) begin
@@ -439,17 +463,30 @@ module rx_sequencer #(
                   end else begin
                     run_length <= '0;
                     // a run that touches an end code may be part of a wider eye
-                    if (run_length != '0 && run_low != 8'sd0 && run_high != 8'sd127 && run_better) begin
-                      best_length <= run_length;
-                      best_low <= run_low;
-                      best_h1 <= h1;
+                    if (run_length != '0 && run_low != 8'sd0 && run_high != 8'sd127 && raw_better) begin
+                      // a closed band one code wide can read clean in a short point and join two eyes
+                      candidate_low <= run_low;
+                      candidate_length <= run_length;
+                      verify_high <= 7'(run_high + 8'sd1);
+                      resume_delay <= delay;
+                      walking <= 1'b1;
+                      walk_target <= 7'(run_low - 8'sd1);
+                      verify_bounded <= 1'b0;
+                      verify_run_length <= '0;
+                      verify_best_length <= '0;
+                      verify_best_low <= '0;
+                      step <= 4'd4;
                     end
                   end
+                end
+              4'd2:
+                if (!walking) begin
+                  step <= 4'd0;
                   if ((ascending && delay == 7'd127) || (!ascending && delay == 7'd0)) begin
                     run_length <= '0;
                     ascending <= !ascending;
                     if (h1 == 5'd31)
-                      step <= 4'd2;
+                      step <= 4'd3;
                     else
                       h1 <= h1 + 5'd1;
                   end else if (ascending)
@@ -457,7 +494,7 @@ module rx_sequencer #(
                   else
                     delay <= delay - 7'd1;
                 end
-              4'd2:
+              4'd3:
                 if (best_length == '0) begin
                   state <= FAIL;
                   fail <= 1'b1;
@@ -473,6 +510,50 @@ module rx_sequencer #(
                   state <= CENTRE;
                   step <= '0;
                 end
+
+              // the candidate and the failing codes either side again, upward, each over the longer window
+              4'd4:
+                if (!walking) begin
+                  measuring <= 1'b1;
+                  discard_left <= 5'(DISCARD_WORDS);
+                  words_left <= 9'(VERIFY_WORDS);
+                  error_sum <= '0;
+                  step <= 4'd5;
+                end
+              4'd5:
+                if (!measuring) begin
+                  step <= 4'd4;
+                  if (error_free) begin
+                    verify_run_length <= verify_run_length + 8'd1;
+                    if (verify_run_length == '0) verify_run_low <= 8'(delay);
+                  end else begin
+                    // only a run with a failing code of this pass below it counts
+                    verify_run_length <= '0;
+                    verify_bounded <= 1'b1;
+                    if (verify_run_length != '0 && verify_bounded && verify_run_better) begin
+                      verify_best_length <= verify_run_length;
+                      verify_best_low <= verify_run_low;
+                    end
+                  end
+                  // a run still open at the code above the candidate has no failing code above it
+                  if (delay == verify_high)
+                    step <= 4'd6;
+                  else
+                    delay <= delay + 7'd1;
+                end
+              4'd6: begin
+                if (verify_best_length > best_length
+                    || (verify_best_length == best_length && verify_best_length != '0 && verify_best_low < best_low)) begin
+                  best_length <= verify_best_length;
+                  best_low <= verify_best_low;
+                  best_h1 <= h1;
+                  best_raw_length <= candidate_length;
+                  best_raw_low <= candidate_low;
+                end
+                walking <= 1'b1;
+                walk_target <= resume_delay;
+                step <= 4'd2;
+              end
               default: step <= '0;
             endcase
 

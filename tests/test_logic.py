@@ -67,3 +67,14 @@ def test_train_refuses_a_missing_tables_file(tmp_path):
         train.train(tmp_path / "missing.npz", 1, tmp_path)
     with pytest.raises(ValueError):
         train.train(None, 17, tmp_path)
+
+
+def test_stub_band_code_errs_once_a_period():
+    codes = dict(CODES, delay=50)
+    sent = Source().take(1000)
+    plain = StubLane(seed=4, clock_ps=-600.0, delay_step=8.0).run(codes, sent)
+    banded = StubLane(seed=4, clock_ps=-600.0, delay_step=8.0, band_code=50).run(codes, sent)
+    assert np.array_equal(np.flatnonzero(plain != banded), np.arange(0, 1000, 100))
+    elsewhere = dict(codes, delay=51)
+    assert np.array_equal(StubLane(seed=4, band_code=50).run(elsewhere, sent),
+                          StubLane(seed=4).run(elsewhere, sent))

@@ -12,6 +12,7 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 SWEEP = 3
+VERIFY_STEP = 4
 sys.path.insert(0, str(HERE.parents[1]))
 from logic import train  # noqa: E402
 
@@ -28,7 +29,8 @@ def main():
     runner = train.build(folder)
     config = {"tables": arguments.tables, "lanes": 1, "words_per_point": train.WORDS_PER_POINT, "seed": 1}
     result = train.simulate(runner, folder, "trace", config)
-    points = [point for point in result["points"] if point["state"] == SWEEP]
+    # a candidate run measured again comes at steps from VERIFY_STEP on
+    points = [point for point in result["points"] if point["state"] == SWEEP and point["step"] < VERIFY_STEP]
     if len(points) != 128 * 32:
         raise RuntimeError(f"the sweep recorded {len(points)} points, not {128 * 32}")
 

@@ -31,6 +31,7 @@ xload_clkb_d clkb_d 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mf=1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save v(ck) v(ckb) v(clka) v(clkb) v(xclock.rxp_core) v(xclock.rxn_core)
 tran 2p @STOP@ 0 5p
 wrdata @OUTPUT@ v(ck) v(ckb) v(clka) v(clkb) v(xclock.rxp_core) v(xclock.rxn_core)

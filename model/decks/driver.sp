@@ -28,6 +28,7 @@ xterm_load load_far_core 0 rx_term
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save v(ck) v(tx_core)
 tran 1p @STOP@ 0 2p
 wrdata @OUTPUT@ v(ck) v(tx_core)

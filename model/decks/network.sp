@@ -24,6 +24,7 @@ vport5 agg2_rx_core 0 dc @BIAS@ ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 @SWEEP@
 .endc
 .end

@@ -44,6 +44,7 @@ vcode_high code_high 0 {vdd}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save v(clka) v(clkb) v(in) v(track_hi_a) v(track_lo_a) v(track_hi_b) v(track_lo_b) v(forward_hi_a) v(forward_lo_a) v(forward_hi_b) v(forward_lo_b)
 tran 2p @STOP@ 0 10p
 wrdata @OUTPUT@ v(clka) v(clkb) v(in) v(track_hi_a) v(track_lo_a) v(track_hi_b) v(track_lo_b) v(forward_hi_a) v(forward_lo_a) v(forward_hi_b) v(forward_lo_b)

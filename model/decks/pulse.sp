@@ -55,6 +55,7 @@ vcode_high code_high 0 {vdd}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save v(ck) v(tx_core) v(rx_core)
 tran 1p @STOP@ 0 5p
 wrdata @OUTPUT@ v(ck) v(tx_core) v(rx_core)

@@ -28,6 +28,7 @@ iterm 0 term dc {@MID@/50} ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 ac lin @POINTS@ @FIRST@ @LAST@
 wrdata @OUTPUT@ v(in) v(term)
 .endc

@@ -19,6 +19,7 @@ iload 0 load dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 op
 echo "driver_low = $&v(low)"
 echo "driver_high = $&v(high)"

@@ -49,6 +49,7 @@ vcode_high code_high 0 {vdd}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save v(clka) v(clkb) v(in) v(vth_hi_a) v(vth_lo_a) v(vth_hi_b) v(vth_lo_b) v(q_hi_a) v(q_lo_a) v(q_hi_b) v(q_lo_b) v(d_a) v(d_b)
 tran 2p @STOP@ 0 10p
 wrdata @OUTPUT@ v(clka) v(clkb) v(in) v(vth_hi_a) v(vth_lo_a) v(vth_hi_b) v(vth_lo_b) v(q_hi_a) v(q_lo_a) v(q_hi_b) v(q_lo_b) v(d_a) v(d_b)

@@ -58,6 +58,7 @@ reset
 
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save v(in) v(vth_hi) v(vth_lo) v(clka) v(clkb) v(q_hi_a) v(q_lo_a) v(q_hi_b) v(q_lo_b)
 tran 1p @STOP@ 0 5p
 wrdata @OUTPUT@ v(in) v(vth_hi) v(vth_lo) v(clka) v(clkb) v(q_hi_a) v(q_lo_a) v(q_hi_b) v(q_lo_b)

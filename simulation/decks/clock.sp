@@ -31,6 +31,7 @@ vcode_high code_high 0 {vdd}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save v(ck) v(clka) v(clkb)
 tran 1p @STOP@ 0 5p
 wrdata @OUTPUT@ v(ck) v(clka) v(clkb)

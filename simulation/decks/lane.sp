@@ -79,6 +79,7 @@ rrst rst_source rst 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save @SAVE@
 tran 1p @STOP@ 0 5p
 wrdata @OUTPUT@ @SAVE@

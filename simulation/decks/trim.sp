@@ -36,6 +36,7 @@ vcode_high code_high 0 {vdd}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save v(clka) v(clkb) v(q_hi_a) v(q_lo_a) v(q_hi_b) v(q_lo_b)
 tran 1p @STOP@ 0 5p
 wrdata @OUTPUT@ v(clka) v(clkb) v(q_hi_a) v(q_lo_a) v(q_hi_b) v(q_lo_b)

@@ -22,4 +22,18 @@ The far end, the demux and the receiver's return loss were run at all four cross
 | rx_demux | bit errors in 64 bits | 0 | 0 | 0 | 0 |
 | rx_rl | lowest return loss, 50 to 800 MHz (dB) | 23.0 | 23.8 | 23.3 | 22.7 |
 
-The channel, rx_dac, rx_ckrx, rx_dly, rx_slicer_pair and rx_dfe_sel were rebuilt after these runs and have not been run at the crossings yet. They stand in `signoff/pending`.
+The channel and rx_dac were run at the four crossings after they were rebuilt, on the schematic. Both work there. The channel rows channel_loss and pad_cap hold at tt only, because the trace and the pad have no process corner, so the crossings show how far the copper's temperature and the passives move them.
+
+| bench | figure | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
+|---|---|---|---|---|---|
+| channel | loss at 800 MHz (dB) | 6.55 | 8.58 | 8.58 | 6.55 |
+| channel | pad and ESD capacitance (fF) | 242.6 | 187.4 | 202.8 | 227.7 |
+| channel | impedance (ohm) | 55.1 | 55.2 | 55.2 | 55.1 |
+| h1_dac | h1 at code 31 (mV) | 82.0 | 82.0 | 81.9 | 90.9 |
+| h1_dac | largest h1 step (mV) | 2.69 | 2.69 | 2.68 | 2.98 |
+| h1_dac | Vref at the default ref_code (mV) | 94.2 | 94.1 | 94.0 | 104.3 |
+| h1_dac | largest ref_code step (mV) | 12.2 | 12.2 | 12.2 | 13.5 |
+
+The h1 rows h1_low, h1_high, h1_step and h1_monotonic are met at all four, and ref_code moves Vref monotonically at each.
+
+rx_ckrx, rx_dly, rx_slicer_pair and rx_dfe_sel have not been run at the crossings since they were rebuilt. They stand in `signoff/pending`.
