@@ -42,6 +42,7 @@ Each line ends in a 2 um and a 6 um inverter with cross pairs, driving clka and 
 | benches/rx_dly_step.sp | the Gray step between codes 63 and 64 while the clocks run |
 | benches/clock_spacing.sp | clock driver, clock legs, rx_ckrx and rx_dly at the top code, spacing and latch gap |
 | benches/clock_fixed_delay.sp | the same path at code 0, receiver pads to clka |
+| benches/clock_receiver.sp | clock driver, clock legs and rx_ckrx with the spine's load, spacing at the spine |
 
 ## Results
 
@@ -68,4 +69,20 @@ Schematic, from the runs named. A held code is loaded before the clocks stop and
 | range, held codes | tt | 2038 ps | rx_dly |
 | devices | | 762 MOSFETs and 311 MIM capacitors, no standard cells | |
 
-Three figures miss the design review's targets. The pads to clka delay is above 1.0 ns at tt, because the 24 stages needed to pass the clock at ss carry about 45 ps each at code 0. Under mismatch at ss and code 127 the line alone spaces the clocks up to 650.9 ps against 640 ps, and through the whole clock path the spacing leaves 625 +- 15 ps by far in both samples, while the latch gap stays positive. The cause of the whole path's spread is not found yet.
+Three figures miss the design review's targets. Through the whole clock path the spacing leaves 625 +- 15 ps under mismatch. The receiver's two single-ended decisions set most of it at tt (design note "Clock receiver duty under mismatch"), and at ss the line multiplies any duty error at its input about six times (design note "Delay line gain on a duty error at ss"), so the line alone also reaches 650.9 ps there. The line's own mismatch matters at tt as well. With the receiver's spacing held within 2.4 ps of 625 ps by the duty loop and larger pair of that note, one of three samples at tt still read 606.9 and 643.3 ps at clka and clkb (`benches/clock_spacing.sp` with the spine's edges added, schematic). The pads to clka delay is above 1.0 ns at tt, for the reason below.
+
+## Fixed delay
+
+At code 0 the line costs about 45 ps a stage at tt, mostly the stage's own drain and gate load, the off switches, the wire and the cross pair, which all scale with the stage. With the receiver's 413 ps, 1.0 ns from the pads leaves the line about 590 ps, or some 12 stages. The line's range at ss (2878 ps) on 12 stages is about 240 ps a stage against a 625 ps half period, twice what the 24 stages carry while they already multiply a duty error at ss. A stronger stage does not help, because the loaded time constant of a stage is set by its share of the range once the units are enlarged to keep the range at ff.
+
+| attempt | range at ff | code 0 at ff, cka_in to clka | top code at ss |
+|---|---|---|---|
+| 24 stages of 2/5 um, 2.1 um units, as built | 1345 ps | 1018 ps | passes, duty gain 6.0 |
+| 24 stages of 3/5 um, 2.1 um units | 1096 ps | 990 ps | duty gain 2.3 |
+| 24 stages of 2/7 um, 2.1 um units | 1114 ps | 1045 ps | duty gain 2.3 |
+| 24 stages of 3/7 um, 2.3 um units | 1040 ps | | |
+| 24 stages of 3/7 um, 2.5 um units | 1210 ps | 979 ps | |
+| 24 stages of 3/7 um, 2.65 um units | | | loses a clock 30 ps short of half high |
+| 16 stages of 3/7.5 um, 2.6 um units | 1347 ps | 729 ps | passes at an exact duty, loses a clock 30 ps short of half high |
+
+The ranges and code 0 delays come from `benches/rx_dly_spacing.sp` at ff (three mismatch samples that agree within 6 ps, the sixteen-stage line without mismatch) and the ss column from rx_dly alone at the top code without mismatch, driven by 50 ohm sources at 625 ps and 595 ps high time, all schematic. Sixteen stages hold the range and pass an exact clock at ss, but a duty error that the receiver's mismatch easily makes stops the clock. Their code 0 delay at tt, scaled from ff by the 24-stage line's ratio and not run, is about 930 ps, so with the receiver the pads to clka delay would still be about 1.35 ns. A line that folds its range modulo the period by swapping clka and clkb would need only half the range, but its swap point moves with the 2.1 times ratio between the ss and ff ranges, so the code would not stay monotonic. No structure tried here reaches 1.0 ns at tt and passes the clock at ss.
