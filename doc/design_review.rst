@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The model had no clock path, and the channel alone moves the clock about 0.74 UI ahead of the data peak.
      - high
      - The model reads launch time and clock path per delay code. Each clock leg has its own 50 ohm termination.
-     - lane bench prints ``sample_offset_ps`` at the decision instant beside the model's sampling time
+     - the row sampling_agreement holds the lane's decision instant within 0.1 UI of the model's at the trained codes at tt, ss and ff (``sim lane``)
    * - F5
      - Waiting for checker lock at an unsearched delay code can time out before any sweep.
      - high
@@ -106,7 +106,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - rx_dly delayed clka and clkb in two separate chains, which drifted 594 to 662 ps apart under mismatch and let both retiming latches open together in one sample of six.
      - high
      - The two lines are cross-coupled by an inverter pair at every node, so both clocks cross together.
-     - clock_spacing and rx_dly_spacing benches with mismatch samples, rows clock_spacing_low, clock_spacing_high, latch_gap, delay_spacing_low and delay_spacing_high
+     - clock_spacing, rx_dly_spacing and clock_receiver benches with mismatch samples, rows clock_spacing_low, clock_spacing_high, latch_gap, delay_spacing_low, delay_spacing_high, receiver_spacing_low and receiver_spacing_high; the receiver's spine spacing still leaves 625 +- 15 ps under mismatch (design note "Clock receiver duty under mismatch")
    * - G2
      - The other phase's reset charge reaches the shared input during this phase's aperture, so calibration, which ties the inputs to their own thresholds, never sees the offset that the lane sees.
      - high

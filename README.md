@@ -25,20 +25,21 @@ Training runs in the logic around the model. The sequencer calibrates the four s
 
 ## Results
 
-Each figure names its source (schematic or model), its corner and the run that made it. `sim BENCH` is `signoff sim signoff/lane.toml BENCH --corner c`, `block BENCH` is `make block BENCH=BENCH CORNER=c`, `signoff run` is a clean-clone run of `make test` that was stopped once its lane benches had failed in the clock table (see the design note "Clock table from one transient"), and `lane` is `python3 -m simulation.lane --corner c`, with `--own-codes` where the bench chose the codes from its own block runs rather than from training. Model figures are estimates that assume 2 mV rms noise at the slicer input and 5 ps rms clock jitter. A lane run compares about 130 bits, which proves no low error rate.
+Each figure names its source (schematic or model), its corner and the run that made it. `sim BENCH` is `signoff sim signoff/lane.toml BENCH --corner c`, `block BENCH` is `make block BENCH=BENCH CORNER=c`, `signoff run` is a clean-clone run of `make test` that was stopped once its lane benches had failed in the clock table (see the design note "Clock table from one transient"), and `sim lane` trains the codes with the logic on the model before its transient. Model figures are estimates that assume 2 mV rms noise at the slicer input and 5 ps rms clock jitter. A lane run compares about 130 bits, which proves no low error rate.
 
 | figure | tt | ss | ff | limit | source and run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, bits compared | 0 in 136 | 0 in 128 | 0 in 136 | 0 in at least 127 | schematic, lane --own-codes |
-| PRBS7 bit errors at trained codes, bits compared | 0 in 136 | | | 0 | schematic, lane on the model's tables of one earlier tt run |
-| eye height at the slicer input, decision instant | 130.5 mV | 111.9 mV | 136.1 mV | | schematic, lane --own-codes |
-| energy per bit, clock driver and receiver divided by 16 | 9.11 pJ | 9.82 pJ | 10.34 pJ | at most 20 at tt | schematic, lane --own-codes |
-| CPU time of the whole-lane transient | 1405 s | 1291 s | 1290 s | | lane --own-codes |
-| eye width at an estimated 1e-12 | 0.810 UI | 0.855 UI | | at least 0.30 | model, make ber TARGET=1e-12 CORNER=c |
-| eye width at an estimated 1e-15 | 0.780 UI | 0.839 UI | | at least 0.40 (stretch) | model, make ber |
-| composed pulse against the whole pulse deck | 0.91 % | 0.38 % | | at most 2 | model, make ber |
-| training on the model ends done | yes | no, lock time-out | no tables | | model and logic, make ber |
-| CPU time of the model's table runs | 1649 s | 1412 s | | at most 300 | model, make ber |
+| PRBS7 bit errors at the codes trained on the model, bits compared | 0 in 136 | 0 in 128 | 0 in 136 | 0 in at least 127 | schematic, sim lane |
+| codes trained on the model, delay, h1, ref | 32, 12, 3 | 26, 9, 3 | 82, 4, 3 | | model and logic, sim lane |
+| eye height at the slicer input, decision instant, trained codes | 69.0 mV | 68.5 mV | 118.7 mV | | schematic, sim lane |
+| the model's eye height against the transistors' | 0.66 % | 1.39 % | 0.08 % | at most 20 | model and schematic, sim lane |
+| decision instant, transistors less the model, against the pulse's peak | 23.1 ps | 22.8 ps | 15.9 ps | within 62.5 | model and schematic, sim lane |
+| energy per bit, clock driver and receiver divided by 16 | 7.73 pJ | 7.09 pJ | 10.02 pJ | at most 20 at tt | schematic, sim lane |
+| CPU time of the whole-lane transient | 1415 s | 1414 s | 1353 s | | sim lane |
+| eye width at an estimated 1e-12, trained codes | 0.851 UI | 0.837 UI | 0.864 UI | at least 0.30 | model, sim lane |
+| eye width at an estimated 1e-15, trained codes | 0.833 UI | 0.821 UI | 0.849 UI | at least 0.40 (stretch) | model, sim lane |
+| composed pulse against the whole pulse deck | 0.97 % | 0.44 % | 1.64 % | at most 2 | model, sim lane |
+| CPU time of the model's table runs | 1801 s | 1598 s | 1927 s | at most 300 | model, sim lane |
 | victim loss at 800 MHz | 7.10 dB | 8.58 dB | 6.55 dB | at least 7 at tt | schematic, sim channel |
 | line impedance, delay | 55.2 ohm, 6.55 ps/mm | 55.2 ohm, 6.55 ps/mm | 55.1 ohm, 6.55 ps/mm | 45 to 65 ohm, 5.8 to 7 ps/mm | schematic, sim channel |
 | pad and ESD capacitance | 214 fF | 246 fF | 184 fF | at least 200 at tt | schematic, sim channel |
@@ -55,11 +56,12 @@ Each figure names its source (schematic or model), its corner and the run that m
 | largest delay step over 128 codes, codes that lose the clock | | 31.8 ps, 0 | | at most 40 ps, 0 | schematic, sim rx_dly_codes |
 | shortest clock pulse across a Gray code step | | 588.8 ps | | at least 585 | schematic, block rx_dly_step |
 | clka to clkb, 3 mismatch samples, rx_dly alone | 624.2 to 637.9 ps | | | 610 to 640 | schematic, sim rx_dly_spacing |
+| cka to ckb at the clock spine, 3 mismatch samples | 596.6 to 653.5 ps | | | 610 to 640 | schematic, sim clock_receiver |
 | clka to clkb, 3 mismatch samples, whole clock path | 599.0 to 651.0 ps | | | 610 to 640 | schematic, sim clock_spacing |
 | receiver pads to clka at code 0 | 1716 ps | | | at most 1000 | schematic, sim clock_fixed_delay |
 | clock path drift, 1.89 V and 0 C to 1.71 V and 105 C, code 64 | 427 ps | | | | schematic, block clock_drift |
 | return loss, 50 to 800 MHz | 29.2 dB | 21.4 dB | 22.0 dB | at least 12 | schematic, signoff run of the first lane (termination and pads unchanged) |
-| logic bench failures, cases, lanes trained, unknowns after reset | 1, 13, 11, 0 | | | 0, at least 4, 16, 0 | logic bench on the tt tables of make ber |
+| logic bench failures, cases, lanes trained, unknowns after reset | 0, 14, 16, 0 | | | 0, at least 4, 16, 0 | model and logic, sim logic |
 
 `doc/plots/eye_tt.png` shows the lane's eye at tt, `doc/plots/channel_loss.png` the channel's loss and `doc/plots/training_trace.png` one lane's training. The crossed corners of `benches/crossed_corners.toml` are described in the design notes.
 
