@@ -3,8 +3,13 @@
 import argparse
 import json
 import os
+import resource
 import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 import cocotb_tools.runner
 from cocotb_tools.runner import get_runner
@@ -34,7 +39,7 @@ def reset_test(folder):
     return json.loads(result_path.read_text())
 
 
-def model_tables(folder):
+def model_tables(folder, decks=2):
     """The model's tables at the typical corner, from the models and cells signoff gives or the project's own."""
     from model import tables
     from simulation import lane, spice
@@ -45,41 +50,110 @@ def model_tables(folder):
     else:
         header, netlist = spice.setup(folder, "tt", lane.CELLS)
     path = folder / "tables.npz"
-    tables.build("tt", folder, header, netlist).save(path)
+    tables.build("tt", folder, header, netlist, decks=decks).save(path)
     return path
+
+
+# the drift case's lane has typical devices at the supply and temperature of these corners
+DRIFT_DEVICES = "tt"
+DRIFT_ENDS = {"cold": "ff", "hot": "ss"}
+# tables built at once, each one deck at a time, as its clock deck takes most of a build
+TABLE_BUILDS = 3
+# clock path code at which the drift in clock delay is printed
+DRIFT_CODE = 64
+
+
+def drift_tables(folder, end, decks=2):
+    """The model's tables with typical devices at one end of the drift case, built in folder."""
+    from model import tables
+    from simulation import lane, spice
+
+    supply = spice.corner(DRIFT_ENDS[end])
+    folder = Path(folder) / f"tables-{end}"
+    header, netlist = spice.setup_at(folder, DRIFT_DEVICES, lane.CELLS, supply["vdd"], supply["temp"])
+    if os.environ.get("SIGNOFF_NETLIST"):
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    path = folder / "tables.npz"
+    name = f"{DRIFT_DEVICES} at {supply['vdd']} V {supply['temp']} C"
+    tables.build(name, folder, header, netlist, decks=decks).save(path)
+    return path
+
+
+def all_tables(folder, given):
+    """Paths of the typical, cold and hot tables, each built in folder unless given."""
+    jobs = {"tt": (model_tables, folder, 1), "cold": (drift_tables, folder, "cold", 1),
+            "hot": (drift_tables, folder, "hot", 1)}
+    paths = {name: Path(path).resolve() for name, path in given.items() if path}
+    missing = [name for name in jobs if name not in paths]
+    if missing:
+        with ProcessPoolExecutor(max_workers=min(TABLE_BUILDS, len(missing))) as pool:
+            running = {name: pool.submit(*jobs[name]) for name in missing}
+            paths.update({name: job.result() for name, job in running.items()})
+    return paths
+
+
+def drift_figures(cold_path, hot_path, drift):
+    """The model's estimates on the hot tables at the tracked and the trained codes."""
+    from model import figures, link, tables
+
+    cold, hot = tables.load(cold_path), tables.load(hot_path)
+    values = {}
+    for name in ("tracked", "untracked"):
+        codes = drift["tracked_codes" if name == "tracked" else "trained_codes"]
+        for figure, value in figures.estimate_at_codes(hot, codes).items():
+            values[f"drift_{name}_{figure}"] = value
+    values["drift_clock_ps"] = float(np.mean(hot.clock_delay[:, DRIFT_CODE] - cold.clock_delay[:, DRIFT_CODE])) * 1e12
+    values["drift_launch_ps"] = (link.compose(hot).launch - link.compose(cold).launch) * 1e12
+    values["drift_target"] = figures.TARGET
+    return values
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/run/logic/bench"))
     parser.add_argument("--tables", help="the model's tables; built at the typical corner without it")
+    parser.add_argument("--cold", help="the drift case's cold-high tables; built without it")
+    parser.add_argument("--hot", help="the drift case's hot-low tables; built without it")
     parser.add_argument("--words", type=int, default=train.WORDS_PER_POINT, help="words per sweep point")
     parser.add_argument("--seed", type=int, default=1)
     arguments = parser.parse_args()
+    started = time.monotonic()
     folder = Path(arguments.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    tables_path = Path(arguments.tables).resolve() if arguments.tables else model_tables(folder)
+    paths = all_tables(folder, {"tt": arguments.tables, "cold": arguments.cold, "hot": arguments.hot})
     runner = train.build(folder)
-    config = {"words_per_point": arguments.words, "seed": arguments.seed, "tables": str(tables_path)}
-    runs = {name: train.simulate(runner, folder, name, config) for name in ("fifo", "lanes", "faults", "model")}
+    config = {"words_per_point": arguments.words, "seed": arguments.seed, "tables": str(paths["tt"]),
+              "cold": str(paths["cold"]), "hot": str(paths["hot"])}
+    runs = {name: train.simulate(runner, folder, name, config) for name in ("fifo", "lanes", "faults", "model", "drift")}
     reset = reset_test(folder)
 
+    drift = runs["drift"]["drift"]
+    estimates = drift_figures(paths["cold"], paths["hot"], drift)
     checks = {}
     for run in runs.values():
         checks.update(run["checks"])
     latency = runs["fifo"]["latency_words"]
     checks["latency_below_discard"] = latency is not None and latency < train.DISCARD_WORDS
+    checks["drift_tracked"] = bool(drift["lane_trained"] and drift["tracked_errors"] == 0
+                                   and estimates["drift_tracked_ber_upper"] <= estimates["drift_target"])
     for name, passed in checks.items():
         print(f"case_{name} = {int(bool(passed))}")
     for run in ("model", "lanes"):
         for lane, result in enumerate(runs[run]["lanes"]):
             codes = " ".join(f"{name}={result[name]}" for name in train.CODE_NAMES[:7])
             print(f"# {run} lane {lane}: {codes} offset={result['offset']} trained={int(result['trained'])}")
-    drift = runs["faults"]["drift"]
+    for name in ("trained", "tracked"):
+        codes = drift[f"{name}_codes"]
+        print(f"# drift {name}: " + " ".join(f"{code}={codes[code]}" for code in train.CODE_NAMES[:7]))
+    print(f"drift_lane_trained = {int(drift['lane_trained'])}")
     print(f"drift_tracked_errors = {drift['tracked_errors']}")
     print(f"drift_untracked_errors = {drift['untracked_errors']}")
     print(f"drift_delay_steps = {drift['tracked_delay'] - drift['trained_delay']}")
+    for name, value in estimates.items():
+        print(f"{name} = {value:.6g}")
+    for name in ("tracked_timing_ps", "tracked_threshold_mv", "untracked_timing_ps", "untracked_threshold_mv"):
+        print(f"drift_{name} = {drift[name]:.4g}")
     print(f"latency_words = {latency if latency is not None else -1}")
     print(f"discard_words = {train.DISCARD_WORDS}")
     print(f"training_host_cycles = {runs['lanes']['host_cycles'] or -1}")
@@ -88,6 +162,10 @@ def main():
     print(f"lanes_trained = {runs['model']['lanes_trained']}")
     print(f"cases = {len(checks)}")
     print(f"failures = {sum(not passed for passed in checks.values())}")
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"cpu_seconds = {cpu:.0f}")
+    print(f"wall_seconds = {time.monotonic() - started:.0f}")
     return 0
 
 

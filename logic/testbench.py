@@ -86,9 +86,11 @@ async def train(dut):
 
 TRACK_CYCLES = 8_000
 PAUSE_CYCLES = 2_000
-DRIFT_CYCLES = 24_000
-DRIFT_CLOCK_PS = 200.0
-DRIFT_MID_MV = -12.0
+# the lane moves from the cold to the hot tables in DRIFT_STEPS equal steps over DRIFT_CYCLES, slow
+# against tracking's one delay step a burst, and then tracks on the hot tables for SETTLE_CYCLES
+DRIFT_CYCLES = 160_000
+DRIFT_STEPS = 40
+SETTLE_CYCLES = 20_000
 BAND_CODE = 68
 PRBS_PERIOD = 127
 
@@ -226,8 +228,8 @@ async def model(dut):
 
 @cocotb.test()
 async def faults(dut):
-    """Calibration beyond and just inside the trim range, an idle line, a stuck-high line, a lost forwarded
-    clock, and a lane trained at one end of supply and temperature and run to the other."""
+    """Calibration beyond and just inside the trim range, an idle line, a stuck-high line and a lost
+    forwarded clock."""
     settings = config()
     models = stub_lanes(6, settings["seed"] + 1)
     step = models[0].trim_step
@@ -256,20 +258,6 @@ async def faults(dut):
     await Timer(5_000_000, unit="ps")
     await harness.write(3, CTRL, control_word(words, start=True))
 
-    # drift once lane 4 is done
-    drift_lane = models[4]
-    trained_at = {}
-    while not int(dut.done.value) >> 4 & 1:
-        await Timer(2_000_000, unit="ps")
-        if int(dut.fail.value) >> 4 & 1:
-            break
-    trained_at["result"] = await lane_result(harness, 4)
-    start_clock, start_mid = drift_lane.clock_ps, drift_lane.mid
-    for tick in range(1, 101):
-        await Timer(DRIFT_CYCLES * bench.HOST_PERIOD_PS // 100, unit="ps")
-        drift_lane.clock_ps = start_clock + DRIFT_CLOCK_PS * tick / 100
-        drift_lane.mid = start_mid + DRIFT_MID_MV * tick / 100
-
     await harness.wait_finished(range(6), TRAIN_LIMIT_CYCLES)
     await pause_tracking(harness, range(6), words)
     results = [await lane_result(harness, lane) for lane in range(6)]
@@ -282,17 +270,6 @@ async def faults(dut):
     checks["stuck_high_line"] = bool(results[2]["fail"] and not results[2]["lock"] and not results[2]["done"])
     checks["clock_stopped"] = bool(stopped["fail"] and stopped["timeout"] and not stopped["clock_present"]
                                    and stopped["state"] == "fail" and trained(results[3]))
-    tracked = codes_for(results[4])
-    untracked = codes_for(trained_at["result"])
-    report["drift"] = {
-        "tracked_errors": stream_errors(drift_lane, tracked, bits=65536),
-        "untracked_errors": stream_errors(drift_lane, untracked, bits=65536),
-        "tracked_timing_ps": drift_lane.margins(tracked)[0],
-        "tracked_threshold_mv": drift_lane.margins(tracked)[1],
-        "trained_delay": untracked["delay"],
-        "tracked_delay": tracked["delay"],
-    }
-    checks["drift_tracked"] = bool(trained(results[4]) and report["drift"]["tracked_errors"] == 0)
     inside = results[5]
     ideal = [32 - offset / step for offset in models[5].offsets]
     calibrated = harness.calibrated[5]
@@ -300,6 +277,51 @@ async def faults(dut):
                                                                zip(bench.TRIM_NAMES, ideal))
     checks["trim_just_inside"] = bool(inside["cal_fail"] == 0 and calibrated is not None
                                       and inside["trim_error"] <= 1.0)
+    save(report)
+
+
+@cocotb.test()
+async def drift(dut):
+    """A model lane trained on the cold tables and moved to the hot ones while it tracks."""
+    from model.lane import LaneModel
+    from model.tables import blend, load
+
+    settings = config()
+    cold, hot = load(settings["cold"]), load(settings["hot"])
+    lane = LaneModel(cold, settings["seed"] * 100, later=[hot])
+    words = settings["words_per_point"]
+    polarity = trim_polarity(lane)
+    harness = Harness(dut, [lane] + [None] * 15)
+    await harness.start()
+    cocotb.start_soon(harness.drive())
+    await harness.write(0, CTRL, control_word(words, start=True, polarity=polarity))
+    waited = await harness.wait_finished([0], TRAIN_LIMIT_CYCLES)
+    trained_result = await lane_result(harness, 0)
+    # tables fields interpolated between the ends, so the clock path moves a fraction of a code a step
+    for step in range(1, DRIFT_STEPS + 1):
+        await Timer(DRIFT_CYCLES * bench.HOST_PERIOD_PS // DRIFT_STEPS, unit="ps")
+        lane.move(blend(cold, hot, step / DRIFT_STEPS))
+    lane.move(hot)
+    await Timer(SETTLE_CYCLES * bench.HOST_PERIOD_PS, unit="ps")
+    await pause_tracking(harness, [0], words, [polarity])
+    tracked_result = await lane_result(harness, 0)
+    harness.running = False
+
+    tracked, untracked = codes_for(tracked_result), codes_for(trained_result)
+    report = {"host_cycles": waited, "trained": trained_result, "tracked": tracked_result, "checks": {}}
+    report["drift"] = {
+        "trained_codes": untracked,
+        "tracked_codes": tracked,
+        "tracked_errors": stream_errors(lane, tracked, bits=65536),
+        "untracked_errors": stream_errors(lane, untracked, bits=65536),
+        "tracked_timing_ps": lane.margins(tracked)[0],
+        "tracked_threshold_mv": lane.margins(tracked)[1],
+        "untracked_timing_ps": lane.margins(untracked)[0],
+        "untracked_threshold_mv": lane.margins(untracked)[1],
+        "trained_delay": untracked["delay"],
+        "tracked_delay": tracked["delay"],
+        "lane_trained": trained(trained_result) and trained(tracked_result),
+    }
     save(report)
 
 

@@ -165,11 +165,13 @@ def delays_by_code(outputs, inputs, applied):
     held = (inputs > applied[1]) & (inputs < applied[2])
     if np.count_nonzero(held) < FIRST_HOLD - 1:
         raise DeckError("code 1 is not held long enough in the record to find the switching time")
-    plateau = delays[held][FIRST_HOLD // 2:]
+    # the last edge held at code 1 is still in the line when code 2 switches, and came out 3 ps
+    # early at 1.89 V and 0 C, so it is neither in the plateau nor a candidate first edge
+    index = np.flatnonzero(held)[:-1]
+    plateau = delays[index][FIRST_HOLD // 2:]
     level = float(np.median(plateau))
     if np.ptp(plateau) > PLATEAU_SPREAD:
         raise DeckError(f"code 1 does not settle to one delay while it is held, its edges spread {np.ptp(plateau) * 1e12:.2f} ps")
-    index = np.flatnonzero(held)
     steady = np.abs(delays[index] - level) <= PLATEAU_SPREAD
     # the first edge from which code 1's delay holds to the plateau
     first = index[len(steady) - int(np.argmin(steady[::-1]))] if not steady.all() else index[0]

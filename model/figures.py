@@ -11,6 +11,8 @@ COARSE = 32
 REFINE = 6
 SAMPLES_RIGHT = 4000
 SAMPLES_WRONG = 1000
+TARGET = 1e-12
+STRETCH = 1e-15
 
 
 class Receiver:
@@ -142,7 +144,19 @@ def lane_pattern(pulses, tables, codes):
     return values, sent[slots], sent[slots - 1], instants - (slots * UI + pulses.launch)
 
 
-def figures(tables, codes, target=1e-12, stretch=1e-15, seed=1):
+def estimate_at_codes(tables, codes, target=TARGET, seed=1):
+    """Eye width at target and the upper bound of the error rate at the codes' own sampling instant."""
+    lane.check_codes(codes)
+    pulses = link.compose(tables)
+    receiver = Receiver.from_tables(tables, codes)
+    width, _ = eye_width(pulses, receiver, target, seed)
+    clock = float(np.mean(tables.clock_delay[:, codes["delay"]]))
+    offset = clock - pulses.launch - UI * round((clock - pulses.launch) / UI)
+    _, upper, _ = error_rate(pulses, receiver, pulses.launch + offset, seed)
+    return {"eye_width_ui": float(width), "ber_upper": upper}
+
+
+def figures(tables, codes, target=TARGET, stretch=STRETCH, seed=1):
     """The model's figures at a set of codes, as name: number."""
     lane.check_codes(codes)
     pulses = link.compose(tables)

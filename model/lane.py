@@ -29,19 +29,35 @@ class LaneModel:
     and decisions[n] is the decision the receiver makes in that slot.
     """
 
-    def __init__(self, tables, seed):
-        self.tables = tables
-        self.link = link.compose(tables)
+    def __init__(self, tables, seed, later=()):
+        """later lists tables the lane may be moved to, whose reach the lane's latency must also cover."""
         self.random = np.random.default_rng(seed)
-        self.slicers = slicer.Slicers(tables)
-        reach = float(np.max(tables.clock_delay)) + float(np.max(tables.aperture)) + 8 * JITTER
-        self.latency = 2 * int(np.ceil((reach - self.link.first) / (2 * UI)) + 1)
-        self.memory = int(np.ceil((self.link.last - self.link.first) / UI)) + self.latency + 4
+        self.latency = 0
+        self.memory = 0
+        for each in (tables, *later):
+            composed = link.compose(each)
+            reach = float(np.max(each.clock_delay)) + float(np.max(each.aperture)) + 8 * JITTER
+            latency = 2 * int(np.ceil((reach - composed.first) / (2 * UI)) + 1)
+            self.latency = max(self.latency, latency)
+            self.memory = max(self.memory, int(np.ceil((composed.last - composed.first) / UI)) + latency + 4)
         self.history = np.zeros((3, self.memory), dtype=np.int8)
         self.slot = 0
         self.raw = np.zeros(4, dtype=np.int8)
         self.previous = 0
-        self.pulses = np.array([self.link.victim] + list(self.link.aggressors))
+        self.move(tables)
+
+    def move(self, tables):
+        """The same lane, bits in flight and slicer states kept, from now on with other tables."""
+        composed = link.compose(tables)
+        reach = float(np.max(tables.clock_delay)) + float(np.max(tables.aperture)) + 8 * JITTER
+        needed = 2 * int(np.ceil((reach - composed.first) / (2 * UI)) + 1)
+        span = int(np.ceil((composed.last - composed.first) / UI)) + self.latency + 4
+        if needed > self.latency or span > self.memory:
+            raise ValueError("the lane was built with too short a latency for these tables; list them in later")
+        self.tables = tables
+        self.link = composed
+        self.slicers = slicer.Slicers(tables)
+        self.pulses = np.array([composed.victim] + list(composed.aggressors))
         self.settings = {}
 
     def run(self, codes, sent):

@@ -134,6 +134,29 @@ def load(path):
         raise TablesError(f"{path}: {error}") from None
 
 
+def blend(first, second, weight):
+    """Tables a fraction weight of the way from first to second, every field interpolated.
+
+    Both must share the frequency grid, the resolution inputs and the DAC's default ref code.
+    """
+    if not 0 <= weight <= 1:
+        raise ValueError(f"blend weight {weight} lies outside 0 to 1")
+    for name in ("frequency", "resolution_input", "dac_default"):
+        if np.shape(first.fields[name]) != np.shape(second.fields[name]) or not np.allclose(
+                first.fields[name], second.fields[name]):
+            raise TablesError(f"tables {first.near_corner} and {second.near_corner} differ in {name}")
+    fields = {name: first.fields[name] + weight * (second.fields[name] - first.fields[name])
+              for name in FIELDS if name not in ("frequency", "resolution_input", "dac_default")}
+    for name in ("frequency", "resolution_input", "dac_default"):
+        fields[name] = first.fields[name]
+    if weight == 0:
+        return Tables(first.far_corner, first.near_corner, **fields)
+    if weight == 1:
+        return Tables(second.far_corner, second.near_corner, **fields)
+    return Tables(f"{first.far_corner} to {second.far_corner} at {weight:g}",
+                  f"{first.near_corner} to {second.near_corner} at {weight:g}", **fields)
+
+
 def far_end(corner, folder, header, netlist):
     """The far die's driver at its own corner, from the driver decks alone."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -157,16 +180,20 @@ def combine(far, near):
     return Tables(corner, near.near_corner, **fields)
 
 
-def build(corner, folder, header, netlist):
+def build(corner, folder, header, netlist, decks=2):
     """Run the corner's table decks in folder and return its tables.
 
-    Two decks run at a time. The clock path takes longest, so it starts first, and it is
-    stopped when another deck fails.
+    Two decks run at a time (one with decks=1). The clock path takes longest, so it starts
+    first, and it is stopped when another deck fails.
     """
+    if decks not in (1, 2):
+        raise ValueError(f"decks at a time is 1 or 2, not {decks}")
     bench = blocks.Bench(folder, header, netlist)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     clock = blocks.clock_start(bench)
     try:
+        if decks == 1:
+            clock_delay, clock_spread = blocks.clock_finish(clock)
         driver = blocks.driver_table(bench)
         network = blocks.network_table(bench)
         receiver = blocks.receiver_table(bench)
@@ -174,7 +201,8 @@ def build(corner, folder, header, netlist):
         slicers, level = blocks.slicer_table(bench)
         timing = blocks.timing_table(bench, slicers, level)
         whole = blocks.whole_pulse(bench)
-        clock_delay, clock_spread = blocks.clock_finish(clock)
+        if decks == 2:
+            clock_delay, clock_spread = blocks.clock_finish(clock)
     finally:
         clock.stop()
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

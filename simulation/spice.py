@@ -37,6 +37,21 @@ def header(name):
     return "\n".join(lines) + "\n"
 
 
+def header_at(name, vdd=None, temp=None):
+    """A corner's devices at another supply and temperature, with its supply params scaled with vdd."""
+    entry = corner(name)
+    vdd = entry["vdd"] if vdd is None else vdd
+    temp = entry["temp"] if temp is None else temp
+    lines = header(name).splitlines()
+    models = lines[:lines.index(".option seed=1") + 1]
+    # a param named vdd-something is a supply and keeps its ratio to vdd, as the locked corners do
+    params = {k: round(v * vdd / entry["vdd"], 6) if k.startswith("vdd") else v
+              for k, v in entry.get("params", {}).items()}
+    models += [f".temp {temp}", f".param vdd={vdd}"]
+    models += [f".param {k}={v}" for k, v in params.items()]
+    return "\n".join(models) + "\n"
+
+
 def netlist(cells):
     # leaf netlists with the kit's standard cells, as signoff hands them to a command bench
     text = [(ROOT / "build/netlist" / f"{cell}.spice").read_text() for cell in cells]
@@ -49,6 +64,15 @@ def setup(folder, corner, cells):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(corner))
+    (folder / "cells.spice").write_text(netlist(cells))
+    return folder / "header.spice", folder / "cells.spice"
+
+
+def setup_at(folder, corner, cells, vdd=None, temp=None):
+    """As setup, with the corner's devices at another supply and temperature."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header_at(corner, vdd, temp))
     (folder / "cells.spice").write_text(netlist(cells))
     return folder / "header.spice", folder / "cells.spice"
 
