@@ -162,6 +162,7 @@ let decisions = 0*vector(4)
 let low = 0*vector(4)
 let high = 0*vector(4)
 let trip = 0*vector(4)
+let shift = 0*vector(4)
 let pass = 0
 repeat 2
   if pass = 1
@@ -244,6 +245,28 @@ repeat 2
     meas tran decision_lo_a find v(q_lo_a) at=$&read_lo_a
     meas tran decision_hi_b find v(q_hi_b) at=$&read_hi_b
     meas tran decision_lo_b find v(q_lo_b) at=$&read_lo_b
+
+    * each threshold at its slicer's sampling edge, still settling from the operating point
+    let edge_hi_a = -1
+    let edge_hi_b = -1
+    let edge_lo_a = -1
+    let edge_lo_b = -1
+    meas tran edge_hi_a when v(clka)=$&half rise=2
+    meas tran edge_hi_b when v(clkb)=$&half rise=2
+    meas tran edge_lo_a when v(clka)=$&half rise=3
+    meas tran edge_lo_b when v(clkb)=$&half rise=3
+    if edge_hi_a < 0 | edge_hi_b < 0 | edge_lo_a < 0 | edge_lo_b < 0
+      echo no sampling edge in a slot
+      let failed = 1
+    end
+    meas tran threshold_hi_a find v(vth_hi) at=$&edge_hi_a
+    meas tran threshold_hi_b find v(vth_hi) at=$&edge_hi_b
+    meas tran threshold_lo_a find v(vth_lo) at=$&edge_lo_a
+    meas tran threshold_lo_b find v(vth_lo) at=$&edge_lo_b
+    let shift[0] = threshold_hi_a - threshold
+    let shift[1] = threshold_lo_a - threshold
+    let shift[2] = threshold_hi_b - threshold
+    let shift[3] = threshold_lo_b - threshold
     let decisions[0] = decision_hi_a gt half
     let decisions[1] = decision_lo_a gt half
     let decisions[2] = decision_hi_b gt half
@@ -254,7 +277,7 @@ repeat 2
     let high = decisions*middle + (1 - decisions)*high
     let low = (1 - decisions)*middle + decisions*low
   end
-  let trip = 1000*(low + high)/2
+  let trip = 1000*((low + high)/2 - shift)
   if pass = 0
     let untrimmed = trip
     let edge_limit = 64 - 0.5
@@ -262,7 +285,7 @@ repeat 2
     let trimmed = trip
     let edge_limit = 32 - 0.5
   end
-  if vecmax(abs(trip)) > edge_limit
+  if vecmax(abs(trip + 1000*shift)) > edge_limit
     echo a trip point lies at the end of the search range
     let failed = 1
   end

@@ -40,6 +40,7 @@ xlate_b2n clkb_d late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 
 * line end, pad and termination
 * one tap of 20 mV, and 20 mV from the selected threshold
+* the pattern waits eight periods for the threshold decoupling to settle from the operating point
 vdata data_source 0 pwl(0p {level_00} 1375p {level_00} 1435p {level_01} 1985p {level_01} 2045p {level_11}
 + 2595p {level_11} 2655p {level_10} 3205p {level_10} 3265p {level_01} 3815p {level_01} 3875p {level_10}
 + 4425p {level_10} 4485p {level_00} 5035p {level_00} 5095p {level_01} 5645p {level_01} 5705p {level_11}
@@ -48,7 +49,7 @@ vdata data_source 0 pwl(0p {level_00} 1375p {level_00} 1435p {level_01} 1985p {l
 + 11135p {level_11} 11195p {level_10} 11745p {level_10} 11805p {level_00} 12355p {level_00} 12415p {level_01}
 + 12965p {level_01} 13025p {level_10} 13575p {level_10} 13635p {level_00} 15405p {level_00} 15465p {level_01}
 + 16015p {level_01} 16075p {level_11} 17845p {level_11} 17905p {level_10} 18455p {level_10} 18515p {level_01}
-+ 19065p {level_01} 19125p {level_11} 19675p {level_11} 19735p {level_10})
++ 19065p {level_01} 19125p {level_11} 19675p {level_11} 19735p {level_10}) td=9760p
 rline data_source pad 50
 xpad pad in vdd_slicer vss pad_esd
 xterm in vss rx_term
@@ -151,6 +152,7 @@ let failed = 0
 let first = 1000e-12
 let ui = 610e-12
 let period = 1220e-12
+let pattern_first = first + 9760e-12
 
 * line level that puts the input at 0.1 V
 let ratio = 0
@@ -221,7 +223,7 @@ alterparam level_01=$&level_01
 alterparam level_10=$&level_10
 alterparam level_11=$&level_11
 reset
-tran 1p 20.8n 0 2p
+tran 1p 30.56n 0 2p
 let bits = vector(32)
 compose bits values 0 1 1 0 1 0 0 1 1 1 0 0 0 1 0 1 1 0 0 1 0 0 0 0 1 1 1 1 0 1 1 0
 let high_level = 0.9*supply
@@ -234,13 +236,13 @@ let hold_events = 0
 let settle_events = 0
 let errors = 0
 let leaks = 0
-let energy_start = first + 4*ui
-let energy_stop = first + 28*ui
+let energy_start = pattern_first + 4*ui
+let energy_stop = pattern_first + 28*ui
 
 * every sampling edge after the first two bits of each phase
 let k = 2
 repeat 28
-  let source_edge = first + k*ui - 20e-12
+  let source_edge = pattern_first + k*ui - 20e-12
   let edge = -1
   let close = -1
   let reopen = -1

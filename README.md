@@ -47,9 +47,9 @@ Each figure names its source (schematic or model), its corner and the run that m
 | h1 threshold at the lowest and top code | -1.42, 86.4 mV | -1.34, 82.0 mV | -1.49, 90.8 mV | at most 0, at least 80 | schematic, sim h1_dac |
 | largest h1 step | 2.83 mV | 2.69 mV | 2.98 mV | at most 4 | schematic, sim h1_dac |
 | largest Vref step between ref_codes | 12.8 mV | 12.2 mV | 13.5 mV | at most 15.3 | schematic, sim h1_dac |
-| slicer offset after calibration, worst of 10 mismatch samples | 18.4 mV | 22.1 mV | 10.9 mV | at most 10 | schematic, signoff run |
+| slicer offset after calibration against the threshold node, worst of 10 mismatch samples | | 18.5 mV | | at most 10 | schematic, sim slicer_offset --samples 10 |
 | slicer trim step | 2.34 mV | 1.79 mV | 2.93 mV | 1.5 to 3.0 | schematic, block slicer |
-| sampling edge to settled selected decision, 20 mV | 432 ps | 541 ps | 322 ps | at most 600 at ss | schematic, sim slicer_timing |
+| sampling edge to settled selected decision, 20 mV | 432 ps | 531.9 ps | 322 ps | at most 600 at ss | schematic, sim slicer_timing (ss after the pattern was moved eight periods later) |
 | retiming latch setup slack, other edge 15 ps early | 277 ps | 221 ps | 355 ps | above 0 | schematic, sim slicer_timing |
 | slicer aperture delay | 63.3 ps | 55.5 ps | 48.4 ps | | schematic, sim slicer_aperture |
 | delay-line range | 2038 ps | | 1348 ps | at least 1250 at ff | schematic, block rx_dly |
