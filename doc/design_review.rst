@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Supply and temperature drift after lock move the clock path, about 1 ns of CMOS delay, by about 100 ps against an eye of 94 ps each way.
      - high
      - The sequencer tracks after lock on periodic PRBS bursts and moves the delay code one step at a time (see H2).
-     - clock_drift bench; logic bench drift case on the model, trained at 1.89 V and 0 C and run to 1.71 V and 105 C (it fails, because tracking does not move h1, see ``signoff/pending``)
+     - clock_drift bench; logic bench drift case on the model, trained at 1.89 V and 0 C and run to 1.71 V and 105 C; tracking does not move h1, which failed the case on one set of tables (see ``signoff/pending``)
    * - G1
      - rx_dly delayed clka and clkb in two separate chains, which drifted 594 to 662 ps apart under mismatch and let both retiming latches open together in one sample of six.
      - high

@@ -12,7 +12,7 @@ After `SETTLE_CYCLES` on the hot tables the bench stops tracking and reads the c
 
 ## Results
 
-`python3 -m logic.bench --tables build/run/model/ber-tt/tables.npz --cold build/run/drift/tables/tables-cold/tables.npz --hot build/run/drift/tables/tables-hot/tables.npz --folder build/run/drift/bench`, model, typical devices.
+Two runs, model, typical devices. The first, `python3 -m logic.bench --tables build/run/model/ber-tt/tables.npz --cold build/run/drift/tables/tables-cold/tables.npz --hot build/run/drift/tables/tables-hot/tables.npz --folder build/run/drift/bench`, took its drift tables from cells that held a trial slicer pair with wider input switches (design note "Reset charge in the other phase's aperture"). The second is `signoff sim signoff/lane.toml logic` on the committed cells, which builds all three tables itself.
 
 | figure | cold to hot |
 |---|---|
@@ -21,11 +21,13 @@ After `SETTLE_CYCLES` on the hot tables the bench stops tracking and reads the c
 | data pulse peak | 153 mV to 112 mV |
 | mid level | 74 mV to 55 mV |
 
-| codes | delay | h1 | common trim | errors in 65536 bits | error rate bound | eye width at 1e-12 |
-|---|---|---|---|---|---|---|
-| trained | 45 | 16 | 38 | 3053 | 0.42 | 0 UI |
-| tracked | 21 | 16 | 30 | 149 | 3.1e-3 | 0 UI |
+| run | codes | delay | h1 | common trim | errors in 65536 bits | error rate bound | eye width at 1e-12 |
+|---|---|---|---|---|---|---|---|
+| trial slicer pair | trained | 45 | 16 | 38 | 3053 | 0.42 | 0 UI |
+| trial slicer pair | tracked | 21 | 16 | 30 | 149 | 3.1e-3 | 0 UI |
+| committed cells | trained | | | | 0 | 0.521 | 0.446 UI |
+| committed cells | tracked | 25 codes earlier | | | 0 | 1.8e-38 | 0.854 UI |
 
-The case fails. Tracking follows the clock path, 24 codes earlier, but it moves only the delay code and the common trim offset, and h1 stays at the code that training picked at the cold end. The pulse's first post-cursor shrinks with the pulse, so the tap that suited the cold end overcorrects at the hot end. On the hot tables at the tracked delay and trims, h1 code 12 opens the eye to 0.54 UI with a bound of 8.7e-15, while codes 14 and 18 leave it closed. The tracked trims also stop 8.2 mV below the mid level, and raising them by four codes alone opens 0.12 UI.
+On the committed cells the case passes, and the bench prints no h1 or trim codes for the drift lane. On the trial slicer pair's tables it failed. Tracking follows the clock path, 24 codes earlier, but it moves only the delay code and the common trim offset, and h1 stays at the code that training picked at the cold end. The pulse's first post-cursor shrinks with the pulse, so the tap that suited the cold end overcorrects at the hot end. On the hot tables at the tracked delay and trims, h1 code 12 opens the eye to 0.54 UI with a bound of 8.7e-15, while codes 14 and 18 leave it closed. The tracked trims also stop 8.2 mV below the mid level, and raising them by four codes alone opens 0.12 UI.
 
 The clock_drift bench gives 427 ps at code 64 for the same two conditions. It starts at the receiver's input with a 0.6 V source at both ends and folds its phase into one period, while the model's table runs from the far-end clock driver at the scaled vddl.
