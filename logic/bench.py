@@ -70,7 +70,7 @@ def drift_tables(folder, end, decks=2):
 
     supply = spice.corner(DRIFT_ENDS[end])
     folder = Path(folder) / f"tables-{end}"
-    header, netlist = spice.setup_at(folder, DRIFT_DEVICES, lane.CELLS, supply["vdd"], supply["temp"])
+    header, netlist = spice.setup(folder, DRIFT_DEVICES, lane.CELLS, supply["vdd"], supply["temp"])
     if os.environ.get("SIGNOFF_NETLIST"):
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
     path = folder / "tables.npz"

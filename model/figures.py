@@ -144,15 +144,19 @@ def lane_pattern(pulses, tables, codes):
     return values, sent[slots], sent[slots - 1], instants - (slots * UI + pulses.launch)
 
 
+def sampling_offset(tables, codes, pulses):
+    """The clock's mean crossing at the codes' delay, folded into one UI about the pulse's launch."""
+    clock = float(np.mean(tables.clock_delay[:, codes["delay"]]))
+    return clock - pulses.launch - UI * round((clock - pulses.launch) / UI)
+
+
 def estimate_at_codes(tables, codes, target=TARGET, seed=1):
     """Eye width at target and the upper bound of the error rate at the codes' own sampling instant."""
     lane.check_codes(codes)
     pulses = link.compose(tables)
     receiver = Receiver.from_tables(tables, codes)
     width, _ = eye_width(pulses, receiver, target, seed)
-    clock = float(np.mean(tables.clock_delay[:, codes["delay"]]))
-    offset = clock - pulses.launch - UI * round((clock - pulses.launch) / UI)
-    _, upper, _ = error_rate(pulses, receiver, pulses.launch + offset, seed)
+    _, upper, _ = error_rate(pulses, receiver, pulses.launch + sampling_offset(tables, codes, pulses), seed)
     return {"eye_width_ui": float(width), "ber_upper": upper}
 
 
@@ -165,11 +169,7 @@ def figures(tables, codes, target=TARGET, stretch=STRETCH, seed=1):
     width_stretch, more = eye_width(pulses, receiver, stretch, seed)
     values, bits, previous, offsets = lane_pattern(pulses, tables, codes)
     h1 = slicer.Slicers(tables).h1(codes)
-    delays = tables.clock_delay[:, codes["delay"]]
-    sample = float(np.mean(delays)) + float(np.mean(tables.aperture))
-    clock = sample - float(np.mean(tables.aperture))
-    offset = clock - pulses.launch - UI * round((clock - pulses.launch) / UI)
-    _, upper, count = error_rate(pulses, receiver, pulses.launch + offset, seed)
+    _, upper, count = error_rate(pulses, receiver, pulses.launch + sampling_offset(tables, codes, pulses), seed)
     return {
         "eye_width_ui": float(width),
         "eye_width_1e15_ui": float(width_stretch),

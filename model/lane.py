@@ -32,14 +32,9 @@ class LaneModel:
     def __init__(self, tables, seed, later=()):
         """later lists tables the lane may be moved to, whose reach the lane's latency must also cover."""
         self.random = np.random.default_rng(seed)
-        self.latency = 0
-        self.memory = 0
-        for each in (tables, *later):
-            composed = link.compose(each)
-            reach = float(np.max(each.clock_delay)) + float(np.max(each.aperture)) + 8 * JITTER
-            latency = 2 * int(np.ceil((reach - composed.first) / (2 * UI)) + 1)
-            self.latency = max(self.latency, latency)
-            self.memory = max(self.memory, int(np.ceil((composed.last - composed.first) / UI)) + latency + 4)
+        reaches = [reach(link.compose(each), each) for each in (tables, *later)]
+        self.latency = max(latency for latency, _ in reaches)
+        self.memory = max(span for _, span in reaches) + self.latency + 4
         self.history = np.zeros((3, self.memory), dtype=np.int8)
         self.slot = 0
         self.raw = np.zeros(4, dtype=np.int8)
@@ -49,10 +44,8 @@ class LaneModel:
     def move(self, tables):
         """The same lane, bits in flight and slicer states kept, from now on with other tables."""
         composed = link.compose(tables)
-        reach = float(np.max(tables.clock_delay)) + float(np.max(tables.aperture)) + 8 * JITTER
-        needed = 2 * int(np.ceil((reach - composed.first) / (2 * UI)) + 1)
-        span = int(np.ceil((composed.last - composed.first) / UI)) + self.latency + 4
-        if needed > self.latency or span > self.memory:
+        needed, span = reach(composed, tables)
+        if needed > self.latency or span + self.latency + 4 > self.memory:
             raise ValueError("the lane was built with too short a latency for these tables; list them in later")
         self.tables = tables
         self.link = composed
@@ -108,6 +101,13 @@ class LaneModel:
         centre = float(np.mean(thresholds)) + float(np.mean(trips))
         mid = self.link.baseline + self.link.dc_high() / 2
         return float(np.mean(offsets)) * 1e12, (centre - mid) * 1e3
+
+
+def reach(composed, tables):
+    """Decision latency in slots, even, and the pulse's span in slots, for one set of tables."""
+    latest = float(np.max(tables.clock_delay)) + float(np.max(tables.aperture)) + 8 * JITTER
+    latency = 2 * int(np.ceil((latest - composed.first) / (2 * UI)) + 1)
+    return latency, int(np.ceil((composed.last - composed.first) / UI))
 
 
 @njit(cache=True)

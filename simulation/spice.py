@@ -16,9 +16,11 @@ def corner(name):
     raise KeyError(f"no corner {name} in {CORNERS}")
 
 
-def header(name):
-    # the same model set that signoff writes for a corner, for runs outside it
+def header(name, vdd=None, temp=None):
+    """The model set that signoff writes for a corner, for runs outside it, optionally at another
+    supply and temperature."""
     entry = corner(name)
+    scale = 1.0 if vdd is None else vdd / entry["vdd"]
     res = {"high": "high", "low": "low"}.get(entry.get("res"), "nom")
     cap = {"high": "high", "low": "low"}.get(entry.get("cap"), "nom")
     rescap = "typical__cap_typical" if res == "nom" else f"{res}__cap_{cap}"
@@ -32,24 +34,12 @@ def header(name):
     files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
               f"rescap/res_{rescap}.spice", f"rescap/res_{rescap}__lin.spice"]
     lines += [f".include {COMBINED / f}" for f in files]
-    lines += [".option seed=1", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
-    lines += [f".param {k}={v}" for k, v in entry.get("params", {}).items()]
-    return "\n".join(lines) + "\n"
-
-
-def header_at(name, vdd=None, temp=None):
-    """A corner's devices at another supply and temperature, with its supply params scaled with vdd."""
-    entry = corner(name)
-    vdd = entry["vdd"] if vdd is None else vdd
-    temp = entry["temp"] if temp is None else temp
-    lines = header(name).splitlines()
-    models = lines[:lines.index(".option seed=1") + 1]
+    lines += [".option seed=1", f".temp {entry['temp'] if temp is None else temp}",
+              f".param vdd={entry['vdd'] if vdd is None else vdd}"]
     # a param named vdd-something is a supply and keeps its ratio to vdd, as the locked corners do
-    params = {k: round(v * vdd / entry["vdd"], 6) if k.startswith("vdd") else v
-              for k, v in entry.get("params", {}).items()}
-    models += [f".temp {temp}", f".param vdd={vdd}"]
-    models += [f".param {k}={v}" for k, v in params.items()]
-    return "\n".join(models) + "\n"
+    lines += [f".param {k}={round(v * scale, 6) if k.startswith('vdd') and vdd is not None else v}"
+              for k, v in entry.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
 
 
 def netlist(cells):
@@ -59,20 +49,11 @@ def netlist(cells):
     return f".include {stdcells}\n" + "\n".join(text)
 
 
-def setup(folder, corner, cells):
+def setup(folder, corner, cells, vdd=None, temp=None):
     """The corner's models and the cells in a run folder, as signoff gives them to a command bench."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header(corner))
-    (folder / "cells.spice").write_text(netlist(cells))
-    return folder / "header.spice", folder / "cells.spice"
-
-
-def setup_at(folder, corner, cells, vdd=None, temp=None):
-    """As setup, with the corner's devices at another supply and temperature."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header_at(corner, vdd, temp))
+    (folder / "header.spice").write_text(header(corner, vdd, temp))
     (folder / "cells.spice").write_text(netlist(cells))
     return folder / "header.spice", folder / "cells.spice"
 

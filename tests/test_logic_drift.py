@@ -15,22 +15,23 @@ def shifted(built, delay):
     return tables.Tables("tt", "tt", **fields)
 
 
-def test_header_at_names_the_supply_and_temperature():
-    text = spice.header_at("tt", 1.71, 105)
+def test_header_names_another_supply_and_temperature():
+    text = spice.header("tt", 1.71, 105)
     lines = text.splitlines()
     assert ".temp 105" in lines and ".param vdd=1.71" in lines and ".param vddl=0.57" in lines
     assert ".temp 27" not in lines and ".param vdd=1.8" not in lines
     assert any(line.endswith("corners/tt.spice") for line in lines)
     assert not any(line.endswith("corners/ss.spice") for line in lines)
-    cold = spice.header_at("tt", 1.89, 0).splitlines()
+    cold = spice.header("tt", 1.89, 0).splitlines()
     assert ".temp 0" in cold and ".param vdd=1.89" in cold and ".param vddl=0.63" in cold
 
 
-def test_header_at_without_overrides_is_the_corner():
+def test_header_at_the_corners_own_supply_is_the_corner():
     for name in ("tt", "ss", "ff"):
-        assert spice.header_at(name) == spice.header(name)
+        entry = spice.corner(name)
+        assert spice.header(name, entry["vdd"], entry["temp"]) == spice.header(name)
     with pytest.raises(KeyError):
-        spice.header_at("nokit", 1.8, 27)
+        spice.header("nokit", 1.8, 27)
 
 
 def test_drift_ends_take_the_corners_supply_and_temperature():

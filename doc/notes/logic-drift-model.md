@@ -4,7 +4,7 @@ The logic bench's drift case trains one lane on the model with typical devices a
 
 ## Design
 
-`simulation.spice.header_at(corner, vdd, temp)` gives a corner's model files at another supply and temperature, and `setup_at` writes it with the cells into a run folder. `logic.bench.drift_tables` builds the tables at each end (`DRIFT_ENDS`), and the bench builds the typical, cold and hot tables at once (`TABLE_BUILDS`), each one deck at a time, unless `--tables`, `--cold` or `--hot` gives them.
+`simulation.spice.header(corner, vdd, temp)` gives a corner's model files at another supply and temperature, and `setup` with the same arguments writes it with the cells into a run folder. `logic.bench.drift_tables` builds the tables at each end (`DRIFT_ENDS`), and the bench builds the typical, cold and hot tables at once (`TABLE_BUILDS`), each one deck at a time, unless `--tables`, `--cold` or `--hot` gives them.
 
 The lane moves from the cold to the hot tables in `DRIFT_STEPS` equal steps over `DRIFT_CYCLES` host cycles. Each step is `model.tables.blend`, every field interpolated between the two ends, and `LaneModel.move`, which keeps the bits in flight and the slicer states. Interpolation moves the clock path about 14 ps a step, less than one delay code, so the case tests tracking of a slow drift. Switching at a few points would move the sample by a large part of the eye at once, which tracking is not built to follow. The conditions between the ends are not simulated, and the interpolation assumes each field changes smoothly between them. The lane is built with the latency of both ends, so the decision slot of a bit does not change during the move.
 
