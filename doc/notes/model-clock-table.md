@@ -45,4 +45,4 @@ The split decks were first checked on the cells of the earlier line. On the cros
 
 With those tolerances the tt record of that run gave a table that was not monotonic (steps from -15.3 to 50.4 ps, 16.2 ps between the first two edges of a short code). On this line a code reaches its loads about 1.75 periods after it is applied, and the edge that enters just before the switch still passes the middle of the line afterwards. Code 1, whose one unit sits in the middle, shows its delay on that edge, but codes whose units are spread along the line do not, and the carries into bits 4, 5 and 6 came out 15 to 37 ps high. Each code is now read one period after the first edge that shows code 1's delay, and a code is held five periods so that the edge read at the top code at ss (3.7 periods of line) still leaves the line before the next switch. Read this way, the same tt record gives a monotonic table with steps of 7.0 to 19.5 ps, 2028.4 ps of range and 2.3 ps between the first two edges of the short codes.
 
-After these changes `make ber TARGET=1e-12` built the tables at tt (1649 CPU seconds) and at ss (1412). At ff the stepped record holds two time points 0.5 fs apart that wrdata prints alike (7.88845000e-07, line 53858), and the reader rejects a time that does not increase, so the ff tables did not build. The decks' print precision is the next thing to raise.
+After these changes `make ber TARGET=1e-12` built the tables at tt (1649 CPU seconds) and at ss (1412). At ff the stepped record holds two time points 0.5 fs apart that wrdata prints alike (7.88845000e-07, line 53858), and the reader rejects a time that does not increase, so the ff tables did not build. Every model and lane deck now sets `numdgt` to 15 before it writes its record, and the ff tables build (`make ber TARGET=1e-12 CORNER=ff`, trained = 1).
