@@ -28,7 +28,7 @@ C {lab_pin.sym} 460.0 150.0 0 0 {name=l26 sig_type=std_logic lab=bias}
 N 440.0 200.0 420.0 200.0 {lab=vss}
 C {lab_pin.sym} 420.0 200.0 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {about 10.6 kohm} 400 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 200 0 0 {name=MTa L=0.5 W=24 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 720 200 0 0 {name=MTa L=0.5 W=192 nf=1}
 N 740.0 230.0 760.0 230.0 {lab=tail_a}
 C {lab_pin.sym} 760.0 230.0 0 0 {name=l32 sig_type=std_logic lab=tail_a}
 N 700.0 200.0 680.0 200.0 {lab=bias}
@@ -37,8 +37,8 @@ N 740.0 170.0 760.0 170.0 {lab=vdd}
 C {lab_pin.sym} 760.0 170.0 0 0 {name=l36 sig_type=std_logic lab=vdd}
 N 740.0 200.0 760.0 200.0 {lab=vdd}
 C {lab_pin.sym} 760.0 200.0 0 0 {name=l38 sig_type=std_logic lab=vdd}
-T {tail, 6x the reference} 660 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 200 0 0 {name=MPa L=0.15 W=12 nf=2}
+T {tail, 48x the reference. With less current the converter slews, and its duty spreads under mismatch.} 660 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 200 0 0 {name=MPa L=0.15 W=192 nf=32}
 N 1000.0 230.0 1020.0 230.0 {lab=diode_a}
 C {lab_pin.sym} 1020.0 230.0 0 0 {name=l42 sig_type=std_logic lab=diode_a}
 N 960.0 200.0 940.0 200.0 {lab=inp}
@@ -48,7 +48,8 @@ C {lab_pin.sym} 1020.0 170.0 0 0 {name=l46 sig_type=std_logic lab=tail_a}
 N 1000.0 200.0 1020.0 200.0 {lab=vdd}
 C {lab_pin.sym} 1020.0 200.0 0 0 {name=l48 sig_type=std_logic lab=vdd}
 T {body on vdd keeps the pair saturated at 0.1 V} 920 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 200 0 0 {name=MMa L=0.15 W=12 nf=2}
+T {wide pair for low offset} 1180 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 200 0 0 {name=MMa L=0.15 W=192 nf=32}
 N 1260.0 230.0 1280.0 230.0 {lab=y_a}
 C {lab_pin.sym} 1280.0 230.0 0 0 {name=l52 sig_type=std_logic lab=y_a}
 N 1220.0 200.0 1200.0 200.0 {lab=inn}
@@ -57,7 +58,7 @@ N 1260.0 170.0 1280.0 170.0 {lab=tail_a}
 C {lab_pin.sym} 1280.0 170.0 0 0 {name=l56 sig_type=std_logic lab=tail_a}
 N 1260.0 200.0 1280.0 200.0 {lab=vdd}
 C {lab_pin.sym} 1280.0 200.0 0 0 {name=l58 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 200 0 0 {name=MDa L=0.3 W=6 nf=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 200 0 0 {name=MDa L=0.3 W=32 nf=1}
 N 1520.0 170.0 1540.0 170.0 {lab=diode_a}
 C {lab_pin.sym} 1540.0 170.0 0 0 {name=l61 sig_type=std_logic lab=diode_a}
 N 1480.0 200.0 1460.0 200.0 {lab=diode_a}
@@ -67,7 +68,8 @@ C {lab_pin.sym} 1540.0 230.0 0 0 {name=l65 sig_type=std_logic lab=vss}
 N 1520.0 200.0 1540.0 200.0 {lab=vss}
 C {lab_pin.sym} 1540.0 200.0 0 0 {name=l67 sig_type=std_logic lab=vss}
 T {lvt mirror for pair headroom} 1440 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 200 0 0 {name=MOa L=0.3 W=6 nf=1}
+T {a wider mirror slows the converter} 1700 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 200 0 0 {name=MOa L=0.3 W=32 nf=1}
 N 1780.0 170.0 1800.0 170.0 {lab=y_a}
 C {lab_pin.sym} 1800.0 170.0 0 0 {name=l71 sig_type=std_logic lab=y_a}
 N 1740.0 200.0 1720.0 200.0 {lab=diode_a}
@@ -76,7 +78,7 @@ N 1780.0 230.0 1800.0 230.0 {lab=vss}
 C {lab_pin.sym} 1800.0 230.0 0 0 {name=l75 sig_type=std_logic lab=vss}
 N 1780.0 200.0 1800.0 200.0 {lab=vss}
 C {lab_pin.sym} 1800.0 200.0 0 0 {name=l77 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 200 0 0 {name=MI1an L=0.15 W=2 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 200 0 0 {name=MI1an L=0.15 W=8 nf=1}
 N 2040.0 170.0 2060.0 170.0 {lab=x1_a}
 C {lab_pin.sym} 2060.0 170.0 0 0 {name=l80 sig_type=std_logic lab=x1_a}
 N 2000.0 200.0 1980.0 200.0 {lab=y_a}
@@ -86,7 +88,7 @@ C {lab_pin.sym} 2060.0 230.0 0 0 {name=l84 sig_type=std_logic lab=vss}
 N 2040.0 200.0 2060.0 200.0 {lab=vss}
 C {lab_pin.sym} 2060.0 200.0 0 0 {name=l86 sig_type=std_logic lab=vss}
 T {trip point near mid swing of y} 1960 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MI1ap L=0.15 W=1.5 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MI1ap L=0.15 W=6 nf=1}
 N 220.0 430.0 240.0 430.0 {lab=x1_a}
 C {lab_pin.sym} 240.0 430.0 0 0 {name=l90 sig_type=std_logic lab=x1_a}
 N 180.0 400.0 160.0 400.0 {lab=y_a}
@@ -95,7 +97,7 @@ N 220.0 370.0 240.0 370.0 {lab=vdd}
 C {lab_pin.sym} 240.0 370.0 0 0 {name=l94 sig_type=std_logic lab=vdd}
 N 220.0 400.0 240.0 400.0 {lab=vdd}
 C {lab_pin.sym} 240.0 400.0 0 0 {name=l96 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 460 400 0 0 {name=MI2an L=0.15 W=3 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 460 400 0 0 {name=MI2an L=0.15 W=6 nf=1}
 N 480.0 370.0 500.0 370.0 {lab=x2_a}
 C {lab_pin.sym} 500.0 370.0 0 0 {name=l99 sig_type=std_logic lab=x2_a}
 N 440.0 400.0 420.0 400.0 {lab=x1_a}
@@ -104,8 +106,9 @@ N 480.0 430.0 500.0 430.0 {lab=vss}
 C {lab_pin.sym} 500.0 430.0 0 0 {name=l103 sig_type=std_logic lab=vss}
 N 480.0 400.0 500.0 400.0 {lab=vss}
 C {lab_pin.sym} 500.0 400.0 0 0 {name=l105 sig_type=std_logic lab=vss}
-T {fanout about 3} 400 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 400 0 0 {name=MI2ap L=0.15 W=6 nf=1}
+T {first inverter sized for matching} 140 450 0 0 0.2 0.2 {}
+T {fanout about 1} 400 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 400 0 0 {name=MI2ap L=0.15 W=12 nf=1}
 N 740.0 430.0 760.0 430.0 {lab=x2_a}
 C {lab_pin.sym} 760.0 430.0 0 0 {name=l109 sig_type=std_logic lab=x2_a}
 N 700.0 400.0 680.0 400.0 {lab=x1_a}
@@ -123,7 +126,7 @@ N 1000.0 430.0 1020.0 430.0 {lab=vss}
 C {lab_pin.sym} 1020.0 430.0 0 0 {name=l122 sig_type=std_logic lab=vss}
 N 1000.0 400.0 1020.0 400.0 {lab=vss}
 C {lab_pin.sym} 1020.0 400.0 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {fanout about 3} 920 450 0 0 0.2 0.2 {}
+T {fanout about 1.5} 920 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 400 0 0 {name=MI3ap L=0.15 W=18 nf=1}
 N 1260.0 430.0 1280.0 430.0 {lab=x3_a}
 C {lab_pin.sym} 1280.0 430.0 0 0 {name=l128 sig_type=std_logic lab=x3_a}
@@ -164,7 +167,7 @@ C {lab_pin.sym} 200.0 550.0 0 0 {name=l162 sig_type=std_logic lab=x3_a}
 N 200.0 630.0 200.0 650.0 {lab=vss}
 C {lab_pin.sym} 200.0 650.0 0 0 {name=l164 sig_type=std_logic lab=vss}
 T {wire estimate} 140 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 600 0 0 {name=MTb L=0.5 W=24 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 460 600 0 0 {name=MTb L=0.5 W=192 nf=1}
 N 480.0 630.0 500.0 630.0 {lab=tail_b}
 C {lab_pin.sym} 500.0 630.0 0 0 {name=l168 sig_type=std_logic lab=tail_b}
 N 440.0 600.0 420.0 600.0 {lab=bias}
@@ -173,7 +176,7 @@ N 480.0 570.0 500.0 570.0 {lab=vdd}
 C {lab_pin.sym} 500.0 570.0 0 0 {name=l172 sig_type=std_logic lab=vdd}
 N 480.0 600.0 500.0 600.0 {lab=vdd}
 C {lab_pin.sym} 500.0 600.0 0 0 {name=l174 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 720 600 0 0 {name=MPb L=0.15 W=12 nf=2}
+C {sky130_fd_pr/pfet_01v8.sym} 720 600 0 0 {name=MPb L=0.15 W=192 nf=32}
 N 740.0 630.0 760.0 630.0 {lab=diode_b}
 C {lab_pin.sym} 760.0 630.0 0 0 {name=l177 sig_type=std_logic lab=diode_b}
 N 700.0 600.0 680.0 600.0 {lab=inn}
@@ -182,7 +185,7 @@ N 740.0 570.0 760.0 570.0 {lab=tail_b}
 C {lab_pin.sym} 760.0 570.0 0 0 {name=l181 sig_type=std_logic lab=tail_b}
 N 740.0 600.0 760.0 600.0 {lab=vdd}
 C {lab_pin.sym} 760.0 600.0 0 0 {name=l183 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 980 600 0 0 {name=MMb L=0.15 W=12 nf=2}
+C {sky130_fd_pr/pfet_01v8.sym} 980 600 0 0 {name=MMb L=0.15 W=192 nf=32}
 N 1000.0 630.0 1020.0 630.0 {lab=y_b}
 C {lab_pin.sym} 1020.0 630.0 0 0 {name=l186 sig_type=std_logic lab=y_b}
 N 960.0 600.0 940.0 600.0 {lab=inp}
@@ -191,7 +194,7 @@ N 1000.0 570.0 1020.0 570.0 {lab=tail_b}
 C {lab_pin.sym} 1020.0 570.0 0 0 {name=l190 sig_type=std_logic lab=tail_b}
 N 1000.0 600.0 1020.0 600.0 {lab=vdd}
 C {lab_pin.sym} 1020.0 600.0 0 0 {name=l192 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 600 0 0 {name=MDb L=0.3 W=6 nf=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 600 0 0 {name=MDb L=0.3 W=32 nf=1}
 N 1260.0 570.0 1280.0 570.0 {lab=diode_b}
 C {lab_pin.sym} 1280.0 570.0 0 0 {name=l195 sig_type=std_logic lab=diode_b}
 N 1220.0 600.0 1200.0 600.0 {lab=diode_b}
@@ -200,7 +203,7 @@ N 1260.0 630.0 1280.0 630.0 {lab=vss}
 C {lab_pin.sym} 1280.0 630.0 0 0 {name=l199 sig_type=std_logic lab=vss}
 N 1260.0 600.0 1280.0 600.0 {lab=vss}
 C {lab_pin.sym} 1280.0 600.0 0 0 {name=l201 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 600 0 0 {name=MOb L=0.3 W=6 nf=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 600 0 0 {name=MOb L=0.3 W=32 nf=1}
 N 1520.0 570.0 1540.0 570.0 {lab=y_b}
 C {lab_pin.sym} 1540.0 570.0 0 0 {name=l204 sig_type=std_logic lab=y_b}
 N 1480.0 600.0 1460.0 600.0 {lab=diode_b}
@@ -209,7 +212,7 @@ N 1520.0 630.0 1540.0 630.0 {lab=vss}
 C {lab_pin.sym} 1540.0 630.0 0 0 {name=l208 sig_type=std_logic lab=vss}
 N 1520.0 600.0 1540.0 600.0 {lab=vss}
 C {lab_pin.sym} 1540.0 600.0 0 0 {name=l210 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 600 0 0 {name=MI1bn L=0.15 W=2 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 600 0 0 {name=MI1bn L=0.15 W=8 nf=1}
 N 1780.0 570.0 1800.0 570.0 {lab=x1_b}
 C {lab_pin.sym} 1800.0 570.0 0 0 {name=l213 sig_type=std_logic lab=x1_b}
 N 1740.0 600.0 1720.0 600.0 {lab=y_b}
@@ -218,7 +221,7 @@ N 1780.0 630.0 1800.0 630.0 {lab=vss}
 C {lab_pin.sym} 1800.0 630.0 0 0 {name=l217 sig_type=std_logic lab=vss}
 N 1780.0 600.0 1800.0 600.0 {lab=vss}
 C {lab_pin.sym} 1800.0 600.0 0 0 {name=l219 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 600 0 0 {name=MI1bp L=0.15 W=1.5 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 600 0 0 {name=MI1bp L=0.15 W=6 nf=1}
 N 2040.0 630.0 2060.0 630.0 {lab=x1_b}
 C {lab_pin.sym} 2060.0 630.0 0 0 {name=l222 sig_type=std_logic lab=x1_b}
 N 2000.0 600.0 1980.0 600.0 {lab=y_b}
@@ -227,7 +230,7 @@ N 2040.0 570.0 2060.0 570.0 {lab=vdd}
 C {lab_pin.sym} 2060.0 570.0 0 0 {name=l226 sig_type=std_logic lab=vdd}
 N 2040.0 600.0 2060.0 600.0 {lab=vdd}
 C {lab_pin.sym} 2060.0 600.0 0 0 {name=l228 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MI2bn L=0.15 W=3 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MI2bn L=0.15 W=6 nf=1}
 N 220.0 770.0 240.0 770.0 {lab=x2_b}
 C {lab_pin.sym} 240.0 770.0 0 0 {name=l231 sig_type=std_logic lab=x2_b}
 N 180.0 800.0 160.0 800.0 {lab=x1_b}
@@ -236,7 +239,7 @@ N 220.0 830.0 240.0 830.0 {lab=vss}
 C {lab_pin.sym} 240.0 830.0 0 0 {name=l235 sig_type=std_logic lab=vss}
 N 220.0 800.0 240.0 800.0 {lab=vss}
 C {lab_pin.sym} 240.0 800.0 0 0 {name=l237 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 460 800 0 0 {name=MI2bp L=0.15 W=6 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 460 800 0 0 {name=MI2bp L=0.15 W=12 nf=1}
 N 480.0 830.0 500.0 830.0 {lab=x2_b}
 C {lab_pin.sym} 500.0 830.0 0 0 {name=l240 sig_type=std_logic lab=x2_b}
 N 440.0 800.0 420.0 800.0 {lab=x1_b}
