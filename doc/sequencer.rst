@@ -59,7 +59,10 @@ States
      - coarse threshold centring with ref_code
    * - 3
      - sweep
-     - delay and h1 sweep and the pick
+     - delay and h1 sweep and the pick, then one delay row at the centred h1
+   * - 8
+     - h1
+     - h1 centring at the picked delay
    * - 4
      - centre
      - fine threshold centring with a common trim offset
@@ -92,22 +95,31 @@ The delay code first walks to 0. The sweep then visits every delay code at each 
 
 A candidate wider than the run that gave the best so far, both as the sweep saw them, is measured again before the sweep goes on. The delay code walks back to the failing code below the candidate, steps upward through the run to the failing code above it with ``VERIFY_WORDS`` words at each code, and walks back to where the sweep left off. A run of this second pass counts only when codes that fail in the same pass bound it on both sides. Its widest run, the earliest of equal width, becomes the best when it is wider than the best so far. Between two eyes the closed band can be a single delay code wide, and a short point there often reads clean, which joins two eyes into one run whose centre lies in the closed band. The longer window sees that code's errors and splits the run. A bounding code that reads clean in the longer window, such as code 0 below an eye that goes on past it, leaves the run beside it without a bound.
 
-The pick is the widest confirmed run, the earliest of equal width, and the h1 code where it was found. The delay is set to the run's centre, and the first failing codes either side are kept as the tracker's probes.
+The pick is the widest confirmed run, the earliest of equal width, and the h1 code where it was found. Many h1 codes give runs of the same width, so the pick tells little about the first post-cursor. The delay is set to the run's centre, and h1 is centred there as described below. The sweep then runs once more over every delay code at the centred h1 alone, where the eye is widest, and picks again by the same rules. Its run's centre becomes the trained delay, and the first failing codes either side are kept as the tracker's probes. When that row holds no bounded run, the first pick's delay stays.
+
+H1 centring
+~~~~~~~~~~~
+
+h1 is centred vertically as the delay is centred horizontally. In the DFE the hi slicer decides after a 1 at Vref plus h1 and the lo slicer after a 0 at Vref minus h1, so a code passes while its tap lies within the half opening of the eye around the first post-cursor. The passing codes are centred on the post-cursor, and an offset of Vref from the mid level only narrows them. Each code is measured over ``VERIFY_WORDS`` words. The sequencer measures the picked code, steps h1 down until a code fails or code 0 passes, and then up from the pick until a code fails or code 31 passes. The trained h1 is the middle of the passing codes, the lower of two middles.
+
+When the post-cursor is smaller than the half opening, code 0 passes and the lower edge lies below the DAC's range. It is then found in forced mode, where one slicer decides every bit. The bits after a 0 then meet the hi slicer's threshold h1 above Vref on an eye that the post-cursor has moved down, as a DFE tap of the opposite sign would place it. h1 code 0 lies half a step below zero, so forced code c stands for DFE code 1 - c. The sequencer steps h1 up from code 0 with force_val at 1 and then at 0, each until a code fails, and takes the lower of the two last passing codes. The forced slicer on the side to which Vref is off from the mid level fails first, as the DFE's own upper edge does, so the mirror of the lower code is the DFE's lower edge. A middle below code 0, from a negative post-cursor, becomes code 0.
+
+The first failing codes either side of the trained h1, the lower one possibly mirrored, are kept as the tracker's h1 probes. When the picked code itself fails over the longer window, the pick is kept and h1 is not tracked.
 
 Fine centring
 ~~~~~~~~~~~~~
 
-A common offset is added to the four calibrated trims, and each sum saturates at 0 and 63. At an h1 code ``CENTRE_RAISE`` above the pick, the offset is swept from the value that brings the lowest trim to 0 up to the value that brings the highest to 63, so no trim saturates inside the sweep. The widest error-free run of offsets is centred. When that run reaches either end of the sweep, a failing edge lies outside some slicer's trim range, and the sweep repeats at an h1 code ``CENTRE_STEP`` higher. A run still at an end with h1 at code 31, or no error-free offset at all, ends in the fail state. The first failing offsets either side are kept as the tracker's threshold probes.
+A common offset is added to the four calibrated trims, and each sum saturates at 0 and 63. At an h1 code ``CENTRE_RAISE`` above the trained h1, the offset is swept from the value that brings the lowest trim to 0 up to the value that brings the highest to 63, so no trim saturates inside the sweep. The widest error-free run of offsets is centred. When that run reaches either end of the sweep, a failing edge lies outside some slicer's trim range, and the sweep repeats at an h1 code ``CENTRE_STEP`` higher. A run still at an end with h1 at code 31, or no error-free offset at all, ends in the fail state. The first failing offsets either side are kept as the tracker's threshold probes.
 
 Lock and tracking
 ~~~~~~~~~~~~~~~~~
 
-At the picked delay and h1, the chosen ref_code and the centred offset, the checker is restarted after the discard and must lock within the lock time-out. Lock sets done and lock and enters tracking. Tracking waits ``TRACK_PERIOD_WORDS``, then takes a burst of four measurements of ``TRACK_WORDS`` each. The delay code walks to the early probe and then to the late probe, and at the raised h1 the offset is set to its low probe and then its high probe. The delay code and the offset each move one step toward the probe with fewer errors when the two counts differ by more than ``TRACK_DEADBAND``. The lane then locks again with the same time-out, so the sample follows the centre of the eye as the clock path and the mid level drift. Tracking runs only while the track enable bit of CTRL is set.
+At the trained delay and h1, the chosen ref_code and the centred offset, the checker is restarted after the discard and must lock within the lock time-out. Lock sets done and lock and enters tracking. Tracking waits ``TRACK_PERIOD_WORDS``, then takes a burst of measurements of ``TRACK_WORDS`` each. The delay code walks to the early probe and then to the late probe, and at the raised h1 the offset is set to its low probe and then its high probe. At the centred delay and offset h1 is then set to its upper probe and to its lower probe. A lower probe below code 0 is measured at its mirrored code in forced mode, once with force_val at 1 and once at 0, and the two counts are added. Each forced slicer puts at risk only the bits that follow one value, so together they match the bits at risk at the upper probe. The delay code, the offset and h1 each move one step toward the probe with fewer errors when the two counts differ by more than ``TRACK_DEADBAND``. h1 stays within ``TRACK_H1_RANGE`` codes of its trained code, the raised h1 of the offset probes moves with it, and a probe beyond code 31 leaves h1 where it is. The lane then locks again with the same time-out, so the sample follows the centre of the eye as the clock path, the mid level and the post-cursor drift. Tracking runs only while the track enable bit of CTRL is set.
 
 Time-outs
 ~~~~~~~~~
 
-Every state but idle and fail expects words. When no word reaches the sequencer within the watchdog count, for example when the forwarded clock stops, the lane enters the fail state with timeout set. The register bus runs on the host clock and stays readable.
+Every state but idle and fail expects words. When no word reaches the sequencer within the watchdog count, for example when the forwarded clock stops, the lane enters the fail state with timeout set. This covers every measurement and walk of h1 centring and of a tracking burst, and every lock after a burst waits at most the lock time-out. The register bus runs on the host clock and stays readable.
 
 Counts
 ------
@@ -124,7 +136,7 @@ Counts
    * - per calibration and ref majority (``CAL_WORDS``)
      - 8
      - words
-   * - per code of a candidate's second pass (``VERIFY_WORDS``)
+   * - per code of a candidate's second pass and of h1 centring (``VERIFY_WORDS``)
      - 64
      - words
    * - per sweep and centring point, CTRL default
@@ -148,6 +160,9 @@ Counts
    * - tracking dead band (``TRACK_DEADBAND``)
      - 2
      - errors
+   * - h1 tracking range either side of the trained code (``TRACK_H1_RANGE``)
+     - 8
+     - codes
    * - first h1 raise for centring (``CENTRE_RAISE``)
      - 1
      - codes
@@ -181,7 +196,7 @@ The bus runs on the host clock. A write takes effect at the clock edge on which 
    * - 0
      - CTRL
      - read, write
-     - 0 start (reads 0), 1 override, 2 force_en, 3 force_val, 4 cal, 5 trim polarity, 6 track enable, 15 to 8 words per point
+     - 0 start (reads 0), 1 override, 2 force_en, 3 force_val, 4 cal, 5 trim polarity, 6 track enable, 7 reserved (reads 0), 15 to 8 words per point
    * - 1
      - STATUS
      - read
@@ -220,4 +235,4 @@ With override set, the lane drives the override codes and the CTRL bits force_en
 Checks
 ------
 
-The logic bench (``python3 -m logic.bench``) closes each lane's loop in Verilator and runs the reset test in Icarus. Sixteen lanes train on the model, built from tables of the typical corner, each lane with its own noise and jitter. The other cases need eyes, offsets and drifts that the bench sets at will, so they close their loops around a behavioural lane with the model's interface (``logic.stub``). They are sixteen lanes trained (among them an eye across delay code 0, a start in the closed part of the eye, a mid level 40 mV below Vref and an eye split at its middle code by errors once in 100 bits), offsets just inside and 5 steps beyond the trim range, an idle line, a stuck-high line, the forwarded clock stopped and restarted, every lane on its own clock phase with no word lost, and the code-change latency against the discard. A drift case trains one model lane on tables of typical devices at 1.89 V and 0 C, then moves it to tables at 1.71 V and 105 C in 40 interpolated steps while tracking runs, and judges the tracked codes by the errors they count and by the model's estimate at them, at most 1e-12. A lane counts as trained when it is done and locked, its delay lies in the middle half of the error-free run of delay codes around it (at least 3 codes either side of the middle), and the Gray code it drives decodes to the code in CODES0. ``make train LANES=16`` trains the lanes on the model built at ``CORNER``.
+The logic bench (``python3 -m logic.bench``) closes each lane's loop in Verilator and runs the reset test in Icarus. Sixteen lanes train on the model, built from tables of the typical corner, each lane with its own noise and jitter. The other cases need eyes, offsets and drifts that the bench sets at will, so they close their loops around a behavioural lane with the model's interface (``logic.stub``). They are sixteen lanes trained (among them an eye across delay code 0, a start in the closed part of the eye, a mid level 40 mV below Vref and an eye split at its middle code by errors once in 100 bits) with every h1 within 2 codes of the code that matches the lane's first post-cursor at its sampling instant, offsets just inside and 5 steps beyond the trim range, an idle line, a stuck-high line, the forwarded clock stopped and restarted, every lane on its own clock phase with no word lost, and the code-change latency against the discard. A drift case trains one model lane on tables of typical devices at 1.89 V and 0 C, then moves it to tables at 1.71 V and 105 C in 40 interpolated steps while tracking runs, and judges the tracked codes by the errors they count and by the model's estimate at them, at most 1e-12. A lane counts as trained when it is done and locked, its delay lies in the middle half of the error-free run of delay codes around it (at least 3 codes either side of the middle), and the Gray code it drives decodes to the code in CODES0. ``make train LANES=16`` trains the lanes on the model built at ``CORNER``.

@@ -12,7 +12,7 @@ COMMON_PHASE_PS = 1650
 
 CTRL, STATUS, FIFO, TRIM0, TRIM1, CODES0, CODES1, ERRORS, WORDS = range(9)
 TRIM_NAMES = ["trim_hi_a", "trim_lo_a", "trim_hi_b", "trim_lo_b"]
-STATES = ["idle", "cal", "ref", "sweep", "centre", "lock", "track", "fail"]
+STATES = ["idle", "cal", "ref", "sweep", "centre", "lock", "track", "fail", "h1"]
 
 
 def gray_to_binary(value):

@@ -47,6 +47,11 @@ def _decide(bits, first, tau, jitter, noise, shape, mid, thresholds, trips, cal,
     return decisions
 
 
+def pulse(lane, time):
+    """The lane's pulse in mV at time in ps from its peak."""
+    return _pulse(time, lane.h0, lane.main_width, lane.post_cursor, lane.tail_cursor)
+
+
 class StubLane:
     """Gaussian pulse with two post-cursors, DFE thresholds, trimmed slicer offsets, noise and jitter.
 

@@ -9,7 +9,7 @@ from cocotb.utils import get_sim_time
 
 from logic import harness as bench
 from logic.harness import CTRL, Harness, Source
-from logic.stub import StubLane
+from logic.stub import UI_PS, StubLane, pulse
 
 TRAIN_LIMIT_CYCLES = 600_000
 
@@ -93,6 +93,8 @@ DRIFT_STEPS = 40
 SETTLE_CYCLES = 20_000
 BAND_CODE = 68
 PRBS_PERIOD = 127
+# each edge of the passing h1 codes is found to one code, and the lower of two middles is taken
+H1_TOLERANCE = 2.0
 
 
 async def pause_tracking(harness, lanes, words, polarities=None):
@@ -152,6 +154,14 @@ def centred(model, result):
     return abs(result["delay"] - (low + high) / 2) <= tolerance and low > 0 and high < 127, run
 
 
+def h1_ideal(model, codes):
+    """The h1 code whose tap equals the stub's first post-cursor at the trained sampling instant."""
+    tau, _ = model.sample_time(codes["delay"])
+    # a bit moves the level by half the pulse either way, and code 0 lies half a step below zero
+    post = pulse(model, tau + UI_PS) / 2
+    return post / model.h1_step + 0.5
+
+
 def trained(result):
     return bool(result["done"] and not result["fail"] and result["lock"])
 
@@ -188,9 +198,12 @@ async def lanes(dut):
         result["centred"] = ok
         result["gray_ok"] = result["gray_delay"] == result["delay"]
         _, result["threshold_error_mv"] = model.margins(codes_for(result))
+        result["h1_ideal"] = h1_ideal(model, codes_for(result))
         result["trained"] = trained(result) and ok and result["gray_ok"]
     report["lanes_trained"] = sum(result["trained"] for result in results)
     checks["sixteen_lanes"] = report["lanes_trained"] == 16
+    checks["h1_centred"] = all(result["trained"] and abs(result["h1"] - result["h1_ideal"]) <= H1_TOLERANCE
+                               for result in results)
     checks["eye_across_code_0"] = results[1]["trained"] and results[1]["eye_run"][0] > 0
     checks["closed_start"] = results[2]["trained"]
     checks["mid_level_40mv"] = results[3]["trained"] and abs(results[3]["threshold_error_mv"]) < 5.0

@@ -53,6 +53,10 @@ module rx_registers #(
   localparam logic [3:0] ERRORS = 4'd7;
   localparam logic [3:0] WORDS = 4'd8;
 
+  // CTRL bit 7 is reserved, and lint skips names that hold unused
+  logic reserved_unused;
+  assign reserved_unused = bus_write_data[7];
+
   // writes
   for (genvar lane = 0; lane < LANES; lane++) begin : lane_registers
     logic selected;

@@ -7,6 +7,7 @@ module rx_sequencer #(
   parameter int TRACK_PERIOD_WORDS = 512,
   parameter int TRACK_WORDS = 32,
   parameter int TRACK_DEADBAND = 2,
+  parameter int TRACK_H1_RANGE = 8,
   parameter int CENTRE_RAISE = 1,
   parameter int CENTRE_STEP = 1,
   parameter int REF_DEFAULT = 7,
@@ -64,7 +65,8 @@ module rx_sequencer #(
     CENTRE = 4'd4,
     LOCK   = 4'd5,
     TRACK  = 4'd6,
-    FAIL   = 4'd7
+    FAIL   = 4'd7,
+    LEVEL  = 4'd8
   } state_type;
 
   state_type  state;
@@ -117,9 +119,42 @@ module rx_sequencer #(
   logic [4:0]        h1_pick, h1_centre;
   logic signed [7:0] offset_centre, low_offset, high_offset, offset_min, offset_max;
 
+  // h1 centring
+  logic [1:0]        level_phase;
+  logic [4:0]        h1_low, h1_high, h1_trained;
+  logic              h1_low_bounded;
+  logic signed [6:0] forced_edge, forced_edge_hi;
+  logic [5:0]        h1_low_offset, h1_high_offset;
+  logic              h1_track_on;
+  logic              second_sweep;
+
+  localparam logic [1:0] LEVEL_DOWN = 2'd0;
+  localparam logic [1:0] LEVEL_UP = 2'd1;
+  localparam logic [1:0] LEVEL_FORCED = 2'd2;
+  localparam logic [1:0] LEVEL_PICK = 2'd3;
+
+  // h1 code 0 lies half a step below zero, so DFE code c and forced code 1 - c mirror each other
+  logic signed [6:0] forced_least, h1_lower;
+  logic signed [7:0] h1_middle;
+  logic [4:0]        h1_level;
+  assign forced_least = (forced_edge_hi < forced_edge) ? forced_edge_hi : forced_edge;
+  assign h1_lower = h1_low_bounded ? $signed({2'b00, h1_low}) : (forced_least >= 7'sd1 ? 7'sd1 - forced_least : 7'sd0);
+  assign h1_middle = ($signed({h1_lower[6], h1_lower}) + $signed({3'b000, h1_high})) >>> 1;
+  // a middle below code 0 means a negative first post-cursor, which code 0 serves best
+  assign h1_level = h1_middle < 0 ? 5'd0 : h1_middle[4:0];
+
   // tracking
   logic [9:0]  track_count;
-  logic [15:0] errors_early, errors_late, errors_low;
+  logic [15:0] errors_early, errors_late, errors_low, errors_high, errors_h1_low, errors_h1_high;
+
+  // h1 probes of tracking, the lower one mirrored into forced mode below code 0
+  logic signed [7:0] h1_probe_low;
+  logic [6:0]        h1_probe_high, h1_probe_mirror;
+  logic              h1_probes_in_range;
+  assign h1_probe_low = $signed({3'b000, h1_pick}) - $signed({2'b00, h1_low_offset});
+  assign h1_probe_high = {2'b00, h1_pick} + {1'b0, h1_high_offset};
+  assign h1_probe_mirror = 7'(8'sd1 - h1_probe_low);
+  assign h1_probes_in_range = h1_track_on && h1_probe_high <= 7'd31 && (h1_probe_low >= 0 || h1_probe_mirror <= 7'd31);
 
   logic [8:0]  watchdog;
   logic [12:0] lock_timer;
@@ -234,6 +269,20 @@ module rx_sequencer #(
       errors_early <= '0;
       errors_late <= '0;
       errors_low <= '0;
+      errors_high <= '0;
+      errors_h1_low <= '0;
+      errors_h1_high <= '0;
+      level_phase <= LEVEL_PICK;
+      h1_low <= '0;
+      h1_high <= '0;
+      h1_trained <= '0;
+      h1_low_bounded <= 1'b0;
+      forced_edge <= '0;
+      forced_edge_hi <= '0;
+      h1_low_offset <= '0;
+      h1_high_offset <= '0;
+      h1_track_on <= 1'b0;
+      second_sweep <= 1'b0;
       watchdog <= '0;
       lock_timer <= '0;
       checker_restart <= 1'b0;
@@ -303,6 +352,7 @@ module rx_sequencer #(
         pass_lo <= 1'b0;
         sar_bit <= 3'd5;
         sar_final <= 1'b0;
+        second_sweep <= 1'b0;
       end else if (watchdog_expired) begin
         state <= FAIL;
         fail <= 1'b1;
@@ -485,7 +535,7 @@ module rx_sequencer #(
                   if ((ascending && delay == 7'd127) || (!ascending && delay == 7'd0)) begin
                     run_length <= '0;
                     ascending <= !ascending;
-                    if (h1 == 5'd31)
+                    if (h1 == 5'd31 || second_sweep)
                       step <= 4'd3;
                     else
                       h1 <= h1 + 5'd1;
@@ -495,9 +545,23 @@ module rx_sequencer #(
                     delay <= delay - 7'd1;
                 end
               4'd3:
-                if (best_length == '0) begin
+                if (best_length == '0 && second_sweep) begin
+                  // no bounded run at the centred h1, so the first pick's delay stays
+                  walking <= 1'b1;
+                  walk_target <= delay_centre;
+                  state <= CENTRE;
+                  step <= '0;
+                end else if (best_length == '0) begin
                   state <= FAIL;
                   fail <= 1'b1;
+                end else if (second_sweep) begin
+                  delay_centre <= 7'(best_low + 8'(best_length >> 1));
+                  early_offset <= 7'(best_length >> 1) + 7'd1;
+                  late_offset <= 7'(best_length - (best_length >> 1));
+                  walking <= 1'b1;
+                  walk_target <= 7'(best_low + 8'(best_length >> 1));
+                  state <= CENTRE;
+                  step <= '0;
                 end else begin
                   delay_centre <= 7'(best_low + 8'(best_length >> 1));
                   early_offset <= 7'(best_length >> 1) + 7'd1;
@@ -506,8 +570,14 @@ module rx_sequencer #(
                   h1 <= best_h1;
                   walking <= 1'b1;
                   walk_target <= 7'(best_low + 8'(best_length >> 1));
-                  h1_centre <= (best_h1 > 5'(31 - CENTRE_RAISE)) ? 5'd31 : best_h1 + 5'(CENTRE_RAISE);
-                  state <= CENTRE;
+                  level_phase <= LEVEL_PICK;
+                  h1_low <= best_h1;
+                  h1_high <= best_h1;
+                  h1_low_bounded <= 1'b0;
+                  forced_edge <= -7'sd1;
+                  forced_edge_hi <= -7'sd1;
+                  h1_track_on <= 1'b0;
+                  state <= LEVEL;
                   step <= '0;
                 end
 
@@ -553,6 +623,115 @@ module rx_sequencer #(
                 walking <= 1'b1;
                 walk_target <= resume_delay;
                 step <= 4'd2;
+              end
+              default: step <= '0;
+            endcase
+
+          // h1 centring at the picked delay
+          LEVEL:
+            case (step)
+              4'd0:
+                if (!walking) begin
+                  measuring <= 1'b1;
+                  discard_left <= 5'(DISCARD_WORDS);
+                  words_left <= 9'(VERIFY_WORDS);
+                  error_sum <= '0;
+                  step <= 4'd1;
+                end
+              4'd1:
+                if (!measuring) begin
+                  step <= 4'd0;
+                  case (level_phase)
+                    LEVEL_PICK:
+                      if (!error_free)
+                        // the pick fails the longer window, so it is kept and h1 is not tracked
+                        step <= 4'd3;
+                      else if (h1 == '0)
+                        level_phase <= LEVEL_UP;
+                      else begin
+                        h1 <= h1 - 5'd1;
+                        level_phase <= LEVEL_DOWN;
+                      end
+                    LEVEL_DOWN:
+                      if (!error_free) begin
+                        h1_low_bounded <= 1'b1;
+                        h1 <= h1_high;
+                        level_phase <= LEVEL_UP;
+                      end else begin
+                        h1_low <= h1;
+                        if (h1 == '0) begin
+                          h1 <= h1_high;
+                          level_phase <= LEVEL_UP;
+                        end else
+                          h1 <= h1 - 5'd1;
+                      end
+                    LEVEL_UP: begin
+                      // the first visit repeats the highest clean code
+                      if (error_free) h1_high <= h1;
+                      if (error_free && h1 != 5'd31)
+                        h1 <= h1 + 5'd1;
+                      else if (h1_low_bounded)
+                        step <= 4'd2;
+                      else begin
+                        // clean down to code 0, so the lower edge is found through forced mode
+                        force_on <= 1'b1;
+                        force_value <= 1'b1;
+                        h1 <= '0;
+                        level_phase <= LEVEL_FORCED;
+                      end
+                    end
+                    default: begin
+                      if (error_free && force_value) forced_edge_hi <= 7'(h1);
+                      if (error_free && !force_value) forced_edge <= 7'(h1);
+                      if (error_free && h1 != 5'd31)
+                        h1 <= h1 + 5'd1;
+                      else if (force_value) begin
+                        force_value <= 1'b0;
+                        h1 <= '0;
+                      end else begin
+                        force_on <= 1'b0;
+                        step <= 4'd2;
+                      end
+                    end
+                  endcase
+                end
+              4'd2: begin
+                // middle of the passing h1 codes, the lower of two middles
+                h1_pick <= h1_level;
+                h1_trained <= h1_level;
+                h1_low_offset <= 6'({3'b000, h1_level} - {h1_lower[6], h1_lower} + 8'd1);
+                h1_high_offset <= 6'(h1_high) - 6'(h1_level) + 6'd1;
+                h1_centre <= (h1_level > 5'(31 - CENTRE_RAISE)) ? 5'd31 : h1_level + 5'(CENTRE_RAISE);
+                h1 <= h1_level;
+                h1_track_on <= 1'b1;
+                // the delay run is found again at the centred h1, where the eye is widest
+                second_sweep <= 1'b1;
+                walking <= 1'b1;
+                walk_target <= '0;
+                ascending <= 1'b1;
+                run_length <= '0;
+                best_length <= '0;
+                best_low <= '0;
+                best_raw_length <= '0;
+                best_raw_low <= '0;
+                state <= SWEEP;
+                step <= '0;
+              end
+              4'd3: begin
+                h1 <= h1_pick;
+                h1_trained <= h1_pick;
+                h1_centre <= (h1_pick > 5'(31 - CENTRE_RAISE)) ? 5'd31 : h1_pick + 5'(CENTRE_RAISE);
+                second_sweep <= 1'b1;
+                walking <= 1'b1;
+                walk_target <= '0;
+                ascending <= 1'b1;
+                run_length <= '0;
+                best_length <= '0;
+                best_low <= '0;
+                best_raw_length <= '0;
+                best_raw_low <= '0;
+                state <= SWEEP;
+                step <= '0;
               end
               default: step <= '0;
             endcase
@@ -676,7 +855,7 @@ module rx_sequencer #(
                   end else
                     track_count <= track_count + 10'd1;
                 end
-              4'd1, 4'd3, 4'd5, 4'd7:
+              4'd1, 4'd3, 4'd5, 4'd7, 4'd9, 4'd11, 4'd13:
                 if (!walking) begin
                   measuring <= 1'b1;
                   discard_left <= 5'(DISCARD_WORDS);
@@ -708,6 +887,45 @@ module rx_sequencer #(
                 end
               4'd8:
                 if (!measuring) begin
+                  errors_high <= error_sum;
+                  offset <= offset_centre;
+                  if (h1_probes_in_range) begin
+                    h1 <= 5'(h1_probe_high);
+                    step <= 4'd9;
+                  end else
+                    step <= 4'd15;
+                end
+              4'd10:
+                if (!measuring) begin
+                  errors_h1_high <= error_sum;
+                  errors_h1_low <= '0;
+                  if (h1_probe_low >= 0)
+                    h1 <= 5'(h1_probe_low);
+                  else begin
+                    force_on <= 1'b1;
+                    force_value <= 1'b1;
+                    h1 <= 5'(h1_probe_mirror);
+                  end
+                  step <= 4'd11;
+                end
+              // below code 0 the lower probe is forced hi and then forced lo, each with half the bits at risk
+              4'd12:
+                if (!measuring) begin
+                  errors_h1_low <= error_sum;
+                  if (force_on) begin
+                    force_value <= 1'b0;
+                    step <= 4'd13;
+                  end else
+                    step <= 4'd15;
+                end
+              4'd14:
+                if (!measuring) begin
+                  errors_h1_low <= (errors_h1_low + error_sum >= errors_h1_low) ? errors_h1_low + error_sum : 16'hffff;
+                  force_on <= 1'b0;
+                  step <= 4'd15;
+                end
+              4'd15:
+                if (!measuring) begin
                   if (errors_early > errors_late + 16'(TRACK_DEADBAND) && {1'b0, delay_centre} + {1'b0, late_offset} < 8'd127) begin
                     delay_centre <= delay_centre + 7'd1;
                     walk_target <= delay_centre + 7'd1;
@@ -717,15 +935,27 @@ module rx_sequencer #(
                   end else
                     walk_target <= delay_centre;
                   walking <= 1'b1;
-                  if (errors_low > error_sum + 16'(TRACK_DEADBAND) && offset_centre < 8'sd63) begin
+                  if (errors_low > errors_high + 16'(TRACK_DEADBAND) && offset_centre < 8'sd63) begin
                     offset_centre <= offset_centre + 8'sd1;
                     offset <= offset_centre + 8'sd1;
-                  end else if (error_sum > errors_low + 16'(TRACK_DEADBAND) && offset_centre > -8'sd63) begin
+                  end else if (errors_high > errors_low + 16'(TRACK_DEADBAND) && offset_centre > -8'sd63) begin
                     offset_centre <= offset_centre - 8'sd1;
                     offset <= offset_centre - 8'sd1;
                   end else
                     offset <= offset_centre;
-                  h1 <= h1_pick;
+                  // h1 moves one code toward the probe with fewer errors, within its range of the trained code
+                  if (h1_probes_in_range && errors_h1_low > errors_h1_high + 16'(TRACK_DEADBAND)
+                      && {1'b0, h1_pick} < {1'b0, h1_trained} + 6'(TRACK_H1_RANGE) && h1_pick != 5'd31) begin
+                    h1_pick <= h1_pick + 5'd1;
+                    h1 <= h1_pick + 5'd1;
+                    if (h1_centre != 5'd31) h1_centre <= h1_centre + 5'd1;
+                  end else if (h1_probes_in_range && errors_h1_high > errors_h1_low + 16'(TRACK_DEADBAND)
+                               && {1'b0, h1_pick} + 6'(TRACK_H1_RANGE) > {1'b0, h1_trained} && h1_pick != '0) begin
+                    h1_pick <= h1_pick - 5'd1;
+                    h1 <= h1_pick - 5'd1;
+                    if (h1_centre != '0) h1_centre <= h1_centre - 5'd1;
+                  end else
+                    h1 <= h1_pick;
                   state <= LOCK;
                   step <= '0;
                 end

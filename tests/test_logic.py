@@ -4,7 +4,7 @@ import pytest
 from logic import train
 from logic.harness import Source, field, gray_to_binary
 from logic.stub import StubLane, prbs7
-from logic.testbench import centred, control_word, trim_polarity
+from logic.testbench import centred, control_word, h1_ideal, trim_polarity
 
 CODES = {"delay": 64, "h1": 8, "ref": 4, "trim_hi_a": 32, "trim_lo_a": 32, "trim_hi_b": 32, "trim_lo_b": 32,
          "cal": 0, "force_en": 0, "force_val": 0}
@@ -78,3 +78,11 @@ def test_stub_band_code_errs_once_a_period():
     elsewhere = dict(codes, delay=51)
     assert np.array_equal(StubLane(seed=4, band_code=50).run(elsewhere, sent),
                           StubLane(seed=4).run(elsewhere, sent))
+
+
+def test_h1_ideal_is_the_first_post_cursor_in_codes():
+    # a bit moves the level by half its post-cursor, and code c taps (c - 0.5) steps
+    lane = StubLane(h0=0.0, tail_cursor=0.0, post_cursor=2 * 2.82 * 4, h1_step=2.82, clock_ps=0.0)
+    assert h1_ideal(lane, dict(CODES, delay=0)) == pytest.approx(4.5)
+    lane.post_cursor = -lane.post_cursor
+    assert h1_ideal(lane, dict(CODES, delay=0)) == pytest.approx(-3.5)

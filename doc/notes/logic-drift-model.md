@@ -27,7 +27,11 @@ Two runs, model, typical devices. The first, `python3 -m logic.bench --tables bu
 | trial slicer pair | tracked | 21 | 16 | 30 | 149 | 3.1e-3 | 0 UI |
 | committed cells | trained | | | | 0 | 0.521 | 0.446 UI |
 | committed cells | tracked | 25 codes earlier | | | 0 | 1.8e-38 | 0.854 UI |
+| trial slicer pair, h1 centred and tracked | trained | 48 | 1 | 37 | 0 | 0.53 | 0.833 UI |
+| trial slicer pair, h1 centred and tracked | tracked | 21 | 0 | 34 | 0 | 1.3e-149 | 0.854 UI |
 
 On the committed cells the case passes, and the bench prints no h1 or trim codes for the drift lane. On the trial slicer pair's tables it failed. Tracking follows the clock path, 24 codes earlier, but it moves only the delay code and the common trim offset, and h1 stays at the code that training picked at the cold end. The pulse's first post-cursor shrinks with the pulse, so the tap that suited the cold end overcorrects at the hot end. On the hot tables at the tracked delay and trims, h1 code 12 opens the eye to 0.54 UI with a bound of 8.7e-15, while codes 14 and 18 leave it closed. The tracked trims also stop 8.2 mV below the mid level, and raising them by four codes alone opens 0.12 UI.
+
+With h1 centred in training and balanced in tracking ("Training sequencer", sections "H1 centring" and "Lock and tracking"), the same command on the same trial tables (folder build/run/h1/bench) passes the case. Training picks h1 code 1 at the cold end, and tracking ends at code 0 with the thresholds 1.4 mV from the mid level. The trained codes also count no error on the hot tables, though their bound of 0.53 still fails the target, because the sample sits 306 ps before the pulse's peak until tracking moves it.
 
 The clock_drift bench gives 427 ps at code 64 for the same two conditions. It starts at the receiver's input with a 0.6 V source at both ends and folds its phase into one period, while the model's table runs from the far-end clock driver at the scaled vddl.

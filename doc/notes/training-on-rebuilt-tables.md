@@ -29,3 +29,5 @@ One lane trained with `python3 -m logic.train --tables build/run/model/ber-CORNE
 | ff | 82 and 9 | -192 ps | not run | not run |
 
 At ff the eye below the band at codes 53 to 57 reaches code 0, so the pick takes the next one.
+
+The h1 codes above come from the pick before h1 centring. The design note "h1 centring" gives the codes that training finds on the same tables now.

@@ -1,0 +1,34 @@
+# h1 centring
+
+Training took the h1 code of the widest delay run. Many h1 codes give runs of the same width, so the pick fell anywhere in the passing range, and one lane on each corner's model tables picked codes 12, 9 and 4 at tt, ss and ff while the pulse's own first post-cursor is 0.5, 1.1 and 0.2 mV. A tap far from the post-cursor spends vertical margin that drift then needs.
+
+## Design
+
+After the sweep's pick the sequencer centres h1 at the picked delay, measures the delay row again at the centred h1 and only then centres the common offset ("Training sequencer", sections "Sweep and pick" and "H1 centring"). Tracking balances the errors at the two h1 probes as it balances the delay's two probes.
+
+On the model the passing range of h1 starts at code 0, so its middle is not the post-cursor. The lower edge lies below the DAC's range and is read in forced mode, where a slicer's threshold h1 above Vref meets the bits after a 0 as a DFE tap of the opposite sign would. The half step of code 0 makes forced code c the mirror of DFE code 1 - c.
+
+## Failures met on the way
+
+The first build raised the centring h1 to code 31 and failed every lane on the tt tables. `5'(31 - CENTRE_RAISE)` of a signed integer compared as -2 against a signed middle code, so every middle looked above code 30. The middle is now an unsigned code before the compare.
+
+With h1 centred at the first pick's delay, 3 of the 16 behavioural lanes of the lanes case failed the centred check. The eye at the centred h1 is wider than at the tied pick and reached delay code 0, so the delay found at the other h1 no longer lay in a bounded run. The delay row swept again at the centred h1 picks a bounded run, and all 16 lanes train.
+
+## Results
+
+Behavioural lanes of the logic bench's lanes case, h1 against the code that matches the stub's first post-cursor at the trained delay, with 2 codes allowed by the case h1_centred. The new sequencer ran in `python3 -m logic.bench --tables build/run/model/ber-tt/tables.npz --cold build/run/drift/tables/tables-cold/tables.npz --hot build/run/drift/tables/tables-hot/tables.npz --folder build/run/h1/bench`, and the sequencer before this change ran the lanes case alone on a copy of the tree.
+
+| sequencer | lanes trained | h1 within 2 codes | largest h1 error |
+|---|---|---|---|
+| before | 16 | 8 of 16 | 5.6 codes |
+| now | 16 | 16 of 16 | 1.5 codes |
+
+One model lane on each corner's tables (`python3 -m logic.train --tables build/run/model/ber-CORNER/tables.npz --lanes 1`). The lane bench's training before this change picked h1 codes 12, 9 and 4.
+
+| corner | delay | h1 | ref_code | trim_hi_a |
+|---|---|---|---|---|
+| tt | 33 | 1 | 3 | 36 |
+| ss | 28 | 1 | 3 | 34 |
+| ff | 83 | 1 | 3 | 35 |
+
+The logic bench's sixteen model lanes on the tt tables trained with h1 codes 0 and 1. In the trace of one lane on the tt tables, the DFE codes 0 to 17 passed, forced hi passed 0 to 27 and forced lo 0 to 16. The lower edge mirrors to code -15 and the middle is code 1. The forced edges differ by 11 codes because fine centring, which comes later, had not yet moved the thresholds to the mid level.
