@@ -101,16 +101,16 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Supply and temperature drift after lock move the clock path, about 1 ns of CMOS delay, by about 100 ps against an eye of 94 ps each way.
      - high
      - The sequencer tracks after lock on periodic PRBS bursts and moves the delay code one step at a time (see H2).
-     - clock_drift bench; logic bench drift case on the model, trained at 1.89 V and 0 C and run to 1.71 V and 105 C; tracking does not move h1, which failed the case on one set of tables (see ``signoff/pending``)
+     - clock_drift bench; logic bench drift case on the model, trained at 1.89 V and 0 C and run to 1.71 V and 105 C, with h1 centred in training and balanced in tracking (design note "h1 centring"); the case fails on the tables of the current cells (see ``signoff/pending``)
    * - G1
      - rx_dly delayed clka and clkb in two separate chains, which drifted 594 to 662 ps apart under mismatch and let both retiming latches open together in one sample of six.
      - high
      - The two lines are cross-coupled by an inverter pair at every node, so both clocks cross together.
-     - clock_spacing, rx_dly_spacing and clock_receiver benches with mismatch samples, rows clock_spacing_low, clock_spacing_high, latch_gap, delay_spacing_low, delay_spacing_high, receiver_spacing_low and receiver_spacing_high; the receiver's spine spacing still leaves 625 +- 15 ps under mismatch (design note "Clock receiver duty under mismatch")
+     - clock_spacing, rx_dly_spacing and clock_receiver benches with mismatch samples, rows clock_spacing_low, clock_spacing_high, latch_gap, delay_spacing_low, delay_spacing_high, receiver_spacing_low and receiver_spacing_high; the receiver was widened so its spine holds 625 +- 15 ps in every sample, while the whole path still leaves it (design note "Clock receiver duty under mismatch")
    * - G2
      - The other phase's reset charge reaches the shared input during this phase's aperture, so calibration, which ties the inputs to their own thresholds, never sees the offset that the lane sees.
      - high
-     - Not fixed yet. Four changes to the reset timing and coupling were tried and are recorded in the slicer notes.
+     - The input and reference switches are matched to the calibration switch, so the slicer's own kick returns alike in mission mode and in calibration, and shorter trim varactors keep the trim step. The other slicer of the phase still kicks the shared input as it decides, outside calibration (design note "Reset charge in the other phase's aperture").
      - slicer_offset bench through the lane's input network with both phases, row offset_trimmed; lane prints each slicer's mission-mode trip point
    * - G3
      - The trace's copper had no temperature term, so a lane trained cold and run hot was off centre.

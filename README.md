@@ -21,7 +21,7 @@ Each phase has two PMOS-input StrongARM slicers, one at Vref + h1 and one at Vre
 
 The channel is a centred stripline of 3 um by 1 um copper, 6 um from each aggressor, 4 um of dielectric of permittivity 3.5 to each plane. Its L, C and mutual terms come from that cross-section, its copper carries 0.39 %/K, and its thickness is fitted for 7.1 dB at 800 MHz at tt. Most of that loss is flat, so the received mid level lies well below the default Vref.
 
-Training runs in the logic around the model. The sequencer calibrates the four slicers' offsets, sweeps the delay and h1 codes without waiting for lock, picks the widest error-free delay run, centres the threshold with ref_code and a common trim offset, locks and then tracks the eye's centre. `doc/sequencer.rst` describes it. The lane bench then runs the corner's transistor deck at the codes that training found.
+Training runs in the logic around the model. The sequencer calibrates the four slicers' offsets, sweeps the delay and h1 codes without waiting for lock, picks the widest error-free delay run, centres h1 at that delay and finds the delay run again at the centred h1, centres the threshold with ref_code and a common trim offset, locks and then tracks the eye's centre in delay and h1. `doc/sequencer.rst` describes it. The lane bench then runs the corner's transistor deck at the codes that training found.
 
 ## Results
 
@@ -30,16 +30,16 @@ Each figure names its source (schematic or model), its corner and the run that m
 | figure | tt | ss | ff | limit | source and run |
 |---|---|---|---|---|---|
 | PRBS7 bit errors at the codes trained on the model, bits compared | 0 in 136 | 0 in 128 | 0 in 136 | 0 in at least 127 | schematic, sim lane |
-| codes trained on the model, delay, h1, ref | 32, 12, 3 | 26, 9, 3 | 82, 4, 3 | | model and logic, sim lane |
-| eye height at the slicer input, decision instant, trained codes | 69.0 mV | 68.5 mV | 118.7 mV | | schematic, sim lane |
-| the model's eye height against the transistors' | 0.66 % | 1.39 % | 0.08 % | at most 20 | model and schematic, sim lane |
-| decision instant, transistors less the model, against the pulse's peak | 23.1 ps | 22.8 ps | 15.9 ps | within 62.5 | model and schematic, sim lane |
-| energy per bit, clock driver and receiver divided by 16 | 7.73 pJ | 7.09 pJ | 10.02 pJ | at most 20 at tt | schematic, sim lane |
-| CPU time of the whole-lane transient | 1415 s | 1414 s | 1353 s | | sim lane |
-| eye width at an estimated 1e-12, trained codes | 0.851 UI | 0.837 UI | 0.864 UI | at least 0.30 | model, sim lane |
-| eye width at an estimated 1e-15, trained codes | 0.833 UI | 0.821 UI | 0.849 UI | at least 0.40 (stretch) | model, sim lane |
-| composed pulse against the whole pulse deck | 0.97 % | 0.44 % | 1.64 % | at most 2 | model, sim lane |
-| CPU time of the model's table runs | 1801 s | 1598 s | 1927 s | at most 300 | model, sim lane |
+| codes trained on the model, delay, h1, ref | 40, 1, 3 | 36, 1, 3 | 91, 0, 1 | | model and logic, sim lane |
+| eye height at the slicer input, decision instant, trained codes | 132.0 mV | 112.2 mV | 134.8 mV | | schematic, sim lane |
+| the model's eye height against the transistors' | 0.89 % | 0.78 % | 0.31 % | at most 20 | model and schematic, sim lane |
+| decision instant, transistors less the model, against the pulse's peak | 24.9 ps | 23.6 ps | 19.6 ps | within 62.5 | model and schematic, sim lane |
+| energy per bit, clock driver and receiver divided by 16 | 8.22 pJ | 7.65 pJ | 10.60 pJ | at most 20 at tt | schematic, sim lane |
+| CPU time of the whole-lane transient | 1407 s | 1295 s | 1374 s | | sim lane |
+| eye width at an estimated 1e-12, trained codes | 0.861 UI | 0.830 UI | 0.864 UI | at least 0.30 | model, sim lane |
+| eye width at an estimated 1e-15, trained codes | 0.846 UI | 0.811 UI | 0.849 UI | at least 0.40 (stretch) | model, sim lane |
+| composed pulse against the whole pulse deck | 0.94 % | 0.44 % | 1.60 % | at most 2 | model, sim lane |
+| CPU time of the model's table runs | 1725 s | 1556 s | 1905 s | at most 300 | model, sim lane |
 | victim loss at 800 MHz | 7.10 dB | 8.58 dB | 6.55 dB | at least 7 at tt | schematic, sim channel |
 | line impedance, delay | 55.2 ohm, 6.55 ps/mm | 55.2 ohm, 6.55 ps/mm | 55.1 ohm, 6.55 ps/mm | 45 to 65 ohm, 5.8 to 7 ps/mm | schematic, sim channel |
 | pad and ESD capacitance | 214 fF | 246 fF | 184 fF | at least 200 at tt | schematic, sim channel |
@@ -47,21 +47,21 @@ Each figure names its source (schematic or model), its corner and the run that m
 | h1 threshold at the lowest and top code | -1.42, 86.4 mV | -1.34, 82.0 mV | -1.49, 90.8 mV | at most 0, at least 80 | schematic, sim h1_dac |
 | largest h1 step | 2.83 mV | 2.69 mV | 2.98 mV | at most 4 | schematic, sim h1_dac |
 | largest Vref step between ref_codes | 12.8 mV | 12.2 mV | 13.5 mV | at most 15.3 | schematic, sim h1_dac |
-| slicer offset after calibration against the threshold node, worst of 10 mismatch samples | | 18.5 mV | | at most 10 | schematic, sim slicer_offset --samples 10 |
-| slicer trim step | 2.34 mV | 1.79 mV | 2.93 mV | 1.5 to 3.0 | schematic, block slicer |
-| sampling edge to settled selected decision, 20 mV | 432 ps | 531.9 ps | 322 ps | at most 600 at ss | schematic, sim slicer_timing (ss after the pattern was moved eight periods later) |
-| retiming latch setup slack, other edge 15 ps early | 277 ps | 221 ps | 355 ps | above 0 | schematic, sim slicer_timing |
-| slicer aperture delay | 63.3 ps | 55.5 ps | 48.4 ps | | schematic, sim slicer_aperture |
+| slicer offset after calibration against the threshold node, worst of 10 mismatch samples | 3.73 mV | 9.77 mV | 5.57 mV | at most 10 | schematic, sim slicer_offset --samples 10 |
+| slicer trim step | 2.29 mV | 1.73 mV | 2.81 mV | 1.5 to 3.0 | schematic, sim slicer |
+| sampling edge to settled selected decision, 20 mV | | 522.7 ps | 314.5 ps | at most 600 at ss | schematic, sim slicer_timing, tt not run on this slicer pair |
+| retiming latch setup slack, other edge 15 ps early, 5 mismatch samples | | negative in 1 | | above 0 in every sample at ss | schematic, sim slicer_timing --samples 5 |
+| slicer aperture delay | 69.5 ps | | | | schematic, sim slicer_aperture, ss and ff not run on this slicer pair |
 | delay-line range | 2038 ps | | 1348 ps | at least 1250 at ff | schematic, block rx_dly |
 | largest delay step over 128 codes, codes that lose the clock | | 31.8 ps, 0 | | at most 40 ps, 0 | schematic, sim rx_dly_codes |
 | shortest clock pulse across a Gray code step | | 588.8 ps | | at least 585 | schematic, block rx_dly_step |
 | clka to clkb, 3 mismatch samples, rx_dly alone | 624.2 to 637.9 ps | | | 610 to 640 | schematic, sim rx_dly_spacing |
-| cka to ckb at the clock spine, 3 mismatch samples | 596.6 to 653.5 ps | | | 610 to 640 | schematic, sim clock_receiver |
-| clka to clkb, 3 mismatch samples, whole clock path | 599.0 to 651.0 ps | | | 610 to 640 | schematic, sim clock_spacing |
-| receiver pads to clka at code 0 | 1716 ps | | | at most 1000 | schematic, sim clock_fixed_delay |
-| clock path drift, 1.89 V and 0 C to 1.71 V and 105 C, code 64 | 427 ps | | | | schematic, block clock_drift |
+| cka to ckb at the clock spine, 3 mismatch samples | 618.9 to 631.1 ps | 613.3 to 636.7 ps | 621.3 to 628.8 ps | 610 to 640 | schematic, sim clock_receiver --samples 3 |
+| clka to clkb, 3 mismatch samples, whole clock path | 608.7 to 641.3 ps | 577.3 to 672.7 ps | 614.4 to 635.6 ps | 610 to 640 | schematic, sim clock_spacing --samples 3 |
+| receiver pads to clka at code 0 | 1607 ps | | | at most 1000 | schematic, sim clock_fixed_delay |
+| clock path drift, 1.89 V and 0 C to 1.71 V and 105 C, code 64 | 387 ps | | | | schematic, block clock_drift |
 | return loss, 50 to 800 MHz | 29.2 dB | 21.4 dB | 22.0 dB | at least 12 | schematic, signoff run of the first lane (termination and pads unchanged) |
-| logic bench failures, cases, lanes trained, unknowns after reset | 0, 14, 16, 0 | | | 0, at least 4, 16, 0 | model and logic, sim logic |
+| logic bench failures, cases, lanes trained, unknowns after reset | 1, 15, 16, 0 | | | 0, at least 4, 16, 0 | model and logic, sim logic (the drift case fails) |
 
 `doc/plots/eye_tt.png` shows the lane's eye at tt, `doc/plots/channel_loss.png` the channel's loss and `doc/plots/training_trace.png` one lane's training. The crossed corners of `benches/crossed_corners.toml` are described in the design notes.
 

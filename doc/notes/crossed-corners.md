@@ -36,14 +36,14 @@ The channel and rx_dac were run at the four crossings after they were rebuilt, o
 
 The h1 rows h1_low, h1_high, h1_step and h1_monotonic are met at all four, and ref_code moves Vref monotonically at each.
 
-rx_ckrx and rx_dly were run at the four crossings, on the schematic, with their own benches. The receiver's bench drives it through the clock legs, and the line's bench holds 16 codes, 0 and 127 among them. Both pass the clock at every crossing. ss_cold gives the line its longest range, longer than at ss, and the stepped run of all 128 codes (rx_dly_codes) has not been made there.
+rx_ckrx and rx_dly were run at the four crossings, on the schematic, with their own benches. The receiver's bench drives it through the clock legs, and the line's bench holds 16 codes, 0 and 127 among them. Both pass the clock at every crossing. The rx_ckrx figures are those of the receiver widened for its duty under mismatch (design note "Clock receiver duty under mismatch"). ss_cold gives the line its longest range, longer than at ss, and the stepped run of all 128 codes (rx_dly_codes) has not been made there.
 
 | bench | figure | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|
-| rx_ckrx | delay (ps) | 546.5 | 445.9 | 512.9 | 371.2 |
-| rx_ckrx | duty (%) | 49.9 | 49.2 | 50.1 | 49.6 |
-| rx_ckrx | skew between cka and ckb (ps) | 0.8 | 9.8 | 1.2 | 5.1 |
-| rx_ckrx | jitter (ps rms) | 0.83 | 1.11 | 1.02 | 0.69 |
+| rx_ckrx | delay (ps) | 406.4 | 328.3 | 385.5 | 250.2 |
+| rx_ckrx | duty (%) | 50.2 | 49.9 | 50.5 | 49.8 |
+| rx_ckrx | skew between cka and ckb (ps) | 2.95 | 1.85 | 6.6 | 2.95 |
+| rx_ckrx | jitter (ps rms) | 0.22 | 0.31 | 0.27 | 0.19 |
 | rx_dly | delay at code 0, cka_in to clka (ps) | 1652.5 | 1218.2 | 1607.7 | 1081.2 |
 | rx_dly | range, held codes (ps) | 3131.8 | 1541.4 | 2000.2 | 1989.8 |
 | rx_dly | largest step between held codes (ps) | 26.4 | 12.8 | 16.6 | 16.6 |

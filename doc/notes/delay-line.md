@@ -63,8 +63,8 @@ Schematic, from the runs named. A held code is loaded before the clocks stop and
 | clka to clkb spacing through the whole clock path, code 127, no mismatch | ss | 624.6 to 625.3 ps | clock_spacing |
 | the same, two mismatch samples | ss | 281.6 to 967.9 ps | clock_spacing |
 | gap between the retiming latches, same runs | ss | 98.2 ps or more | clock_spacing |
-| receiver pads to clka at code 0 | tt | 1716 ps | clock_fixed_delay |
-| clock path drift, 1.89 V and 0 C to 1.71 V and 105 C, tt devices, code 64 | tt | 427 ps | clock_drift |
+| receiver pads to clka at code 0 | tt | 1607 ps | clock_fixed_delay |
+| clock path drift, 1.89 V and 0 C to 1.71 V and 105 C, tt devices, code 64 | tt | 387 ps | clock_drift |
 | energy at codes 0 and 127 | tt | 2.92 and 7.48 pJ/bit | rx_dly |
 | range, held codes | tt | 2038 ps | rx_dly |
 | devices | | 762 MOSFETs and 311 MIM capacitors, no standard cells | |

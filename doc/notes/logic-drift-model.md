@@ -34,4 +34,6 @@ On the committed cells the case passes, and the bench prints no h1 or trim codes
 
 With h1 centred in training and balanced in tracking ("Training sequencer", sections "H1 centring" and "Lock and tracking"), the same command on the same trial tables (folder build/run/h1/bench) passes the case. Training picks h1 code 1 at the cold end, and tracking ends at code 0 with the thresholds 1.4 mV from the mid level. The trained codes also count no error on the hot tables, though their bound of 0.53 still fails the target, because the sample sits 306 ps before the pulse's peak until tracking moves it.
 
-The clock_drift bench gives 427 ps at code 64 for the same two conditions. It starts at the receiver's input with a 0.6 V source at both ends and folds its phase into one period, while the model's table runs from the far-end clock driver at the scaled vddl.
+The clock_drift bench gave 427 ps at code 64 for the same two conditions on the receiver of those runs, before it was widened for its duty under mismatch. It starts at the receiver's input with a 0.6 V source at both ends and folds its phase into one period, while the model's table runs from the far-end clock driver at the scaled vddl.
+
+On tables of the widened clock receiver and the slicer pair with matched switches, built by `signoff sim signoff/lane.toml logic` on a clean copy, the case fails with either sequencer. With h1 centring the lane trains at delay 54 and h1 1, tracks to delay 50 and h1 6 and ends in the fail state after a time-out, with no error counted at either set of codes. The sequencer before h1 centring, run on the same three tables with the drift case alone, keeps delay 52 and ends untrained with its trims 13 codes down. The clock drifts 514 ps between the two ends. The cause is not yet found.
