@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by reading and arithmetic. A second reading of the plan against the specification added the cases R1 to R4, a review of the first lane on transistors added G1 to G6, and a review of the revised plan added H1 to H5. Each finding below is designed in or planned, and none eases a limit. A test or run named as not yet run belongs to a part that is not built, and the part stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by reading and arithmetic. A second reading of the plan against the specification added the cases R1 to R4, a review of the first lane on transistors added G1 to G6, a review of the revised plan added H1 to H5, a review of the lane trained at three corners added J1 to J6, and a review of the plan revised for them added K1 to K5. Each finding below is designed in or planned, and none eases a limit. A test or run named as not yet run belongs to a part that is not built, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,58 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - low
      - The link is split at the pads and combined by FFT.
      - model bench, row model_pulse; ``make ber FAR=ss``
+   * - J1
+     - The channel was nearly flat (6.77 dB at 10 MHz, 7.10 dB at 800 MHz, pulse h1 0.31 mV at tt), so training picked h1 code 0 or 1 and no fault in the tap or the selection could fail the lane.
+     - high
+     - An RC-dominated fine line near 14 ohm whose loss rises with frequency, R_dc fitted for 7.1 dB at 800 MHz at tt. The 45 to 65 ohm row gives way to the ladder's impedance within 10 % of its cross-section's formula.
+     - channel bench, rows channel_rolloff, channel_impedance and channel_delay; channel pulse check, row channel_h1; the lane at three corners
+   * - J2
+     - In slicer_timing at ss, mismatch sample 2, lo_a decided 1 on inputs 18.5 mV below its threshold. The bench had calibrated with one decision a step from a cold start while the thresholds settled.
+     - high
+     - Benches calibrate as the logic does, with settled thresholds and a short majority at every step and at the final code, and print each slicer's mission trip point, hysteresis and errors before selection.
+     - slicer_timing at ss with 5 samples, row latch_setup; slicer_offset with 10 samples at each corner, row offset_trimmed
+   * - J3
+     - The logic bench's drift case failed on the model while the RTL tracked the same drift on the behavioural lane, and the bench checked h1 training only with 25 mV post-cursors.
+     - high
+     - Tracking bursts are logged at both probes, the cause is mended, and a case with small post-cursors checks the trained h1.
+     - logic bench, drift case and the h1 case, row logic_bench
+   * - J4
+     - The estimator shifted jitter toward the nearest error point alone, so a hypothesis failing on both sides of the sampling instant lost one side (0.50 of the exact rate), and jitter was cut at 8 sigma.
+     - medium
+     - Jitter is shifted toward each error region as a mixture and integrated to 12 sigma.
+     - model test, triangular pulse against its exact rate
+   * - J5
+     - A clean-clone CI run cost about 30,000 CPU seconds and took 72 to 93 minutes, most of it in nine builds of the model's tables and their stepped clock deck.
+     - high
+     - The clock table is held to 10 ps of the stepped deck and built cheaper, table decks run side by side, the offset search is cheaper and the longest benches start first.
+     - model_cpu printed at every corner; the clock table check outside CI; clean-clone CI time
+   * - J6
+     - A 1 % supply step at tt moved the clock path by 1.35 to 3.47 ps/mV, so about 2.5 mV rms of supply noise uses the whole 5 ps rms jitter that the model assumes.
+     - medium
+     - The sensitivity is printed and carried in the budget. A replica-locked bias for the line is planned once the specification is built.
+     - clock_supply bench at tt
+   * - K1
+     - ref_code only lowered Vref, so on a 14 ohm line the highest mid level sat 34 mV above its top code and centring ran out of trim range.
+     - high
+     - ref_code moves Vref both ways about a middle default code at 0.165 vddl.
+     - h1_dac bench, rows vref_default, ref_code_step, ref_code_reach and ref_code_top
+   * - K2
+     - The model's selection is behavioural, so no table carries a fault in rx_dfe_sel, and a trained h1 two codes off passes a lane whose right code is 2.
+     - high
+     - The lane counts selection errors, and training's h1 code must lie within one code of the pulse's h1 over two.
+     - lane bench, row selection_errors; model bench, row h1_trained
+   * - K3
+     - Calibration with the logic's 64-decision majority at every step would cost about six times today's slicer_offset CPU.
+     - high
+     - Benches keep the logic's order and settling with a short majority, and a make target checks it against the long majority once.
+     - slicer_offset CPU; the majority check outside CI
+   * - K4
+     - A model fault written into rx_slicer_pair reaches no bench once the pair is drawn.
+     - high
+     - The model's fault is the h1 tap's polarity swapped in rx_dac, a block that stays a schematic.
+     - the fault's run against row h1_trained
+   * - K5
+     - A replica-locked line holding its range at one period would sit exactly on the delay_range row at ff.
+     - medium
+     - Hold the range at 1.1 periods or more and state the lock's static error.
+     - rx_dly bench, row delay_range at ff, once the second clock path is built

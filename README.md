@@ -50,7 +50,7 @@ Each figure names its source (schematic or model), its corner and the run that m
 | slicer offset after calibration against the threshold node, worst of 10 mismatch samples | 3.73 mV | 9.77 mV | 5.57 mV | at most 10 | schematic, sim slicer_offset --samples 10 |
 | slicer trim step | 2.29 mV | 1.73 mV | 2.81 mV | 1.5 to 3.0 | schematic, sim slicer |
 | sampling edge to settled selected decision, 20 mV | | 522.7 ps | 314.5 ps | at most 600 at ss | schematic, sim slicer_timing, tt not run on this slicer pair |
-| retiming latch setup slack, other edge 15 ps early, 5 mismatch samples | | negative in 1 | | above 0 in every sample at ss | schematic, sim slicer_timing --samples 5 |
+| retiming latch setup slack, other edge 15 ps early, 5 mismatch samples | | no value in 1 (sample 2 decides wrong with +172.9 ps of slack) | | above 0 in every sample at ss | schematic, sim slicer_timing --samples 5 |
 | slicer aperture delay | 69.5 ps | | | | schematic, sim slicer_aperture, ss and ff not run on this slicer pair |
 | delay-line range | 2038 ps | | 1348 ps | at least 1250 at ff | schematic, block rx_dly |
 | largest delay step over 128 codes, codes that lose the clock | | 31.8 ps, 0 | | at most 40 ps, 0 | schematic, sim rx_dly_codes |
