@@ -14,10 +14,10 @@ rcode2 code2_drive code2 1k
 rcode1 code1_drive code1 1k
 rcode0 code0_drive code0 1k
 
-* ref_code, default 7 for the h1 sweep
+* ref_code, default 4 for the h1 sweep
 vselect2 select2_drive 0 {vdd}
-vselect1 select1_drive 0 {vdd}
-vselect0 select0_drive 0 {vdd}
+vselect1 select1_drive 0 0
+vselect0 select0_drive 0 0
 rselect2 select2_drive ref_code2 1k
 rselect1 select1_drive ref_code1 1k
 rselect0 select0_drive ref_code0 1k
@@ -171,6 +171,7 @@ while k lt 8
 end
 let vref_ratio = centre[0] / rail[0]
 let ref_ratio_low = ladder[0] / (1000 * rail[0])
+let ref_ratio_high = ladder[7] / (1000 * rail[7])
 
 echo "h1_low_mv = $&low"
 echo "h1_high_mv = $&high"
@@ -181,6 +182,7 @@ echo "vth_lo_min_mv = $&vth_lo_min_mv"
 echo "dac_current_ua = $&dac_current_ua"
 echo "vref_ratio = $&vref_ratio"
 echo "ref_ratio_low = $&ref_ratio_low"
+echo "ref_ratio_high = $&ref_ratio_high"
 echo "ref_step_max_mv = $&ref_step_max_mv"
 echo "ref_reversals = $&ref_reversals"
 let value = ladder[0]

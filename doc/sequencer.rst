@@ -173,7 +173,7 @@ Counts
      - 8
      - decisions
    * - ref_code after reset (``REF_DEFAULT``), Vref at 0.165 vddl
-     - 7
+     - 4
      -
    * - delay code after reset (``DELAY_START``)
      - 64

@@ -21,7 +21,7 @@ REF_CODES = 8
 TRIM_CODES = 64
 TRIM_MIDDLE = 32
 # the ref code at which the h1 rows are measured (h1_dac bench)
-DEFAULT_REF = 7
+DEFAULT_REF = 4
 
 # clock deck: the period SKIP is left out, codes 0 and 1 are held FIRST_HOLD periods, every
 # later code HOLD periods, and the top code TAIL periods more. An edge that is still in the line

@@ -10,7 +10,7 @@ module rx_sequencer #(
   parameter int TRACK_H1_RANGE = 8,
   parameter int CENTRE_RAISE = 1,
   parameter int CENTRE_STEP = 1,
-  parameter int REF_DEFAULT = 7,
+  parameter int REF_DEFAULT = 4,
   parameter int REF_TOLERANCE = 8,
   parameter int DELAY_START = 64
 ) (

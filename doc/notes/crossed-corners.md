@@ -32,7 +32,8 @@ The channel and rx_dac were run at the four crossings after they were rebuilt, o
 | h1_dac | h1 at code 31 (mV) | 82.0 | 82.0 | 81.9 | 90.9 |
 | h1_dac | largest h1 step (mV) | 2.69 | 2.69 | 2.68 | 2.98 |
 | h1_dac | Vref at the default ref_code (mV) | 94.2 | 94.1 | 94.0 | 104.3 |
-| h1_dac | largest ref_code step (mV) | 12.2 | 12.2 | 12.2 | 13.5 |
+| h1_dac | largest ref_code step (mV) | 13.1 | 13.1 | 13.1 | 14.6 |
+| h1_dac | Vref over vddl at ref_code 0 and 7 | 0.0735, 0.2320 | 0.0735, 0.2317 | 0.0735, 0.2313 | 0.0736, 0.2327 |
 
 The h1 rows h1_low, h1_high, h1_step and h1_monotonic are met at all four, and ref_code moves Vref monotonically at each.
 

@@ -1,29 +1,33 @@
 # Coarse reference code of the threshold DAC
 
-The received mid level is set by the far die's driver, the trace and the near die's termination, and it lies below the DAC's 0.165 vddl at every corner. The 3-bit ref_code moves Vref coarsely so that the four slicer trims keep their range for mismatch. It inserts resistor segments of 30, 68 and 170 units between the top of the string and vddl, each shorted by an NMOS switch while its bit is high. Inserting resistance scales the whole string, so Vref and the h1 step move together, as the received swing and its first post-cursor do. A shift of the taps instead is not possible, because the lowest tap sits only 4.5 units (12.7 mV at tt) above vss.
+## Design
 
-The default ref_code 7 shorts every segment and gives Vref = 0.165 vddl, where the h1 rows are measured. The segment weights keep every step below 13.5 mV, a third of the trim range being 15.3 mV, and reach down to 0.073 vddl.
+The received mid level is set by the far die's driver, the trace and the near die's termination, and it can lie on either side of the DAC's 0.165 vddl. The 3-bit ref_code moves Vref both ways so that the four slicer trims keep their range for mismatch. Vref sits 35 units above vss on a string of unit poly resistors, and ref_code inserts a chosen length of further units between the top of the string and vddl. Inserting resistance scales the whole string, so Vref and the h1 step move together, as the received swing and its first post-cursor do. A shift of the taps is not possible, because the lowest tap sits only 4.5 units (12.7 mV at tt) above vss.
+
+A chain of seven segments hangs from the top of the string. Its eight ends, ref_tap7 at the top of the string down to ref_tap0 at the far end of the chain, go to a three-level tree of NMOS pass switches, and the tree connects exactly one of them to vddl. Every code therefore carries the string current through three switches, 20 um wide, and the segments beyond the selected end carry none. The switches are NMOS alone, because every node they pass lies near vddl, where an NMOS gate has 1.2 V of drive and a PMOS gate only vddl, so a PMOS half would add capacitance and little conductance.
+
+Vref goes with the inverse of the string's length, so the segments grow toward ref_tap0 to keep the steps nearly equal. The default code 4 inserts 61 units and leaves the string at 211 units, where the h1 rows are measured.
+
+| ref_code | units inserted | Vref over vddl, resistors alone |
+|---|---|---|
+| 0 | 325 | 0.0737 |
+| 1 | 212 | 0.0967 |
+| 2 | 142 | 0.1199 |
+| 3 | 95 | 0.1429 |
+| 4 | 61 | 0.1659 |
+| 5 | 36 | 0.1882 |
+| 6 | 16 | 0.2108 |
+| 7 | 0 | 0.2333 |
+
+The three switches add about 0.8 unit at tt, which lowers every code slightly. The segment sizes are written in cells/rx_dac_schematic.py, which generates the schematic.
 
 | port | direction | function |
 |---|---|---|
-| ref_code2 to ref_code0 | input, vdd levels | coarse Vref, binary, default 7 |
+| ref_code2 to ref_code0 | input, vdd levels | coarse Vref, one of eight segment ends, default 4 |
 
-## Results
+## Range
 
-Vref from `signoff sim signoff/lane.toml h1_dac --corner c`, schematic, h1 code 0.
-
-| ref_code | tt (mV) | ss (mV) | ff (mV) |
-|---|---|---|---|
-| 0 | 43.8 | 41.6 | 46.0 |
-| 1 | 46.8 | 44.4 | 49.1 |
-| 2 | 51.1 | 48.5 | 53.6 |
-| 3 | 55.1 | 52.3 | 57.8 |
-| 4 | 67.9 | 64.5 | 71.3 |
-| 5 | 75.1 | 71.4 | 78.9 |
-| 6 | 87.0 | 82.5 | 91.4 |
-| 7 | 99.2 | 94.1 | 104.2 |
-
-The received mid level comes from a deck that sends 40 ones and 40 zeros through tx_lane, pads, channel_3line and rx_term at one corner, half of the settled high level. The same deck measures the far end's Thevenin source into 50 and 100 ohm and the termination through its pad, and the skewed cases combine these figures at the DC level. Each is given against the receiver's vddl.
+ref_code 0 must lie at or below the lowest received mid level over vddl, and ref_code 7 at or above the highest. The lowest comes from a deck that sends 40 ones and 40 zeros through tx_lane, pads, channel_3line and rx_term at one corner and takes half of the settled high level. The same deck measures the far end's Thevenin source into 50 and 100 ohm and the termination through its pad, and the skewed cases combine these figures at the DC level. Each is given against the receiver's vddl.
 
 | far end | receiver | trace | mid level | over the receiver's vddl |
 |---|---|---|---|---|
@@ -33,4 +37,37 @@ The received mid level comes from a deck that sends 40 ones and 40 zeros through
 | ss | ff | 105 C | 47.2 mV | 0.075 |
 | ff | ss | 0 C | 88.4 mV | 0.155 |
 
-Every case lies between ref_code 0 (0.073 vddl) and ref_code 7 (0.165 vddl). At tt, ref_code 4 is within 0.3 mV of the mid level.
+The rebuilt RC-dominated line raises the mid level. The design review (case K1) gives 128.5 mV with the far end at ff, the receiver at ss and the trace at 0 C, which is 0.2254 of the receiver's 0.57 V. The rows ref_code_reach and ref_code_top hold the two ends against these levels.
+
+## Results
+
+Vref from `signoff sim signoff/lane.toml h1_dac --corner c`, schematic, h1 code 0.
+
+| ref_code | tt (mV) | ss (mV) | ff (mV) |
+|---|---|---|---|
+| 0 | 44.14 | 41.90 | 46.37 |
+| 1 | 57.89 | 54.95 | 60.82 |
+| 2 | 71.73 | 68.08 | 75.38 |
+| 3 | 85.44 | 81.09 | 89.81 |
+| 4 | 99.16 | 94.10 | 104.24 |
+| 5 | 112.43 | 106.68 | 118.21 |
+| 6 | 125.91 | 119.45 | 132.41 |
+| 7 | 139.28 | 132.11 | 146.48 |
+
+| figure | tt | ss | ff | row |
+|---|---|---|---|---|
+| Vref over vddl at ref_code 4 | 0.1653 | 0.1651 | 0.1655 | vref_default |
+| largest ref_code step (mV) | 13.84 | 13.13 | 14.55 | ref_code_step |
+| ref_codes whose Vref falls | 0 | 0 | 0 | ref_code_monotonic |
+| Vref over vddl at ref_code 0 | 0.07356 | 0.07351 | 0.07360 | ref_code_reach |
+| Vref over vddl at ref_code 7 | 0.2321 | 0.2318 | 0.2325 | ref_code_top |
+| lowest h1 threshold (mV) | -1.42 | -1.34 | -1.49 | h1_low |
+| highest h1 threshold (mV) | 86.41 | 82.00 | 90.84 | h1_high |
+| largest h1 step (mV) | 2.83 | 2.69 | 2.98 | h1_step |
+| h1 codes whose threshold falls | 0 | 0 | 0 | h1_monotonic |
+
+The steps are largest at ff because vddl is 0.63 V there. The four crossings of benches/crossed_corners.toml are in the design note "Crossed corners".
+
+## Earlier arrangement
+
+The first ref_code inserted binary segments of 30, 68 and 170 units, each shorted by a switch while its bit was high. Its default code 7 shorted every segment, so the default was also the top, 0.165 vddl, and ref_code could only lower Vref. A faster far end than receiver raises the mid level above that top (design review, case K1), and the common trim offset would then have to supply the difference. Binary segments can't serve both ways, because equal resistance steps from 0.074 to 0.23 vddl make the top step more than twice the mean. The eight-way tree and graded segments replaced them.

@@ -12,7 +12,7 @@ The model in `model/` estimates the lane's error rate from tables that its own d
 | source | tx_sst held low and held high, the driver deck's load, ac | output impedance (mean of the two states), load impedance, far vddl |
 | network | pads and channel_3line, six ports held at 0.1 V, ac | six-port admittance |
 | receiver | rx_term with both slicer pairs and the input wire, clocks low, ac | receiver input impedance, aggressor termination impedance |
-| dac | rx_dac, operating points | vth_hi and vth_lo at every h1 code at ref code 7, Vref at every ref code, and the other rows moved with Vref |
+| dac | rx_dac, operating points | vth_hi and vth_lo at every h1 code at the default ref code, Vref at every ref code, and the other rows moved with Vref |
 | hysteresis, offset | both slicer pairs through the line end, pad and rx_term, both clocks running | trip point at every trim code of each slicer, hysteresis |
 | timing | the same, with both selectors forced | resolution time against input overdrive, aperture delay |
 | clock | rx_clock from the far-end clock at code 0 | far-end edge to clka and clkb rising at code 0, received clock levels |
