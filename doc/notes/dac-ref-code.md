@@ -66,7 +66,7 @@ Vref from `signoff sim signoff/lane.toml h1_dac --corner c`, schematic, h1 code 
 | largest h1 step (mV) | 2.83 | 2.69 | 2.98 | h1_step |
 | h1 codes whose threshold falls | 0 | 0 | 0 | h1_monotonic |
 
-The steps are largest at ff because vddl is 0.63 V there. The four crossings of benches/crossed_corners.toml are in the design note "Crossed corners".
+The steps are largest at ff because vddl is 0.63 V there. Three mismatch samples at tt (`signoff sim signoff/lane.toml h1_dac --corner tt --samples 3`) put the largest step at 13.94 mV or less, ref_code 0 at 0.07384 vddl or less and ref_code 7 at 0.2322 vddl or more. The four crossings of benches/crossed_corners.toml are in the design note "Crossed corners".
 
 ## Earlier arrangement
 
