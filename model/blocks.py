@@ -738,7 +738,7 @@ def receiver_table(bench):
 
 
 def dac_table(bench):
-    """Thresholds at every h1 code at the default ref code, and Vref at every ref code."""
+    """Thresholds at every h1 code and ref code, and Vref at every ref code."""
     nets = {f"code{bit}": f"h1_code{bit}" for bit in range(5)}
     nets.update({f"ref_code{bit}": f"ref_code{bit}" for bit in range(3)})
     nets.update({"vth_hi": "vth_hi", "vth_lo": "vth_lo", "vref": "vref", "vdd": "vdd_rx", "vddl": "vddl_rx",
@@ -750,29 +750,31 @@ def dac_table(bench):
     def setting(prefix, width, value):
         return [f"alter v{prefix}{bit} dc = {'$high' if (value >> bit) & 1 else 0}" for bit in range(width)]
 
+    # The h1 step scales with the string's current, which ref_code sets. The string is linear, so
+    # each ref code's row is the default row scaled by its span at the top h1 code.
     sweep += setting("ref_code", 3, DEFAULT_REF)
     for code in range(H1_CODES):
         sweep += setting("h1_code", 5, code)
         sweep += ["op", f'echo "high_{code} = $&v(vth_hi)"', f'echo "low_{code} = $&v(vth_lo)"']
-    sweep += setting("h1_code", 5, 0)
     for ref in range(REF_CODES):
         sweep += setting("ref_code", 3, ref)
-        sweep += ["op", f'echo "reference_{ref} = $&v(vref)"']
+        sweep += ["op", f'echo "reference_{ref} = $&v(vref)"', f'echo "top_high_{ref} = $&v(vth_hi)"',
+                  f'echo "top_low_{ref} = $&v(vth_lo)"']
     log, _ = bench.run("dac", "dac", DAC=bench.instance("xdac", "rx_dac", nets), CODES="\n".join(lines),
                        SWEEP="\n".join(sweep))
     figures = spice.figures(log)
     names = [f"{kind}_{code}" for kind in ("high", "low") for code in range(H1_CODES)]
-    names += [f"reference_{ref}" for ref in range(REF_CODES)]
+    names += [f"{kind}_{ref}" for kind in ("reference", "top_high", "top_low") for ref in range(REF_CODES)]
     missing = [name for name in names if name not in figures]
     if missing:
         raise DeckError(f"the DAC sweep printed no {', '.join(missing[:4])}")
-    # rows at other ref codes are the default row moved with Vref
     reference = np.array([figures[f"reference_{ref}"] for ref in range(REF_CODES)])
-    shift = (reference - reference[DEFAULT_REF])[:, None]
-    high = np.array([figures[f"high_{code}"] for code in range(H1_CODES)])
-    low = np.array([figures[f"low_{code}"] for code in range(H1_CODES)])
-    return {"dac_default": DEFAULT_REF, "dac_high": high[None, :] + shift, "dac_low": low[None, :] + shift,
-            "dac_reference": reference}
+    span = np.array([figures[f"top_high_{ref}"] - figures[f"top_low_{ref}"] for ref in range(REF_CODES)])
+    scale = (span / span[DEFAULT_REF])[:, None]
+    high = np.array([figures[f"high_{code}"] for code in range(H1_CODES)]) - reference[DEFAULT_REF]
+    low = np.array([figures[f"low_{code}"] for code in range(H1_CODES)]) - reference[DEFAULT_REF]
+    return {"dac_default": DEFAULT_REF, "dac_high": reference[:, None] + scale * high[None, :],
+            "dac_low": reference[:, None] + scale * low[None, :], "dac_reference": reference}
 
 
 def whole_pulse(bench):
