@@ -1,4 +1,4 @@
-channel loss and pad capacitance at 800 MHz, impedance and delay per mm
+channel loss and its rise from 10 MHz, pad capacitance, impedance and delay per mm
 .include $ROOT/spice/channel_3line.spice
 
 * victim alone, 50 ohm at both ends, aggressors terminated
@@ -34,8 +34,26 @@ vprobe pad 0 dc 0.1 ac 1
 xpad pad core vdd 0 pad_esd
 xterm core 0 rx_term
 
+* the cross-section formula's impedance, read at the operating point
+vformula formula 0 {channel_impedance}
+
 .control
 set num_threads=1
+op
+let impedance_formula_ohm = v(formula)
+if (impedance_formula_ohm le 1) or (impedance_formula_ohm gt 200)
+  echo "error: formula impedance out of range"
+  quit 1
+end
+
+* loss at 10 MHz, where the line is the divider of R_dc against the ends
+ac lin 1 10e6 10e6
+if abs(real(frequency) - 10e6) > 1
+  echo "error: ac point is not at 10 MHz"
+  quit 1
+end
+let loss_10mhz_db = -db(2*v(rx))
+
 ac lin 1 800e6 800e6
 let points = length(frequency)
 let loss_db = -db(2*v(rx))
@@ -59,7 +77,17 @@ if (pad_cap_ff le 0) or (pad_cap_ff gt 2000)
   quit 1
 end
 
+* each analysis opens its own plot, so the earlier figures are read by plot name
+let loss_10mhz_db = ac1.loss_10mhz_db
+if (loss_10mhz_db le 0) or (loss_10mhz_db gt loss_db)
+  echo "error: loss at 10 MHz out of range"
+  quit 1
+end
+let rolloff_db = loss_db - loss_10mhz_db
+
 echo "loss_db = $&loss_db"
+echo "loss_10mhz_db = $&loss_10mhz_db"
+echo "rolloff_db = $&rolloff_db"
 echo "pad_cap_ff = $&pad_cap_ff"
 
 * per mm figures from the victim's open and short input impedances
@@ -92,7 +120,7 @@ if abs(real(frequency) - 1e9) gt 1
 end
 let impedance_ohm = sqrt(inductance/capacitance)
 let delay_ps_mm = 1e12*sqrt(inductance*capacitance)
-if (impedance_ohm le 10) or (impedance_ohm gt 200)
+if (impedance_ohm le 1) or (impedance_ohm gt 200)
   echo "error: impedance out of range"
   quit 1
 end
@@ -100,7 +128,11 @@ if (delay_ps_mm le 1) or (delay_ps_mm gt 30)
   echo "error: delay out of range"
   quit 1
 end
+let impedance_formula_ohm = op1.impedance_formula_ohm
+let impedance_ratio = impedance_ohm/impedance_formula_ohm
 echo "impedance_ohm = $&impedance_ohm"
+echo "impedance_formula_ohm = $&impedance_formula_ohm"
+echo "impedance_ratio = $&impedance_ratio"
 echo "delay_ps_mm = $&delay_ps_mm"
 .endc
 .end

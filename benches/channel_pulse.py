@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -7,12 +8,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from simulation import measure, spice  # noqa: E402
 
-POINTS = 8192
+POINTS = 4096
 STEP = 5e-12
 UNIT = 625e-12
 EDGE = 60e-12
 START = 1e-9
 SWING = 0.6
+FFT_LIMIT_PCT = 1.0
 
 
 def source(time):
@@ -67,9 +69,10 @@ def figures(folder):
         raise ValueError("received pulse has no peak inside the run")
     cursors = {offset: sample(time, victim, peak + offset * UNIT) for offset in (-1, 0, 1, 2)}
 
-    # crosstalk sampled at the victim's own phase, every bit summed at its worst sign
-    phases = peak + UNIT * np.arange(-int((peak - time[0]) // UNIT), int((time[-1] - peak) // UNIT) + 1)
-    worst = np.sum(np.abs(np.interp(phases, time, crosstalk)))
+    # crosstalk of every bit summed at its worst sign, at the victim's cursor and at every phase of the UI
+    shifts = STEP * np.arange(-int(UNIT / 2 // STEP), int(UNIT / 2 // STEP) + 1)
+    bits = np.arange(np.ceil((time[0] - peak - shifts[0]) / UNIT), np.floor((time[-1] - peak - shifts[-1]) / UNIT) + 1)
+    worst = [np.sum(np.abs(np.interp(peak + shift + UNIT * bits, time, crosstalk))) for shift in shifts]
 
     return {
         "fft_difference_pct": 100 * difference,
@@ -80,7 +83,8 @@ def figures(folder):
         "precursor_mv": 1e3 * cursors[-1],
         "crosstalk_cursor_mv": 1e3 * sample(time, crosstalk, peak),
         "crosstalk_peak_mv": 1e3 * np.max(np.abs(crosstalk)),
-        "crosstalk_worst_mv": 1e3 * worst,
+        "crosstalk_worst_mv": 1e3 * worst[len(shifts) // 2],
+        "crosstalk_worst_ui_mv": 1e3 * max(worst),
     }
 
 
@@ -90,13 +94,19 @@ def main():
     parser.add_argument("--folder", help="read this finished run instead of simulating")
     args = parser.parse_args()
 
-    if args.folder:
-        folder = Path(args.folder)
+    # a run that signoff made, or one of its own outside it
+    if args.folder or os.environ.get("SIGNOFF_DIR"):
+        folder = Path(args.folder or os.environ["SIGNOFF_DIR"])
     else:
         folder, _ = spice.run_bench("channel_pulse", args.corner)
 
-    for name, value in figures(folder).items():
+    result = figures(folder)
+    for name, value in result.items():
         print(f"{name} = {value:.4g}")
+    if result["fft_difference_pct"] > FFT_LIMIT_PCT:
+        print(f"error: pulse differs from the FFT of S21 by more than {FFT_LIMIT_PCT} % of its peak")
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -56,13 +56,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* bare trace response on the FFT grid, 8192 points of 5 ps
+* bare trace response on the FFT grid, 4096 points of 5 ps
+* The pulse's tail is below 1 uV 20 ns after the bit, so the window holds it.
 ac lin 1 1 1
 wrdata response_dc.txt v(bare_rx)
-ac lin 4096 24.4140625meg 100g
+ac lin 2048 48.828125meg 100g
 wrdata response.txt v(bare_rx)
 
-tran 1p 40.96n 0 1p
+tran 1p 20.48n 0 1p
 linearize v(bare_rx) v(victim_rx) v(xtalk_rx)
 wrdata pulse.txt v(bare_rx) v(victim_rx) v(xtalk_rx)
 .endc

@@ -1,25 +1,29 @@
-* A 3 um by 1 um copper strip centred 4 um from each of two return planes
-* in a dielectric of permittivity 3.5, with its neighbours 6 um away edge to
-* edge. L, C and their mutual terms come from this cross-section alone. The
-* thickness was the one figure fitted, for 7.1 dB of victim loss at 800 MHz
-* against 50 ohm at 27 C in this ladder's own ac analysis. The return planes
-* are taken as lossless.
-*
+* cross-section
+* A fine copper strip centred between two return planes, wide against the
+* dielectric on each side, so the line is RC-dominated at 800 MHz. The
+* thickness is the one fitted figure. It sets R_dc for 7.1 dB of victim loss
+* at 800 MHz against 50 ohm at 27 C in this ladder's own ac analysis.
+.param channel_width=12u channel_thickness=0.6878u channel_spacing=6u channel_height=2u channel_permittivity=3.5
+
+* S. B. Cohn, "Problems in Strip Transmission Lines", IRE Transactions on
+* Microwave Theory and Techniques, March 1955, wide strip of finite
+* thickness: two parallel plates and four fringing capacitances, valid for
+* W/(b - t) above 0.35
+.func strip_fringe(fill) {(2*fill*ln(fill + 1) - (fill - 1)*ln(fill*fill - 1))/3.14159265}
+.func strip_capacitance(width, thickness, height, permittivity)
++ {4*8.8541878e-12*permittivity*(width/(2*height) + strip_fringe(1 + thickness/(2*height)))}
+.func strip_impedance(width, thickness, height, permittivity)
++ {sqrt(permittivity)/(299792458*strip_capacitance(width, thickness, height, permittivity))}
+.param channel_impedance={strip_impedance(channel_width, channel_thickness, channel_height, channel_permittivity)}
+
 * The delay is kept out of the lumped parts. Each 1 mm section lumps its
 * series loss, its coupling and its dielectric loss, and a lossless T line
 * carries the rest of the self inductance and the bulk of the capacitance to
-* ground.
+* ground. The return planes are taken as lossless.
 .subckt channel_3line tx agg1_tx agg2_tx rx agg1_rx agg2_rx gnd
-+ width=3u thickness=1u spacing=6u height=4u permittivity=3.5
-
-* H. A. Wheeler, "Transmission-Line Properties of a Strip Line Between
-* Parallel Planes", IEEE Transactions on Microwave Theory and Techniques,
-* November 1978, closed form for a strip of finite thickness
++ width={channel_width} thickness={channel_thickness} spacing={channel_spacing}
++ height={channel_height} permittivity={channel_permittivity}
 .param planes={2*height + thickness}
-.param exponent={6/(3 + 2*thickness/(planes - thickness))}
-.param widening={thickness/3.14159265*(1 - 0.5*ln(pwr(thickness/(2*planes - thickness), 2) + pwr(0.0795775/(width/thickness + 1.1), exponent)))}
-.param aspect={4/3.14159265*(planes - thickness)/(width + widening)}
-.param impedance={30/sqrt(permittivity)*ln(1 + aspect*(2*aspect + sqrt(4*aspect*aspect + 6.27)))}
 
 * S. B. Cohn, "Shielded Coupled-Strip Transmission Line", IRE Transactions
 * on Microwave Theory and Techniques, October 1955, even and odd mode
@@ -32,9 +36,9 @@
 .param coupling={(even - odd)/(even + odd)}
 
 * per mm, annealed copper at 27 C
-.param velocity={299792458/sqrt(permittivity)}
-.param inductance={1e-3*impedance/velocity}
-.param capacitance={1e-3/(impedance*velocity)}
+* L C is the permittivity over c squared for the external inductance.
+.param capacitance={1e-3*strip_capacitance(width, thickness, height, permittivity)}
+.param inductance={1e-6*permittivity/(8.98755179e16*capacitance)}
 .param resistance={1e-3*1.771e-8/(width*thickness)}
 .param internal={1e-3*1.25664e-6*thickness/width}
 
@@ -142,7 +146,7 @@ xcouple2 victim agg2 channel_3line_dielectric value={share*coupling*capacitance}
 * 1 mm of strip
 * The current enters the strip from both faces, so its internal impedance
 * is R_dc (kt/2) coth(kt/2) with k = (1 + j)/skin depth. Two branches fit it
-* within 0.01 % up to 15 rho/(mu0 t^2) in radian frequency, 34 GHz for this
+* within 0.01 % up to 15 rho/(mu0 t^2) in radian frequency, 71 GHz for this
 * strip. Copper's 0.39 %/K about 27 C is on every resistor and on none of
 * the inductors, which keeps the fit at every temperature.
 .subckt channel_3line_conductor a b resistance=4 internal=0.03n

@@ -1,23 +1,21 @@
 * The victim strip of channel_3line on its own, with what it couples to its
 * neighbours taken to ground. Same cross-section, formulas and fitted
 * thickness, and the same split of each 1 mm section into lumped loss and a
-* lossless T line.
+* lossless T line. The formulas are written out here because decks that hold
+* both ladders would otherwise define them twice.
 .subckt channel_line tx rx gnd
-+ width=3u thickness=1u spacing=6u height=4u permittivity=3.5
++ width=12u thickness=0.6878u height=2u permittivity=3.5
 
-* H. A. Wheeler, "Transmission-Line Properties of a Strip Line Between
-* Parallel Planes", IEEE Transactions on Microwave Theory and Techniques,
-* November 1978, closed form for a strip of finite thickness
+* S. B. Cohn, "Problems in Strip Transmission Lines", IRE Transactions on
+* Microwave Theory and Techniques, March 1955, wide strip of finite
+* thickness: two parallel plates and four fringing capacitances
 .param planes={2*height + thickness}
-.param exponent={6/(3 + 2*thickness/(planes - thickness))}
-.param widening={thickness/3.14159265*(1 - 0.5*ln(pwr(thickness/(2*planes - thickness), 2) + pwr(0.0795775/(width/thickness + 1.1), exponent)))}
-.param aspect={4/3.14159265*(planes - thickness)/(width + widening)}
-.param impedance={30/sqrt(permittivity)*ln(1 + aspect*(2*aspect + sqrt(4*aspect*aspect + 6.27)))}
+.param fill={1/(1 - thickness/planes)}
+.param fringe={(2*fill*ln(fill + 1) - (fill - 1)*ln(fill*fill - 1))/3.14159265}
 
 * per mm, annealed copper at 27 C
-.param velocity={299792458/sqrt(permittivity)}
-.param inductance={1e-3*impedance/velocity}
-.param capacitance={1e-3/(impedance*velocity)}
+.param capacitance={1e-3*4*8.8541878e-12*permittivity*(width/(2*height) + fringe)}
+.param inductance={1e-6*permittivity/(8.98755179e16*capacitance)}
 .param resistance={1e-3*1.771e-8/(width*thickness)}
 .param internal={1e-3*1.25664e-6*thickness/width}
 

@@ -18,7 +18,7 @@ SWING = channel_pulse.SWING
 GAIN = 0.4
 DELAY = 300e-12
 PEAK = 1.75e-9
-TIME = np.arange(40961) * 1e-12
+TIME = np.arange(20481) * 1e-12
 FREQUENCY = np.arange(1, POINTS // 2 + 1) / (POINTS * STEP)
 
 # received pulse at PEAK + k UNIT, all unequal so that a swapped offset shows
@@ -141,6 +141,24 @@ def test_cursors_and_crosstalk(tmp_path):
     assert result["crosstalk_worst_mv"] == pytest.approx(3 + 8 + 5 + 1, abs=1e-4)
 
 
+def test_crosstalk_worst_over_the_ui_sums_every_bit_at_one_phase(tmp_path):
+    # 200 ps after the cursor two bits add 4 and 5 mV, nothing at the cursor itself
+    write_run(tmp_path, crosstalk=polyline({-1: 0.0, 0: 0.0, 0.32: 0.004, 0.64: 0.0, 1: 0.0,
+                                            1.32: -0.005, 1.64: 0.0, 2: 0.0}))
+    result = channel_pulse.figures(tmp_path)
+    assert result["crosstalk_worst_mv"] == pytest.approx(0, abs=1e-4)
+    assert result["crosstalk_worst_ui_mv"] == pytest.approx(9, abs=1e-4)
+
+
+@pytest.mark.parametrize("early, late", [(0.006, -0.009), (-0.009, 0.006)],
+                         ids=["larger after the cursor", "larger before the cursor"])
+def test_crosstalk_worst_over_the_ui_is_the_larger_phase(tmp_path, early, late):
+    write_run(tmp_path, crosstalk=polyline({-2: 0.0, -0.64: 0.0, -0.32: early, 0: 0.0, 0.32: late, 0.64: 0.0, 2: 0.0}))
+    result = channel_pulse.figures(tmp_path)
+    assert result["crosstalk_worst_ui_mv"] == pytest.approx(9, abs=1e-4)
+    assert result["crosstalk_worst_mv"] == pytest.approx(0, abs=1e-4)
+
+
 def test_baselines_are_removed(tmp_path):
     write_run(tmp_path, bare=channel() + 0.05, victim=polyline(CURSORS) + 0.02, crosstalk=polyline(CROSSTALK) - 0.03)
     result = channel_pulse.figures(tmp_path)
@@ -182,7 +200,7 @@ def test_missing_file(tmp_path, name):
 
 
 @pytest.mark.parametrize("name, line", [
-    ("pulse.txt", 20000), ("pulse.txt", 1), ("response.txt", 300), ("response_dc.txt", 1),
+    ("pulse.txt", 10000), ("pulse.txt", 1), ("response.txt", 300), ("response_dc.txt", 1),
 ])
 @pytest.mark.parametrize("word", ["nan", "inf", "4.2e-0x"])
 def test_bad_number(tmp_path, name, line, word):
@@ -232,9 +250,9 @@ def test_two_dc_points(tmp_path):
 
 
 @pytest.mark.parametrize("time", [
-    np.arange(20481) * 2e-12,
-    np.arange(40001) * 1e-12,
-], ids=["2 ps step", "stops at 40 ns"])
+    np.arange(10241) * 2e-12,
+    np.arange(20001) * 1e-12,
+], ids=["2 ps step", "stops at 20 ns"])
 def test_transient_off_its_grid(tmp_path, time):
     write_run(tmp_path, time=time)
     with pytest.raises(ValueError):
@@ -244,7 +262,7 @@ def test_transient_off_its_grid(tmp_path, time):
 @pytest.mark.parametrize("victim", [
     np.zeros_like(TIME),
     -polyline(CURSORS),
-    np.interp(TIME, [0, 39.9e-9, 40e-9], [0, 0, 0.18]),
+    np.interp(TIME, [0, 20.4e-9, 20.48e-9], [0, 0, 0.18]),
 ], ids=["flat", "inverted", "peak at the end"])
 def test_no_received_pulse(tmp_path, victim):
     write_run(tmp_path, victim=victim)
@@ -263,6 +281,24 @@ def test_columns_in_another_order(tmp_path):
 
 
 def test_time_runs_back(tmp_path):
-    write_run(tmp_path, time=np.concatenate([TIME[:30000], TIME[27000:]]))
+    write_run(tmp_path, time=np.concatenate([TIME[:15000], TIME[13500:]]))
     with pytest.raises(ValueError):
         channel_pulse.figures(tmp_path)
+
+
+# the bench's verdict on the FFT check
+
+@pytest.mark.parametrize("scale, status", [(1.005, 0), (1.02, 1)], ids=["0.5 % off", "2 % off"])
+def test_main_fails_beyond_the_fft_limit(tmp_path, monkeypatch, capsys, scale, status):
+    write_run(tmp_path, response=lambda f: s21(f, gain=scale * GAIN))
+    monkeypatch.setattr("sys.argv", ["channel_pulse.py", "--folder", str(tmp_path)])
+    assert channel_pulse.main() == status
+    assert "h1_mv = " in capsys.readouterr().out
+
+
+def test_main_reads_the_signoff_run_folder(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    monkeypatch.setattr("sys.argv", ["channel_pulse.py"])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert channel_pulse.main() == 0
+    assert "h0_mv = 180" in capsys.readouterr().out

@@ -51,11 +51,13 @@ def main():
         raise ValueError("loss.txt is not a full sweep")
     frequency, victim, clock = data[:, 0], data[:, 1], data[:, 2]
     marker = np.interp(np.log(800e6), np.log(frequency), victim)
+    low = np.interp(np.log(10e6), np.log(frequency), victim)
 
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     axes.semilogx(frequency / 1e9, victim, label="data victim, aggressors terminated")
     axes.semilogx(frequency / 1e9, clock, "--", label="clock leg, uncoupled")
-    axes.plot([0.8], [marker], "o", color="black")
+    axes.plot([0.01, 0.8], [low, marker], "o", color="black")
+    axes.annotate(f"{low:.2f} dB at 10 MHz", (0.01, low), textcoords="offset points", xytext=(8, -16))
     axes.annotate(f"{marker:.2f} dB at 800 MHz", (0.8, marker), textcoords="offset points", xytext=(-130, -18))
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("|S21| (dB)")
@@ -65,6 +67,7 @@ def main():
     figure.tight_layout()
     figure.savefig(Path(__file__).with_suffix(".png"))
     print(f"loss_db_800mhz = {-marker:.4g}")
+    print(f"loss_db_10mhz = {-low:.4g}")
 
 
 if __name__ == "__main__":
