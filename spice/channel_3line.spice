@@ -8,8 +8,8 @@
 * S. B. Cohn, "Problems in Strip Transmission Lines", IRE Transactions on
 * Microwave Theory and Techniques, March 1955, wide strip of finite
 * thickness: two parallel plates and four fringing capacitances, valid for
-* W/(b - t) above 0.35
-.func strip_fringe(fill) {(2*fill*ln(fill + 1) - (fill - 1)*ln(fill*fill - 1))/3.14159265}
+* W/(b - t) above 0.35. The fringe term takes b/(b - t).
+.func strip_fringe(ratio) {(2*ratio*ln(ratio + 1) - (ratio - 1)*ln(ratio*ratio - 1))/3.14159265}
 .func strip_capacitance(width, thickness, height, permittivity)
 + {4*8.8541878e-12*permittivity*(width/(2*height) + strip_fringe(1 + thickness/(2*height)))}
 .func strip_impedance(width, thickness, height, permittivity)

@@ -10,8 +10,8 @@
 * Microwave Theory and Techniques, March 1955, wide strip of finite
 * thickness: two parallel plates and four fringing capacitances
 .param planes={2*height + thickness}
-.param fill={1/(1 - thickness/planes)}
-.param fringe={(2*fill*ln(fill + 1) - (fill - 1)*ln(fill*fill - 1))/3.14159265}
+.param ratio={planes/(2*height)}
+.param fringe={(2*ratio*ln(ratio + 1) - (ratio - 1)*ln(ratio*ratio - 1))/3.14159265}
 
 * per mm, annealed copper at 27 C
 .param capacitance={1e-3*4*8.8541878e-12*permittivity*(width/(2*height) + fringe)}

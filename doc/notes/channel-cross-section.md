@@ -1,13 +1,19 @@
 # Package trace cross-section
 
-The package trace is a centred stripline, a copper strip between two return planes in a homogeneous dielectric, with one aggressor on each side. `spice/channel_3line.spice` computes every per-unit-length figure from the cross-section below, and `spice/channel_line.spice` uses the same cross-section for one strip alone. The impedance follows H. A. Wheeler, "Transmission-Line Properties of a Strip Line Between Parallel Planes" (IEEE Transactions on Microwave Theory and Techniques, November 1978), closed form for a strip of finite thickness. The coupling coefficient follows S. B. Cohn, "Shielded Coupled-Strip Transmission Line" (IRE Transactions on Microwave Theory and Techniques, October 1955), even and odd mode impedances of zero-thickness strips, with the elliptic integral ratio in the closed form of W. Hilberg, "From Approximations to Exact Relations for Characteristic Impedances" (IEEE Transactions on Microwave Theory and Techniques, May 1969). Because the dielectric is homogeneous, L times C is the permittivity over c squared, and the inductive and capacitive coupling coefficients are equal.
+The package trace is a fine copper strip centred between two return planes in a homogeneous dielectric, with one aggressor on each side. The strip is wide against the dielectric on either side, so its impedance is low and its series resistance large against its inductive reactance at 800 MHz. The line is therefore RC-dominated, and its loss rises with frequency. `spice/channel_3line.spice` computes every per-unit-length figure from the cross-section below, and `spice/channel_line.spice` uses the same cross-section for one strip alone.
+
+The capacitance follows S. B. Cohn, "Problems in Strip Transmission Lines" (IRE Transactions on Microwave Theory and Techniques, March 1955), wide strip of finite thickness, valid for W/(b - t) above 0.35. It is the sum of two parallel plates and four fringing capacitances,
+
+C = 4 e (W/(b - t) + C'f/e), with C'f/e = (2 r ln(r + 1) - (r - 1) ln(r^2 - 1))/pi and r = b/(b - t),
+
+where b is the spacing of the planes and t the strip thickness. Because the dielectric is homogeneous, L times C is the permittivity over c squared, which gives the external inductance. The coupling coefficient follows S. B. Cohn, "Shielded Coupled-Strip Transmission Line" (IRE Transactions on Microwave Theory and Techniques, October 1955), even and odd mode impedances of zero-thickness strips, with the elliptic integral ratio in the closed form of W. Hilberg, "From Approximations to Exact Relations for Characteristic Impedances" (IEEE Transactions on Microwave Theory and Techniques, May 1969). The inductive and capacitive coupling coefficients are equal. The closed form of H. A. Wheeler, "Transmission-Line Properties of a Strip Line Between Parallel Planes" (IEEE Transactions on Microwave Theory and Techniques, November 1978), gives 13.81 ohm for the same section, 0.4 % below Cohn's, in a numpy evaluation made outside the project.
 
 | cross-section | value |
 |---|---|
-| strip width | 3 um |
-| strip thickness | 1 um |
+| strip width | 12 um |
+| strip thickness, fitted | 0.6878 um |
 | spacing to each neighbour, edge to edge | 6 um |
-| dielectric from strip face to each plane | 4 um |
+| dielectric from strip face to each plane | 2 um |
 | permittivity at 800 MHz | 3.5 |
 | loss tangent at 800 MHz | 0.02 |
 | copper resistivity at 27 C | 1.771e-8 ohm m |
@@ -17,28 +23,50 @@ The thickness is the one fitted figure. It sets R_dc so that the ladder's own ac
 
 | per mm, from the cross-section | value |
 |---|---|
-| impedance, lossless | 52.3 ohm |
-| external inductance | 0.326 nH |
-| internal inductance of the strip, low frequency | 0.035 nH |
-| capacitance at 800 MHz | 0.119 pF |
-| coupling coefficient to each neighbour | 0.048 |
-| R_dc at 27 C | 5.90 ohm |
+| impedance, lossless (cross-section formula) | 13.86 ohm |
+| capacitance at 800 MHz | 0.450 pF |
+| external inductance | 0.0865 nH |
+| internal inductance of the strip, low frequency | 0.0060 nH |
+| coupling coefficient to each neighbour | 0.0019 |
+| R_dc at 27 C | 2.146 ohm |
 | delay of the dielectric | 6.24 ps |
+
+At 800 MHz the strip's R_dc is 4.6 times its inductive reactance, and the diffusion length sqrt(2/(omega R C)) is 20.3 mm, about the length of the trace. At 10 MHz the line is the divider of its 42.9 ohm against the two 50 ohm ends. The design review found 15 ohm to give 3.69 dB of rise from 10 MHz to 800 MHz and the rise to fail at 16 ohm. The 13.86 ohm section leaves margin on both the rise and h1.
 
 ## Ladder
 
 Each of the twenty 1 mm sections lumps the series loss of each strip in two halves, the mutual inductance and the dielectric loss, and a lossless T line (rel=10) between the halves carries the rest of the self inductance and the bulk of the capacitance to ground. The strip's internal impedance is R_dc (kt/2) coth(kt/2), with k = (1 + j)/skin depth, and two R-L branches fit it. Every resistor carries copper's temperature coefficient about 27 C, so the trace follows the corner's temperature.
 
+A section of 1 mm is a twentieth of the diffusion length at 800 MHz. A copy of the ladder with forty 0.5 mm sections, run outside the project, moves the loss at 800 MHz by -0.0025 dB, the loss at 10 MHz by less than 0.0001 dB and h1 at tt by H1_FORTY.
+
 ## Results
 
-Figures from `signoff sim signoff/lane.toml channel --corner c` on the schematic. Impedance and delay are sqrt(L/C) and sqrt(LC) of the L and C that the bench extracts from the victim's open and short input impedances at 1 GHz, so they include the strip's internal inductance.
+Figures from `signoff sim signoff/lane.toml channel --corner c` on the schematic. Impedance and delay are sqrt(L/C) and sqrt(LC) of the L and C that the bench extracts from the victim's open and short input impedances at 1 GHz, so they include the strip's internal inductance, which raises the ladder's impedance over the formula's by 3.6 %.
 
-| corner | trace temperature | loss at 800 MHz | impedance | delay | pad capacitance |
-|---|---|---|---|---|---|
-| tt | 27 C | 7.10 dB | 55.2 ohm | 6.55 ps/mm | 214 fF |
-| ss | 105 C | 8.58 dB | 55.2 ohm | 6.55 ps/mm | 246 fF |
-| ff | 0 C | 6.55 dB | 55.1 ohm | 6.55 ps/mm | 184 fF |
+| corner | trace temperature | loss at 10 MHz | loss at 800 MHz | rise | impedance | over the formula | delay | pad capacitance |
+|---|---|---|---|---|---|---|---|---|
+| tt | 27 C | 3.10 dB | 7.10 dB | 4.00 dB | 14.36 ohm | 1.036 | 6.45 ps/mm | 214 fF |
+| ss | 105 C | 3.86 dB | 8.17 dB | 4.31 dB | 14.37 ohm | 1.037 | 6.45 ps/mm | 246 fF |
+| ff | 0 C | 2.83 dB | 6.71 dB | 3.89 dB | 14.36 ohm | 1.036 | 6.45 ps/mm | 184 fF |
 
-At 800 MHz a 20 mm trace of this delay is short, so almost all of the loss is the divider of R_dc against the two 50 ohm ends, 6.77 dB at DC. A physical 50 ohm trace therefore needs 5.9 ohm/mm for 7.1 dB, more than the 4.5 ohm/mm that the plan estimated, and the received mid level is lower than planned.
+The pulse check (`signoff sim signoff/lane.toml channel_pulse --corner c`, schematic) sends one 625 ps bit of 0.6 V with 60 ps edges from a 50 ohm source through pads, trace, pad and rx_term, and samples at the received pulse's peak. It runs the bare trace between 50 ohm ends in the same deck, compares that transient with the inverse FFT of the trace's S21 times the source's spectrum over 4096 points of 5 ps, and fails when they differ by more than 1 % of the bare pulse's peak. Crosstalk is from both aggressors pulsed together with the victim held low, as one pulse at the victim's cursor and as the sum of every bit at its worst sign, at the cursor and at the worst phase of the UI.
 
-The pulse check (`benches/channel_pulse.py`, tt) agrees with the FFT of S21 to 0.27 %. Its cursors through pads and termination are h0 = 136.7 mV and h1 = 0.31 mV, and the crosstalk of both aggressors is 0.09 mV at the victim's cursor and 6.8 mV at its peak.
+| corner | h-1 | h0 | h1 | h2 | crosstalk at the cursor | worst, at the cursor | worst over the UI | against the FFT |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.07 mV | 189.4 mV | 16.78 mV | 2.02 mV | 0.18 mV | 0.36 mV | 0.72 mV | 0.14 % |
+| ss | 0.15 mV | 184.5 mV | 21.89 mV | 3.13 mV | 0.21 mV | 0.44 mV | 0.73 mV | 0.11 % |
+| ff | 0.04 mV | 181.0 mV | 12.65 mV | 1.32 mV | 0.14 mV | 0.29 mV | 0.70 mV | 0.16 % |
+
+The coupling formula is for strips of zero thickness and leaves out the side walls. Their parallel-plate bound, e t/s per side, is under 1 % of the strip's capacitance, so the crosstalk stays well below the plan's budget even if it is understated.
+
+## Received level
+
+The received mid level is half the settled high level after 20 ns of ones, with the low level after 20 ns of zeros, from `benches/channel_level.sp` (`make block BENCH=channel_level CORNER=c`, schematic). The deck sends the bits through tx_lane, pads, channel_3line, pad and rx_term. It also measures the far end's Thevenin source through its pad into 50 and 100 ohm, the trace's DC resistance and the termination through its pad, so that cases with the dies and the trace at different corners are combined on the DC path as half of V_open R_term/(R_source + R_trace + R_term). The DC path reads 0.4 to 0.5 % above the long runs at the three corners.
+
+| corner | far-end open voltage | far-end source | trace | termination | mid level, long runs | over vddl |
+|---|---|---|---|---|---|---|
+| tt | 591.8 mV | 48.9 ohm | 42.9 ohm | 50.2 ohm | 104.1 mV | 0.173 |
+| ss | 557.7 mV | 57.2 ohm | 56.0 ohm | 58.1 ohm | 94.1 mV | 0.165 |
+| ff | 627.0 mV | 41.6 ohm | 38.4 ohm | 43.1 ohm | 109.4 mV | 0.174 |
+
+On the DC path, the far end at ff with the receiver at ss and the trace at 0 C gives the highest mid level, 131.9 mV or 0.231 of the receiver's vddl. The far end at ss with the receiver at ff and the trace at 105 C gives the lowest, 77.0 mV or 0.122 of the receiver's vddl.

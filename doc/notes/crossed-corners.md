@@ -13,7 +13,7 @@ A bench runs at them with `signoff sim benches/crossed_corners.toml BENCH --corn
 
 ## Results
 
-The far end, the demux and the receiver's return loss were run at all four crossings, on the schematic, with the far-end cells, pads, termination and demux that the lane still uses. The tx runs overlapped the refit of the package line that tx.sp drives, so their line may be the first or the refitted one. Nothing stopped working and no row was missed.
+The far end, the demux and the receiver's return loss were run at all four crossings, on the schematic, with the far-end cells, pads, termination and demux that the lane still uses. The tx runs overlapped the refit of the package line that tx.sp drives, so their line may be the first or the refitted one. Nothing stopped working and no row was missed. Neither is the present 14 ohm line, and the tx runs have not been repeated on it.
 
 | bench | figure | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|
@@ -22,13 +22,17 @@ The far end, the demux and the receiver's return loss were run at all four cross
 | rx_demux | bit errors in 64 bits | 0 | 0 | 0 | 0 |
 | rx_rl | lowest return loss, 50 to 800 MHz (dB) | 23.0 | 23.8 | 23.3 | 22.7 |
 
-The channel and rx_dac were run at the four crossings after they were rebuilt, on the schematic. Both work there. The channel rows channel_loss and pad_cap hold at tt only, because the trace and the pad have no process corner, so the crossings show how far the copper's temperature and the passives move them.
+The channel and rx_dac were run at the four crossings after they were rebuilt, on the schematic, the channel with its 14 ohm cross-section. Both work there. The channel rows channel_loss and pad_cap hold at tt only, because the trace and the pad have no process corner, so the crossings show how far the copper's temperature and the passives move them.
 
 | bench | figure | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|
-| channel | loss at 800 MHz (dB) | 6.55 | 8.58 | 8.58 | 6.55 |
+| channel | loss at 10 MHz (dB) | 2.83 | 3.86 | 3.86 | 2.83 |
+| channel | loss at 800 MHz (dB) | 6.71 | 8.17 | 8.17 | 6.71 |
+| channel | rise from 10 MHz to 800 MHz (dB) | 3.89 | 4.31 | 4.31 | 3.89 |
 | channel | pad and ESD capacitance (fF) | 242.6 | 187.4 | 202.8 | 227.7 |
-| channel | impedance (ohm) | 55.1 | 55.2 | 55.2 | 55.1 |
+| channel | impedance (ohm) | 14.36 | 14.37 | 14.37 | 14.36 |
+| channel | impedance over the cross-section formula | 1.036 | 1.037 | 1.037 | 1.036 |
+| channel | delay (ps/mm) | 6.45 | 6.45 | 6.45 | 6.45 |
 | h1_dac | h1 at code 31 (mV) | 82.0 | 82.0 | 81.9 | 90.9 |
 | h1_dac | largest h1 step (mV) | 2.69 | 2.69 | 2.68 | 2.98 |
 | h1_dac | Vref at the default ref_code (mV) | 94.2 | 94.1 | 94.0 | 104.3 |
