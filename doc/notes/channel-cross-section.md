@@ -37,7 +37,7 @@ At 800 MHz the strip's R_dc is 4.6 times its inductive reactance, and the diffus
 
 Each of the twenty 1 mm sections lumps the series loss of each strip in two halves, the mutual inductance and the dielectric loss, and a lossless T line (rel=10) between the halves carries the rest of the self inductance and the bulk of the capacitance to ground. The strip's internal impedance is R_dc (kt/2) coth(kt/2), with k = (1 + j)/skin depth, and two R-L branches fit it. Every resistor carries copper's temperature coefficient about 27 C, so the trace follows the corner's temperature.
 
-A section of 1 mm is a twentieth of the diffusion length at 800 MHz. A copy of the ladder with forty 0.5 mm sections, run outside the project, moves the loss at 800 MHz by -0.0025 dB, the loss at 10 MHz by less than 0.0001 dB and h1 at tt by H1_FORTY.
+A section of 1 mm is a twentieth of the diffusion length at 800 MHz. A copy of the ladder with forty 0.5 mm sections, run outside the project, moves the loss at 800 MHz by -0.0025 dB, the loss at 10 MHz by less than 0.0001 dB and h1 at tt from 16.790 to 16.782 mV, both read outside signoff with the corner header of `simulation/spice.py`.
 
 ## Results
 
@@ -49,7 +49,7 @@ Figures from `signoff sim signoff/lane.toml channel --corner c` on the schematic
 | ss | 105 C | 3.86 dB | 8.17 dB | 4.31 dB | 14.37 ohm | 1.037 | 6.45 ps/mm | 246 fF |
 | ff | 0 C | 2.83 dB | 6.71 dB | 3.89 dB | 14.36 ohm | 1.036 | 6.45 ps/mm | 184 fF |
 
-The pulse check (`signoff sim signoff/lane.toml channel_pulse --corner c`, schematic) sends one 625 ps bit of 0.6 V with 60 ps edges from a 50 ohm source through pads, trace, pad and rx_term, and samples at the received pulse's peak. It runs the bare trace between 50 ohm ends in the same deck, compares that transient with the inverse FFT of the trace's S21 times the source's spectrum over 4096 points of 5 ps, and fails when they differ by more than 1 % of the bare pulse's peak. Crosstalk is from both aggressors pulsed together with the victim held low, as one pulse at the victim's cursor and as the sum of every bit at its worst sign, at the cursor and at the worst phase of the UI.
+The pulse check (`signoff sim signoff/lane.toml channel_pulse --corner c`, schematic) sends one 625 ps bit of 0.6 V with 60 ps edges from a 50 ohm source through pads, trace, pad and rx_term, and samples at the received pulse's peak. It runs the bare trace between 50 ohm ends in the same deck, compares that transient with the inverse FFT of the trace's S21 times the source's spectrum over 4096 points of 5 ps, and fails when they differ by more than 1 % of the bare pulse's peak. Crosstalk is from both aggressors pulsed together with the victim held low, as one pulse at the victim's cursor and as the sum of every bit at its worst sign, at the cursor and at the worst phase of the UI. The deck costs about 115 CPU seconds a corner.
 
 | corner | h-1 | h0 | h1 | h2 | crosstalk at the cursor | worst, at the cursor | worst over the UI | against the FFT |
 |---|---|---|---|---|---|---|---|---|
