@@ -7,7 +7,7 @@
 
 * S. B. Cohn, "Problems in Strip Transmission Lines", IRE Transactions on
 * Microwave Theory and Techniques, March 1955, wide strip of finite
-* thickness: two parallel plates and four fringing capacitances, valid for
+* thickness, as two parallel plates and four fringing capacitances, valid for
 * W/(b - t) above 0.35. The fringe term takes b/(b - t).
 .func strip_fringe(ratio) {(2*ratio*ln(ratio + 1) - (ratio - 1)*ln(ratio*ratio - 1))/3.14159265}
 .func strip_capacitance(width, thickness, height, permittivity)

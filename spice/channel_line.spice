@@ -8,7 +8,7 @@
 
 * S. B. Cohn, "Problems in Strip Transmission Lines", IRE Transactions on
 * Microwave Theory and Techniques, March 1955, wide strip of finite
-* thickness: two parallel plates and four fringing capacitances
+* thickness, as two parallel plates and four fringing capacitances
 .param planes={2*height + thickness}
 .param ratio={planes/(2*height)}
 .param fringe={(2*ratio*ln(ratio + 1) - (ratio - 1)*ln(ratio*ratio - 1))/3.14159265}
