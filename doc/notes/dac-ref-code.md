@@ -27,17 +27,17 @@ The three switches add about 0.8 unit at tt, which lowers every code slightly. T
 
 ## Range
 
-ref_code 0 must lie at or below the lowest received mid level over vddl, and ref_code 7 at or above the highest. The lowest comes from a deck that sends 40 ones and 40 zeros through tx_lane, pads, channel_3line and rx_term at one corner and takes half of the settled high level. The same deck measures the far end's Thevenin source into 50 and 100 ohm and the termination through its pad, and the skewed cases combine these figures at the DC level. Each is given against the receiver's vddl.
+ref_code 0 must lie at or below the lowest received mid level over vddl, and ref_code 7 at or above the highest. The levels come from `benches/channel_level.sp` (`make block BENCH=channel_level CORNER=c`), which sends long runs of ones and zeros through tx_lane, pads, channel_3line and rx_term at one corner and takes half of the settled high level, and the skewed cases combine its DC path figures. Each is given against the receiver's vddl.
 
 | far end | receiver | trace | mid level | over the receiver's vddl |
 |---|---|---|---|---|
-| tt | tt | 27 C | 68.2 mV | 0.114 |
-| ss | ss | 105 C | 60.1 mV | 0.105 |
-| ff | ff | 0 C | 70.8 mV | 0.112 |
-| ss | ff | 105 C | 47.2 mV | 0.075 |
-| ff | ss | 0 C | 88.4 mV | 0.155 |
+| tt | tt | 27 C | 104.1 mV | 0.173 |
+| ss | ss | 105 C | 94.1 mV | 0.165 |
+| ff | ff | 0 C | 109.4 mV | 0.174 |
+| ss | ff | 105 C | 77.0 mV | 0.122 |
+| ff | ss | 0 C | 131.9 mV | 0.231 |
 
-The rebuilt RC-dominated line raises the mid level. The design review (case K1) gives 128.5 mV with the far end at ff, the receiver at ss and the trace at 0 C, which is 0.2254 of the receiver's 0.57 V. The rows ref_code_reach and ref_code_top hold the two ends against these levels.
+ref_code_top holds code 7 at or above 0.231. ref_code_reach keeps the lowest code at or below 0.0749, the lowest mid level of the earlier flat line, which the RC line's 0.122 leaves well inside.
 
 ## Results
 
