@@ -29,11 +29,12 @@ test: netlist
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # the model's error-rate estimate at the codes that training finds on it; FAR=corner puts the
-# far end's driver at another corner, and PULSE=file.csv takes that pulse alone with ideal slicers
+# far end's driver at another corner, PULSE=file.csv takes that pulse alone with ideal slicers,
+# and TABLES=file.npz takes tables saved by an earlier run in place of building them
 TARGET ?= 1e-12
 .PHONY: ber
-ber: $(if $(PULSE),,netlist)
-	$(PYTHON) -m model.ber --target $(TARGET) --corner $(CORNER) $(if $(FAR),--far $(FAR)) $(if $(PULSE),--pulse $(PULSE))
+ber: $(if $(PULSE)$(TABLES),,netlist)
+	$(PYTHON) -m model.ber --target $(TARGET) --corner $(CORNER) $(if $(FAR),--far $(FAR)) $(if $(PULSE),--pulse $(PULSE)) $(if $(TABLES),--tables $(TABLES))
 
 # the logic trained around the model in Verilator, with the model's tables built at CORNER first
 LANES ?= 16

@@ -81,24 +81,32 @@ def main():
     parser.add_argument("--corner", default="tt", help="corner of the receiver, and of the far end unless --far")
     parser.add_argument("--far", help="corner of the far end's driver")
     parser.add_argument("--pulse", help="CSV of time_s,volts: that pulse alone, ideal slicers, one-tap DFE")
+    parser.add_argument("--tables", help="tables saved by an earlier run, at their own corners, in place of building them")
     parser.add_argument("--stretch", type=float, default=1e-15)
     parser.add_argument("--seed", type=int, default=1)
     args = parser.parse_args()
     if not 0 < args.target < 1:
         parser.error(f"target {args.target} is not a probability")
+    if args.tables and (args.far or args.pulse):
+        parser.error("saved tables hold both dies' corners already, and a pulse takes no tables")
 
     try:
         if args.pulse:
             values = pulse_figures(args.pulse, args.target, args.stretch, args.seed)
         else:
-            far = args.far or args.corner
-            name = args.corner if far == args.corner else f"{far}-{args.corner}"
-            folder = spice.ROOT / "build/run/model" / f"ber-{name}"
-            near = tables.build(args.corner, folder / args.corner, *setup(args.corner, folder / args.corner))
-            if far != args.corner:
-                near = tables.combine(tables.far_end(far, folder / far, *setup(far, folder / far)), near)
-            combined = near
-            path = combined.save(folder / "tables.npz")
+            if args.tables:
+                combined = tables.load(args.tables)
+                path = Path(args.tables)
+                folder = spice.ROOT / "build/run/model/ber-saved"
+            else:
+                far = args.far or args.corner
+                name = args.corner if far == args.corner else f"{far}-{args.corner}"
+                folder = spice.ROOT / "build/run/model" / f"ber-{name}"
+                near = tables.build(args.corner, folder / args.corner, *setup(args.corner, folder / args.corner))
+                if far != args.corner:
+                    near = tables.combine(tables.far_end(far, folder / far, *setup(far, folder / far)), near)
+                combined = near
+                path = combined.save(folder / "tables.npz")
             codes, trained = trained_codes(path, folder / "train")
             values = figures.figures(combined, codes, args.target, args.stretch, args.seed)
             values.update({f"code_{key}": value for key, value in codes.items()})

@@ -4,8 +4,10 @@ import numpy as np
 from numba import njit
 
 # jitter grid for the boundary search, in rms jitters either side of the mean
-GRID_SIGMAS = 8.0
-GRID_POINTS = 65
+GRID_SIGMAS = 12.0
+GRID_POINTS = 97
+# error regions a pattern's shifted density mixes, the nearest first
+REGIONS = 4
 Z95 = 1.959964
 
 
@@ -52,10 +54,12 @@ class Estimate:
 def error_rate(case, wrong_previous, samples, seed, shifted=True):
     """Error probability of one decision given that the previous decision was right or wrong.
 
-    With shifted set, each drawn bit pattern's noise and jitter means are moved to the nearest
-    point of its error region and each error is weighted by f(n)/f*(n), as in improved
-    importance sampling. Without it, the estimate is plain Monte Carlo. The four hypotheses of
-    the decided and previous bits are drawn in equal numbers and their estimates averaged.
+    With shifted set, each drawn bit pattern's noise and jitter are drawn from a mixture of
+    normal densities, one moved to the nearest point of each error region along the jitter
+    grid and weighted by that point's density, and each error is weighted by f(n)/f*(n) with
+    f* the whole mixture, as in improved importance sampling. Without it, the estimate is plain
+    Monte Carlo. The four hypotheses of the decided and previous bits are drawn in equal numbers
+    and their estimates averaged.
     """
     grid = case.grid()
     means, variances = _sample(case.rows, grid, case.main, case.previous, case.older, case.thresholds,
@@ -100,6 +104,36 @@ def _direct(rows, slicer, bits, grid, jitter_value):
 
 
 @njit(cache=True)
+def _regions(distances, boundaries, grid, minima, shift_noise, shift_jitter, log_weights):
+    """Nearest points of the pattern's error regions along the jitter grid, up to REGIONS of them.
+
+    Each local minimum of the distance is the nearest point of one region. A region weighs in the
+    mixture as the density at that point, exp(-d/2). Returns the number of regions.
+    """
+    points = distances.shape[0]
+    found = 0
+    for g in range(points):
+        falling = g == 0 or distances[g] < distances[g - 1]
+        rising = g == points - 1 or distances[g] <= distances[g + 1]
+        if falling and rising:
+            minima[found] = g
+            found += 1
+    order = np.argsort(distances[minima[:found]])
+    count = min(found, REGIONS)
+    nearest = distances[minima[order[0]]]
+    total = 0.0
+    for r in range(count):
+        g = minima[order[r]]
+        shift_noise[r] = boundaries[g]
+        shift_jitter[r] = grid[g]
+        log_weights[r] = -(distances[g] - nearest) / 2
+        total += math.exp(log_weights[r])
+    for r in range(count):
+        log_weights[r] -= math.log(total)
+    return count
+
+
+@njit(cache=True)
 def _sample(rows, grid, main, previous, older, thresholds, margins, noise, jitter, wrong, count, seed, shifted):
     np.random.seed(seed)
     cursors = rows.shape[2]
@@ -108,6 +142,13 @@ def _sample(rows, grid, main, previous, older, thresholds, margins, noise, jitte
     variances = np.zeros(4)
     bits = np.zeros(cursors)
     values = np.zeros(points)
+    distances = np.zeros(points)
+    boundaries = np.zeros(points)
+    minima = np.zeros(points, dtype=np.int64)
+    shift_noise = np.zeros(REGIONS)
+    shift_jitter = np.zeros(REGIONS)
+    log_weights = np.zeros(REGIONS)
+    terms = np.zeros(REGIONS)
     for hypothesis in range(4):
         decided = hypothesis & 1
         before = hypothesis >> 1
@@ -123,33 +164,40 @@ def _sample(rows, grid, main, previous, older, thresholds, margins, noise, jitte
             last = int(bits[older]) if older >= 0 else decided
             threshold = thresholds[slicer, last]
             margin = margins[slicer]
-            # boundary noise at each jitter point, and the nearest point of the error region
-            shift_noise = 0.0
-            shift_jitter = 0.0
+            # boundary noise at each jitter point, and the nearest point of each error region
+            regions = 1
+            shift_noise[0] = 0.0
+            shift_jitter[0] = 0.0
+            log_weights[0] = 0.0
             if shifted:
                 for g in range(points):
                     value = 0.0
                     for k in range(cursors):
                         value += rows[slicer, g, k] * bits[k]
                     values[g] = value
-                best = 1e300
-                for g in range(points):
                     if decided == 1:
-                        boundary = threshold + margin - values[g]
+                        boundary = threshold + margin - value
                         inside = boundary > 0
                     else:
-                        boundary = threshold - margin - values[g]
+                        boundary = threshold - margin - value
                         inside = boundary < 0
-                    distance = 0.0 if inside else (boundary / noise) ** 2
+                    distances[g] = 0.0 if inside else (boundary / noise) ** 2
                     if jitter > 0:
-                        distance += (grid[g] / jitter) ** 2
-                    if distance < best:
-                        best = distance
-                        shift_noise = 0.0 if inside else boundary
-                        shift_jitter = grid[g]
+                        distances[g] += (grid[g] / jitter) ** 2
+                    boundaries[g] = 0.0 if inside else boundary
+                regions = _regions(distances, boundaries, grid, minima, shift_noise, shift_jitter, log_weights)
 
-            drawn_noise = shift_noise + noise * np.random.standard_normal()
-            drawn_jitter = shift_jitter + jitter * np.random.standard_normal() if jitter > 0 else 0.0
+            component = 0
+            if regions > 1:
+                pick = np.random.random()
+                cumulative = 0.0
+                for r in range(regions):
+                    cumulative += math.exp(log_weights[r])
+                    component = r
+                    if pick < cumulative:
+                        break
+            drawn_noise = shift_noise[component] + noise * np.random.standard_normal()
+            drawn_jitter = shift_jitter[component] + jitter * np.random.standard_normal() if jitter > 0 else 0.0
             if shifted:
                 value = _signal(values, grid, drawn_jitter) + drawn_noise
             else:
@@ -159,10 +207,20 @@ def _sample(rows, grid, main, previous, older, thresholds, margins, noise, jitte
             else:
                 error = value > threshold - margin
             if error:
-                exponent = (shift_noise * shift_noise - 2 * drawn_noise * shift_noise) / (2 * noise * noise)
-                if jitter > 0:
-                    exponent += (shift_jitter * shift_jitter - 2 * drawn_jitter * shift_jitter) / (2 * jitter * jitter)
-                weight = math.exp(exponent)
+                # f*(n)/f(n) summed over the mixture, its largest term taken out before the exponentials
+                for r in range(regions):
+                    exponent = (2 * drawn_noise * shift_noise[r] - shift_noise[r] * shift_noise[r]) / (2 * noise * noise)
+                    if jitter > 0:
+                        exponent += ((2 * drawn_jitter * shift_jitter[r] - shift_jitter[r] * shift_jitter[r])
+                                     / (2 * jitter * jitter))
+                    terms[r] = log_weights[r] + exponent
+                largest = terms[0]
+                for r in range(1, regions):
+                    largest = max(largest, terms[r])
+                ratio = 0.0
+                for r in range(regions):
+                    ratio += math.exp(terms[r] - largest)
+                weight = math.exp(-largest) / ratio
                 total += weight
                 square += weight * weight
         mean = total / count

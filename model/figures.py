@@ -160,25 +160,46 @@ def estimate_at_codes(tables, codes, target=TARGET, seed=1):
     return {"eye_width_ui": float(width), "ber_upper": upper}
 
 
+def h1_code_offset(tables, codes, h1):
+    """The codes' h1 code less the code whose threshold offset is half the pulse's first post-cursor.
+
+    Code k sets each threshold (k - 1/2) DAC steps from Vref, and the step is the mean over the
+    codes of the DAC's own threshold offsets at the codes' ref code.
+    """
+    row = tables.dac_row(int(codes["ref"]))
+    offsets = (np.asarray(tables.dac_high[row], dtype=float) - np.asarray(tables.dac_low[row], dtype=float)) / 2
+    step = float(offsets[-1] - offsets[0]) / (len(offsets) - 1)
+    if not step > 0:
+        raise ValueError(f"the h1 DAC's threshold offset at ref code {row} runs from {offsets[0] * 1e3:.3g} "
+                         f"to {offsets[-1] * 1e3:.3g} mV, so it has no positive step")
+    return int(codes["h1"]) - (h1 / 2 / step + 0.5)
+
+
 def figures(tables, codes, target=TARGET, stretch=STRETCH, seed=1):
     """The model's figures at a set of codes, as name: number."""
     lane.check_codes(codes)
     pulses = link.compose(tables)
+    pulse_h1 = float(pulses.value(pulses.victim, pulses.launch + UI))
+    code_offset = h1_code_offset(tables, codes, pulse_h1)
     receiver = Receiver.from_tables(tables, codes)
     width, drawn = eye_width(pulses, receiver, target, seed)
     width_stretch, more = eye_width(pulses, receiver, stretch, seed)
+    # the same eye with the DFE's tap at code 0
+    width_h1_zero, zero_drawn = eye_width(pulses, Receiver.from_tables(tables, dict(codes, h1=0)), target, seed)
     values, bits, previous, offsets = lane_pattern(pulses, tables, codes)
     h1 = slicer.Slicers(tables).h1(codes)
     _, upper, count = error_rate(pulses, receiver, pulses.launch + sampling_offset(tables, codes, pulses), seed)
     return {
         "eye_width_ui": float(width),
         "eye_width_1e15_ui": float(width_stretch),
+        "eye_width_h1_zero_ui": float(width_h1_zero),
         "eye_height_mv": measure.eye_height(values, bits, previous, h1) * 1e3,
         "sample_time_ps": float(np.mean(offsets)) * 1e12,
         "ber_upper": upper,
-        "samples": drawn + more + count,
+        "samples": drawn + more + zero_drawn + count,
         "pulse_h0_mv": pulses.peak * 1e3,
-        "pulse_h1_mv": float(pulses.value(pulses.victim, pulses.launch + UI)) * 1e3,
+        "pulse_h1_mv": pulse_h1 * 1e3,
+        "h1_code_offset": code_offset,
         "launch_ps": pulses.launch * 1e12,
         "pulse_error_pct": float(tables.pulse_error_pct),
         "clock_code_spread_ps": float(tables.clock_spread) * 1e12,

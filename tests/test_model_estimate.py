@@ -18,6 +18,14 @@ def linear_case(cursors, thresholds, noise, jitter=0.0, slopes=None):
     return estimate.Case(np.array([row, row]), 0, 1, 2, thresholds, np.zeros(2), noise, jitter)
 
 
+def pulse_case(shape, threshold, noise, jitter):
+    """A lone main cursor whose value follows shape(t) over the jitter grid, no DFE."""
+    grid = estimate.Case(np.zeros((2, 1, 1)), 0, 0, 0, np.zeros((2, 2)), np.zeros(2), noise, jitter).grid()
+    row = np.zeros((len(grid), 3))
+    row[:, 0] = shape(grid)
+    return estimate.Case(np.array([row, row]), 0, 1, 2, np.full((2, 2), threshold), np.zeros(2), noise, jitter)
+
+
 def closed_form(cursors, thresholds, noise):
     """Error probability averaged over every pattern, with a right previous decision."""
     total = 0.0
@@ -65,6 +73,35 @@ def test_plain_monte_carlo_inside_interval():
     assert shifted.lower <= plain.mean <= shifted.upper
     # sample for sample the shifted draws carry less variance
     assert shifted.deviation ** 2 * shifted.samples < plain.deviation ** 2 * plain.samples
+
+
+def test_triangle_fails_on_both_sides_of_its_peak():
+    # 100 mV with 1 mV/ps edges, sampled at its peak against 70 mV
+    case = pulse_case(lambda t: 0.100 - 1e9 * np.abs(t), 0.070, 2e-3, 5e-12)
+    # a one fails when n - |j| < -30 mV, on either side of the peak, and a zero never
+    exact = q_function(30 / math.sqrt(29))
+    assert exact == pytest.approx(1.267e-8, rel=1e-3)
+    result = estimate.error_rate(case, False, 40000, seed=1)
+    assert result.lower <= exact <= result.upper
+    assert abs(result.mean - exact) < 0.1 * exact
+
+
+def test_far_tail_of_the_jitter():
+    tau, offset, threshold, noise, jitter = 60e-12, 40e-12, 0.033, 1e-3, 5e-12
+
+    def shape(t):
+        return 0.100 * np.exp(-(offset + t) ** 2 / (2 * tau ** 2))
+
+    # the error density peaks at about 9.4 rms jitters, inside the grid's reach but past 8
+    times = np.linspace(-16 * jitter, 16 * jitter, 200001)
+    density = np.exp(-times ** 2 / (2 * jitter ** 2)) / (jitter * math.sqrt(2 * math.pi))
+    tail = np.array([q_function(x) for x in (shape(times) - threshold) / noise])
+    exact = 0.5 * float(np.trapezoid(density * tail, times))
+    assert 1e-22 < exact < 1e-21
+    assert 9 * jitter < times[np.argmax(density * tail)] < 10 * jitter
+    result = estimate.error_rate(pulse_case(shape, threshold, noise, jitter), False, 40000, seed=1)
+    assert result.lower <= exact <= result.upper
+    assert abs(result.mean - exact) < 0.1 * exact
 
 
 def test_chain_counts_propagation():

@@ -185,6 +185,39 @@ def test_figures_of_a_linear_link():
     assert values["eye_width_1e15_ui"] < values["eye_width_ui"]
     assert values["eye_height_mv"] > 0
     assert abs(values["sample_time_ps"]) < 0.5 * UI * 1e12
+    # the pulse's h1 is more than three of the DAC's 2.82 mV steps, so the eye shuts in without the tap
+    assert values["eye_width_h1_zero_ui"] < values["eye_width_ui"] - 0.05
+    target = values["pulse_h1_mv"] / 2 / 2.82 + 0.5
+    assert values["h1_code_offset"] == pytest.approx(centred(built)["h1"] - target, abs=1e-9)
+
+
+def test_h1_code_offset_of_a_known_step():
+    built = synthetic_tables()
+    # 14.1 mV of h1 needs 2.5 steps of 2.82 mV of threshold offset, which code 3 gives
+    assert figures.h1_code_offset(built, base_codes(built, h1=4), 14.1e-3) == pytest.approx(1.0, abs=1e-9)
+    assert figures.h1_code_offset(built, base_codes(built, h1=2), 14.1e-3) == pytest.approx(-1.0, abs=1e-9)
+    # the step is read at the codes' own ref code, here twice as large, which code 1.75 gives
+    scaled = synthetic_tables()
+    reference = scaled.dac_reference[2]
+    scaled.fields["dac_high"][2] = reference + 2 * (built.dac_high[2] - reference)
+    scaled.fields["dac_low"][2] = reference + 2 * (built.dac_low[2] - reference)
+    assert figures.h1_code_offset(scaled, base_codes(built, h1=4, ref=2), 14.1e-3) == pytest.approx(2.25, abs=1e-9)
+    assert figures.h1_code_offset(scaled, base_codes(built, h1=4), 14.1e-3) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_h1_code_offset_of_a_reversed_dac_fails():
+    built = synthetic_tables()
+    codes = base_codes(built, h1=4)
+    swapped = synthetic_tables()
+    swapped.fields["dac_high"], swapped.fields["dac_low"] = built.dac_low.copy(), built.dac_high.copy()
+    with pytest.raises(ValueError):
+        figures.h1_code_offset(swapped, codes, 14.1e-3)
+    falling = synthetic_tables()
+    falling.fields["dac_high"], falling.fields["dac_low"] = built.dac_high[:, ::-1].copy(), built.dac_low[:, ::-1].copy()
+    with pytest.raises(ValueError):
+        figures.h1_code_offset(falling, codes, 14.1e-3)
+    with pytest.raises(ValueError):
+        figures.figures(swapped, codes)
 
 
 def test_composed_pulse_of_a_known_network():

@@ -76,3 +76,10 @@ def test_pulse_file_missing_or_garbled(tmp_path):
     result = subprocess.run([sys.executable, "-m", "model.ber", "--target", "1e-12", "--pulse", str(garbled)],
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_saved_tables_missing(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "model.ber", "--target", "1e-12", "--tables",
+                             str(tmp_path / "none.npz")], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no such tables file" in result.stderr

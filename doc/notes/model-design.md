@@ -29,19 +29,41 @@ The trip points are found by a successive approximation inside the transient (se
 
 ## Estimator
 
-For each phase and each sampling offset the estimator draws bit patterns, with the decided bit and the one before it in equal numbers, and moves the noise and jitter means to the point of the pattern's error region nearest the origin in units of their rms values. Each error is weighted by f(n)/f*(n), as in "4-PAM System Simulation for 25 Gbps Designs" by Gupta, Lu and Kladopoulos, section "The IIS Estimator". A wrong previous decision selects the other slicer, so each phase is estimated after a right and after a wrong decision of the other phase, and the two-state chain of the alternating phases is solved for the stationary rate. A phase counts as open when the chain's rate from the upper 95 % bounds is at or below the target. The eye width is the widest open run of offsets, scanned at 1/32 UI and each edge refined by six halvings.
+For each phase and each sampling offset the estimator draws bit patterns, with the decided bit and the one before it in equal numbers. A pattern's distance at a point of the jitter grid is the sum of the squares of the jitter and of the noise needed there to reach the decision boundary, each in units of its rms value. Every local minimum of that distance along the grid is the nearest point of one error region, so a pattern that fails on both sides of the sampling instant, as at the peak of a pulse that falls away both ways, has two. The noise and jitter are drawn from a mixture of normal densities, one centred on each of the four nearest such points and weighted by the normal density there, exp(-d/2). Each error is weighted by f(n)/f*(n), with f* the whole mixture, which keeps the estimate unbiased whichever component drew it. This is the improved importance sampling of "4-PAM System Simulation for 25 Gbps Designs" by Gupta, Lu and Kladopoulos, section "The IIS Estimator", with a mixture in place of its single shifted density.
+
+The jitter grid reaches 12 rms jitters either side of the sampling instant in 97 points, and the signal between its points is interpolated linearly.
+
+A wrong previous decision selects the other slicer, so each phase is estimated after a right and after a wrong decision of the other phase, and the two-state chain of the alternating phases is solved for the stationary rate. A phase counts as open when the chain's rate from the upper 95 % bounds is at or below the target. The eye width is the widest open run of offsets, scanned at 1/32 UI and each edge refined by six halvings.
+
+### Tests
+
+`python3 -m pytest -q tests/test_model_estimate.py` checks the estimator against exact rates on fixed seeds. Each case's 95 % interval must hold the exact rate.
+
+| case | exact rate | what it covers |
+|---|---|---|
+| four cursors fixed in time, one-tap DFE, 5 mV rms noise | Q-function summed over every pattern | noise shift, DFE selection |
+| five cursors that move with jitter, 5 ps rms | plain Monte Carlo on 8,000,000 draws | jitter shift |
+| triangular pulse of 100 mV with 1 mV/ps edges at its peak against 70 mV, 2 mV rms noise, 5 ps rms jitter | Q(30/sqrt(29)) = 1.267e-8 | error regions on both sides of the sampling instant |
+| pulse of 100 mV with a Gaussian shape of 60 ps rms, 40 ps past its peak against 33 mV, 1 mV rms noise, 5 ps rms jitter | 2.04e-22 by quadrature, its error density peaking at 9.4 rms jitters | the grid's 12-sigma reach |
+
+The estimator that shifted toward the single nearest point on a grid of 8 rms jitters gave 0.50 of the exact rate on the triangular pulse and 5.1e-10 of it on the Gaussian pulse, both outside their intervals (the same tests with that estimator, seed 1, 40,000 draws).
 
 ## Commands
 
-`make ber TARGET=1e-12 CORNER=tt` builds the tables in `build/run/model/ber-tt`, trains one lane with `logic.train` on them and prints the figures at the trained codes as `name = number` lines with the samples drawn. `FAR=ss` takes the far end's driver from another corner. `PULSE=file.csv` takes a pulse of `time_s,volts` alone with ideal slicers and a one-tap DFE at half its first post-cursor, and prints its eye width (`tests/cases/model_pulse.csv`, written by `tests/cases/model_pulse.py`, is a first-order low-pass bit).
+`make ber TARGET=1e-12 CORNER=tt` builds the tables in `build/run/model/ber-tt`, trains one lane with `logic.train` on them and prints the figures at the trained codes as `name = number` lines with the samples drawn. `FAR=ss` takes the far end's driver from another corner. `TABLES=build/run/model/ber-tt/tables.npz` takes the tables saved by an earlier run in place of building them, and trains and prints as before. `PULSE=file.csv` takes a pulse of `time_s,volts` alone with ideal slicers and a one-tap DFE at half its first post-cursor, and prints its eye width (`tests/cases/model_pulse.csv`, written by `tests/cases/model_pulse.py`, is a first-order low-pass bit).
 
 | figure | meaning |
 |---|---|
 | eye_width_ui | eye width at an estimated 1e-12 |
 | eye_width_1e15_ui | eye width at an estimated 1e-15 |
+| eye_width_h1_zero_ui | eye width at an estimated 1e-12 with the h1 code at 0 and the other codes as trained |
 | eye_height_mv | noise-free eye height at the slicer input over the lane bench's PRBS7 and aggressors, after the DFE tap |
 | sample_time_ps | decision instant against the data pulse's peak |
+| pulse_h1_mv | the pulse's first post-cursor, one UI after its peak |
+| h1_code_offset | trained h1 code less the code whose threshold offset is half of pulse_h1_mv |
 | ber_upper | upper 95 % bound of the estimate at the codes' own sampling instant |
 | pulse_error_pct | composed pulse against the whole pulse deck |
 | clock_code_spread_ps | largest difference between the two edges timed at one delay code in the clock deck |
 | cpu_seconds | CPU time of the table decks |
+
+Code k of h1 sets each threshold (k - 1/2) DAC steps from Vref. For h1_code_offset the step is the mean step of the DAC table's threshold offsets at the trained ref code, and a table whose offset does not rise with the code stops the figures with an error.
