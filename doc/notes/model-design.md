@@ -48,6 +48,8 @@ A wrong previous decision selects the other slicer, so each phase is estimated a
 
 The estimator that shifted toward the single nearest point on a grid of 8 rms jitters gave 0.50 of the exact rate on the triangular pulse and 5.1e-10 of it on the Gaussian pulse, both outside their intervals (the same tests with that estimator, seed 1, 40,000 draws).
 
+On the tt tables of `make ber TARGET=1e-12 CORNER=tt`, whose pulse has 0.51 mV of h1, the mixture and the 12-sigma reach move the eye width at 1e-12 from 0.8623 to 0.8628 UI and leave it at 0.8477 UI at 1e-15 (the same command with `TABLES=` on those tables after the change).
+
 ## Commands
 
 `make ber TARGET=1e-12 CORNER=tt` builds the tables in `build/run/model/ber-tt`, trains one lane with `logic.train` on them and prints the figures at the trained codes as `name = number` lines with the samples drawn. `FAR=ss` takes the far end's driver from another corner. `TABLES=build/run/model/ber-tt/tables.npz` takes the tables saved by an earlier run in place of building them, and trains and prints as before. `PULSE=file.csv` takes a pulse of `time_s,volts` alone with ideal slicers and a one-tap DFE at half its first post-cursor, and prints its eye width (`tests/cases/model_pulse.csv`, written by `tests/cases/model_pulse.py`, is a first-order low-pass bit).
