@@ -168,10 +168,11 @@ def h1_code_offset(tables, codes, h1):
     """
     row = tables.dac_row(int(codes["ref"]))
     offsets = (np.asarray(tables.dac_high[row], dtype=float) - np.asarray(tables.dac_low[row], dtype=float)) / 2
-    step = float(offsets[-1] - offsets[0]) / (len(offsets) - 1)
+    # The code is judged against the step's size, so a DAC whose taps are swapped still names the
+    # code that the design intends, and training on its tables shows how far it strays.
+    step = abs(float(offsets[-1] - offsets[0])) / (len(offsets) - 1)
     if not step > 0:
-        raise ValueError(f"the h1 DAC's threshold offset at ref code {row} runs from {offsets[0] * 1e3:.3g} "
-                         f"to {offsets[-1] * 1e3:.3g} mV, so it has no positive step")
+        raise ValueError(f"the h1 DAC's threshold offset at ref code {row} does not move with the code")
     return int(codes["h1"]) - (h1 / 2 / step + 0.5)
 
 

@@ -205,19 +205,20 @@ def test_h1_code_offset_of_a_known_step():
     assert figures.h1_code_offset(scaled, base_codes(built, h1=4), 14.1e-3) == pytest.approx(1.0, abs=1e-9)
 
 
-def test_h1_code_offset_of_a_reversed_dac_fails():
+def test_h1_code_offset_of_a_reversed_dac():
     built = synthetic_tables()
     codes = base_codes(built, h1=4)
+    # swapped taps keep the step's size, so the target code is the design's and code 4 is still one above it
     swapped = synthetic_tables()
     swapped.fields["dac_high"], swapped.fields["dac_low"] = built.dac_low.copy(), built.dac_high.copy()
+    assert figures.h1_code_offset(swapped, codes, 14.1e-3) == pytest.approx(1.0, abs=1e-9)
+    # training on swapped taps picks a low code, which the figure shows far below the target
+    assert figures.h1_code_offset(swapped, base_codes(built, h1=0), 14.1e-3) == pytest.approx(-3.0, abs=1e-9)
+    flat = synthetic_tables()
+    flat.fields["dac_high"] = np.tile(flat.dac_reference[:, None], (1, built.dac_high.shape[1]))
+    flat.fields["dac_low"] = flat.fields["dac_high"].copy()
     with pytest.raises(ValueError):
-        figures.h1_code_offset(swapped, codes, 14.1e-3)
-    falling = synthetic_tables()
-    falling.fields["dac_high"], falling.fields["dac_low"] = built.dac_high[:, ::-1].copy(), built.dac_low[:, ::-1].copy()
-    with pytest.raises(ValueError):
-        figures.h1_code_offset(falling, codes, 14.1e-3)
-    with pytest.raises(ValueError):
-        figures.figures(swapped, codes)
+        figures.h1_code_offset(flat, codes, 14.1e-3)
 
 
 def test_composed_pulse_of_a_known_network():
