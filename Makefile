@@ -3,9 +3,21 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: netlist block lane test
+# one stamp for each interpreter, so a fresh virtual environment gets its own install; the
+# command benches of signoff/lane.toml run the python3 first on PATH, which PYTHON must match
+PYTHON_PREFIX := $(shell $(PYTHON) -c 'import sys; print(sys.prefix)' 2>/dev/null)
+PACKAGES := build/requirements$(subst /,-,$(PYTHON_PREFIX)).stamp
+
+.PHONY: netlist packages block lane test
 
 netlist: $(CELLS:%=build/netlist/%.spice)
+
+packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # xschem comments out a top cell's .subckt line, its continuation and .ends, and some
 # runs exit 1 with no netlist where HOME has no .xschem, so both are mended here
@@ -15,14 +27,14 @@ build/netlist/%.spice: cells/%.sch
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.subckt/,/^[^*]/s/^\*+/+/' $@
 	grep -q '^\.subckt $* ' $@
 
-block:
+block: $(PACKAGES)
 	$(PYTHON) -m simulation.block $(BENCH) --corner $(CORNER)
 
-lane: netlist
+lane: netlist $(PACKAGES)
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 
 # every configuration in signoff/, then the open items
-test: netlist
+test: netlist $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; \
@@ -32,11 +44,11 @@ test: netlist
 # far end's driver at another corner, and PULSE=file.csv takes that pulse alone with ideal slicers
 TARGET ?= 1e-12
 .PHONY: ber
-ber: $(if $(PULSE),,netlist)
+ber: $(PACKAGES) $(if $(PULSE),,netlist)
 	$(PYTHON) -m model.ber --target $(TARGET) --corner $(CORNER) $(if $(FAR),--far $(FAR)) $(if $(PULSE),--pulse $(PULSE))
 
 # the logic trained around the model in Verilator, with the model's tables built at CORNER first
 LANES ?= 16
 .PHONY: train
-train: netlist
+train: netlist $(PACKAGES)
 	$(PYTHON) -m logic.train --corner $(CORNER) --lanes $(LANES) --folder build/run/logic/train-$(CORNER)
