@@ -42,6 +42,7 @@ Each line ends in a 2 um and a 6 um inverter with cross pairs, driving clka and 
 | benches/rx_dly_step.sp | the Gray step between codes 63 and 64 while the clocks run |
 | benches/clock_spacing.sp | clock driver, clock legs, rx_ckrx and rx_dly at the top code, spacing and latch gap |
 | benches/clock_fixed_delay.sp | the same path at code 0, receiver pads to clka |
+| benches/clock_supply.sp | the same path at codes 0, 64 and 127 across a 1 % step of the receiver's supply (design note "Clock path supply sensitivity") |
 | benches/clock_receiver.sp | clock driver, clock legs and rx_ckrx with the spine's load, spacing at the spine |
 
 ## Results
