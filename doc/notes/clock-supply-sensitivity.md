@@ -8,7 +8,7 @@ The forwarded clock reaches the slicers through rx_ckrx and rx_dly, both on the 
 
 ## Results
 
-Schematic, tt, from `signoff sim signoff/lane.toml clock_supply --corner tt`. The edges of a pair agreed within 0.27 ps.
+Schematic, tt, from `signoff sim signoff/lane.toml clock_supply --corner tt`. The edges of a pair agreed within 0.27 ps. The deck that signoff wrote for that run, rerun in ngspice with a 2 ps maximum step in place of 5 ps, gave 1.291 ps/mV at code 0 and 3.288 ps/mV at code 127, so the time step moves the sensitivity by less than 0.3 %.
 
 | code | receiver pads to clka | sensitivity, whole path | sensitivity, pads to spine |
 |---|---|---|---|
