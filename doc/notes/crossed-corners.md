@@ -36,7 +36,7 @@ The channel and rx_dac were run at the four crossings after they were rebuilt, o
 
 The h1 rows h1_low, h1_high, h1_step and h1_monotonic are met at all four, and ref_code moves Vref monotonically at each.
 
-rx_ckrx and rx_dly were run at the four crossings, on the schematic, with their own benches. The receiver's bench drives it through the clock legs, and the line's bench holds 16 codes, 0 and 127 among them. Both pass the clock at every crossing. The rx_ckrx figures are those of the receiver widened for its duty under mismatch (design note "Clock receiver duty under mismatch"). ss_cold gives the line its longest range, longer than at ss, and the stepped run of all 128 codes (rx_dly_codes) has not been made there.
+rx_ckrx and rx_dly were run at the four crossings, on the schematic, with their own benches. The receiver's bench drives it through the clock legs, and the line's bench holds 16 codes, 0 and 127 among them. Both pass the clock at every crossing. The rx_ckrx figures are those of the receiver widened for its duty under mismatch (design note "Clock receiver duty under mismatch"). ss_cold gives the line its longest range, longer than at ss, and the stepped run of all 128 codes was made there (section All delay codes at ss_cold).
 
 | bench | figure | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|
@@ -50,3 +50,18 @@ rx_ckrx and rx_dly were run at the four crossings, on the schematic, with their 
 | rx_dly | clka to clkb (ps) | 624.9 to 626.1 | 625.0 to 625.5 | 624.9 to 625.4 | 625.0 to 625.5 |
 
 rx_slicer_pair and rx_dfe_sel have not been run at the crossings since they were rebuilt. They stand in `signoff/pending`.
+
+## All delay codes at ss_cold
+
+rx_dly_codes steps the line through all 128 codes in one transient. It was run at ss_cold, where the line is longest, on the schematic (`signoff sim benches/crossed_corners.toml rx_dly_codes --corner ss_cold`). Every code passes the clock, and the delay rises at every step. The rows delay_codes_passed, delay_step_max and delay_monotonic, which sign-off holds at ss, are met at ss_cold as well.
+
+| figure | ss_cold |
+|---|---|
+| codes that lose or deform the clock | 0 |
+| largest step, code 39 to 40 | 32.3 ps |
+| smallest step | 6.1 ps |
+| steps that do not rise | 0 |
+| delay at code 0, cka_in to clka | 1653.1 ps |
+| range, code 0 to code 127 | 3131.1 ps |
+| clka to clkb spacing, all codes | 624.6 to 627.4 ps |
+| gap between the retiming latches | 111.6 ps |
