@@ -161,7 +161,7 @@ def estimate_at_codes(tables, codes, target=TARGET, seed=1):
 
 
 def h1_code_offset(tables, codes, h1):
-    """The codes' h1 code less the code whose threshold offset is half the pulse's first post-cursor.
+    """The codes' h1 code less the code whose threshold offset is half the first post-cursor h1.
 
     Code k sets each threshold (k - 1/2) DAC steps from Vref, and the step is the mean over the
     codes of the DAC's own threshold offsets at the codes' ref code.
@@ -181,13 +181,15 @@ def figures(tables, codes, target=TARGET, stretch=STRETCH, seed=1):
     lane.check_codes(codes)
     pulses = link.compose(tables)
     pulse_h1 = float(pulses.value(pulses.victim, pulses.launch + UI))
-    code_offset = h1_code_offset(tables, codes, pulse_h1)
     receiver = Receiver.from_tables(tables, codes)
     width, drawn = eye_width(pulses, receiver, target, seed)
     width_stretch, more = eye_width(pulses, receiver, stretch, seed)
     # the same eye with the DFE's tap at code 0
     width_h1_zero, zero_drawn = eye_width(pulses, Receiver.from_tables(tables, dict(codes, h1=0)), target, seed)
     values, bits, previous, offsets = lane_pattern(pulses, tables, codes)
+    # the tap cancels the post-cursor one UI after the decision instant, not after the pulse's peak
+    decision_h1 = float(np.mean(pulses.value(pulses.victim, pulses.launch + offsets + UI)))
+    code_offset = h1_code_offset(tables, codes, decision_h1)
     h1 = slicer.Slicers(tables).h1(codes)
     _, upper, count = error_rate(pulses, receiver, pulses.launch + sampling_offset(tables, codes, pulses), seed)
     return {
@@ -200,6 +202,7 @@ def figures(tables, codes, target=TARGET, stretch=STRETCH, seed=1):
         "samples": drawn + more + zero_drawn + count,
         "pulse_h0_mv": pulses.peak * 1e3,
         "pulse_h1_mv": pulse_h1 * 1e3,
+        "decision_h1_mv": decision_h1 * 1e3,
         "h1_code_offset": code_offset,
         "launch_ps": pulses.launch * 1e12,
         "pulse_error_pct": float(tables.pulse_error_pct),

@@ -187,7 +187,7 @@ def test_figures_of_a_linear_link():
     assert abs(values["sample_time_ps"]) < 0.5 * UI * 1e12
     # the pulse's h1 is more than three of the DAC's 2.82 mV steps, so the eye shuts in without the tap
     assert values["eye_width_h1_zero_ui"] < values["eye_width_ui"] - 0.05
-    target = values["pulse_h1_mv"] / 2 / 2.82 + 0.5
+    target = values["decision_h1_mv"] / 2 / 2.82 + 0.5
     assert values["h1_code_offset"] == pytest.approx(centred(built)["h1"] - target, abs=1e-9)
 
 
