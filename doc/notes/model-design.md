@@ -62,10 +62,11 @@ On the tt tables of `make ber TARGET=1e-12 CORNER=tt`, whose pulse has 0.51 mV o
 | eye_height_mv | noise-free eye height at the slicer input over the lane bench's PRBS7 and aggressors, after the DFE tap |
 | sample_time_ps | decision instant against the data pulse's peak |
 | pulse_h1_mv | the pulse's first post-cursor, one UI after its peak |
-| h1_code_offset | trained h1 code less the code whose threshold offset is half of pulse_h1_mv |
+| decision_h1_mv | the pulse's post-cursor one UI after the decision instant at the trained codes |
+| h1_code_offset | trained h1 code less the code whose threshold offset is half of decision_h1_mv |
 | ber_upper | upper 95 % bound of the estimate at the codes' own sampling instant |
 | pulse_error_pct | composed pulse against the whole pulse deck |
 | clock_code_spread_ps | largest difference between the two edges timed at one delay code in the clock deck |
 | cpu_seconds | CPU time of the table decks |
 
-Code k of h1 sets each threshold (k - 1/2) DAC steps from Vref. For h1_code_offset the step is the mean step of the DAC table's threshold offsets at the trained ref code, and a table whose offset does not rise with the code stops the figures with an error.
+Code k of h1 sets each threshold (k - 1/2) DAC steps from Vref. For h1_code_offset the step is the size of the mean step of the DAC table's threshold offsets at the trained ref code, so a DAC with swapped taps still names the code that the design intends, and a table whose offset does not move with the code stops the figures with an error. On the RC line training puts the decision instant about 150 ps before the pulse's peak at tt, where the post-cursor is 37.1 mV against 21.5 mV one UI after the peak (`make ber TARGET=1e-12 CORNER=tt`, trained delay 37 and h1 8), so the figure takes the post-cursor at the decision instant.
