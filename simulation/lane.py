@@ -76,6 +76,8 @@ SUPPLIES = [("v(vdd_tx)", "i(vdd_tx)", 1.0), ("v(vddl_tx)", "i(vddl_tx)", 1.0),
             ("v(vdd_rx)", "i(vdd_rx)", 1.0), ("v(vddl_rx)", "i(vddl_rx)", 1.0)]
 DOUT = [f"v(dout{bit})" for bit in range(8)]
 ENABLES = ("v(xrx.xselect_a.enable)", "v(xrx.xselect_b.enable)")
+SELECTED = ("v(xrx.d_a)", "v(xrx.d_b)")
+DECISIONS = [f"v(xrx.q_{slicer})" for slicer in SLICERS]
 
 
 class ShortRecord(ValueError):
@@ -605,8 +607,8 @@ def lane(bench, timing, codes, driver_delay):
     aggressors = [serial_source(measure.prbs7(count, state), driver_delay) for state in AGGRESSOR_STATES]
     reset = pwl([(timing.steady, 0)], "{vdd}")
     lines = lane_codes(codes) + "\n" + control_lines(cal=0, force_en=0, force_val=0)
-    vectors = ["v(ck)", "v(rx_core)", "v(xrx.vth_hi)", "v(xrx.vth_lo)", "v(clka)", "v(clkb)", "v(clk200)",
-               *DOUT, *ENABLES]
+    vectors = ["v(rx_core)", "v(xrx.vth_hi)", "v(xrx.vth_lo)", "v(clka)", "v(clkb)", "v(clk200)",
+               *DOUT, *ENABLES, *SELECTED, *DECISIONS]
     vectors += [name for supply in SUPPLIES for name in supply[:2]]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     _, output = bench.run("lane", "lane", timeout=LANE_TIMEOUT, CK=ck, CKB=ckb, EVEN=even, ODD=odd,
@@ -629,7 +631,7 @@ def check_clock(edges, start):
 
 
 def lane_figures(sent, data, timing, launch, h1, apertures):
-    """Bit comparison, eye, sampling time, latch gap and energy of a whole-lane run.
+    """Bit comparison, eye, sampling time, latch gap and energy of a whole-lane run, and the compared bits.
 
     apertures gives each phase's delay from its clock-pin crossing to the decision instant,
     where the eye and the sampling time are read.
@@ -646,6 +648,7 @@ def lane_figures(sent, data, timing, launch, h1, apertures):
     received = measure.sample_bits(data, "v(clk200)", DOUT, half, delay)
     skip = 8 * int(np.sum(clk200 + delay < timing.valid))
     result = measure.compare(sent, received, skip=skip, period=PATTERN)
+    compared = compared_bits(result["offset"], result["bits_compared"], clk200[skip // 8] + delay, launch)
     figures["bit_errors"] = result["bit_errors"]
     figures["bits_compared"] = result["bits_compared"]
     figures["alignment_margin"] = result["second_best"]
@@ -681,6 +684,72 @@ def lane_figures(sent, data, timing, launch, h1, apertures):
     figures["energy_pj_per_bit"] = total
     for current, value in each.items():
         figures[f"energy_{current[2:-1]}_pj_per_bit"] = value
+    return figures, compared
+
+
+def compared_bits(offset, count, first, launch):
+    """Indices in the sent stream of the compared bits.
+
+    The first compared bit is the latest bit at the alignment's offset whose pulse peaks before the first
+    compared word is read at first, since the demux passes a bit on well within a pattern's length.
+    """
+    latest = math.floor((first - START - launch) / UI)
+    start = latest - (latest - offset) % PATTERN
+    if start < 1:
+        raise ValueError("the first compared bit lies before the sent stream")
+    return np.arange(start, start + count)
+
+
+def selection_figures(sent, data, timing, launch, apertures, compared):
+    """Selection errors of both phases, and each slicer's errors against the bits sent.
+
+    apertures gives each slicer's delay from its clock pin's crossing to its decision instant.
+    A slicer holds a decision until it decides again, so each decision is read at the slicer's next
+    decision instant. A selected decision is read halfway through its latch's hold. The selections
+    checked must cover every bit in compared, the sent stream's indices of the bits compared.
+    """
+    t = data["time"]
+    high = float(np.median(data["v(vdd_rx)"]))
+    half = high / 2
+    edges, following, held = {}, {}, {}
+    for phase, enable, selected in zip(("a", "b"), ENABLES, SELECTED):
+        every = measure.crossings(t, data[f"v(clk{phase})"], half)
+        # one period before the steady state, where the other phase's first check looks back
+        keep = np.flatnonzero((every[:-1] >= timing.steady - PERIOD) & (every[:-1] + PERIOD + UI <= t[-1]))
+        if len(keep) == 0:
+            raise ValueError(f"no clk{phase} edge to check a selection at")
+        edges[phase], following[phase] = every[keep], every[keep + 1]
+        closes = measure.crossings(t, data[enable], half, rising=False)
+        opens = measure.crossings(t, data[enable], half)
+        instants = measure.hold_instants(edges[phase], closes, opens, PERIOD)
+        held[phase] = measure.logic_levels(t, data[selected], instants, high)
+
+    figures = {"selection_errors": 0, "selections_checked": 0, "slicer_disagreements": 0}
+    covered = []
+    for phase, other in (("a", "b"), ("b", "a")):
+        checked = edges[phase] >= timing.steady
+        previous = measure.previous_decisions(edges[phase][checked], edges[other], held[other], PERIOD)
+        decisions = {}
+        for slicer in SLICERS:
+            if phase_of(slicer) != phase:
+                continue
+            instants = following[phase][checked] + apertures[slicer]
+            decisions[slicer] = measure.logic_levels(t, data[f"v(xrx.q_{slicer})"], instants, high)
+            _, slots, _ = measure.decision_samples(t, data["v(rx_core)"], edges[phase][checked], apertures[slicer],
+                                                   START + launch, UI, len(sent))
+            chosen = previous if slicer.startswith("hi") else 1 - previous
+            when_selected, when_not = measure.slicer_errors(decisions[slicer], np.array(sent)[slots], chosen)
+            figures[f"slicer_errors_{slicer}_selected"] = when_selected
+            figures[f"slicer_errors_{slicer}_unselected"] = when_not
+            covered.append(slots)
+        result = measure.selection_errors(held[phase][checked], decisions[f"hi_{phase}"], decisions[f"lo_{phase}"],
+                                          previous)
+        figures["selection_errors"] += result["errors"]
+        figures["selections_checked"] += result["checked"]
+        figures["slicer_disagreements"] += result["split"]
+    unchecked = np.setdiff1d(compared, np.concatenate(covered))
+    if len(unchecked):
+        raise ValueError(f"{len(unchecked)} compared bits have no selection checked, the first bit {unchecked[0]}")
     return figures
 
 
@@ -809,7 +878,9 @@ def main():
 
         timing = Timing(clock)
         sent, data, cpu = lane(bench, timing, codes, shape["driver"])
-        figures.update(lane_figures(sent, data, timing, shape["launch"], h1, phases))
+        measured, compared = lane_figures(sent, data, timing, shape["launch"], h1, phases)
+        figures.update(measured)
+        figures.update(selection_figures(sent, data, timing, shape["launch"], apertures, compared))
         figures["cpu_seconds"] = cpu
         if model is not None:
             figures.update(compare_model(figures, model))

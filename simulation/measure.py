@@ -336,3 +336,83 @@ def trip_point(values, decisions, overlap=0.0):
     if low - high > overlap:
         raise ValueError(f"decisions overlap from {high * 1e3:.3g} to {low * 1e3:.3g} mV")
     return (low + high) / 2, high - low
+
+
+def logic_levels(t, v, instants, high):
+    """Logic value of v at each instant, refused where v lies between a quarter and three quarters of high."""
+    t, v = _trace(t, v)
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or len(instants) == 0:
+        raise ValueError("no instant to read a decision at")
+    if not high > 0:
+        raise ValueError(f"logic high {high} is not positive")
+    if instants.min() < t[0] or instants.max() > t[-1]:
+        raise ValueError("a decision is read outside the record")
+    levels = np.interp(instants, t, v)
+    unclear = np.flatnonzero((levels > high / 4) & (levels < 3 * high / 4))
+    if len(unclear):
+        k = int(unclear[0])
+        raise ValueError(f"{levels[k]:.3g} V at {instants[k]:g} s is neither a 0 nor a 1")
+    return (levels >= high / 2).astype(int)
+
+
+def hold_instants(edges, closes, opens, within):
+    """Middle of each hold after a sampling edge, from the latch's first closing after the edge to its next opening.
+
+    A closing more than within after its edge, or a hold that never ends, is a missing decision.
+    """
+    edges = np.asarray(edges, dtype=float)
+    closes = np.asarray(closes, dtype=float)
+    opens = np.asarray(opens, dtype=float)
+    if len(edges) == 0:
+        raise ValueError("no sampling edge")
+    close = np.searchsorted(closes, edges, side="right")
+    if np.any(close >= len(closes)) or np.any(closes[np.minimum(close, len(closes) - 1)] - edges > within):
+        raise ValueError("the latch does not close within its period after a sampling edge")
+    closing = closes[close]
+    reopen = np.searchsorted(opens, closing, side="right")
+    if np.any(reopen >= len(opens)):
+        raise ValueError("the latch does not open again after a hold")
+    return (closing + opens[reopen]) / 2
+
+
+def previous_decisions(edges, other_edges, other_decisions, within):
+    """The other phase's decision from its latest sampling edge before each edge, which must lie within of it."""
+    edges = np.asarray(edges, dtype=float)
+    other_edges = np.asarray(other_edges, dtype=float)
+    other_decisions = _bits(other_decisions, "other decisions")
+    if len(other_edges) != len(other_decisions):
+        raise ValueError(f"{len(other_edges)} edges against {len(other_decisions)} decisions of the other phase")
+    index = np.searchsorted(other_edges, edges, side="left") - 1
+    if np.any(index < 0):
+        raise ValueError("an edge has no decision of the other phase before it")
+    if np.any(edges - other_edges[index] > within):
+        raise ValueError("the other phase's decision before an edge is missing")
+    return other_decisions[index]
+
+
+def selection_errors(selected, high, low, previous):
+    """Selected decisions that differ from the slicer the previous decided bit selects (high after a 1).
+
+    split counts the decisions where the two slicers disagree, the only ones where a wrong select can show.
+    """
+    selected = _bits(selected, "selected decisions")
+    high = _bits(high, "high slicer decisions")
+    low = _bits(low, "low slicer decisions")
+    previous = _bits(previous, "previous decisions")
+    if not len(selected) == len(high) == len(low) == len(previous) > 0:
+        raise ValueError(f"{len(selected)} selected, {len(high)} high, {len(low)} low and {len(previous)} previous "
+                         "decisions")
+    expected = np.where(previous == 1, high, low)
+    return {"errors": int(np.sum(selected != expected)), "checked": len(selected), "split": int(np.sum(high != low))}
+
+
+def slicer_errors(decisions, sent, chosen):
+    """One slicer's errors against the bits sent, where it was the selected slicer and where it was not."""
+    decisions = _bits(decisions, "decisions")
+    sent = _bits(sent, "sent bits")
+    chosen = _bits(chosen, "selections")
+    if not len(decisions) == len(sent) == len(chosen) > 0:
+        raise ValueError(f"{len(decisions)} decisions, {len(sent)} sent bits and {len(chosen)} selections")
+    wrong = decisions != sent
+    return int(np.sum(wrong & (chosen == 1))), int(np.sum(wrong & (chosen == 0)))

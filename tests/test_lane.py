@@ -1,3 +1,5 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -377,3 +379,185 @@ def test_trip_reach_covers_the_trims():
     assert cycles == 32
     assert lane.trip_reach({**CODES, "trim_hi_b": 30, "trim_lo_b": 28}, -5e-3)[0] == pytest.approx(
         5e-3 + lane.TRIP_SPAN + 4 * lane.TRIM_STEP_BOUND)
+
+
+RAIL = 1.8
+APERTURES = {"hi_a": 70e-12, "lo_a": 72e-12, "hi_b": 74e-12, "lo_b": 76e-12}
+HOLD_OPENS = 100e-12
+SETTLES = 300e-12
+
+
+def wave(t, initial, transitions, edge=20e-12):
+    times, levels = [0.0], [initial]
+    for time, level in transitions:
+        times += [time - edge / 2, time + edge / 2]
+        levels += [levels[-1], level]
+    return np.interp(t, times, levels)
+
+
+def selection_record(sent, decide=None, select=None, cut=None):
+    """A lane record whose slicers decide the bits sent and whose selectors follow the previous selected bit.
+
+    Bit j is sampled at the clock edge START + (j + 1) UI, phase a on the odd edges. decide(slicer, j, bit)
+    and select(j, selected, high, low) change a slicer's or a selector's decision, and cut drops a vector.
+    """
+    count = len(sent)
+    t = np.arange(0, START + (count + 3) * UI, 2e-12)
+    edges = START + (np.arange(count) + 1) * UI
+    data = {"time": t, "v(vdd_rx)": np.full(len(t), RAIL), "v(rx_core)": np.zeros(len(t))}
+    for phase, first in (("a", 0), ("b", 1)):
+        own = edges[first::2]
+        data[f"v(clk{phase})"] = wave(t, 0, [(time + shift, level) for time in own
+                                             for shift, level in ((0, RAIL), (UI, 0))])
+        data[f"v(xrx.xselect_{phase}.enable)"] = wave(t, 0, [(time + shift, level) for time in own
+                                                             for shift, level in ((HOLD_OPENS, RAIL), (UI, 0))])
+    decisions = {slicer: [] for slicer in SLICER_NAMES}
+    selected = []
+    for j, bit in enumerate(sent):
+        phase = "a" if j % 2 == 0 else "b"
+        high = decide(f"hi_{phase}", j, bit) if decide else bit
+        low = decide(f"lo_{phase}", j, bit) if decide else bit
+        decisions[f"hi_{phase}"].append((edges[j] + SETTLES, high))
+        decisions[f"lo_{phase}"].append((edges[j] + SETTLES, low))
+        chosen = high if j == 0 or selected[-1][1] else low
+        if select:
+            chosen = select(j, [level for _, level in selected], high, low)
+        selected.append((edges[j] + HOLD_OPENS + 50e-12, chosen))
+    for slicer, changes in decisions.items():
+        data[f"v(xrx.q_{slicer})"] = wave(t, 0, [(time, RAIL * level) for time, level in changes])
+    for phase, first in (("a", 0), ("b", 1)):
+        data[f"v(xrx.d_{phase})"] = wave(t, 0, [(time, RAIL * level) for time, level in selected[first::2]])
+    if cut:
+        del data[cut]
+    # the launch puts bit j's pulse peak at its decision instant
+    return data, SimpleNamespace(steady=edges[4]), np.mean(list(APERTURES.values())) + UI
+
+
+SLICER_NAMES = ["hi_a", "lo_a", "hi_b", "lo_b"]
+SENT = [int(bit) for bit in "0110100111010001011001110100"]
+
+
+def selections(data, timing, launch, compared=np.arange(4, 26)):
+    return lane.selection_figures(SENT, data, timing, launch, APERTURES, compared)
+
+
+def test_selection_figures_clean_record():
+    figures = selections(*selection_record(SENT))
+    assert figures["selection_errors"] == 0
+    assert figures["slicer_disagreements"] == 0
+    assert all(figures[f"slicer_errors_{slicer}_{kind}"] == 0 for slicer in SLICER_NAMES
+               for kind in ("selected", "unselected"))
+
+
+def chosen_after(before, high, low, back=1):
+    return high if len(before) < back or before[-back] else low
+
+
+def one_slicer_wrong(name, bit_index):
+    return lambda slicer, j, bit: 1 - bit if (slicer.startswith(name) and j == bit_index) else bit
+
+
+def test_selection_figures_count_every_bit_of_both_phases():
+    # bits 4 to 25, the last edge of each phase has no next decision instant in the record
+    assert selections(*selection_record(SENT))["selections_checked"] == 22
+
+
+def test_selection_figures_one_wrong_selection_gives_one():
+    def select(j, before, high, low):
+        chosen = chosen_after(before, high, low)
+        return 1 - chosen if j == 12 else chosen
+
+    assert selections(*selection_record(SENT, select=select))["selection_errors"] == 1
+
+
+def test_selection_figures_stale_select():
+    # bit 16 follows a 1 and the bit three back is a 0, so a select that is two bits stale picks the low slicer
+    assert SENT[15] == 1 and SENT[13] == 0
+
+    def select(j, before, high, low):
+        return chosen_after(before, high, low, back=3)
+
+    figures = selections(*selection_record(SENT, decide=one_slicer_wrong("lo", 16), select=select))
+    assert figures["selection_errors"] == 1
+    assert figures["slicer_disagreements"] == 1
+    assert figures["slicer_errors_lo_a_unselected"] == 1 and figures["slicer_errors_lo_a_selected"] == 0
+
+
+def split_slicers(slicer, j, bit):
+    # high slicers wrong after the zeros before bits 11 and 14, the low slicer after the one before bit 18
+    return 1 - bit if (slicer.startswith("hi") and j in (11, 14)) or (slicer.startswith("lo") and j == 18) else bit
+
+
+@pytest.mark.parametrize("inverted, errors", [(False, 0), (True, 3)])
+def test_selection_figures_inverted_select(inverted, errors):
+    assert [SENT[j - 1] for j in (11, 14, 18)] == [0, 0, 1]
+
+    def select(j, before, high, low):
+        return chosen_after(before, low, high) if inverted else chosen_after(before, high, low)
+
+    figures = selections(*selection_record(SENT, decide=split_slicers, select=select))
+    assert figures["selection_errors"] == errors
+    assert figures["slicer_disagreements"] == 3
+    assert figures["slicer_errors_hi_a_unselected"] == 1 and figures["slicer_errors_hi_b_unselected"] == 1
+    assert figures["slicer_errors_lo_a_unselected"] == 1
+
+
+def test_selection_figures_show_a_wrong_slicer_that_selection_hides():
+    # bit 13 follows a 0, so the low slicer is the selected one and the selector passes its error on
+    assert SENT[12] == 0
+    figures = selections(*selection_record(SENT, decide=one_slicer_wrong("lo", 13)))
+    assert figures["selection_errors"] == 0
+    assert figures["slicer_errors_lo_b_selected"] == 1
+    assert sum(value for name, value in figures.items() if name.startswith("slicer_errors")) == 1
+
+
+@pytest.mark.parametrize("first", [4, 5])
+def test_selection_figures_in_both_phase_orders(first):
+    def select(j, before, high, low):
+        chosen = chosen_after(before, high, low)
+        return 1 - chosen if j in (12, 17) else chosen
+
+    data, timing, launch = selection_record(SENT, select=select)
+    timing.steady = START + (first + 1) * UI
+    figures = selections(data, timing, launch, np.arange(first, 26))
+    assert figures["selection_errors"] == 2
+    assert figures["selections_checked"] == 26 - first
+
+
+@pytest.mark.parametrize("cut", ["v(xrx.d_b)", "v(xrx.q_lo_a)", "v(xrx.xselect_a.enable)"])
+def test_selection_figures_fail_on_a_missing_vector(cut):
+    with pytest.raises(KeyError):
+        selections(*selection_record(SENT, cut=cut))
+
+
+def test_selection_figures_fail_on_an_unreadable_decision():
+    data, timing, launch = selection_record(SENT)
+    t = data["time"]
+    hold = (t > START + 13 * UI + 200e-12) & (t < START + 15 * UI)
+    data["v(xrx.d_a)"][hold] = RAIL / 2
+    with pytest.raises(ValueError, match="neither"):
+        selections(data, timing, launch)
+
+
+def test_selection_figures_fail_on_a_latch_that_stays_closed():
+    data, timing, launch = selection_record(SENT)
+    t = data["time"]
+    data["v(xrx.xselect_b.enable)"][t > START + 14 * UI] = 0
+    with pytest.raises(ValueError, match="latch"):
+        selections(data, timing, launch)
+
+
+@pytest.mark.parametrize("compared", [np.arange(4, 27), np.arange(3, 20)])
+def test_selection_figures_fail_when_a_compared_bit_is_unchecked(compared):
+    with pytest.raises(ValueError, match="no selection checked"):
+        selections(*selection_record(SENT), compared=compared)
+
+
+def test_compared_bits_take_the_latest_bit_at_the_offset():
+    launch = 0.5e-9
+    first = START + launch + 200.3 * UI
+    assert lane.compared_bits(10, 128, first, launch).tolist() == list(range(137, 265))
+    assert lane.compared_bits(200 % lane.PATTERN, 3, first, launch).tolist() == [200, 201, 202]
+    assert lane.compared_bits(74, 3, first, launch).tolist() == [74, 75, 76]
+    with pytest.raises(ValueError):
+        lane.compared_bits(90, 3, START + launch + 60.2 * UI, launch)

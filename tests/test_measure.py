@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from simulation.measure import (compare, crossings, decision_samples, energy_pj_per_bit, eye_height, flip_instant,
-                                peak_time, prbs7, pulse_cursors, read_wrdata, sample_bits, trip_point)
+                                hold_instants, logic_levels, peak_time, prbs7, previous_decisions, pulse_cursors,
+                                read_wrdata, sample_bits, selection_errors, slicer_errors, trip_point)
 
 
 # prbs7
@@ -430,3 +431,84 @@ def test_trip_point_refuses():
         trip_point(values, (values < 0.1).astype(int))
     with pytest.raises(ValueError):
         trip_point(values[:-1], (values > 0.1).astype(int))
+
+
+# selection
+
+def test_logic_levels_read_each_instant():
+    t = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    v = np.array([0.0, 1.8, 1.8, 0.0])
+    assert logic_levels(t, v, [0.1e-9, 0.9e-9, 2e-9, 2.9e-9], 1.8).tolist() == [0, 1, 1, 0]
+
+
+def test_logic_levels_refuse_a_level_between_0_and_1():
+    t = np.array([0.0, 1e-9])
+    v = np.array([0.0, 1.8])
+    with pytest.raises(ValueError, match="neither"):
+        logic_levels(t, v, [0.5e-9], 1.8)
+    with pytest.raises(ValueError, match="outside"):
+        logic_levels(t, v, [1.1e-9], 1.8)
+    with pytest.raises(ValueError):
+        logic_levels(t, v, [], 1.8)
+
+
+def test_hold_instants_middle_of_each_hold():
+    edges = np.array([0.0, 1.25e-9])
+    closes = np.array([0.63e-9, 1.88e-9])
+    opens = np.array([0.08e-9, 1.33e-9, 2.58e-9])
+    assert hold_instants(edges, closes, opens, 1.25e-9) == pytest.approx([0.98e-9, 2.23e-9])
+
+
+def test_hold_instants_refuse_a_missing_close_or_open():
+    with pytest.raises(ValueError, match="close"):
+        hold_instants([0.0, 1.25e-9], [0.63e-9, 3.2e-9], [1.33e-9, 3.5e-9], 1.25e-9)
+    with pytest.raises(ValueError, match="close"):
+        hold_instants([0.0, 1.25e-9], [0.63e-9], [1.33e-9], 1.25e-9)
+    with pytest.raises(ValueError, match="open"):
+        hold_instants([0.0, 1.25e-9], [0.63e-9, 1.88e-9], [1.33e-9], 1.25e-9)
+
+
+@pytest.mark.parametrize("shift", [-0.625e-9, 0.625e-9])
+def test_previous_decisions_in_both_phase_orders(shift):
+    edges = np.arange(4) * 1.25e-9 + 3e-9
+    other = edges + shift
+    decisions = np.array([1, 0, 0, 1])
+    found = previous_decisions(edges[1:], other, decisions, 1.25e-9)
+    # the other phase's latest edge, whichever phase leads
+    assert found.tolist() == ([0, 0, 1] if shift < 0 else [1, 0, 0])
+
+
+def test_previous_decisions_refuse_a_missing_edge():
+    edges = np.arange(4) * 1.25e-9
+    with pytest.raises(ValueError, match="before it"):
+        previous_decisions(edges, edges + 0.625e-9, [1, 0, 1, 1], 1.25e-9)
+    with pytest.raises(ValueError, match="missing"):
+        previous_decisions(edges[1:], np.delete(edges - 0.625e-9, 2), [1, 0, 1], 1.25e-9)
+    with pytest.raises(ValueError):
+        previous_decisions(edges, edges - 0.625e-9, [1, 0], 1.25e-9)
+
+
+def test_selection_errors_one_wrong():
+    high = [1, 1, 0, 1, 0]
+    low = [1, 0, 0, 0, 0]
+    previous = [0, 1, 1, 0, 1]
+    assert selection_errors([1, 1, 0, 0, 0], high, low, previous) == {"errors": 0, "checked": 5, "split": 2}
+    assert selection_errors([1, 0, 0, 0, 0], high, low, previous)["errors"] == 1
+    # an inverted select errs wherever the slicers disagree
+    assert selection_errors([1, 0, 0, 1, 0], high, low, previous)["errors"] == 2
+
+
+def test_selection_errors_refuse():
+    with pytest.raises(ValueError):
+        selection_errors([1, 0], [1, 0], [1, 0], [1])
+    with pytest.raises(ValueError):
+        selection_errors([], [], [], [])
+    with pytest.raises(ValueError):
+        selection_errors([2, 0], [1, 0], [1, 0], [1, 0])
+
+
+def test_slicer_errors_split_by_selection():
+    assert slicer_errors([1, 0, 1, 1], [1, 1, 0, 1], [1, 1, 0, 0]) == (1, 1)
+    assert slicer_errors([0, 0, 1, 1], [1, 1, 0, 1], [1, 1, 0, 0]) == (2, 1)
+    with pytest.raises(ValueError):
+        slicer_errors([1, 0], [1, 0, 1], [1, 1])

@@ -18,11 +18,19 @@ With `--own-codes`, or where the model or the logic is missing, the lane chooses
 | trim | DAC and both slicer pairs, calibration switch closed | each slicer's decision at a set of trim codes |
 | trip | 50 ohm source, pads, channel, termination, DAC and both slicer pairs running | each slicer's trip point in mission mode, input ramped up and down |
 | aperture | 50 ohm source into the receiver pad, termination, DAC and both slicer pairs | each slicer's delay from its clock pin's crossing to its decision instant |
-| lane | the whole lane with PRBS7 on the victim and on both aggressors | bits, eye, sampling time, latch gap, energy |
+| lane | the whole lane with PRBS7 on the victim and on both aggressors | bits, selections, eye, sampling time, latch gap, energy |
 
 The pulse bit is sent 3.75 ns after the far-end mux has started sending zeros. Its baseline is the mean over the four unit intervals before its launch edge, and the measurement fails when the baseline moves by more than 1 mV there, when h0 is not positive or when a post-cursor exceeds half of h0.
 
 The trip deck ramps the slicer input across both thresholds and back, beyond them by 20 mV plus 3 mV for every code that a trim lies away from 32, at 2.5 mV a clock period, because the threshold centring after calibration moves the trip points away from the thresholds on purpose. A slicer's trip point is the middle between the highest input it decided 0 and the lowest it decided 1, averaged over both ramps, and the ramps' difference is its hysteresis. The aperture deck steps the input by 20 mV beyond both thresholds once for each phase a period, from 80 ps before to 220 ps after the clock edge in 12 ps steps, rising for one phase and falling for the other, then the reverse. The decision instant is where the slicer's decisions flip, with the step timed where it crosses the slicer's own mission trip point. It runs only where the model's tables, which measure the same delay, are not used.
+
+## Selection
+
+The selection check reads every decision of both phases from the end of the delay line's code load to the end of the record. A selected decision is rx_dfe_sel's d, read halfway through its latch's hold, from the latch's first closing after the sampling edge to its next opening. A slicer holds its decision until it decides again, so each slicer's decision is read at its next decision instant, its clock pin's crossing one period on plus its aperture. The previous decided bit is the other phase's selected decision from its latest sampling edge. A selected decision counts as a selection error where it differs from q_hi after a 1 or from q_lo after a 0, so a latch that holds an old decision, or a slicer that decides after its latch has closed, counts wherever the decisions differ. Each slicer is also compared with the bits sent, apart where it was the selected slicer and where not, so that a wrong slicer shows where selection hides it.
+
+A wrong select can only show where the two slicers of a phase differ, which `slicer_disagreements` counts. Where the eye is open by far more than the two thresholds' spacing they differ on no bit, and the rx_dfe_sel bench, which drives differing decisions, is what catches an inverted select.
+
+A decision read between a quarter and three quarters of the supply, a latch that does not close within a period of its sampling edge or does not open again, a missing vector, and checks that cover fewer than each phase's half of the compared bits end the run with an error.
 
 ## Figures
 
@@ -32,6 +40,9 @@ The eye height and the sampling time are read at each phase's decision instant, 
 |---|---|
 | bit_errors, bits_compared | PRBS7 errors at the best cyclic alignment and the bits compared |
 | alignment_margin | errors at the next best alignment |
+| selection_errors, selections_checked | selected decisions that differ from the decision of the slicer that the previous decided bit selects, and the decisions checked, both phases |
+| slicer_disagreements | checked decisions at which the two slicers of a phase differ |
+| slicer_errors_SLICER_selected, slicer_errors_SLICER_unselected | a slicer's decisions against the bits sent, where the previous decided bit selected it and where not |
 | eye_height_mv | eye at the slicer input at the decision instants |
 | sample_offset_ps, sample_spread_ps | decision instant against the pulse peak, mean and spread |
 | clock_pin_offset_ps | the same at the clock pins' crossings |
