@@ -28,7 +28,7 @@ The trip deck ramps the slicer input across both thresholds and back, beyond the
 
 The selection check reads every decision of both phases from the end of the delay line's code load to the end of the record. A selected decision is rx_dfe_sel's d, read halfway through its latch's hold, from the latch's first closing after the sampling edge to its next opening. A slicer holds its decision until it decides again, so each slicer's decision is read at its next decision instant, its clock pin's crossing one period on plus its aperture. The previous decided bit is the other phase's selected decision from its latest sampling edge. A selected decision counts as a selection error where it differs from q_hi after a 1 or from q_lo after a 0, so a latch that holds an old decision, or a slicer that decides after its latch has closed, counts wherever the decisions differ. Each slicer is also compared with the bits sent, apart where it was the selected slicer and where not, so that a wrong slicer shows where selection hides it.
 
-A wrong select can only show where the two slicers of a phase differ, which `slicer_disagreements` counts. Where the eye is open by far more than the two thresholds' spacing they differ on no bit, and the rx_dfe_sel bench, which drives differing decisions, is what catches an inverted select.
+A wrong select can only show where the two slicers of a phase differ, which `slicer_disagreements` counts. Where the eye is open by far more than the two thresholds' spacing they differ on no bit. At tt on the trained codes they differed on none of the 143 decisions checked (`signoff sim signoff/lane.toml lane --corner tt`), so an inverted select passes the lane. The rx_dfe_sel bench drives differing decisions and prints their selection errors as `sel_errors`.
 
 A decision read between a quarter and three quarters of the supply, a latch that does not close within a period of its sampling edge or does not open again, a missing vector, and checks that cover fewer than each phase's half of the compared bits end the run with an error.
 
