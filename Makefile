@@ -29,14 +29,22 @@ test: netlist
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # the model's error-rate estimate at the codes that training finds on it; FAR=corner puts the
-# far end's driver at another corner, and PULSE=file.csv takes that pulse alone with ideal slicers
+# far end's driver at another corner, PULSE=file.csv takes that pulse alone with ideal slicers,
+# and DECKS=n runs n table decks at a time
 TARGET ?= 1e-12
+DECKS ?= 3
 .PHONY: ber
 ber: $(if $(PULSE),,netlist)
-	$(PYTHON) -m model.ber --target $(TARGET) --corner $(CORNER) $(if $(FAR),--far $(FAR)) $(if $(PULSE),--pulse $(PULSE))
+	$(PYTHON) -m model.ber --target $(TARGET) --corner $(CORNER) --decks $(DECKS) $(if $(FAR),--far $(FAR)) $(if $(PULSE),--pulse $(PULSE))
 
 # the logic trained around the model in Verilator, with the model's tables built at CORNER first
 LANES ?= 16
 .PHONY: train
 train: netlist
 	$(PYTHON) -m logic.train --corner $(CORNER) --lanes $(LANES) --folder build/run/logic/train-$(CORNER)
+
+# the spliced clock table against every code stepped on whole edges at CORNER, with the CPU of
+# each; the stepped deck alone costs more than a whole table build, so CI does not run it
+.PHONY: clock-table-check
+clock-table-check: netlist
+	$(PYTHON) -m model.clock_check --corner $(CORNER) --decks $(DECKS)

@@ -83,6 +83,7 @@ def main():
     parser.add_argument("--pulse", help="CSV of time_s,volts: that pulse alone, ideal slicers, one-tap DFE")
     parser.add_argument("--stretch", type=float, default=1e-15)
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--decks", type=int, choices=(1, 2, 3), default=3, help="table decks run at a time")
     args = parser.parse_args()
     if not 0 < args.target < 1:
         parser.error(f"target {args.target} is not a probability")
@@ -94,7 +95,8 @@ def main():
             far = args.far or args.corner
             name = args.corner if far == args.corner else f"{far}-{args.corner}"
             folder = spice.ROOT / "build/run/model" / f"ber-{name}"
-            near = tables.build(args.corner, folder / args.corner, *setup(args.corner, folder / args.corner))
+            near = tables.build(args.corner, folder / args.corner, *setup(args.corner, folder / args.corner),
+                                decks=args.decks)
             if far != args.corner:
                 near = tables.combine(tables.far_end(far, folder / far, *setup(far, folder / far)), near)
             combined = near

@@ -1,5 +1,7 @@
+import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -50,12 +52,16 @@ class Bench:
         self.header = Path(header).resolve()
         self.netlist = Path(netlist).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
+        self.lock = threading.Lock()
+        self.running = []
+        self.stopped = False
+        # CPU seconds of each deck that has ended, by name
+        self.cpu = {}
 
-    def run(self, template, name, timeout=7200, **values):
-        values["OUTPUT"] = f"{name}.dat"
-        deck = fill((DECKS / f"{template}.sp").read_text(), values)
-        log = spice.run(spice.compose(self.header, self.netlist, deck), self.folder, name, timeout=timeout)
-        return log, self.folder / f"{name}.dat"
+    def run(self, template, name, **values):
+        running = self.start(template, name, **values)
+        output = running.wait()
+        return Path(running.log.name).read_text(), output
 
     def start(self, template, name, **values):
         """A deck started in the background, for a long run beside the others."""
@@ -63,10 +69,23 @@ class Bench:
         deck = fill((DECKS / f"{template}.sp").read_text(), values)
         path = self.folder / f"{name}.sp"
         path.write_text(spice.compose(self.header, self.netlist, deck))
-        log = open(self.folder / f"{name}.log", "w")
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.folder, stdout=log,
-                                   stderr=subprocess.STDOUT, text=True)
-        return Running(process, log, path, self.folder / f"{name}.dat")
+        with self.lock:
+            if self.stopped:
+                raise DeckError(f"{name} not started, because another deck of the tables failed")
+            log = open(self.folder / f"{name}.log", "w")
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.folder, stdout=log,
+                                       stderr=subprocess.STDOUT, text=True)
+            running = Running(process, log, path, self.folder / f"{name}.dat")
+            running.record, running.name = self.cpu, name
+            self.running.append(running)
+        return running
+
+    def stop(self):
+        """Every deck of this bench stopped, and no more started."""
+        with self.lock:
+            self.stopped = True
+            for running in self.running:
+                running.stop()
 
     def ports(self, cell):
         """Port names of a cell as the netlist gives them."""
@@ -89,10 +108,14 @@ class Bench:
 class Running:
     def __init__(self, process, log, path, output):
         self.process, self.log, self.path, self.output = process, log, path, output
+        self.record, self.name = {}, path.stem
 
-    def wait(self, timeout=7200):
+    def wait(self):
+        """The deck's output once ngspice has ended, with its CPU seconds in record."""
         try:
-            code = self.process.wait(timeout=timeout)
+            _, status, usage = os.wait4(self.process.pid, 0)
+            self.process.returncode = code = os.waitstatus_to_exitcode(status)
+            self.record[self.name] = usage.ru_utime + usage.ru_stime
         finally:
             self.log.close()
         text = Path(self.log.name).read_text()
@@ -101,10 +124,9 @@ class Running:
         return self.output
 
     def stop(self):
-        if self.process.poll() is None:
+        # the thread that waits on the deck reaps it
+        if self.process.returncode is None:
             self.process.kill()
-            self.process.wait()
-        self.log.close()
 
 
 def bit_lines(prefix, width, levels, high="{vdd}"):
@@ -236,7 +258,12 @@ def whole_clock(bench):
     codes = "vcode_high code_high 0 {vdd}\n" + static_lines("code", 7, 0)
     stop = START + cycles * PERIOD
     _, output = bench.run("clock", "clock_whole", CK=ck, CKB=ckb, CODES=codes, STOP=f"{stop * 1e9:.4f}n")
-    data = measure.read_wrdata(output)
+    return whole_figures(measure.read_wrdata(output))
+
+
+def whole_figures(data):
+    cycles = WHOLE_SKIP + 1 + WHOLE
+    stop = START + cycles * PERIOD
     check_end(data, stop)
     t = data["time"]
     half = float(np.median(data["v(ck)"][data["v(ck)"] > 0.5 * data["v(ck)"].max()])) / 2
@@ -247,46 +274,274 @@ def whole_clock(bench):
     return np.array(delays), levels, half
 
 
-def clock_start(bench):
-    """Far-end clock edge to clka and clkb rising for every delay code. The whole path at code 0 runs
-    first, and the stepped deck is started in the background."""
-    delays, levels, threshold = whole_clock(bench)
-    applied, periods = code_schedule()
-    cycles = SKIP + 1 + periods
-    edges = clock_edges(cycles, skip=SKIP)
+def line_sources(levels, edges):
+    """The clock legs' far ends for the clock_line deck, from the levels that whole_clock measured."""
     # a 50 ohm source into a 50 ohm termination delivers half its open-circuit level
     (p_low, p_high), (n_low, n_high) = levels
     rxp = pwl([(time, 2 * (p_high if level else p_low)) for time, level in edges], 2 * p_low)
     rxn = pwl([(time, 2 * (n_low if level else n_high)) for time, level in edges], 2 * n_high)
+    return rxp, rxn
+
+
+def stepped_start(bench, clock):
+    """Every code stepped in one deck and read on whole edges, started in the background. clock is
+    whole_clock's result. This deck is the reference that the spliced table is checked against."""
+    _, levels, _ = clock
+    applied, periods = code_schedule()
+    cycles = SKIP + 1 + periods
+    rxp, rxn = line_sources(levels, clock_edges(cycles, skip=SKIP))
     codes_levels = [(time, gray(code)) for code, time in enumerate(applied)]
     codes = "vcode_high code_high 0 {vdd}\n" + bit_lines("code", 7, codes_levels)
     stop = START + cycles * PERIOD
-    running = bench.start("clock_line", "clock_line", RXP=rxp, RXN=rxn, CODES=codes,
-                          STOP=f"{stop * 1e9:.4f}n", STEP=f"{LINE_STEP * 1e12:g}p")
-    running.whole, running.threshold = delays, threshold
-    return running
+    return bench.start("clock_line", "clock_stepped", RXP=rxp, RXN=rxn, CODES=codes, SAVE="v(rxp_source) v(clka) v(clkb)",
+                       STOP=f"{stop * 1e9:.4f}n", STEP=f"{LINE_STEP * 1e12:g}p")
 
 
-def clock_finish(running):
+def stepped_finish(output, clock):
+    """The stepped table from the deck's record and whole_clock's result."""
+    whole, _, threshold = clock
     applied, periods = code_schedule()
     cycles = SKIP + 1 + periods
-    data = measure.read_wrdata(running.wait())
+    data = measure.read_wrdata(output)
     check_end(data, START + cycles * PERIOD)
     t = data["time"]
     edges = clock_edges(cycles, skip=SKIP)
     table = []
     spreads = []
     for row, (name, level) in enumerate((("v(clka)", 1), ("v(clkb)", 0))):
-        outputs = measure.crossings(t, data[name], running.threshold)
+        outputs = measure.crossings(t, data[name], threshold)
         inputs = [time for time, value in edges if value == level]
         delays, spread = delays_by_code(outputs, inputs, applied)
-        table.append(running.whole[row] + delays - delays[0])
+        table.append(whole[row] + delays - delays[0])
         spreads.append(spread)
     return np.array(table), max(spreads)
 
 
-def clock_table(bench):
-    return clock_finish(clock_start(bench))
+# Spliced decks: the codes are split over SPLICE_DECKS decks that run side by side. A deck holds its
+# first code SPLICE_FIRST periods from the operating point, each later code two periods, and its last
+# code long enough that whole edges cross the line. A code's delay is spliced from the edges that
+# cross the line while its loads are settled, each piece following one edge.
+SPLICE_DECKS = 3
+SPLICE_FIRST = 8
+SPLICE_HOLD = 2
+# A code that switches units off is held three periods, because each node is read only after its
+# first transition under the code. An earlier splice that held these codes two periods found no
+# edge to read at 55 of them at ss.
+SPLICE_OFF_HOLD = 3
+# the last code of a deck holds whole edges of the longest line (3.7 periods at ss) after its ramp
+SPLICE_CHECK = 6
+# a piece ends this many nodes before the last node its edge reaches under the code, and begins as
+# many after the first, so that its ends see the same code on both sides
+SPLICE_MARGIN = 2
+# largest difference between a whole edge and the splice at a deck's last code, a sixth of the
+# sampling agreement's reach
+SPLICE_TOLERANCE = 10e-12
+# registers to line nets, at most; edges of each line net between 10 % and 90 % of the supply
+SPLICE_LATENCY = 4
+RAMP_LOW, RAMP_HIGH = 0.1, 0.9
+LINE_NETS = [f"xdelay.line{bit}" for bit in range(7)]
+LINE_NODES = {phase: [f"spine_{phase}", f"xdelay.input_{phase}"] + [f"xdelay.{phase}{stage}" for stage in range(25)]
+              + [f"xdelay.drive_{phase}", f"clk{phase}"] for phase in "ab"}
+
+
+def switches_off(previous, code):
+    """True where the step from previous to code opens a switch that was closed."""
+    return previous & ~code != 0
+
+
+def splice_groups(count=SPLICE_DECKS):
+    """Codes 0 to DELAY_CODES - 1 in count runs of about equal length in periods."""
+    holds = [SPLICE_FIRST] + [SPLICE_OFF_HOLD if switches_off(code - 1, code) else SPLICE_HOLD
+                              for code in range(1, DELAY_CODES)]
+    total = sum(holds)
+    bounds = [0]
+    running = 0
+    for code, hold in enumerate(holds):
+        running += hold
+        if len(bounds) < count and running >= total * len(bounds) / count:
+            bounds.append(code + 1)
+    bounds.append(DELAY_CODES)
+    return [list(range(first, last)) for first, last in zip(bounds, bounds[1:])]
+
+
+def splice_schedule(codes):
+    """Times at which each code of a deck is applied, three quarters of a period after a far-end
+    rising edge, and the deck's length in periods."""
+    # A code applied a quarter period after the edge meets the registers' sampling edge, and some
+    # codes then reach the line a period later than others, which leaves the code before them one
+    # period to be read in.
+    times = [0.0]
+    time = START + SPLICE_FIRST * PERIOD + 3 * PERIOD / 4
+    for previous, code in zip(codes, codes[1:]):
+        times.append(time)
+        time += (SPLICE_OFF_HOLD if switches_off(previous, code) else SPLICE_HOLD) * PERIOD
+    stop = times[-1] + (SPLICE_LATENCY + SPLICE_CHECK) * PERIOD
+    return np.array(times), int(np.ceil((stop - START) / PERIOD))
+
+
+def ramps(t, nets, high, applied):
+    """Start and end of the line nets' ramp at each switch after a deck's first code, from the
+    times at which any line net crosses 10 % or 90 % of the supply."""
+    events = []
+    for v in nets:
+        for level in (RAMP_LOW * high, RAMP_HIGH * high):
+            for rising in (True, False):
+                events.append(measure.crossings(t, v, level, rising))
+    events = np.sort(np.concatenate(events))
+    events = events[events > applied[1]] if len(applied) > 1 else events[:0]
+    if len(events) == 0:
+        if len(applied) > 1:
+            raise DeckError("no line net switches after the first code")
+        return np.zeros((0, 2))
+    gaps = np.flatnonzero(np.diff(events) > PERIOD / 2)
+    starts = np.concatenate([[events[0]], events[gaps + 1]])
+    ends = np.concatenate([events[gaps], [events[-1]]])
+    if len(starts) != len(applied) - 1:
+        raise DeckError(f"the line nets switch {len(starts)} times for {len(applied) - 1} code changes")
+    if not (starts - applied[1:] > 0).all() or not (starts - applied[1:] < SPLICE_LATENCY * PERIOD).all():
+        raise DeckError("a line net ramp does not follow its code within the registers' latency")
+    return np.column_stack([starts, ends])
+
+
+def trace_edges(sources, crossings):
+    """Times at which each source edge crosses every node, the source first and the nodes in line
+    order, each node's crossings in the direction that the edge takes there; nan once lost."""
+    trace = np.full((len(sources), len(crossings) + 1), np.nan)
+    trace[:, 0] = sources
+    for node, times in enumerate(crossings):
+        times = np.asarray(times, dtype=float)
+        if len(times) == 0:
+            raise DeckError(f"line node {node} never switches")
+        index = np.searchsorted(times, trace[:, node], side="right")
+        following = times[np.minimum(index, len(times) - 1)]
+        found = (index < len(times)) & (following - trace[:, node] < PERIOD / 2)
+        trace[:, node + 1] = np.where(found, following, np.nan)
+    return trace
+
+
+def spliced_delay(trace, start, stop, opened=None):
+    """Source to last node under one code, spliced from the edges of trace that cross the line
+    between start and stop.
+
+    opened gives, for a code that switches units off, the time of each node's first transition
+    under the code, after which the node is read. Each piece follows one edge and the next begins
+    at the node where it ends, on the edge that reaches furthest from there.
+    """
+    last = trace.shape[1] - 1
+    if opened is None:
+        inside = (trace >= start) & (trace <= stop)
+    else:
+        floor = np.concatenate([[start], np.maximum(start, opened)])
+        inside = (trace > floor) & (trace <= stop)
+        inside[:, 0] = (trace[:, 0] >= start) & (trace[:, 0] <= stop)
+    pieces = []
+    for edge, row in enumerate(inside):
+        nodes = np.flatnonzero(row)
+        if len(nodes) == 0:
+            continue
+        for run in np.split(nodes, np.flatnonzero(np.diff(nodes) > 1) + 1):
+            first = run[0] if run[0] == 0 else run[0] + SPLICE_MARGIN
+            end = run[-1] if run[-1] == last else run[-1] - SPLICE_MARGIN
+            if end > first:
+                pieces.append((first, end, edge))
+    node, delay = 0, 0.0
+    while node < last:
+        reach = [(end, edge) for first, end, edge in pieces if first <= node < end]
+        if not reach:
+            raise DeckError(f"no edge crosses line node {node} between {start:g} and {stop:g} s")
+        end, edge = max(reach)
+        delay += trace[edge, end] - trace[edge, node]
+        node = end
+    return delay
+
+
+def whole_edge(trace, start, stop):
+    """Source to last node on the last edge that crosses the whole line between start and stop."""
+    whole = np.flatnonzero(((trace >= start) & (trace <= stop)).all(axis=1))
+    if len(whole) == 0:
+        raise DeckError(f"no edge crosses the whole line between {start:g} and {stop:g} s")
+    return float(trace[whole[-1], -1] - trace[whole[-1], 0])
+
+
+def splice_start(bench, clock, codes, name):
+    """One spliced deck through codes, started in the background."""
+    _, levels, _ = clock
+    applied, periods = splice_schedule(codes)
+    rxp, rxn = line_sources(levels, clock_edges(periods + 1))
+    steps = [(time, gray(code)) for code, time in zip(codes, applied)]
+    lines = "vcode_high code_high 0 {vdd}\n" + bit_lines("code", 7, steps)
+    nodes = " ".join(f"v({node})" for node in LINE_NODES["a"] + LINE_NODES["b"] + LINE_NETS)
+    stop = START + periods * PERIOD
+    running = bench.start("clock_line", name, RXP=rxp, RXN=rxn, CODES=lines, SAVE=nodes,
+                          STOP=f"{stop * 1e9:.4f}n", STEP=f"{LINE_STEP * 1e12:g}p")
+    running.codes = codes
+    return running
+
+
+def splice_delays(data, codes, threshold):
+    """Source to clka and clkb delay of every code of one spliced deck, the last one on a whole
+    edge, and the largest difference between that edge and the splice at the last code."""
+    applied, periods = splice_schedule(codes)
+    check_end(data, START + periods * PERIOD)
+    t = data["time"]
+    high = float(np.max(data["v(clka)"]))
+    ramp = ramps(t, [data[f"v({net})"] for net in LINE_NETS], high, applied)
+    edges = clock_edges(periods + 1)
+    delays = np.zeros((2, len(codes)))
+    worst = 0.0
+    for row, (phase, level) in enumerate((("a", 1), ("b", 0))):
+        sources = np.array([time for time, value in edges if value == level])
+        names = LINE_NODES[phase]
+        crossings = [measure.crossings(t, data[f"v({node})"], threshold, rising=index % 2 == 0)
+                     for index, node in enumerate(names)]
+        trace = trace_edges(sources, crossings)
+        # the first edges after the operating point cross a line whose registers still settle
+        first_stop = ramp[0, 0] if len(ramp) else t[-1]
+        delays[row, 0] = spliced_delay(trace, first_stop - SPLICE_HOLD * PERIOD, first_stop)
+        for index in range(1, len(codes)):
+            off = switches_off(codes[index - 1], codes[index])
+            start = ramp[index - 1, 1]
+            if index < len(ramp):
+                stop = ramp[index, 0]
+            else:
+                # the last code is spliced over the window that a code held as long as the others has
+                stop = ramp[index - 1, 0] + (SPLICE_OFF_HOLD if off else SPLICE_HOLD) * PERIOD
+            opened = None
+            if off:
+                opened = np.array([first_after(t, data[f"v({node})"], threshold, start) for node in names])
+            delays[row, index] = spliced_delay(trace, start, stop, opened)
+        if len(codes) > 1:
+            # and read on its last whole edge, which checks the splice
+            whole = whole_edge(trace, ramp[-1, 1], t[-1])
+            worst = max(worst, abs(whole - delays[row, -1]))
+            delays[row, -1] = whole
+    return delays, worst
+
+
+def first_after(t, v, level, start):
+    """Time of a node's first transition after start, in either direction."""
+    both = np.concatenate([measure.crossings(t, v, level, rising) for rising in (True, False)])
+    later = both[both > start]
+    if len(later) == 0:
+        raise DeckError(f"a line node does not switch after {start:g} s")
+    return float(later.min())
+
+
+def splice_table(clock, groups, spliced):
+    """Far-end clock edge to clka and clkb rising for every delay code, from whole_clock's result
+    and splice_delays' result for each group of codes, and the largest difference between a whole
+    edge and the splice at the groups' last codes."""
+    whole = clock[0]
+    table = np.full((2, sum(len(codes) for codes in groups)), np.nan)
+    worst = 0.0
+    for codes, (delays, spread) in zip(groups, spliced):
+        table[:, codes] = delays
+        worst = max(worst, spread)
+    if worst > SPLICE_TOLERANCE:
+        raise DeckError(f"a whole edge differs from the splice by {worst * 1e12:.2f} ps at a spliced deck's last code")
+    if not np.isfinite(table).all():
+        raise DeckError("the spliced decks leave a delay code out")
+    return whole[:, None] + table - table[:, :1], worst
 
 
 # offset decks: each threshold is moved by a successive approximation in the transient itself,

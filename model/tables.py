@@ -1,10 +1,15 @@
+import heapq
+import itertools
 import resource
+import threading
+import time
 import zipfile
 from pathlib import Path
 
 import numpy as np
 
 from model import blocks, link
+from simulation import measure
 
 FORMAT = "nepad-dfe-rx model tables 1"
 SLICERS = blocks.SLICERS
@@ -180,37 +185,109 @@ def combine(far, near):
     return Tables(corner, near.near_corner, **fields)
 
 
-def build(corner, folder, header, netlist, decks=2):
+class Pool:
+    """Tasks run on a few threads, each task one deck at a time, the lowest rank first. The first
+    failure stops every deck of the bench and is raised when all threads have ended."""
+
+    def __init__(self, bench, threads):
+        self.bench, self.threads = bench, threads
+        self.condition = threading.Condition()
+        self.queue = []
+        self.active = 0
+        self.failure = None
+        self.results = {}
+        self.order = itertools.count()
+
+    def add(self, rank, name, task):
+        with self.condition:
+            heapq.heappush(self.queue, (rank, next(self.order), name, task))
+            self.condition.notify()
+
+    def worker(self):
+        while True:
+            with self.condition:
+                while not self.queue and self.active and self.failure is None:
+                    self.condition.wait()
+                if self.failure is not None or not self.queue:
+                    self.condition.notify_all()
+                    return
+                _, _, name, task = heapq.heappop(self.queue)
+                self.active += 1
+            try:
+                result = task()
+            except BaseException as error:
+                with self.condition:
+                    if self.failure is None:
+                        self.failure = error
+                self.bench.stop()
+                result = None
+            with self.condition:
+                self.results[name] = result
+                self.active -= 1
+                self.condition.notify_all()
+
+    def run(self):
+        threads = [threading.Thread(target=self.worker) for _ in range(self.threads)]
+        for thread in threads:
+            thread.start()
+        for thread in threads:
+            thread.join()
+        if self.failure is not None:
+            raise self.failure
+        return self.results
+
+
+def build(corner, folder, header, netlist, decks=3):
     """Run the corner's table decks in folder and return its tables.
 
-    Two decks run at a time (one with decks=1). The clock path takes longest, so it starts
-    first, and it is stopped when another deck fails.
+    Up to decks ngspice runs at a time, the longest first. The whole clock path starts at once,
+    because the spliced clock decks need its received levels, and those decks go ahead of the rest
+    when it ends.
     """
-    if decks not in (1, 2):
-        raise ValueError(f"decks at a time is 1 or 2, not {decks}")
+    if decks not in (1, 2, 3):
+        raise ValueError(f"decks at a time is 1 to 3, not {decks}")
     bench = blocks.Bench(folder, header, netlist)
+    pool = Pool(bench, decks)
+
+    def clock():
+        whole = blocks.whole_clock(bench)
+        for index, codes in enumerate(blocks.splice_groups()):
+            pool.add(0, f"clock_line_{index}", lambda codes=codes, index=index: spliced(whole, codes, index))
+        return whole
+
+    def spliced(whole, codes, index):
+        running = blocks.splice_start(bench, whole, codes, f"clock_line_{index}")
+        return blocks.splice_delays(measure.read_wrdata(running.wait()), codes, whole[2])
+
+    def slicers():
+        table, level = blocks.slicer_table(bench)
+        return table, blocks.timing_table(bench, table, level)
+
+    # ranks from the CPU seconds of each deck at tt
+    pool.add(0, "clock", clock)
+    pool.add(1, "slicers", slicers)
+    pool.add(2, "pulse", lambda: blocks.whole_pulse(bench))
+    pool.add(3, "driver", lambda: blocks.driver_table(bench))
+    pool.add(4, "network", lambda: blocks.network_table(bench))
+    pool.add(5, "receiver", lambda: blocks.receiver_table(bench))
+    pool.add(6, "dac", lambda: blocks.dac_table(bench))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    clock = blocks.clock_start(bench)
-    try:
-        if decks == 1:
-            clock_delay, clock_spread = blocks.clock_finish(clock)
-        driver = blocks.driver_table(bench)
-        network = blocks.network_table(bench)
-        receiver = blocks.receiver_table(bench)
-        dac = blocks.dac_table(bench)
-        slicers, level = blocks.slicer_table(bench)
-        timing = blocks.timing_table(bench, slicers, level)
-        whole = blocks.whole_pulse(bench)
-        if decks == 2:
-            clock_delay, clock_spread = blocks.clock_finish(clock)
-    finally:
-        clock.stop()
+    began = time.monotonic()
+    results = pool.run()
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    # CPU seconds of each deck and the build's wall seconds, for the record of a run
+    lines = [f"{name} = {seconds:.1f}" for name, seconds in bench.cpu.items()]
+    lines += [f"cpu = {cpu:.1f}", f"wall = {time.monotonic() - began:.1f}"]
+    (bench.folder / "seconds.txt").write_text("\n".join(lines) + "\n")
 
-    fields = {"frequency": blocks.frequencies(), **driver, **network, **receiver, **dac, **slicers, **timing,
-              "clock_delay": clock_delay, "clock_spread": clock_spread,
+    groups = blocks.splice_groups()
+    clock_delay, clock_spread = blocks.splice_table(results["clock"], groups,
+                                                     [results[f"clock_line_{index}"] for index in range(len(groups))])
+    slicer_fields, timing = results["slicers"]
+    fields = {"frequency": blocks.frequencies(), **results["driver"], **results["network"], **results["receiver"],
+              **results["dac"], **slicer_fields, **timing, "clock_delay": clock_delay, "clock_spread": clock_spread,
               "pulse_error_pct": 0.0, "cpu_seconds": cpu}
     tables = Tables(corner, corner, **fields)
-    tables.fields["pulse_error_pct"] = np.asarray(link.pulse_error_pct(tables, whole))
+    tables.fields["pulse_error_pct"] = np.asarray(link.pulse_error_pct(tables, results["pulse"]))
     return tables

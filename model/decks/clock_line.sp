@@ -1,4 +1,4 @@
-nepad-dfe-rx clock receiver and delay line from the received clock pair, every delay code in one transient
+nepad-dfe-rx clock receiver and delay line from the received clock pair, delay codes stepped in one transient
 
 vdd_ckrx vdd_ckrx 0 {vdd}
 vdd_dly vdd_dly 0 {vdd}
@@ -28,7 +28,7 @@ xload_clkb clkb 0 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 mf=1
 xload_clka_d clka_d 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mf=1
 xload_clkb_d clkb_d 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mf=1
 
-* Gray code bits stepped through binary codes 0 to 127, each through 1 kohm
+* Gray code bits stepped through binary codes, each through 1 kohm
 @CODES@
 
 .option klu
@@ -38,8 +38,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(rxp_source) v(clka) v(clkb)
+save @SAVE@
 tran 2p @STOP@ 0 @STEP@
-wrdata @OUTPUT@ v(rxp_source) v(clka) v(clkb)
+wrdata @OUTPUT@ @SAVE@
 .endc
 .end

@@ -1,0 +1,272 @@
+import threading
+
+import numpy as np
+import pytest
+
+from model import blocks, tables
+
+PERIOD = blocks.PERIOD
+HIGH = 1.8
+STEP = 5e-12
+# a node's edge runs 40 ps from rail to rail
+EDGE = 40e-12
+# registers to line nets, and the line nets' ramp
+LATENCY = 1.75 * PERIOD
+RAMP = 200e-12
+# a unit switched off loads its node on the node's first transition after the switch
+STALE = 25e-12
+
+
+def stage_delay(node, code):
+    """110 ps a node, and 1.5 ps more a code on every third node."""
+    return 110e-12 + (1.5e-12 * code if node % 3 == 0 else 0.0)
+
+
+def line_record(codes, stale=STALE, stop=None):
+    """Every node of both lines and the line nets, with each edge timed by the code in effect
+    when it leaves the node before, as a spliced deck through codes writes them."""
+    applied, periods = blocks.splice_schedule(codes)
+    end = blocks.START + periods * PERIOD if stop is None else stop
+    t = np.arange(0.0, end + STEP / 2, STEP)
+    switches = np.array([-1.0] + [time + LATENCY + RAMP / 2 for time in applied[1:]])
+    off = [False] + [blocks.switches_off(previous, code) for previous, code in zip(codes, codes[1:])]
+    data = {"time": t}
+    edges = blocks.clock_edges(periods + 1)
+    opened = np.array([switch for switch, opens in zip(switches, off) if opens])
+    for phase, sense in (("a", 1), ("b", 0)):
+        names = blocks.LINE_NODES[phase]
+        times = [[] for _ in names]
+        last = np.full(len(names), -1.0)
+        for time, level in edges:
+            rising = level == sense
+            previous = time
+            for node in range(len(names)):
+                index = int(np.searchsorted(switches, previous, side="right")) - 1
+                previous += stage_delay(node, codes[index])
+                if ((opened > last[node]) & (opened < previous)).any():
+                    previous += stale
+                last[node] = previous
+                times[node].append((previous, rising if node % 2 == 0 else not rising))
+        for node, name in enumerate(names):
+            data[f"v({name})"] = waveform(t, times[node])
+    for bit, net in enumerate(blocks.LINE_NETS):
+        points = [(0.0, HIGH * ((codes[0] >> bit) & 1))]
+        for code, time in zip(codes[1:], applied[1:]):
+            level = HIGH * ((code >> bit) & 1)
+            if level != points[-1][1]:
+                points += [(time + LATENCY, points[-1][1]), (time + LATENCY + RAMP, level)]
+        times, levels = zip(*points)
+        data[f"v({net})"] = np.interp(t, times, levels)
+    return data
+
+
+def waveform(t, crossings):
+    points = [(0.0, 0.0 if crossings[0][1] else HIGH)]
+    for time, rising in crossings:
+        low, high = (0.0, HIGH) if rising else (HIGH, 0.0)
+        points += [(time - EDGE / 2, low), (time + EDGE / 2, high)]
+    times, levels = zip(*points)
+    return np.interp(t, times, levels)
+
+
+def expected(code):
+    return sum(stage_delay(node, code) for node in range(len(blocks.LINE_NODES["a"])))
+
+
+CODES = [40, 41, 42, 43, 44]
+
+
+def test_splice_of_a_line_whose_edges_outrun_a_code():
+    """A line of 2.6 periods, codes held two periods (three where 41 to 42 and 43 to 44 switch
+    units off), each edge timed by the code it meets at every node."""
+    delays, spread = blocks.splice_delays(line_record(CODES), CODES, HIGH / 2)
+    want = [expected(code) for code in CODES]
+    assert expected(CODES[0]) > 2.5 * PERIOD
+    assert np.allclose(delays, [want, want], atol=0.1e-12)
+    assert spread < 0.1e-12
+
+
+def test_splice_of_a_record_with_stale_loads():
+    """The first transition after a switch that opens units comes out 60 ps late at each node."""
+    stale = blocks.splice_delays(line_record(CODES, stale=60e-12), CODES, HIGH / 2)[0]
+    assert np.allclose(stale, blocks.splice_delays(line_record(CODES, stale=0.0), CODES, HIGH / 2)[0], atol=0.1e-12)
+
+
+def stale_trace(start, late):
+    """A line of 29 nodes at 100 ps each, whose edges come out late by late at every node where
+    they make the node's first transition after start; with each node's first transition."""
+    trace = np.array([[edge * PERIOD + node * 100e-12 for node in range(30)] for edge in range(12)])
+    first = np.array([np.flatnonzero(trace[:, node] >= start)[0] for node in range(30)])
+    for node in range(1, 30):
+        trace[first[node], node:] += late
+    opened = np.array([trace[first[node], node] for node in range(1, 30)])
+    return trace, opened
+
+
+def test_nodes_read_after_their_first_transition():
+    start = 3.8e-9
+    trace, opened = stale_trace(start, 25e-12)
+    # a window of two periods reads stale edges unless each node waits for its first transition
+    assert blocks.spliced_delay(trace, start, start + 2 * PERIOD) > 2.95e-9
+    with pytest.raises(blocks.DeckError):
+        blocks.spliced_delay(trace, start, start + 2 * PERIOD, opened)
+    assert blocks.spliced_delay(trace, start, start + 2.6 * PERIOD, opened) == pytest.approx(2.9e-9, abs=0.01e-12)
+
+
+def test_first_code_read_before_the_first_ramp():
+    delays, _ = blocks.splice_delays(line_record([7, 8]), [7, 8], HIGH / 2)
+    assert delays[0, 0] == pytest.approx(expected(7), abs=0.1e-12)
+    assert delays[1, 1] == pytest.approx(expected(8), abs=0.1e-12)
+
+
+def test_short_record_fails():
+    applied, periods = blocks.splice_schedule(CODES)
+    short = line_record(CODES, stop=blocks.START + (periods - 3) * PERIOD)
+    with pytest.raises(blocks.DeckError):
+        blocks.splice_delays(short, CODES, HIGH / 2)
+
+
+def test_record_without_a_switch_fails():
+    data = line_record(CODES)
+    for net in blocks.LINE_NETS:
+        data[f"v({net})"] = np.zeros_like(data["time"])
+    with pytest.raises(blocks.DeckError):
+        blocks.splice_delays(data, CODES, HIGH / 2)
+
+
+def test_record_with_a_node_stuck_fails():
+    data = line_record(CODES)
+    data["v(xdelay.a12)"] = np.full_like(data["time"], HIGH)
+    with pytest.raises(blocks.DeckError):
+        blocks.splice_delays(data, CODES, HIGH / 2)
+
+
+def test_record_without_a_node_fails():
+    data = line_record(CODES)
+    del data["v(xdelay.b3)"]
+    with pytest.raises(KeyError):
+        blocks.splice_delays(data, CODES, HIGH / 2)
+
+
+def test_window_too_short_for_the_line_fails():
+    trace = blocks.trace_edges(np.arange(10) * PERIOD, [np.arange(10) * PERIOD + (node + 1) * 100e-12
+                                                        for node in range(29)])
+    assert blocks.spliced_delay(trace, 0.0, 9 * PERIOD) == pytest.approx(2.9e-9)
+    with pytest.raises(blocks.DeckError):
+        blocks.spliced_delay(trace, 2 * PERIOD, 2.4 * PERIOD)
+
+
+def test_groups_cover_every_code_once():
+    groups = blocks.splice_groups()
+    assert len(groups) == blocks.SPLICE_DECKS
+    assert sum(groups, []) == list(range(blocks.DELAY_CODES))
+    lengths = [blocks.splice_schedule(codes)[1] for codes in groups]
+    assert max(lengths) - min(lengths) <= 4
+
+
+def test_table_from_groups():
+    groups = [[0, 1], [2, 3]]
+    spliced = [(np.array([[2.0e-9, 2.1e-9], [2.0e-9, 2.2e-9]]), 1e-12),
+               (np.array([[2.3e-9, 2.4e-9], [2.3e-9, 2.5e-9]]), 3e-12)]
+    table, spread = blocks.splice_table((np.array([3.0e-9, 3.1e-9]), None, 0.9), groups, spliced)
+    assert np.allclose(table, [[3.0e-9, 3.1e-9, 3.3e-9, 3.4e-9], [3.1e-9, 3.3e-9, 3.4e-9, 3.6e-9]])
+    assert spread == 3e-12
+    spliced[1] = (spliced[1][0], 12e-12)
+    with pytest.raises(blocks.DeckError):
+        blocks.splice_table((np.array([3.0e-9, 3.1e-9]), None, 0.9), groups, spliced)
+
+
+class Stoppable:
+    def __init__(self):
+        self.stopped = threading.Event()
+
+    def stop(self):
+        self.stopped.set()
+
+
+def test_pool_runs_the_lowest_rank_first():
+    order = []
+    pool = tables.Pool(Stoppable(), 1)
+    for rank, name in ((2, "short"), (0, "long"), (1, "middle")):
+        pool.add(rank, name, lambda name=name: order.append(name) or name)
+    assert pool.run() == {"long": "long", "middle": "middle", "short": "short"}
+    assert order == ["long", "middle", "short"]
+
+
+def test_pool_task_adds_tasks_ahead_of_the_queue():
+    order = []
+    pool = tables.Pool(Stoppable(), 1)
+
+    def first():
+        order.append("first")
+        pool.add(0, "added", lambda: order.append("added"))
+
+    pool.add(0, "first", first)
+    pool.add(1, "other", lambda: order.append("other"))
+    pool.run()
+    assert order == ["first", "added", "other"]
+
+
+def test_pool_stops_the_others_when_one_fails():
+    bench = Stoppable()
+    pool = tables.Pool(bench, 3)
+    started = threading.Barrier(3)
+
+    def long():
+        started.wait()
+        if not bench.stopped.wait(timeout=30):
+            return "ran to its end"
+        raise blocks.DeckError("stopped")
+
+    def failing():
+        started.wait()
+        raise blocks.DeckError("no edge crosses line node 12")
+
+    pool.add(0, "long", long)
+    pool.add(0, "other", long)
+    pool.add(1, "failing", failing)
+    pool.add(2, "never", lambda: "ran")
+    with pytest.raises(blocks.DeckError, match="node 12"):
+        pool.run()
+    assert bench.stopped.is_set()
+    assert "never" not in pool.results
+
+
+def test_build_assembles_the_tables_from_the_pool(monkeypatch, tmp_path):
+    from test_model_lane import synthetic_tables
+    fields = synthetic_tables().fields
+    groups = blocks.splice_groups()
+
+    class Finished:
+        def __init__(self, codes):
+            self.codes = codes
+
+        def wait(self):
+            return self.codes
+
+    def pick(*names):
+        return lambda *arguments: {name: fields[name] for name in names}
+
+    monkeypatch.setattr(blocks, "whole_clock", lambda bench: (np.array([2.0e-9, 2.1e-9]), None, 0.9))
+    monkeypatch.setattr(blocks, "splice_start", lambda bench, clock, codes, name: Finished(codes))
+    monkeypatch.setattr(tables.measure, "read_wrdata", lambda codes: codes)
+    monkeypatch.setattr(blocks, "splice_delays", lambda codes, group, threshold: (
+        np.array([1e-9 + 10e-12 * np.array(group), 1e-9 + 11e-12 * np.array(group)]), 1e-12))
+    monkeypatch.setattr(blocks, "slicer_table", lambda bench: ({"offset": fields["offset"],
+                                                                 "hysteresis": fields["hysteresis"]}, 0.1))
+    monkeypatch.setattr(blocks, "timing_table", lambda bench, table, level: {
+        name: fields[name] for name in ("resolution_input", "resolution_time", "aperture")})
+    monkeypatch.setattr(blocks, "driver_table", pick("driver_spectrum", "driver_impedance", "driver_low",
+                                                     "driver_delay", "aggressor_high"))
+    monkeypatch.setattr(blocks, "network_table", pick("network"))
+    monkeypatch.setattr(blocks, "receiver_table", pick("receiver_impedance", "termination_impedance"))
+    monkeypatch.setattr(blocks, "dac_table", pick("dac_default", "dac_high", "dac_low", "dac_reference"))
+    monkeypatch.setattr(blocks, "whole_pulse", lambda bench: (np.arange(4) * 1e-12, np.zeros(4)))
+    monkeypatch.setattr(tables.link, "pulse_error_pct", lambda built, whole: 0.25)
+    built = tables.build("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    codes = np.arange(blocks.DELAY_CODES)
+    assert np.allclose(built.clock_delay, [2.0e-9 + 10e-12 * codes, 2.1e-9 + 11e-12 * codes])
+    assert built.clock_spread == 1e-12
+    assert float(built.pulse_error_pct) == 0.25
+    assert sum(len(codes) for codes in groups) == blocks.DELAY_CODES
+    assert (tmp_path / "seconds.txt").read_text().splitlines()[-1].startswith("wall = ")

@@ -4,7 +4,7 @@ The model in `model/` estimates the lane's error rate from tables that its own d
 
 ## Tables
 
-`model.tables.build(corner, folder, header, netlist)` runs the decks of `model/decks/` in `folder` and returns the tables, which `Tables.save` writes as one file and `model.tables.load` reads back. A missing field, a wrong shape, a value that is not finite or a file that is not a readable archive fails the load. Nothing is kept between runs.
+`model.tables.build(corner, folder, header, netlist)` runs the decks of `model/decks/` in `folder`, three at a time with the clock decks first, and returns the tables, which `Tables.save` writes as one file and `model.tables.load` reads back. A missing field, a wrong shape, a value that is not finite or a file that is not a readable archive fails the load. Nothing is kept between runs.
 
 | deck | simulates | table |
 |---|---|---|
@@ -16,7 +16,7 @@ The model in `model/` estimates the lane's error rate from tables that its own d
 | hysteresis, offset | both slicer pairs through the line end, pad and rx_term, both clocks running | trip point at every trim code of each slicer, hysteresis |
 | timing | the same, with both selectors forced | resolution time against input overdrive, aperture delay |
 | clock | rx_clock from the far-end clock at code 0 | far-end edge to clka and clkb rising at code 0, received clock levels |
-| clock_line | receiver pads, rx_term, rx_ckrx and rx_dly from 50 ohm sources at the received levels, codes 0 to 127 stepped in one transient | delay at every code less the delay at code 0 |
+| clock_line_0 to clock_line_2 | receiver pads, rx_term, rx_ckrx and rx_dly from 50 ohm sources at the received levels, a third of the codes stepped in each, every line node written | delay at every code less the delay at code 0, spliced from the edges that cross the line under each code |
 | pulse | driver, pads, channel and receiver input in one transient | check of the composed pulse |
 
 The link is split at the pads. The driver's pulse and impedance, the six-port and the two receiver impedances are combined in the frequency domain on a 25 MHz grid to 20 GHz and turned into the victim pulse and both crosstalk pulses by FFT, so the far end's driver can come from one corner and the rest from another (`model.tables.far_end` and `model.tables.combine`). The clock path stays at the receiver's corner, because one deck holds the far-end clock driver and the receiver's clock path together. The aggressors are the lane bench's sources, one UI of far-end vddl with 60 ps edges behind 50 ohm, launched with the driver's delay. The composed pulse is compared with the whole pulse deck at the same corner, and the largest difference over the record in percent of the peak is kept as `pulse_error_pct`.
@@ -43,5 +43,5 @@ For each phase and each sampling offset the estimator draws bit patterns, with t
 | sample_time_ps | decision instant against the data pulse's peak |
 | ber_upper | upper 95 % bound of the estimate at the codes' own sampling instant |
 | pulse_error_pct | composed pulse against the whole pulse deck |
-| clock_code_spread_ps | largest difference between the two edges timed at one delay code in the clock deck |
+| clock_code_spread_ps | largest difference between a whole edge and the splice at the last code of a spliced clock deck |
 | cpu_seconds | CPU time of the table decks |
