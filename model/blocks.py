@@ -25,7 +25,7 @@ TRIM_MIDDLE = 32
 # the ref code at which the h1 rows are measured (h1_dac bench)
 DEFAULT_REF = 7
 
-# clock deck: the period SKIP is left out, codes 0 and 1 are held FIRST_HOLD periods, every
+# stepped reference deck: the period SKIP is left out, codes 0 and 1 are held FIRST_HOLD periods, every
 # later code HOLD periods, and the top code TAIL periods more. An edge that is still in the line
 # when its registers switch comes out neither code's. Code 1 switches a unit in the middle of the
 # line, so the first edge that shows its delay can still have been in flight at the switch, and
@@ -213,7 +213,7 @@ def delays_by_code(outputs, inputs, applied):
 
 # The clock path is split at the receiver pads. The whole path runs WHOLE periods at code 0 after
 # the missing period, and gives the far-end edge to clka and clkb and the levels that the clock legs
-# deliver across their terminations. The codes are stepped in a deck of the receiver and the delay
+# deliver across their terminations. The codes are stepped in decks of the receiver and the delay
 # line alone, driven by the legs' far ends as sources, and each code adds its difference from code 0.
 WHOLE_SKIP = 3
 WHOLE = 6
@@ -224,7 +224,7 @@ WHOLE_EDGES = 3
 # code step of 6 ps or more
 WHOLE_SPREAD = 2e-12
 PLATEAU_SPREAD = 2.5e-12
-# maximum time step of the stepped deck
+# maximum time step of the stepped and spliced decks
 LINE_STEP = 20e-12
 
 
