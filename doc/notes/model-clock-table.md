@@ -17,7 +17,7 @@ The spliced decks drive each pad from a 50 ohm source with 60 ps edges whose lev
 
 The line is two to four periods long, longer than a code is held, so no edge crosses the whole line under one code. Each spliced deck writes the two spines, every node of both lines (input, a0 to a24 and b0 to b24, the output drivers and the clocks) and the seven line nets. A code's window runs from the end of its line nets' ramp to the start of the next one, both found in the record from the line nets' crossings of 10 % and 90 % of the supply.
 
-Every source edge is followed through the nodes, each node's next crossing of the threshold in the direction that the edge takes there. Inside the window an edge yields a piece from two nodes after the first node it crosses in the window to two nodes before the last one, so that both ends of a piece see the same code on both sides. From the source, the piece on the edge that reaches furthest is taken, and the next one begins at the node where it ends. The delay of the code is the sum of its pieces.
+Every source edge is followed through the nodes, each node's next crossing of the threshold in the direction that the edge takes there. Inside the window an edge yields a piece from two nodes after the first node it crosses in the window to two nodes before the last one, or from the source or to the clock where it crosses them there, so that both ends of a piece see the same code on both sides. From the source, the piece on the edge that reaches furthest is taken, and the next one begins at the node where it ends. The delay of the code is the sum of its pieces.
 
 | schedule | periods |
 |---|---|
@@ -38,7 +38,7 @@ The last code of each deck is read on its last whole edge, and also spliced over
 
 ## Reference
 
-`make clock-table-check CORNER=ss` runs the clock deck, the stepped deck of every code and the three spliced decks, three at a time, and prints the largest difference of the spliced table from the stepped one for each clock with its code, the whole-edge check and each deck's CPU seconds. It fails when the difference exceeds 10 ps. The stepped deck costs more than a whole build, so it is not part of any sign-off bench.
+`make clock-table-check CORNER=ss` runs the clock deck, the stepped deck of every code and the three spliced decks, three at a time, and prints the largest difference of the spliced table from the stepped one for each clock with its code, the whole-edge check and each deck's CPU seconds. It fails when the difference exceeds the build's own limit on the whole-edge check. The stepped deck costs more than a whole build, so it is not part of any sign-off bench.
 
 The stepped deck holds code 0 and code 1 ten periods each, every later code five, and reads each code on the first edge that enters the line one period after the first edge that shows code 1's delay. The switching time is found once, from code 1, whose one unit sits in the middle of the line.
 
@@ -56,7 +56,9 @@ The check ran at ss as `python3 -m model.clock_check --corner ss --decks 2`, the
 | steps, clka and clkb | 8.74 to 32.21 ps | 7.72 to 37.05 ps |
 | whole edge against the splice at a deck's last code | | 6.21 ps |
 
-The eleven codes that differ by more than 5 ps all lie above code 95, on one clock at a time, and the splice runs long there. The check's own whole-edge line printed 0.00 ps, because the check was started with an earlier reading of each deck's last code that spliced it over its whole window and so took the whole edge itself. The committed reading gives the same table from the check's records.
+The eleven codes that differ by more than 5 ps all lie above code 95, on one clock at a time, and the splice runs long there.
+
+At tt the check was not run as one command. The stepped deck alone (1421 CPU seconds) ran on the clock deck's record of an earlier tt build of the same cells and was compared with the table of `make ber TARGET=1e-12 CORNER=tt DECKS=1`. The spliced table differs from it by at most 4.20 ps on clka (code 21) and 2.26 ps on clkb (code 42), with steps of 6.73 to 19.38 ps against the stepped table's 6.71 to 19.67 ps. The check's own whole-edge line printed 0.00 ps, because the check was started with an earlier reading of each deck's last code that spliced it over its whole window and so took the whole edge itself. The committed reading gives the same table from the check's records.
 
 Whole builds ran one deck at a time, as `make ber TARGET=1e-12 CORNER=c DECKS=1`, beside other runs on the same cores.
 
@@ -70,7 +72,7 @@ Whole builds ran one deck at a time, as `make ber TARGET=1e-12 CORNER=c DECKS=1`
 | wall seconds, one deck at a time | 1317 | 1720 |
 | whole edge against the splice | 0.34 ps | |
 
-Three decks at a time, the order of the build puts the last deck's end at about 500 seconds on free cores at either corner, against the stepped deck's own 1100 to 1400 seconds before. That figure is the build's order replayed on each deck's CPU seconds from these runs, not a run.
+Three decks at a time, the order of the build puts the last deck's end at about 500 seconds on free cores at either corner, against the stepped deck's own 1421 CPU seconds at tt and 1418 at ss before. That figure is the build's order replayed on each deck's CPU seconds from these runs, not a run.
 
 ## History
 
