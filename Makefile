@@ -42,14 +42,22 @@ test: netlist $(PACKAGES)
 
 # the model's error-rate estimate at the codes that training finds on it; FAR=corner puts the
 # far end's driver at another corner, PULSE=file.csv takes that pulse alone with ideal slicers,
-# and TABLES=file.npz takes tables saved by an earlier run in place of building them
+# TABLES=file.npz takes tables saved by an earlier run in place of building them, and DECKS=n runs
+# n table decks at a time
 TARGET ?= 1e-12
+DECKS ?= 3
 .PHONY: ber
 ber: $(PACKAGES) $(if $(PULSE)$(TABLES),,netlist)
-	$(PYTHON) -m model.ber --target $(TARGET) --corner $(CORNER) $(if $(FAR),--far $(FAR)) $(if $(PULSE),--pulse $(PULSE)) $(if $(TABLES),--tables $(TABLES))
+	$(PYTHON) -m model.ber --target $(TARGET) --corner $(CORNER) --decks $(DECKS) $(if $(FAR),--far $(FAR)) $(if $(PULSE),--pulse $(PULSE)) $(if $(TABLES),--tables $(TABLES))
 
 # the logic trained around the model in Verilator, with the model's tables built at CORNER first
 LANES ?= 16
 .PHONY: train
 train: netlist $(PACKAGES)
 	$(PYTHON) -m logic.train --corner $(CORNER) --lanes $(LANES) --folder build/run/logic/train-$(CORNER)
+
+# the spliced clock table against every code stepped on whole edges at CORNER, with the CPU of
+# each; the stepped deck alone costs more than a whole table build, so CI does not run it
+.PHONY: clock-table-check
+clock-table-check: netlist $(PACKAGES)
+	$(PYTHON) -m model.clock_check --corner $(CORNER) --decks $(DECKS)
