@@ -40,3 +40,12 @@ LANES ?= 16
 .PHONY: train
 train: netlist
 	$(PYTHON) -m logic.train --corner $(CORNER) --lanes $(LANES) --folder build/run/logic/train-$(CORNER)
+
+# the slicer benches' calibration with the sequencer's 64-decision majority beside the benches'
+# three-decision one, on the mismatch samples; too long for CI, its result is kept in the design
+# note on calibration in the slicer benches
+SAMPLES ?= 5
+.PHONY: slicer-majority-check
+slicer-majority-check: netlist
+	signoff sim signoff/lane.toml slicer_offset --corner $(CORNER) --samples $(SAMPLES) --at majority=3,64 -j 3 \
+	  --out build/run/slicer-majority-$(CORNER)

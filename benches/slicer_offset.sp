@@ -1,5 +1,5 @@
 rx_slicer_pair offset before and after trim, through the lane's input network
-.param level_hi_a=0.2 level_hi_b=0.2 level_lo_a=0.2 level_lo_b=0.2 calibrate=0
+.param calibrate=0 majority=3
 .param trim_hi_a5=1 trim_hi_a4=0 trim_hi_a3=0 trim_hi_a2=0 trim_hi_a1=0 trim_hi_a0=0
 .param trim_hi_b5=1 trim_hi_b4=0 trim_hi_b3=0 trim_hi_b2=0 trim_hi_b1=0 trim_hi_b0=0
 .param trim_lo_a5=1 trim_lo_a4=0 trim_lo_a3=0 trim_lo_a2=0 trim_lo_a1=0 trim_lo_a0=0
@@ -39,10 +39,8 @@ xlate_b2p clkb_d late_b vdd_clock vdd_clock sky130_fd_pr__pfet_01v8 w=5 l=0.15
 xlate_b2n clkb_d late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 
 * line end, pad and termination
-* each slicer's own level on its own sampling edge
-vdata data_source 0 pwl(0p {level_lo_a} 1375p {level_lo_a} 1435p {level_lo_b} 2000p {level_lo_b}
-+ 2060p {level_hi_a} 2625p {level_hi_a} 2685p {level_hi_b} 3250p {level_hi_b} 3310p {level_lo_a}
-+ 3875p {level_lo_a} 3935p {level_lo_b})
+* the level steps between sampling edges, about 310 ps from each
+vdata data_source 0 dc 0.1
 rline data_source pad 50
 xpad pad in vdd_slicer vss pad_esd
 xterm in vss rx_term
@@ -57,6 +55,7 @@ xdecouple_lo vth_lo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * static controls through 1 kohm
 vcal cal_source 0 dc {calibrate*vdd}
+vmajority majority_count 0 dc {majority}
 rcal cal_source cal 1k
 vforce force_source 0 dc 0
 rforce_en force_source force_en 1k
@@ -118,10 +117,6 @@ xslicer_b in vth_hi vth_lo clkb cal trim_hi_b5 trim_hi_b4 trim_hi_b3 trim_hi_b2 
 xselect_a q_hi_a q_lo_a d_b clka clka_d force_en force_val d_a vdd_select vss rx_dfe_sel
 xselect_b q_hi_b q_lo_b d_a clkb clkb_d force_en force_val d_b vdd_select vss rx_dfe_sel
 
-* demux inputs
-xdemux_a clka d_a vss vss vdd_select vdd_select demux_a sky130_fd_sc_hd__dfxtp_1
-xdemux_b clkb d_b vss vss vdd_select vdd_select demux_b sky130_fd_sc_hd__dfxtp_1
-
 * wire estimates as in the lane
 xwire_in in vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mf=1
 xwire_q_hi_a q_hi_a vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mf=1
@@ -144,7 +139,9 @@ let half = supply/2
 let failed = 0
 let first = 1000e-12
 let ui = 625e-12
+let period = 1250e-12
 let threshold = 0.1
+let read_delay = 1.05e-9
 
 * line level per input level
 let ratio = 0
@@ -153,145 +150,245 @@ let ratio = v(in)/v(data_source)
 setplot const
 destroy all
 
-* mission-mode trip points at code 32, then after calibration
-let codes = 0*vector(4)
-let codes = codes + 32
+* one transient: untrimmed trip points in mission mode at code 32, calibration, trimmed trip points
+* Each phase's decision is read about 940 ps after its sampling edge, and the input for its next
+* edge is set then, midway between the other phase's edge and its own.
+let majority = @vmajority[dc]
+let needed_ones = floor(majority/2) + 1
+let needed_zeros = majority - floor(majority/2)
+let settle_edges = 4
+let untrimmed_edges = 14
+let untrimmed_span = 0.064
+let cal_settle_edges = 2
+let trimmed_edges = 48
+let trimmed_span = 0.032
+let resolution = 0.5e-3
+let cal_start = settle_edges + untrimmed_edges
+let trimmed_start = 1e6
+let stop_bound = first + (cal_start + cal_settle_edges + 2*7*majority + trimmed_edges + 4)*period
+
+* brackets per slicer and previous decision, index 2*slicer + previous
+let low = 0*vector(8) - untrimmed_span
+let high = 0*vector(8) + untrimmed_span
 let untrimmed = 0*vector(4)
-let trimmed = 0*vector(4)
-let decisions = 0*vector(4)
-let low = 0*vector(4)
-let high = 0*vector(4)
-let trip = 0*vector(4)
-let shift = 0*vector(4)
-let pass = 0
-repeat 2
-  if pass = 1
+let previous = 0*vector(4)
+let codes = 0*vector(4) + 32
+let cal_fail = 0*vector(4)
+let pass = 0*vector(2)
+let bit = 0*vector(2) + 5
+let ones = 0*vector(2)
+let count = 0*vector(2)
+let decisions_used = 0
+let phase_done = 0*vector(2)
+let x = vector(2)
+let decided = vector(2)
 
-    * successive approximation with the calibration switch closed, as the sequencer runs it
-    alterparam calibrate=1
-    reset
-    let codes = 0*vector(4)
-    let weight = 32
-    repeat 7
-      let trial = codes + weight
-      let s = 0
-      foreach slicer hi_a lo_a hi_b lo_b
-        let code = trial[s]
-        let bit = 0
-        repeat 6
-          let level = floor(code/2^bit) - 2*floor(code/2^(bit+1))
-          alterparam trim_{$slicer}$&bit=$&level
-          let bit = bit + 1
+let edge_index = 0
+let phase = 0
+let read = first + read_delay
+save v(clka) v(clkb) v(in) v(vth_hi) v(vth_lo) v(q_hi_a) v(q_lo_a) v(q_hi_b) v(q_lo_b)
+stop when time > $&read
+tran 5p $&stop_bound 0 20p
+let running = 1
+while running > 0
+  delete all
+  let last = length(time) - 1
+  let s_hi = 2*phase
+  let s_lo = 2*phase + 1
+  if phase = 0
+    let decided[0] = v(q_hi_a)[last] gt half
+    let decided[1] = v(q_lo_a)[last] gt half
+    meas tran edge_now when v(clka)=$&half rise=last
+  else
+    let decided[0] = v(q_hi_b)[last] gt half
+    let decided[1] = v(q_lo_b)[last] gt half
+    meas tran edge_now when v(clkb)=$&half rise=last
+  end
+  meas tran input_now find v(in) at=$&edge_now
+  meas tran threshold_hi_now find v(vth_hi) at=$&edge_now
+  meas tran threshold_lo_now find v(vth_lo) at=$&edge_now
+  let x[0] = input_now - threshold_hi_now
+  let x[1] = input_now - threshold_lo_now
+  let untrimmed_edge = (edge_index ge settle_edges) & (edge_index lt cal_start)
+  let trimmed_edge = (edge_index ge trimmed_start) & (edge_index lt trimmed_start + trimmed_edges)
+
+  * trip point brackets, split by the slicer's previous decision once trimmed
+  if untrimmed_edge | trimmed_edge
+    let m = 0
+    repeat 2
+      let s = 2*phase + m
+      let j = 2*s + trimmed_edge*previous[s]
+      if x[m] > low[j] & x[m] < high[j]
+        if decided[m] > 0
+          let high[$&j] = x[m]
+        else
+          let low[$&j] = x[m]
         end
-        let s = s + 1
       end
-      reset
-      tran 5p 4.4n
-      let read_a = first + 2*ui + 1.0e-9
-      let read_b = first + 3*ui + 1.0e-9
-      meas tran decision_hi_a find v(q_hi_a) at=$&read_a
-      meas tran decision_lo_a find v(q_lo_a) at=$&read_a
-      meas tran decision_hi_b find v(q_hi_b) at=$&read_b
-      meas tran decision_lo_b find v(q_lo_b) at=$&read_b
-      let decisions[0] = decision_hi_a gt half
-      let decisions[1] = decision_lo_a gt half
-      let decisions[2] = decision_hi_b gt half
-      let decisions[3] = decision_lo_b gt half
-      setplot const
-      destroy all
-      let codes = codes + weight*decisions
-      let weight = floor(weight/2)
+      let m = m + 1
     end
-    alterparam calibrate=0
+  end
+  if edge_index = cal_start - 1
+    let untrimmed[$&s_hi] = (low[2*s_hi] + high[2*s_hi])/2
+    let untrimmed[$&s_lo] = (low[2*s_lo] + high[2*s_lo])/2
+  end
+  let previous[$&s_hi] = decided[0]
+  let previous[$&s_lo] = decided[1]
+
+  * successive approximation, the hi slicer of the phase first and then its lo slicer
+  if (edge_index ge cal_start + cal_settle_edges) & (pass[phase] < 2) & (trimmed_start > 1e5)
+    let s = 2*phase + pass[phase]
+    let ones[$&phase] = ones[phase] + decided[pass[phase]]
+    let count[$&phase] = count[phase] + 1
+    let decisions_used = decisions_used + 1
+    let zeros = count[phase] - ones[phase]
+    if ones[phase] >= needed_ones | zeros >= needed_zeros
+      * a majority of ones puts the trip point below the threshold, so the bit stays
+      let raise = ones[phase] ge needed_ones
+      let ones[$&phase] = 0
+      let count[$&phase] = 0
+      if bit[phase] >= 0
+        let weight = 2^bit[phase]
+        let codes[$&s] = codes[s] - weight*(1 - raise)
+        if bit[phase] > 0
+          let codes[$&s] = codes[s] + weight/2
+        end
+        let bit[$&phase] = bit[phase] - 1
+      else
+        if (codes[s] = 63 & raise) | (codes[s] = 0 & raise = 0)
+          let cal_fail[$&s] = 1
+        end
+        let pass[$&phase] = pass[phase] + 1
+        let bit[$&phase] = 5
+      end
+      let code = codes[s]
+      let trim_bit = 0
+      repeat 6
+        let level = supply*(floor(code/2^trim_bit) - 2*floor(code/2^(trim_bit+1)))
+        if s = 0
+          alter vtrim_hi_a$&trim_bit dc = $&level
+        end
+        if s = 1
+          alter vtrim_lo_a$&trim_bit dc = $&level
+        end
+        if s = 2
+          alter vtrim_hi_b$&trim_bit dc = $&level
+        end
+        if s = 3
+          alter vtrim_lo_b$&trim_bit dc = $&level
+        end
+        let trim_bit = trim_bit + 1
+      end
+    end
   end
 
-  let s = 0
-  foreach slicer hi_a lo_a hi_b lo_b
-    let code = codes[s]
-    let bit = 0
-    repeat 6
-      let level = floor(code/2^bit) - 2*floor(code/2^(bit+1))
-      alterparam trim_{$slicer}$&bit=$&level
-      let bit = bit + 1
+  * mode changes for both phases, made on phase a's reads
+  if phase = 0
+    if edge_index = cal_start - 1
+      alter vcal dc = $&supply
     end
-    let s = s + 1
+    if pass[0] >= 2 & pass[1] >= 2 & trimmed_start > 1e5
+      let trimmed_start = edge_index + 1
+      let phase_done = 0*vector(2)
+      let low = 0*vector(8) - trimmed_span
+      let high = 0*vector(8) + trimmed_span
+      alter vcal dc = 0
+    end
   end
 
-  * bisection on each slicer's own slot, all four at once
-  if pass = 0
-    let low = low - 0.064
-    let high = high + 0.064
+  * input for the phase's next edge
+  * A trial goes halfway into a bracket that the slicers' present decisions lead to. When the
+  * phase's widest bracket is not one of them and is more than twice as wide, a preset edge far
+  * beyond both thresholds gives the slicers the previous decision that leads to it instead.
+  let next_untrimmed = (edge_index + 1 ge settle_edges) & (edge_index + 1 lt cal_start)
+  let next_trimmed = (edge_index + 1 ge trimmed_start) & (edge_index + 1 lt trimmed_start + trimmed_edges)
+  let target = 0
+  let reference = threshold_hi_now
+  if next_untrimmed | next_trimmed
+    let j_hi = 2*s_hi + next_trimmed*decided[0]
+    let j_lo = 2*s_lo + next_trimmed*decided[1]
+    let widths = high - low
+    let chosen = j_hi
+    if widths[j_lo] > widths[j_hi]
+      let chosen = j_lo
+    end
+    let widest = 4*phase
+    let j = 4*phase + 1
+    repeat 3
+      if widths[j] > widths[widest]
+        let widest = j
+      end
+      let j = j + 1
+    end
+    if widths[widest] < resolution
+      let phase_done[$&phase] = 1
+    end
+    if next_trimmed & (widths[widest] > 2*widths[chosen])
+      let target = (4*(widest - 2*floor(widest/2)) - 2)*trimmed_span
+    else
+      let target = (low[chosen] + high[chosen])/2
+      if floor(chosen/2) = s_lo
+        let reference = threshold_lo_now
+      end
+    end
+  end
+  let level = (reference + target)/ratio
+  alter vdata dc = $&level
+
+  let searched = (edge_index ge trimmed_start) & (phase_done[0] gt 0) & (phase_done[1] gt 0)
+  if phase = 1 & (searched | (edge_index ge trimmed_start + trimmed_edges - 1))
+    let running = 0
   else
-    let low = low - 0.032
-    let high = high + 0.032
-  end
-  repeat 8
-    let middle = (low + high)/2
-    let level_hi_a = (threshold + middle[0])/ratio
-    let level_lo_a = (threshold + middle[1])/ratio
-    let level_hi_b = (threshold + middle[2])/ratio
-    let level_lo_b = (threshold + middle[3])/ratio
-    alterparam level_hi_a=$&level_hi_a
-    alterparam level_lo_a=$&level_lo_a
-    alterparam level_hi_b=$&level_hi_b
-    alterparam level_lo_b=$&level_lo_b
-    reset
-    tran 5p 5.15n
-    let read_hi_a = first + 2*ui + 1.0e-9
-    let read_hi_b = first + 3*ui + 1.0e-9
-    let read_lo_a = first + 4*ui + 1.0e-9
-    let read_lo_b = first + 5*ui + 1.0e-9
-    meas tran decision_hi_a find v(q_hi_a) at=$&read_hi_a
-    meas tran decision_lo_a find v(q_lo_a) at=$&read_lo_a
-    meas tran decision_hi_b find v(q_hi_b) at=$&read_hi_b
-    meas tran decision_lo_b find v(q_lo_b) at=$&read_lo_b
-
-    * each threshold at its slicer's sampling edge, still settling from the operating point
-    let edge_hi_a = -1
-    let edge_hi_b = -1
-    let edge_lo_a = -1
-    let edge_lo_b = -1
-    meas tran edge_hi_a when v(clka)=$&half rise=2
-    meas tran edge_hi_b when v(clkb)=$&half rise=2
-    meas tran edge_lo_a when v(clka)=$&half rise=3
-    meas tran edge_lo_b when v(clkb)=$&half rise=3
-    if edge_hi_a < 0 | edge_hi_b < 0 | edge_lo_a < 0 | edge_lo_b < 0
-      echo no sampling edge in a slot
+    if phase = 0
+      let read = read + ui
+      let phase = 1
+    else
+      let read = read + period - ui
+      let phase = 0
+      let edge_index = edge_index + 1
+    end
+    if read > stop_bound - period
+      echo the search ran past its transient
       let failed = 1
+      let running = 0
+    else
+      stop when time > $&read
+      resume
     end
-    meas tran threshold_hi_a find v(vth_hi) at=$&edge_hi_a
-    meas tran threshold_hi_b find v(vth_hi) at=$&edge_hi_b
-    meas tran threshold_lo_a find v(vth_lo) at=$&edge_lo_a
-    meas tran threshold_lo_b find v(vth_lo) at=$&edge_lo_b
-    let shift[0] = threshold_hi_a - threshold
-    let shift[1] = threshold_lo_a - threshold
-    let shift[2] = threshold_hi_b - threshold
-    let shift[3] = threshold_lo_b - threshold
-    let decisions[0] = decision_hi_a gt half
-    let decisions[1] = decision_lo_a gt half
-    let decisions[2] = decision_hi_b gt half
-    let decisions[3] = decision_lo_b gt half
-    setplot const
-    destroy all
-    * a one puts the trip point below this level
-    let high = decisions*middle + (1 - decisions)*high
-    let low = (1 - decisions)*middle + decisions*low
   end
-  let trip = 1000*((low + high)/2 - shift)
-  if pass = 0
-    let untrimmed = trip
-    let edge_limit = 64 - 0.5
-  else
-    let trimmed = trip
-    let edge_limit = 32 - 0.5
-  end
-  if vecmax(abs(trip + 1000*shift)) > edge_limit
-    echo a trip point lies at the end of the search range
-    let failed = 1
-  end
-  let low = 0*vector(4)
-  let high = 0*vector(4)
-  let pass = pass + 1
+end
+setplot const
+destroy all
+
+* trip point after a zero and after a one, their mean and their difference
+let after_zero = vector(4)
+let after_one = vector(4)
+let s = 0
+repeat 4
+  let after_zero[$&s] = (low[2*s] + high[2*s])/2
+  let after_one[$&s] = (low[2*s+1] + high[2*s+1])/2
+  let s = s + 1
+end
+let widths = high - low
+let trimmed = 500*(after_zero + after_one)
+let hysteresis = 1000*(after_zero - after_one)
+let untrimmed = 1000*untrimmed
+let search_resolution_mv = 1000*vecmax(widths)
+if vecmax(abs(untrimmed)) > 1000*untrimmed_span - 1
+  echo an untrimmed trip point lies at the end of the search range
+  let failed = 1
+end
+if vecmax(abs(1000*after_zero)) > 1000*trimmed_span - 0.5 | vecmax(abs(1000*after_one)) > 1000*trimmed_span - 0.5
+  echo a trimmed trip point lies at the end of the search range
+  let failed = 1
+end
+if search_resolution_mv > 1
+  echo the trip point search did not narrow every bracket to 1 mV
+  let failed = 1
+end
+if vecmax(cal_fail) > 0
+  echo a trim code at the end of its range still points beyond it
+  let failed = 1
 end
 
 let code_hi_a = codes[0]
@@ -306,12 +403,17 @@ let trimmed_hi_a_mv = trimmed[0]
 let trimmed_lo_a_mv = trimmed[1]
 let trimmed_hi_b_mv = trimmed[2]
 let trimmed_lo_b_mv = trimmed[3]
+let hysteresis_hi_a_mv = hysteresis[0]
+let hysteresis_lo_a_mv = hysteresis[1]
+let hysteresis_hi_b_mv = hysteresis[2]
+let hysteresis_lo_b_mv = hysteresis[3]
 let offset_untrimmed_mv = vecmax(abs(untrimmed))
 let offset_trimmed_mv = vecmax(abs(trimmed))
 echo code_hi_a = $&code_hi_a
 echo code_lo_a = $&code_lo_a
 echo code_hi_b = $&code_hi_b
 echo code_lo_b = $&code_lo_b
+echo calibration_decisions = $&decisions_used
 echo untrimmed_hi_a_mv = $&untrimmed_hi_a_mv
 echo untrimmed_lo_a_mv = $&untrimmed_lo_a_mv
 echo untrimmed_hi_b_mv = $&untrimmed_hi_b_mv
@@ -320,6 +422,11 @@ echo trimmed_hi_a_mv = $&trimmed_hi_a_mv
 echo trimmed_lo_a_mv = $&trimmed_lo_a_mv
 echo trimmed_hi_b_mv = $&trimmed_hi_b_mv
 echo trimmed_lo_b_mv = $&trimmed_lo_b_mv
+echo hysteresis_hi_a_mv = $&hysteresis_hi_a_mv
+echo hysteresis_lo_a_mv = $&hysteresis_lo_a_mv
+echo hysteresis_hi_b_mv = $&hysteresis_hi_b_mv
+echo hysteresis_lo_b_mv = $&hysteresis_lo_b_mv
+echo search_resolution_mv = $&search_resolution_mv
 echo offset_untrimmed_mv = $&offset_untrimmed_mv
 echo offset_trimmed_mv = $&offset_trimmed_mv
 if failed > 0

@@ -1,5 +1,5 @@
 rx_slicer_pair and rx_dfe_sel loop timing, sampling edge to settled selected decision
-.param level_00=0.12 level_01=0.2 level_10=0.2 level_11=0.28 calibrate=0
+.param level_00=0.12 level_01=0.2 level_10=0.2 level_11=0.28 calibrate=0 pattern_delay=9760p majority=3
 .param trim_hi_a5=1 trim_hi_a4=0 trim_hi_a3=0 trim_hi_a2=0 trim_hi_a1=0 trim_hi_a0=0
 .param trim_hi_b5=1 trim_hi_b4=0 trim_hi_b3=0 trim_hi_b2=0 trim_hi_b1=0 trim_hi_b0=0
 .param trim_lo_a5=1 trim_lo_a4=0 trim_lo_a3=0 trim_lo_a2=0 trim_lo_a1=0 trim_lo_a0=0
@@ -41,6 +41,7 @@ xlate_b2n clkb_d late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 * line end, pad and termination
 * one tap of 20 mV, and 20 mV from the selected threshold
 * the pattern waits eight periods for the threshold decoupling to settle from the operating point
+* and is held back past the end of the calibration run
 vdata data_source 0 pwl(0p {level_00} 1375p {level_00} 1435p {level_01} 1985p {level_01} 2045p {level_11}
 + 2595p {level_11} 2655p {level_10} 3205p {level_10} 3265p {level_01} 3815p {level_01} 3875p {level_10}
 + 4425p {level_10} 4485p {level_00} 5035p {level_00} 5095p {level_01} 5645p {level_01} 5705p {level_11}
@@ -49,7 +50,7 @@ vdata data_source 0 pwl(0p {level_00} 1375p {level_00} 1435p {level_01} 1985p {l
 + 11135p {level_11} 11195p {level_10} 11745p {level_10} 11805p {level_00} 12355p {level_00} 12415p {level_01}
 + 12965p {level_01} 13025p {level_10} 13575p {level_10} 13635p {level_00} 15405p {level_00} 15465p {level_01}
 + 16015p {level_01} 16075p {level_11} 17845p {level_11} 17905p {level_10} 18455p {level_10} 18515p {level_01}
-+ 19065p {level_01} 19125p {level_11} 19675p {level_11} 19735p {level_10}) td=9760p
++ 19065p {level_01} 19125p {level_11} 19675p {level_11} 19735p {level_10}) td={pattern_delay}
 rline data_source pad 50
 xpad pad in vdd_slicer vss pad_esd
 xterm in vss rx_term
@@ -64,6 +65,7 @@ xdecouple_lo vth_lo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * static controls through 1 kohm
 vcal cal_source 0 dc {calibrate*vdd}
+vmajority majority_count 0 dc {majority}
 rcal cal_source cal 1k
 vforce force_source 0 dc 0
 rforce_en force_source force_en 1k
@@ -162,52 +164,6 @@ let ratio = v(in)/v(data_source)
 setplot const
 destroy all
 
-* trim by successive approximation with the calibration switch closed
-alterparam calibrate=1
-reset
-let codes = 0*vector(4)
-let decisions = 0*vector(4)
-let weight = 32
-repeat 7
-  let trial = codes + weight
-  let s = 0
-  foreach slicer hi_a lo_a hi_b lo_b
-    let code = trial[s]
-    let bit = 0
-    repeat 6
-      let level = floor(code/2^bit) - 2*floor(code/2^(bit+1))
-      alterparam trim_{$slicer}$&bit=$&level
-      let bit = bit + 1
-    end
-    let s = s + 1
-  end
-  reset
-  tran 5p 3.9n
-  let read_a = first + 2*ui + 1.0e-9
-  let read_b = first + 3*ui + 1.0e-9
-  meas tran decision_hi_a find v(q_hi_a) at=$&read_a
-  meas tran decision_lo_a find v(q_lo_a) at=$&read_a
-  meas tran decision_hi_b find v(q_hi_b) at=$&read_b
-  meas tran decision_lo_b find v(q_lo_b) at=$&read_b
-  let decisions[0] = decision_hi_a gt half
-  let decisions[1] = decision_lo_a gt half
-  let decisions[2] = decision_hi_b gt half
-  let decisions[3] = decision_lo_b gt half
-  setplot const
-  destroy all
-  * a one says the trip point is still below the threshold, so the bit stays
-  let codes = codes + weight*decisions
-  let weight = floor(weight/2)
-end
-let code_hi_a = codes[0]
-let code_lo_a = codes[1]
-let code_hi_b = codes[2]
-let code_lo_b = codes[3]
-echo code_hi_a = $&code_hi_a
-echo code_lo_a = $&code_lo_a
-echo code_hi_b = $&code_hi_b
-echo code_lo_b = $&code_lo_b
-
 * levels of previous and present bit
 let levels[0] = (0.08 - 0.02)/ratio
 let levels[1] = (0.08 + 0.02)/ratio
@@ -217,11 +173,140 @@ let level_00 = levels[0]
 let level_01 = levels[1]
 let level_10 = levels[2]
 let level_11 = levels[3]
-alterparam calibrate=0
 alterparam level_00=$&level_00
 alterparam level_01=$&level_01
 alterparam level_10=$&level_10
 alterparam level_11=$&level_11
+
+* trim as the sequencer runs it, in one transient with the calibration switch closed
+* The thresholds settle for eight periods first. Each trial code then takes a majority of the
+* next decisions of the slicer under trim, the hi slicers first with the lo slicers at code 32,
+* and one more majority at the final code says whether an end code still points beyond the range.
+* Codes change about 300 ps before the next sampling edge, while the slicer is in reset.
+alterparam calibrate=1
+alterparam pattern_delay=1u
+reset
+let majority = @vmajority[dc]
+let needed_ones = floor(majority/2) + 1
+let needed_zeros = majority - floor(majority/2)
+let settle_cycles = 8
+let read_delay = 0.9e-9
+let codes = 0*vector(4) + 32
+let cal_fail = 0*vector(4)
+let pass = 0*vector(2)
+let bit = 0*vector(2) + 5
+let ones = 0*vector(2)
+let count = 0*vector(2)
+let decisions_used = 0
+let phase = 0
+let read = first + settle_cycles*period + read_delay
+let cal_stop = first + (settle_cycles + 2*7*majority + 4)*period
+stop when time > $&read
+tran 5p $&cal_stop
+let running = 1
+while running > 0
+  delete all
+  let last = length(time) - 1
+  let q = vector(4)
+  let q[0] = v(q_hi_a)[last] gt half
+  let q[1] = v(q_lo_a)[last] gt half
+  let q[2] = v(q_hi_b)[last] gt half
+  let q[3] = v(q_lo_b)[last] gt half
+  if pass[phase] < 2
+    let s = 2*phase + pass[phase]
+    let ones[$&phase] = ones[phase] + q[s]
+    let count[$&phase] = count[phase] + 1
+    let decisions_used = decisions_used + 1
+    let zeros = count[phase] - ones[phase]
+    if ones[phase] >= needed_ones | zeros >= needed_zeros
+      * a majority of ones puts the trip point below the threshold, so the bit stays
+      let raise = ones[phase] ge needed_ones
+      let ones[$&phase] = 0
+      let count[$&phase] = 0
+      if bit[phase] >= 0
+        let weight = 2^bit[phase]
+        let codes[$&s] = codes[s] - weight*(1 - raise)
+        if bit[phase] > 0
+          let codes[$&s] = codes[s] + weight/2
+        end
+        let bit[$&phase] = bit[phase] - 1
+      else
+        if (codes[s] = 63 & raise) | (codes[s] = 0 & raise = 0)
+          let cal_fail[$&s] = 1
+        end
+        let pass[$&phase] = pass[phase] + 1
+        let bit[$&phase] = 5
+      end
+      let code = codes[s]
+      let trim_bit = 0
+      repeat 6
+        let level = supply*(floor(code/2^trim_bit) - 2*floor(code/2^(trim_bit+1)))
+        if s = 0
+          alter vtrim_hi_a$&trim_bit dc = $&level
+        end
+        if s = 1
+          alter vtrim_lo_a$&trim_bit dc = $&level
+        end
+        if s = 2
+          alter vtrim_hi_b$&trim_bit dc = $&level
+        end
+        if s = 3
+          alter vtrim_lo_b$&trim_bit dc = $&level
+        end
+        let trim_bit = trim_bit + 1
+      end
+    end
+  end
+  if pass[0] >= 2 & pass[1] >= 2
+    let running = 0
+  else
+    if phase = 0
+      let read = read + ui
+      let phase = 1
+    else
+      let read = read + period - ui
+      let phase = 0
+    end
+    if read > cal_stop - period
+      echo calibration ran past its transient
+      let failed = 1
+      let running = 0
+    else
+      stop when time > $&read
+      resume
+    end
+  end
+end
+setplot const
+destroy all
+let calibration_ns = 1e9*read
+if vecmax(cal_fail) > 0
+  echo a trim code at the end of its range still points beyond it
+  let failed = 1
+end
+let code_hi_a = codes[0]
+let code_lo_a = codes[1]
+let code_hi_b = codes[2]
+let code_lo_b = codes[3]
+echo code_hi_a = $&code_hi_a
+echo code_lo_a = $&code_lo_a
+echo code_hi_b = $&code_hi_b
+echo code_lo_b = $&code_lo_b
+echo calibration_decisions = $&decisions_used
+echo calibration_ns = $&calibration_ns
+let s = 0
+foreach slicer hi_a lo_a hi_b lo_b
+  let code = codes[s]
+  let bit = 0
+  repeat 6
+    let level = floor(code/2^bit) - 2*floor(code/2^(bit+1))
+    alterparam trim_{$slicer}$&bit=$&level
+    let bit = bit + 1
+  end
+  let s = s + 1
+end
+alterparam calibrate=0
+alterparam pattern_delay=9760p
 reset
 tran 1p 30.56n 0 2p
 let bits = vector(32)
@@ -235,6 +320,10 @@ let hold = 1
 let hold_events = 0
 let settle_events = 0
 let errors = 0
+let errors_hi_a = 0
+let errors_lo_a = 0
+let errors_hi_b = 0
+let errors_lo_b = 0
 let leaks = 0
 let energy_start = pattern_first + 4*ui
 let energy_stop = pattern_first + 28*ui
@@ -281,6 +370,27 @@ repeat 28
   let value = held gt half
   if value ne bits[k]
     let errors = errors + 1
+  end
+
+  * each slicer of the phase before selection, just before its next sampling edge
+  let own_time = edge + period - 0.1e-9
+  if even
+    meas tran own_hi find v(q_hi_a) at=$&own_time
+    meas tran own_lo find v(q_lo_a) at=$&own_time
+  else
+    meas tran own_hi find v(q_hi_b) at=$&own_time
+    meas tran own_lo find v(q_lo_b) at=$&own_time
+  end
+  let expected_hi = bits[k-1]*bits[k]
+  let expected_lo = bits[k-1] + bits[k] - bits[k-1]*bits[k]
+  let wrong_hi = (own_hi gt half) ne expected_hi
+  let wrong_lo = (own_lo gt half) ne expected_lo
+  if even
+    let errors_hi_a = errors_hi_a + wrong_hi
+    let errors_lo_a = errors_lo_a + wrong_lo
+  else
+    let errors_hi_b = errors_hi_b + wrong_hi
+    let errors_lo_b = errors_lo_b + wrong_lo
   end
   if held_max - held_min gt low_level
     let leaks = leaks + 1
@@ -384,6 +494,11 @@ let setup_slack_ps = 1e12*slack
 let hold_margin_ps = 1e12*hold
 let slicer_energy_pj_per_bit = -1e12*slicer_charge*supply/24
 let selector_energy_pj_per_bit = -1e12*select_charge*supply/24
+echo selected_errors = $&errors
+echo errors_hi_a = $&errors_hi_a
+echo errors_lo_a = $&errors_lo_a
+echo errors_hi_b = $&errors_hi_b
+echo errors_lo_b = $&errors_lo_b
 echo settle_ps = $&settle_ps
 echo slicer_ps = $&slicer_ps
 echo setup_slack_ps = $&setup_slack_ps

@@ -40,7 +40,7 @@ Offsets are in mV against the threshold node at the sampling edge, all four rows
 
 In the samples that come nearest the limit, the two slicers of one phase sit on opposite sides. Sample 5 at ss has hi_a at -9.8 mV and lo_a at +7.0 mV, and sample 1 has hi_a at +8.3 mV and lo_a at -7.5 mV. That is the other slicer's decision kick, since the bench trips both slicers of a phase near the same input and calibration ties each to its own threshold.
 
-With the 0.17 um varactors and the 2.85 um calibration switch, `slicer_timing` at ss settles in 522.7 ps without mismatch. In 4 of 5 mismatch samples it decided every input right, and sample 2, whose hi_b calibrated to code 18, decided 8 inputs wrong. The timing bench puts the two thresholds 40 mV apart, so the other slicer of a phase always decides with 20 to 60 mV of overdrive and kicks the shared input the same way. Calibration can't see that kick.
+With the 0.17 um varactors and the 2.85 um calibration switch, `slicer_timing` at ss settled in 522.7 ps without mismatch, and in 4 of 5 mismatch samples it decided every input right. Sample 2 held 8 wrong decisions, which were first put down to the other slicer's kick. They were lo_a's, and came from the benches' calibration and the slicers' memory of their previous decision (design note "Calibration in the slicer benches"). The worst trimmed offsets in the table above were read with that earlier calibration.
 
 ## Attempts
 
