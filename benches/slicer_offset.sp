@@ -160,7 +160,7 @@ let settle_edges = 4
 let untrimmed_edges = 14
 let untrimmed_span = 0.064
 let cal_settle_edges = 2
-let trimmed_edges = 48
+let trimmed_edges = 64
 let trimmed_span = 0.032
 let resolution = 0.5e-3
 let cal_start = settle_edges + untrimmed_edges
@@ -382,8 +382,8 @@ if vecmax(abs(1000*after_zero)) > 1000*trimmed_span - 0.5 | vecmax(abs(1000*afte
   echo a trimmed trip point lies at the end of the search range
   let failed = 1
 end
-if search_resolution_mv > 1
-  echo the trip point search did not narrow every bracket to 1 mV
+if search_resolution_mv > 2
+  echo the trip point search did not narrow every bracket to 2 mV
   let failed = 1
 end
 if vecmax(cal_fail) > 0

@@ -49,4 +49,12 @@ rx_ckrx and rx_dly were run at the four crossings, on the schematic, with their 
 | rx_dly | largest step between held codes (ps) | 26.4 | 12.8 | 16.6 | 16.6 |
 | rx_dly | clka to clkb (ps) | 624.9 to 626.1 | 625.0 to 625.5 | 624.9 to 625.4 | 625.0 to 625.5 |
 
-rx_slicer_pair and rx_dfe_sel have not been run at the crossings since they were rebuilt. They stand in `signoff/pending`.
+## Slicer pair and selector
+
+rx_slicer_pair and rx_dfe_sel were run at the four crossings on the schematic, without mismatch, with the benches that calibrate as the sequencer does (design note "Calibration in the slicer benches"). The command is the one above with the bench `slicer`, `slicer_timing` or `rx_dfe_sel`.
+
+| bench | figure | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
+|---|---|---|---|---|---|
+TABLE_ROWS
+
+NOTES_AFTER

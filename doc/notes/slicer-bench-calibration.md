@@ -1,23 +1,36 @@
 # Calibration in the slicer benches
 
-`slicer_timing` and `slicer_offset` trim the four slicers in the order of the sequencer's calibration ("Training sequencer", section Calibration). The calibration switch is closed, so each slicer's input is tied to its own threshold while the line, pad and termination stay on the input node as in mission mode. Both phases run for eight periods before the first trial code in `slicer_timing`, and `slicer_offset` calibrates after its untrimmed search, so the thresholds have settled (design note "Thresholds still settling in the slicer benches"). The hi slicers are trimmed first with the lo slicers at code 32, then the lo slicers. Each trial code takes the majority of the next decisions of the slicer under trim, and one more majority at the final code sets the bench's failure when an end code still points beyond the range, as cal_fail does. Phase a and phase b are trimmed in the same periods.
+`slicer_timing` and `slicer_offset` trim the four slicers in the order of the sequencer's calibration ("Training sequencer", section Calibration). The calibration switch is closed, so each slicer's input is tied to its own threshold while the line, pad and termination stay on the input node as in mission mode. The hi slicers are trimmed first with the lo slicers at code 32, then the lo slicers, phase a and phase b in the same periods. Each trial code takes the majority of the next decisions of the slicer under trim, and one more majority at the final code fails the bench when an end code still points beyond the range, as cal_fail does.
 
-All steps run in one transient. The deck stops the transient after each decision, reads it, and sets the next code on the trim sources about 300 ps before the next sampling edge, while the slicer is in reset.
+The thresholds settle before the first trial code. `slicer_timing` runs both phases for eight periods first, and `slicer_offset` calibrates after its untrimmed search (design note "Thresholds still settling in the slicer benches"). All steps run in one transient. The deck stops the transient after each decision, reads it, and sets the next code on the trim sources about 300 ps before the next sampling edge, while the slicer is in reset.
 
 ## Majority length
 
-The sequencer takes 64 decisions a code. In a noiseless simulation the decisions at one code differ only through the slicer's memory of its previous decision, so a majority of three is used. A majority ends as soon as two decisions agree. The bench parameter `majority` sets the length, and `make slicer-majority-check CORNER=ss` runs `slicer_offset` with 3 and 64 decisions on the mismatch samples.
+The sequencer takes 64 decisions a code. In a noiseless simulation the decisions at one code differ only through the slicer's memory of its previous decision, so the benches take three, and a majority ends as soon as two decisions agree. The bench parameter `majority` sets the length. `make slicer-majority-check CORNER=ss` runs `slicer_offset` with 3 and with 64 decisions on the mismatch samples, outside CI.
 
 ## The failing sample at ss
 
-The earlier benches ran each trial code as its own transient from the operating point and read one decision at zero input about 1.3 ns after the first sampling edge, while the thresholds and the slicers' own nodes were still settling. In `slicer_timing` at ss, mismatch sample 2, that gave codes 32, 30, 18 and 25 (hi_a, lo_a, hi_b, lo_b), and lo_a decided 1 on three inputs 17.3 to 17.4 mV below its threshold, each time after it had decided 1. After a 0 it decided 0 on an input 18.2 mV below. The errors are lo_a's, not hi_b's.
+The earlier benches ran each trial code as its own transient from the operating point and read one decision at zero input about 1.3 ns after the first sampling edge, while the thresholds and the slicers' own nodes were still settling. In `slicer_timing` at ss, mismatch sample 2, that gave codes 32, 30, 18 and 25 (hi_a, lo_a, hi_b, lo_b). With those codes lo_a decided 1 on three inputs 17.3 to 17.4 mV below its threshold, each time after it had decided 1, and decided 0 on an input 18.2 mV below after a 0. The errors are lo_a's, and hi_b decided every input right. These decisions were read from a plain ngspice run of the bench with signoff's header and `.spiceinit` for that sample.
 
-Calibrated as above, the same sample's codes are 31, 32, 15 and 31, and no slicer decides an input wrong. The decisions were read from a plain ngspice run of the bench with signoff's header and `.spiceinit` for that sample.
-
-The slicers keep a memory of their previous decision at ss. `slicer_offset` reads each slicer's trip point separately after a 0 and after a 1 (hysteresis, the first less the second), and in sample 2 at ss these differ by 8.4 to 19.2 mV. The trip after a 1 of lo_a at code 30 then lies near 17 mV below its threshold, which is the failure above. The memory is listed as an open item of the slicer cell.
+Calibrated as above, the same sample trims to codes 31, 32, 15 and 31 and decides every input right. The trip point after a 1 lies lower than after a 0 at ss (design note "Slicer memory of its previous decision at ss"), and a few codes of calibration error were enough to bring lo_a's trip point after a 1 within 3 mV of the 20 mV inputs.
 
 ## Trip points in `slicer_offset`
 
-With the calibration switch open and both phases running, the input is set before each sampling edge to a level against that edge's threshold node, and the decision is read before the next edge. Each slicer's trip point is bracketed twice, after a 0 and after a 1, and a trial level goes halfway into a bracket that the present decisions lead to. Where the widest bracket of the phase is not reachable that way, an edge with the input 64 mV beyond both thresholds gives the slicers the previous decision it needs. The search stops when every bracket is narrower than 0.5 mV, and the bench fails when one is wider than 1 mV after 48 edges. The trip point is the mean of the two, and the untrimmed trip points at code 32 come from one bracket each.
+With the calibration switch open and both phases running, the input is set before each sampling edge to a level against that phase's threshold node at its last edge, and each decision is read before the phase's next edge. Each slicer's trip point is bracketed twice, after a 0 and after a 1, and a trial level goes halfway into a bracket that the present decisions lead to. When the widest bracket of the phase is not reachable that way, an edge with the input 64 mV beyond both thresholds gives the slicers the previous decision it needs. The search stops when every bracket is narrower than 0.5 mV, and the bench fails when one is wider than 2 mV after 64 edges. At ff a trial can miss a bracket narrower than about 0.8 mV, because the threshold node moves between edges. The trip point is the mean of the two and the hysteresis their difference. The untrimmed trip points at code 32 come from one bracket each.
 
-The transient's time step is capped at 20 ps. The demux flip-flops, which load only d, are left out of this bench.
+The transient's time step is capped at 20 ps, and the demux flip-flops, which load only d, are left out of this bench.
+
+## Results
+
+All on the schematic.
+
+| run | figure | value |
+|---|---|---|
+| `signoff sim signoff/lane.toml slicer_timing --corner ss --samples 5` | setup slack, 5 samples | 221.4 to 241.7 ps |
+| same | settle without mismatch | 524.4 ps |
+| same | wrong decisions of each slicer and selected, every run | 0 |
+| `signoff sim signoff/lane.toml slicer_offset --corner tt --samples 10` | worst trimmed offset | 2.9 mV |
+| same, `--corner ss` | worst trimmed offset | 6.6 mV |
+| same, `--corner ff` | worst trimmed offset | 4.3 mV |
+
+The 30 runs of `slicer_offset` cost about 5,000 CPU seconds with the earlier calibration and search. A run now takes 59 to 76 CPU seconds at tt and 56 to 111 at ff, read from the process while it ran, and 117 for sample 2 at ss in a plain ngspice run of the bench with every trimmed edge simulated.

@@ -1,0 +1,15 @@
+# Slicer memory of its previous decision at ss
+
+In mission mode at ss each slicer trips lower after a 1 than after a 0, so it tends to repeat its last decision. `slicer_offset` reads both trip points of every slicer against the threshold node at the sampling edge (design note "Calibration in the slicer benches"). The difference, given as the hysteresis, is the trip point after a 0 less that after a 1.
+
+| `signoff sim signoff/lane.toml slicer_offset --samples 10`, schematic | hysteresis, lowest | hysteresis, highest |
+|---|---|---|
+| tt | -0.7 mV | 4.2 mV |
+| ss | 6.7 mV | 19.2 mV |
+| ff | -1.5 mV | 4.5 mV |
+
+The mean of the two trip points meets the offset row, but a slicer whose trip point after a 1 lies more than 20 mV below its threshold decides `slicer_timing`'s smallest inputs wrong. With the earlier calibration, lo_a of sample 2 at ss did exactly that (3 wrong decisions, each after a 1).
+
+## Cause
+
+Not yet found. In sample 2 at ss with the earlier codes, the StrongARM's drains still sat at 0.08 to 0.11 V at the next sampling edge, and their difference changed with the previous decision, by 13 mV after a 1 and -30 mV after a 0 for lo_a. An NMOS of 0.84 um between the two drains of each slicer, on the reset clock, was tried in a plain ngspice run of the same sample at ss and left the hysteresis at 18 to 22 mV, so the drains' difference alone does not explain it. The search of that run still had brackets up to 7.8 mV wide.
