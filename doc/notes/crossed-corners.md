@@ -55,6 +55,20 @@ rx_slicer_pair and rx_dfe_sel were run at the four crossings on the schematic, w
 
 | bench | figure | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|
-TABLE_ROWS
+| slicer | trim step about code 32 (mV) | 1.67 | 2.29 | 1.88 | 2.72 |
+| slicer | trim range above code 32 (mV) | 51.0 | 69.8 | 53.8 | 81.9 |
+| slicer | trim range below code 32 (mV) | -55.5 | -76.9 | -60.9 | -88.7 |
+| slicer | decision time, 20 mV input (ps) | 471.8 | 282.8 | 378.2 | 251.3 |
+| slicer_timing | trim codes hi_a, lo_a, hi_b, lo_b | 30, 31, 30, 29 | 32, 32, 32, 32 | 31, 31, 31, 31 | 30, 30, 30, 30 |
+| slicer_timing | wrong decisions, each slicer and selected | 0 | 0 | 0 | 0 |
+| slicer_timing | sampling edge to settled selected decision (ps) | 633.9 | 369.8 | 498.2 | 330.9 |
+| slicer_timing | retiming latch setup slack (ps) | 106.8 | 333.0 | 256.7 | 350.4 |
+| slicer_timing | retiming latch hold margin (ps) | 270.7 | 131.2 | 163.0 | 121.9 |
+| rx_dfe_sel | q to d through the open latch (ps) | 174.9 | 27.3 | 146.2 | 27.6 |
+| rx_dfe_sel | d settled to latch closing (ps) | 70.8 | 116.0 | 96.2 | 117.0 |
+| rx_dfe_sel | gap between the latches (ps) | 73.1 | 72.1 | 71.4 | 74.7 |
+| rx_dfe_sel | selection errors in 32 bits and forced errors in 16 | not reached | 0, 0 | not reached | 0, 0 |
 
-NOTES_AFTER
+At ss_cold the loop misses the specification's 600 ps for the slow corner, although every decision is right and the retiming latch keeps its setup slack. The row holds at the locked ss corner only, so the crossing is listed in `signoff/pending`.
+
+The rx_dfe_sel bench fails at ss_cold and ss_passive_low. In its falling q-to-d case d_a crosses 173.6 ps (ss_cold) and 208.7 ps (ss_passive_low) before the q edge that the case times, and at ss_passive_low d_b does so by 217.1 ps, so the measure reads a negative delay and the bench stops before its bit check. The q inputs of this bench come from kit inverters at fixed times, 440 ps after each sampling edge, while the latches' own timing follows the corner. Whether d is still finishing the previous bit there or the selection is late is not yet known, and the crossing stands in `signoff/pending`.
