@@ -33,4 +33,4 @@ All on the schematic.
 | same, `--corner ss` | worst trimmed offset | 6.6 mV |
 | same, `--corner ff` | worst trimmed offset | 4.3 mV |
 
-The 30 runs of `slicer_offset` cost about 5,000 CPU seconds with the earlier calibration and search. A run now takes 59 to 76 CPU seconds at tt and 56 to 111 at ff, read from the process while it ran, and 117 for sample 2 at ss in a plain ngspice run of the bench with every trimmed edge simulated.
+The 30 runs of `slicer_offset` cost about 5,000 CPU seconds with the earlier calibration and search. A plain ngspice run of sample 2 at ss now takes 61 CPU seconds on a lightly loaded machine. The sign-off runs above took 59 to 76 CPU seconds at tt and 56 to 111 at ff, read from the process while it ran, with about 20 runs sharing 8 cores.

@@ -8,8 +8,8 @@ In mission mode at ss each slicer trips lower after a 1 than after a 0, so it te
 | ss | 6.7 mV | 19.2 mV |
 | ff | -1.5 mV | 4.5 mV |
 
-The mean of the two trip points meets the offset row, but a slicer whose trip point after a 1 lies more than 20 mV below its threshold decides `slicer_timing`'s smallest inputs wrong. With the earlier calibration, lo_a of sample 2 at ss did exactly that (3 wrong decisions, each after a 1).
+The mean of the two trip points meets the offset row, but a slicer whose trip point after a 1 lies further below its threshold than `slicer_timing`'s smallest inputs decides them wrong. With the earlier calibration, lo_a of sample 2 at ss did exactly that (3 wrong decisions, each after a 1).
 
 ## Cause
 
-Not yet found. In sample 2 at ss with the earlier codes, the StrongARM's drains still sat at 0.08 to 0.11 V at the next sampling edge, and their difference changed with the previous decision, by 13 mV after a 1 and -30 mV after a 0 for lo_a. An NMOS of 0.84 um between the two drains of each slicer, on the reset clock, was tried in a plain ngspice run of the same sample at ss and left the hysteresis at 18 to 22 mV, so the drains' difference alone does not explain it. The search of that run still had brackets up to 7.8 mV wide.
+Not yet found. In sample 2 at ss with the earlier codes, the StrongARM's drains still sat at 0.08 to 0.11 V at the next sampling edge, and their difference changed with the previous decision, by 13 mV after a 1 and -30 mV after a 0 for lo_a. An NMOS of 0.84 um between the two drains of each slicer, on the reset clock, was tried in a plain ngspice run of `slicer_offset` for the same sample at ss. It raised the four slicers' hysteresis from 8.4 to 19.2 mV to 16.3 to 26.0 mV, so the drains' difference alone does not explain the memory, and the cell was left unchanged.
