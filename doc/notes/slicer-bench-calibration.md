@@ -8,6 +8,18 @@ The thresholds settle before the first trial code. `slicer_timing` runs both pha
 
 The sequencer takes 64 decisions a code. In a noiseless simulation the decisions at one code differ only through the slicer's memory of its previous decision, so the benches take three, and a majority ends as soon as two decisions agree. The bench parameter `majority` sets the length. `make slicer-majority-check CORNER=ss` runs `slicer_offset` with 3 and with 64 decisions on the mismatch samples, outside CI.
 
+The check was run at ss on the five samples of latch_setup, the 64-decision runs as `signoff sim signoff/lane.toml slicer_offset --corner ss --samples 5 --at majority=64` and the three-decision runs as the sign-off run of `slicer_offset` at ss. Every slicer got the same code.
+
+| sample | codes hi_a, lo_a, hi_b, lo_b | worst trimmed offset, 3 decisions | worst trimmed offset, 64 decisions |
+|---|---|---|---|
+| 1 | 32, 32, 24, 31 | 5.56 mV | 5.56 mV |
+| 2 | 32, 32, 16, 31 | 3.82 mV | 3.89 mV |
+| 3 | 31, 32, 31, 32 | 6.36 mV | 6.34 mV |
+| 4 | 33, 24, 19, 30 | 4.40 mV | 4.40 mV |
+| 5 | 32, 24, 31, 35 | 5.85 mV | 5.86 mV |
+
+The trimmed offsets differ only where the search after calibration starts from another history. A 64-decision run took about 280 CPU seconds.
+
 ## The failing sample at ss
 
 The earlier benches ran each trial code as its own transient from the operating point and read one decision at zero input about 1.3 ns after the first sampling edge, while the thresholds and the slicers' own nodes were still settling. In `slicer_timing` at ss, mismatch sample 2, that gave codes 32, 30, 18 and 25 (hi_a, lo_a, hi_b, lo_b). With those codes lo_a decided 1 on three inputs 17.3 to 17.4 mV below its threshold, each time after it had decided 1, and decided 0 on an input 18.2 mV below after a 0. The errors are lo_a's, and hi_b decided every input right. These decisions were read from a plain ngspice run of the bench with signoff's header and `.spiceinit` for that sample.
