@@ -30,7 +30,7 @@ Calibrated as above, the same sample trims to codes 31, 32, 15 and 31 and decide
 
 With the calibration switch open and both phases running, the input is set before each sampling edge to a level against that phase's threshold node at its last edge, and each decision is read before the phase's next edge. Each slicer's trip point is bracketed twice, after a 0 and after a 1, and a trial level goes halfway into a bracket that the present decisions lead to. When the widest bracket of the phase is not reachable that way, an edge with the input 64 mV beyond both thresholds gives the slicers the previous decision it needs. The search stops when every bracket is narrower than 0.5 mV, and the bench fails when one is wider than 2 mV after 64 edges. At ff a trial can miss a bracket narrower than about 0.8 mV, because the threshold node moves between edges. The trip point is the mean of the two and the hysteresis their difference. The untrimmed trip points at code 32 come from one bracket each.
 
-The transient's time step is capped at 20 ps, and the demux flip-flops, which load only d, are left out of this bench.
+The transient's time step is capped at 20 ps, which was not compared with a finer cap, and the demux flip-flops, which load only d, are left out of this bench.
 
 ## Results
 
