@@ -61,3 +61,12 @@ train: netlist $(PACKAGES)
 .PHONY: clock-table-check
 clock-table-check: netlist $(PACKAGES)
 	$(PYTHON) -m model.clock_check --corner $(CORNER) --decks $(DECKS)
+
+# the slicer benches' calibration with the sequencer's 64-decision majority beside the benches'
+# three-decision one, on the mismatch samples; too long for CI, its result is kept in the design
+# note on calibration in the slicer benches
+SAMPLES ?= 5
+.PHONY: slicer-majority-check
+slicer-majority-check: netlist $(PACKAGES)
+	signoff sim signoff/lane.toml slicer_offset --corner $(CORNER) --samples $(SAMPLES) --at majority=3,64 -j 3 \
+	  --out build/run/slicer-majority-$(CORNER)
