@@ -60,17 +60,17 @@ The eleven codes that differ by more than 5 ps all lie above code 95, on one clo
 
 At tt the check was not run as one command. The stepped deck alone (1421 CPU seconds) ran on the clock deck's record of an earlier tt build of the same cells and was compared with the table of `make ber TARGET=1e-12 CORNER=tt DECKS=1`. The spliced table differs from it by at most 4.20 ps on clka (code 21) and 2.26 ps on clkb (code 42), with steps of 6.73 to 19.38 ps against the stepped table's 6.71 to 19.67 ps. The check's own whole-edge line printed 0.00 ps, because the check was started with an earlier reading of each deck's last code that spliced it over its whole window and so took the whole edge itself. The committed reading gives the same table from the check's records.
 
-Whole builds ran one deck at a time, as `make ber TARGET=1e-12 CORNER=c DECKS=1`, beside other runs on the same cores.
+Whole builds ran one deck at a time, as `make ber TARGET=1e-12 CORNER=c DECKS=1`, beside other runs on the same cores. Each trained its lane.
 
-| build | tt | ss |
-|---|---|---|
-| CPU seconds of all table decks | 1234 | 1196 |
-| spliced clock decks | 870 | 829 |
-| clock deck | 115 | 112 |
-| slicer decks | 200 | 201 |
-| other decks | 50 | 54 |
-| wall seconds, one deck at a time | 1317 | 1720 |
-| whole edge against the splice | 0.34 ps | |
+| build | tt | ss | ff |
+|---|---|---|---|
+| CPU seconds of all table decks | 1234 | 1196 | 1332 |
+| spliced clock decks | 870 | 829 | 985 |
+| clock deck | 115 | 112 | 119 |
+| slicer decks | 200 | 201 | 175 |
+| other decks | 50 | 54 | 55 |
+| wall seconds, one deck at a time | 1317 | 1720 | 1348 |
+| whole edge against the splice | 0.34 ps | | 0.61 ps |
 
 Three decks at a time, the order of the build puts the last deck's end at about 500 seconds on free cores at either corner, against the stepped deck's own 1421 CPU seconds at tt and 1418 at ss before. That figure is the build's order replayed on each deck's CPU seconds from these runs, not a run.
 
