@@ -72,7 +72,14 @@ Whole builds ran one deck at a time, as `make ber TARGET=1e-12 CORNER=c DECKS=1`
 | wall seconds, one deck at a time | 1317 | 1720 | 1348 |
 | whole edge against the splice | 0.34 ps | | 0.61 ps |
 
-Three decks at a time, the order of the build puts the last deck's end at about 500 seconds on free cores at either corner, against the stepped deck's own 1421 CPU seconds at tt and 1418 at ss before. That figure is the build's order replayed on each deck's CPU seconds from these runs, not a run.
+At tt the build also ran with more decks at a time, on cores less loaded than for the runs above. The same decks took 1059 to 1234 CPU seconds at tt as the load on the cores changed.
+
+| build at tt | CPU seconds | wall seconds |
+|---|---|---|
+| two decks at a time, `make ber TARGET=1e-12 CORNER=tt DECKS=2` | 1166 | 688 |
+| three decks at a time, `model.tables.build` with its default | 1059 | 477 |
+
+With three at a time the build ends with the third spliced deck, which starts when the slicer decks end. The stepped deck alone took 1421 CPU seconds at tt and 1418 at ss, and a build with it lasted at least that long.
 
 ## History
 
