@@ -17,9 +17,9 @@ nepad-dfe-rx is a 1.6 Gb/s NRZ single-ended die-to-die receiver lane for chiplet
                                                  +-------- rx_demux -------+--> dout[7:0], clk200
 ```
 
-Each phase has two PMOS-input StrongARM slicers, one at Vref + h1 and one at Vref - h1. The other phase's previous decision selects between them through transmission gates, and a retiming latch that is open only while its clock and an 80 ps delayed copy are both high holds the selected decision. The delay line is two lines of 24 inverting stages, one for each clock phase, cross-coupled at every node and loaded by 127 switched unit capacitors. It takes a 7-bit Gray code through a two-flop synchroniser on its own clock, so a code step moves the sampling clock by exactly one step. rx_dac's 3-bit ref_code moves Vref coarsely so that it can follow the received mid level.
+Each phase has two PMOS-input StrongARM slicers, one at Vref + h1 and one at Vref - h1. The other phase's previous decision selects between them through transmission gates, and a retiming latch that is open only while its clock and an 80 ps delayed copy are both high holds the selected decision. The delay line is two lines of 24 inverting stages, one for each clock phase, cross-coupled at every node and loaded by 127 switched unit capacitors. It takes a 7-bit Gray code through a two-flop synchroniser on its own clock, so a code step moves the sampling clock by exactly one step. rx_dac's 3-bit ref_code moves Vref both ways about its middle code 4, at 0.165 vddl, so that Vref can follow the received mid level.
 
-The channel is a centred stripline of 3 um by 1 um copper, 6 um from each aggressor, 4 um of dielectric of permittivity 3.5 to each plane. Its L, C and mutual terms come from that cross-section, its copper carries 0.39 %/K, and its thickness is fitted for 7.1 dB at 800 MHz at tt. Most of that loss is flat, so the received mid level lies well below the default Vref.
+The channel is a fine line 12 um wide with 2 um of dielectric of permittivity 3.5 to each plane and its aggressors 6 um away, about 14 ohm. Its L, C and mutual terms come from that cross-section, its copper carries 0.39 %/K, and its thickness is fitted for 7.1 dB at 800 MHz at tt. The line is RC-dominated, so its loss rises with frequency and the pulse has a first post-cursor for the DFE to cancel.
 
 Training runs in the logic around the model. The sequencer calibrates the four slicers' offsets, sweeps the delay and h1 codes without waiting for lock, picks the widest error-free delay run, centres h1 at that delay and finds the delay run again at the centred h1, centres the threshold with ref_code and a common trim offset, locks and then tracks the eye's centre in delay and h1. `doc/sequencer.rst` describes it. The lane bench then runs the corner's transistor deck at the codes that training found.
 
