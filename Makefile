@@ -40,3 +40,8 @@ LANES ?= 16
 .PHONY: train
 train: netlist
 	$(PYTHON) -m logic.train --corner $(CORNER) --lanes $(LANES) --folder build/run/logic/train-$(CORNER)
+
+# the RTL around the behavioural lane, two lanes trained, in a few CPU minutes
+.PHONY: logic-check
+logic-check:
+	$(PYTHON) -m logic.check --folder build/run/logic/check

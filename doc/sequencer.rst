@@ -114,7 +114,13 @@ A common offset is added to the four calibrated trims, and each sum saturates at
 Lock and tracking
 ~~~~~~~~~~~~~~~~~
 
-At the trained delay and h1, the chosen ref_code and the centred offset, the checker is restarted after the discard and must lock within the lock time-out. Lock sets done and lock and enters tracking. Tracking waits ``TRACK_PERIOD_WORDS``, then takes a burst of measurements of ``TRACK_WORDS`` each. The delay code walks to the early probe and then to the late probe, and at the raised h1 the offset is set to its low probe and then its high probe. At the centred delay and offset h1 is then set to its upper probe and to its lower probe. A lower probe below code 0 is measured at its mirrored code in forced mode, once with force_val at 1 and once at 0, and the two counts are added. Each forced slicer puts at risk only the bits that follow one value, so together they match the bits at risk at the upper probe. The delay code, the offset and h1 each move one step toward the probe with fewer errors when the two counts differ by more than ``TRACK_DEADBAND``. h1 stays within ``TRACK_H1_RANGE`` codes of its trained code, the raised h1 of the offset probes moves with it, and a probe beyond code 31 leaves h1 where it is. The lane then locks again with the same time-out, so the sample follows the centre of the eye as the clock path, the mid level and the post-cursor drift. Tracking runs only while the track enable bit of CTRL is set.
+At the trained delay and h1, the chosen ref_code and the centred offset, the checker is restarted after the discard and must lock within the lock time-out. Lock sets done and lock and enters tracking. Tracking waits ``TRACK_PERIOD_WORDS``, then takes a burst of measurements of ``TRACK_WORDS`` each. The delay code walks to the early probe and then to the late probe, and at the raised h1 the offset is set to its low probe and then its high probe. At the centred delay and offset h1 is then set to its upper probe and to its lower probe. A lower probe below code 0 is measured at its mirrored code in forced mode, once with force_val at 1 and once at 0, and the two counts are added. Each forced slicer puts at risk only the bits that follow one value, so together they match the bits at risk at the upper probe.
+
+Each probe follows its own edge of the eye. After a clean burst it moves one step outward, and after a burst with errors one step inward, but never onto the centre's neighbour. The centre then moves one step toward the middle of its two probes when that middle lies a step or more away. The delay probes never reach code 0 or 127. The offset probes stay within 63 steps of zero. The upper h1 probe stays at or below code 31 and the lower one at or above code -30, which is code 31 mirrored, and h1 moves only while neither h1 probe sits at that end of its range and stays within ``TRACK_H1_RANGE`` codes of its trained code. The raised h1 of the offset probes moves with h1. Every probe starts at the first failing code or offset either side of its trained run.
+
+Probes at a fixed distance from the centre, whose error counts are balanced, fail in two ways. An eye that is open over nearly a whole UI puts the first failing delay codes either side in two closed bands one UI apart, which are the same point of the eye, so both counts stay equal however far the clock path drifts. An eye that shrinks, as the pulse does from 1.89 V and 0 C to 1.71 V and 105 C, leaves both offset probes and both h1 probes deep in the closed region, where every count is near its largest and their difference is noise, so the offset and h1 walk at random. A probe that follows its edge reads the edge's position in both cases.
+
+The lane then locks again with the same time-out, so the sample follows the centre of the eye as the clock path, the mid level and the post-cursor drift. Tracking runs only while the track enable bit of CTRL is set.
 
 Time-outs
 ~~~~~~~~~
@@ -157,9 +163,6 @@ Counts
    * - per tracking probe (``TRACK_WORDS``)
      - 32
      - words
-   * - tracking dead band (``TRACK_DEADBAND``)
-     - 2
-     - errors
    * - h1 tracking range either side of the trained code (``TRACK_H1_RANGE``)
      - 8
      - codes
@@ -235,4 +238,4 @@ With override set, the lane drives the override codes and the CTRL bits force_en
 Checks
 ------
 
-The logic bench (``python3 -m logic.bench``) closes each lane's loop in Verilator and runs the reset test in Icarus. Sixteen lanes train on the model, built from tables of the typical corner, each lane with its own noise and jitter. The other cases need eyes, offsets and drifts that the bench sets at will, so they close their loops around a behavioural lane with the model's interface (``logic.stub``). They are sixteen lanes trained (among them an eye across delay code 0, a start in the closed part of the eye, a mid level 40 mV below Vref and an eye split at its middle code by errors once in 100 bits) with every h1 within 2 codes of the code that matches the lane's first post-cursor at its sampling instant, offsets just inside and 5 steps beyond the trim range, an idle line, a stuck-high line, the forwarded clock stopped and restarted, every lane on its own clock phase with no word lost, and the code-change latency against the discard. A drift case trains one model lane on tables of typical devices at 1.89 V and 0 C, then moves it to tables at 1.71 V and 105 C in 40 interpolated steps while tracking runs, and judges the tracked codes by the errors they count and by the model's estimate at them, at most 1e-12. A lane counts as trained when it is done and locked, its delay lies in the middle half of the error-free run of delay codes around it (at least 3 codes either side of the middle), and the Gray code it drives decodes to the code in CODES0. ``make train LANES=16`` trains the lanes on the model built at ``CORNER``.
+The logic bench (``python3 -m logic.bench``) closes each lane's loop in Verilator and runs the reset test in Icarus. Sixteen lanes train on the model, built from tables of the typical corner, each lane with its own noise and jitter. The other cases need eyes, offsets and drifts that the bench sets at will, so they close their loops around a behavioural lane with the model's interface (``logic.stub``). They are sixteen lanes trained (among them an eye across delay code 0, a start in the closed part of the eye, a mid level 40 mV below Vref and an eye split at its middle code by errors once in 100 bits) with every h1 within 2 codes of the code that matches the lane's first post-cursor at its sampling instant, eight lanes whose first post-cursor runs from 1 to 25 mV on a main pulse too narrow to add to it, each with its trained h1 within one code of the code whose tap is half the post-cursor (code k sets a threshold offset of k - 1/2 DAC steps), offsets just inside and 5 steps beyond the trim range, an idle line, a stuck-high line, the forwarded clock stopped and restarted, every lane on its own clock phase with no word lost, and the code-change latency against the discard. A drift case trains one model lane on tables of typical devices at 1.89 V and 0 C, then moves it to tables at 1.71 V and 105 C in 40 interpolated steps while tracking runs, and judges the tracked codes by the errors they count and by the model's estimate at them, at most 1e-12. A lane counts as trained when it is done and locked, its delay lies in the middle half of the error-free run of delay codes around it (at least 3 codes either side of the middle), and the Gray code it drives decodes to the code in CODES0. ``make train LANES=16`` trains the lanes on the model built at ``CORNER``. ``make logic-check`` trains two behavioural lanes in a few CPU minutes and fails when a lane is not centred on the delay code it drives.

@@ -125,7 +125,8 @@ def main():
     runner = train.build(folder)
     config = {"words_per_point": arguments.words, "seed": arguments.seed, "tables": str(paths["tt"]),
               "cold": str(paths["cold"]), "hot": str(paths["hot"])}
-    runs = {name: train.simulate(runner, folder, name, config) for name in ("fifo", "lanes", "faults", "model", "drift")}
+    runs = {name: train.simulate(runner, folder, name, config)
+            for name in ("fifo", "lanes", "h1", "faults", "model", "drift")}
     reset = reset_test(folder)
 
     drift = runs["drift"]["drift"]
@@ -143,6 +144,9 @@ def main():
         for lane, result in enumerate(runs[run]["lanes"]):
             codes = " ".join(f"{name}={result[name]}" for name in train.CODE_NAMES[:7])
             print(f"# {run} lane {lane}: {codes} offset={result['offset']} trained={int(result['trained'])}")
+    for lane, result in enumerate(runs["h1"]["lanes"]):
+        print(f"# h1 lane {lane}: post_cursor={result['post_cursor_mv']:g} mV h1={result['h1']} "
+              f"half_post_cursor={result['h1_ideal']:.2f} trained={int(result['trained'])}")
     for name in ("trained", "tracked"):
         codes = drift[f"{name}_codes"]
         print(f"# drift {name}: " + " ".join(f"{code}={codes[code]}" for code in train.CODE_NAMES[:7]))

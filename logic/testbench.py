@@ -36,11 +36,12 @@ def stub_lanes(count, seed):
 
 
 def model_lanes(tables_path, count, seed):
+    """Model lanes with each its own noise and jitter, or stub lanes without tables."""
     if tables_path is None:
         return stub_lanes(count, seed)
-    from model.lane import LaneModel
     from model.tables import load
     tables = load(tables_path)
+    from model.lane import LaneModel
     return [LaneModel(tables, seed * 100 + lane) for lane in range(count)]
 
 
@@ -212,6 +213,38 @@ async def lanes(dut):
     save(report)
 
 
+# first post-cursors of the h1 case, in mV, on a main pulse narrow enough to add nothing at one UI
+POST_CURSORS_MV = (1.0, 2.0, 4.0, 7.0, 10.0, 14.0, 19.0, 25.0)
+NARROW_WIDTH_PS = 0.4 * UI_PS
+H1_CASE_TOLERANCE = 1.0
+
+
+@cocotb.test()
+async def h1(dut):
+    """Lanes whose first post-cursor runs from 1 to 25 mV train h1 to within one code of half of it."""
+    settings = config()
+    models = stub_lanes(len(POST_CURSORS_MV), settings["seed"] + 2)
+    for lane, post_cursor in zip(models, POST_CURSORS_MV):
+        lane.post_cursor = post_cursor
+        lane.tail_cursor = 0.0
+        lane.main_width = NARROW_WIDTH_PS
+    harness = Harness(dut, models)
+    await harness.start()
+    cocotb.start_soon(harness.drive())
+    for lane in range(len(models)):
+        await harness.write(lane, CTRL, control_word(settings["words_per_point"], start=True, track=False))
+    waited = await harness.wait_finished(range(len(models)), TRAIN_LIMIT_CYCLES)
+    results = [await lane_result(harness, lane) for lane in range(len(models))]
+    harness.running = False
+    for model_lane, result, post_cursor in zip(models, results, POST_CURSORS_MV):
+        result["post_cursor_mv"] = post_cursor
+        result["h1_ideal"] = h1_ideal(model_lane, codes_for(result))
+        result["trained"] = trained(result)
+    checks = {"h1_post_cursors": all(result["trained"] and abs(result["h1"] - result["h1_ideal"]) <= H1_CASE_TOLERANCE
+                                     for result in results)}
+    save({"host_cycles": waited, "lanes": results, "checks": checks})
+
+
 @cocotb.test()
 async def model(dut):
     """Sixteen lanes train on the model, each with its own noise and jitter."""
@@ -297,31 +330,48 @@ async def faults(dut):
 async def drift(dut):
     """A model lane trained on the cold tables and moved to the hot ones while it tracks."""
     from model.lane import LaneModel
-    from model.tables import blend, load
+    from model.tables import Tables, blend, load
 
     settings = config()
     cold, hot = load(settings["cold"]), load(settings["hot"])
-    lane = LaneModel(cold, settings["seed"] * 100, later=[hot])
+    drifting = settings.get("drift_fields")
+
+    def conditions(weight):
+        # fields left out of drift_fields stay at the cold end
+        blended = blend(cold, hot, weight)
+        if drifting is None:
+            return blended
+        fields = {name: (blended if name in drifting else cold).fields[name] for name in cold.fields}
+        return Tables(blended.far_corner, blended.near_corner, **fields)
+
+    end = conditions(1.0)
+    lane = LaneModel(cold, settings["seed"] * 100, later=[hot, end])
     words = settings["words_per_point"]
     polarity = trim_polarity(lane)
     harness = Harness(dut, [lane] + [None] * 15)
     await harness.start()
     cocotb.start_soon(harness.drive())
+    bursts = []
+    cocotb.start_soon(record_bursts(dut, 0, bursts, harness))
     await harness.write(0, CTRL, control_word(words, start=True, polarity=polarity))
     waited = await harness.wait_finished([0], TRAIN_LIMIT_CYCLES)
+    await pause_tracking(harness, [0], words, [polarity])
     trained_result = await lane_result(harness, 0)
+    await harness.write(0, CTRL, control_word(words, polarity=polarity))
     # tables fields interpolated between the ends, so the clock path moves a fraction of a code a step
     for step in range(1, DRIFT_STEPS + 1):
         await Timer(DRIFT_CYCLES * bench.HOST_PERIOD_PS // DRIFT_STEPS, unit="ps")
-        lane.move(blend(cold, hot, step / DRIFT_STEPS))
-    lane.move(hot)
+        lane.move(conditions(step / DRIFT_STEPS))
+        harness.drift_step = step
+    lane.move(end)
     await Timer(SETTLE_CYCLES * bench.HOST_PERIOD_PS, unit="ps")
     await pause_tracking(harness, [0], words, [polarity])
     tracked_result = await lane_result(harness, 0)
     harness.running = False
 
     tracked, untracked = codes_for(tracked_result), codes_for(trained_result)
-    report = {"host_cycles": waited, "trained": trained_result, "tracked": tracked_result, "checks": {}}
+    report = {"host_cycles": waited, "trained": trained_result, "tracked": tracked_result, "bursts": bursts,
+              "checks": {}}
     report["drift"] = {
         "trained_codes": untracked,
         "tracked_codes": tracked,
@@ -336,6 +386,31 @@ async def drift(dut):
         "lane_trained": trained(trained_result) and trained(tracked_result),
     }
     save(report)
+
+
+CHECK_LANES = 2
+
+
+@cocotb.test()
+async def check(dut):
+    """A short check of the RTL: two behavioural lanes train centred, and each drives the delay it reports."""
+    settings = config()
+    models = stub_lanes(CHECK_LANES, settings["seed"])
+    harness = Harness(dut, models)
+    await harness.start()
+    cocotb.start_soon(harness.drive())
+    for lane in range(CHECK_LANES):
+        await harness.write(lane, CTRL, control_word(settings["words_per_point"], start=True, track=False))
+    waited = await harness.wait_finished(range(CHECK_LANES), TRAIN_LIMIT_CYCLES)
+    results = [await lane_result(harness, lane) for lane in range(CHECK_LANES)]
+    harness.running = False
+    for model_lane, result in zip(models, results):
+        ok, run = centred(model_lane, result) if trained(result) else (False, None)
+        result["eye_run"] = run
+        result["gray_ok"] = result["gray_delay"] == result["delay"]
+        result["trained"] = trained(result) and ok and result["gray_ok"]
+    save({"host_cycles": waited, "lanes": results,
+          "checks": {"check_lanes": all(result["trained"] for result in results)}})
 
 
 class Passthrough:
@@ -391,6 +466,32 @@ async def fifo(dut):
     harness.running = False
     report["latency_words"] = latency
     save(report)
+
+
+TRACK_STATE, LOCK_STATE = bench.STATES.index("track"), bench.STATES.index("lock")
+BURST_REGISTERS = ("errors_early", "errors_late", "errors_low", "errors_high", "errors_h1_low", "errors_h1_high",
+                   "delay_centre", "early_probe", "late_probe", "h1_pick", "h1_high_probe")
+SIGNED_REGISTERS = ("offset_centre", "low_probe", "high_probe", "h1_low_probe")
+
+
+async def record_bursts(dut, lane, bursts, harness=None):
+    """Error counts at the probes of each tracking burst, and the centre codes it leaves."""
+    sequencer = dut.logic_top.lanes[lane].lane_logic.sequencer
+    previous = int(sequencer.state.value)
+    while True:
+        await sequencer.state.value_change
+        state = int(sequencer.state.value)
+        if previous == TRACK_STATE and state == LOCK_STATE:
+            burst = {name: int(getattr(sequencer, name).value) for name in BURST_REGISTERS
+                     if hasattr(sequencer, name)}
+            for name in SIGNED_REGISTERS:
+                if hasattr(sequencer, name):
+                    value = int(getattr(sequencer, name).value)
+                    burst[name] = value - 256 if value & 0x80 else value
+            burst["time_us"] = get_sim_time("us")
+            burst["drift_step"] = getattr(harness, "drift_step", 0)
+            bursts.append(burst)
+        previous = state
 
 
 async def record_measurements(dut, lane, points):

@@ -6,7 +6,6 @@ module rx_sequencer #(
   parameter int LOCK_TIMEOUT_CYCLES = 4096,
   parameter int TRACK_PERIOD_WORDS = 512,
   parameter int TRACK_WORDS = 32,
-  parameter int TRACK_DEADBAND = 2,
   parameter int TRACK_H1_RANGE = 8,
   parameter int CENTRE_RAISE = 1,
   parameter int CENTRE_STEP = 1,
@@ -115,16 +114,15 @@ module rx_sequencer #(
   assign ones_distance = (ones_total > 8'(8 * CAL_WORDS)) ? ones_total - 8'(8 * CAL_WORDS) : 8'(8 * CAL_WORDS) - ones_total;
 
   // trained codes
-  logic [6:0]        delay_centre, early_offset, late_offset;
+  logic [6:0]        delay_centre, early_offset, late_offset, early_probe, late_probe;
   logic [4:0]        h1_pick, h1_centre;
-  logic signed [7:0] offset_centre, low_offset, high_offset, offset_min, offset_max;
+  logic signed [7:0] offset_centre, low_probe, high_probe, offset_min, offset_max;
 
   // h1 centring
   logic [1:0]        level_phase;
   logic [4:0]        h1_low, h1_high, h1_trained;
   logic              h1_low_bounded;
   logic signed [6:0] forced_edge, forced_edge_hi;
-  logic [5:0]        h1_low_offset, h1_high_offset;
   logic              h1_track_on;
   logic              second_sweep;
 
@@ -145,16 +143,22 @@ module rx_sequencer #(
 
   // tracking
   logic [9:0]  track_count;
+  logic [7:0]  probe_sum;
+  assign probe_sum = {1'b0, early_probe} + {1'b0, late_probe};
   logic [15:0] errors_early, errors_late, errors_low, errors_high, errors_h1_low, errors_h1_high;
 
   // h1 probes of tracking, the lower one mirrored into forced mode below code 0
-  logic signed [7:0] h1_probe_low;
-  logic [6:0]        h1_probe_high, h1_probe_mirror;
-  logic              h1_probes_in_range;
-  assign h1_probe_low = $signed({3'b000, h1_pick}) - $signed({2'b00, h1_low_offset});
-  assign h1_probe_high = {2'b00, h1_pick} + {1'b0, h1_high_offset};
-  assign h1_probe_mirror = 7'(8'sd1 - h1_probe_low);
-  assign h1_probes_in_range = h1_track_on && h1_probe_high <= 7'd31 && (h1_probe_low >= 0 || h1_probe_mirror <= 7'd31);
+  logic signed [7:0] h1_low_probe;
+  logic [4:0]        h1_high_probe, h1_probe_mirror;
+  logic              h1_probes_inside;
+  assign h1_probe_mirror = 5'(8'sd1 - h1_low_probe);
+  // a probe held at the end of the DAC's range has no edge to follow, so h1 stays
+  assign h1_probes_inside = h1_track_on && h1_high_probe != 5'd31 && h1_low_probe != -8'sd30;
+
+  // twice the middle of each pair of probes
+  logic signed [8:0] offset_probe_sum, h1_probe_sum;
+  assign offset_probe_sum = $signed({low_probe[7], low_probe}) + $signed({high_probe[7], high_probe});
+  assign h1_probe_sum = $signed({h1_low_probe[7], h1_low_probe}) + $signed({4'b0000, h1_high_probe});
 
   logic [8:0]  watchdog;
   logic [12:0] lock_timer;
@@ -195,9 +199,10 @@ module rx_sequencer #(
     return 6'(sum);
   endfunction
 
-  function automatic logic [6:0] clamp_delay(input logic signed [8:0] value);
-    if (value < 0) return 7'd0;
-    if (value > 127) return 7'd127;
+  // a probe never sits on an end code, where the eye may go on past the line's range
+  function automatic logic [6:0] clamp_probe(input logic signed [8:0] value);
+    if (value < 1) return 7'd1;
+    if (value > 126) return 7'd126;
     return 7'(value);
   endfunction
 
@@ -258,11 +263,13 @@ module rx_sequencer #(
       delay_centre <= '0;
       early_offset <= '0;
       late_offset <= '0;
+      early_probe <= '0;
+      late_probe <= '0;
       h1_pick <= '0;
       h1_centre <= '0;
       offset_centre <= '0;
-      low_offset <= '0;
-      high_offset <= '0;
+      low_probe <= '0;
+      high_probe <= '0;
       offset_min <= '0;
       offset_max <= '0;
       track_count <= '0;
@@ -279,8 +286,8 @@ module rx_sequencer #(
       h1_low_bounded <= 1'b0;
       forced_edge <= '0;
       forced_edge_hi <= '0;
-      h1_low_offset <= '0;
-      h1_high_offset <= '0;
+      h1_low_probe <= '0;
+      h1_high_probe <= '0;
       h1_track_on <= 1'b0;
       second_sweep <= 1'b0;
       watchdog <= '0;
@@ -698,25 +705,12 @@ module rx_sequencer #(
               4'd2: begin
                 // middle of the passing h1 codes, the lower of two middles
                 h1_pick <= h1_level;
-                h1_trained <= h1_level;
-                h1_low_offset <= 6'({3'b000, h1_level} - {h1_lower[6], h1_lower} + 8'd1);
-                h1_high_offset <= 6'(h1_high) - 6'(h1_level) + 6'd1;
-                h1_centre <= (h1_level > 5'(31 - CENTRE_RAISE)) ? 5'd31 : h1_level + 5'(CENTRE_RAISE);
-                h1 <= h1_level;
+                h1_low_probe <= ($signed({h1_lower[6], h1_lower}) < -8'sd29) ? -8'sd30 : $signed({h1_lower[6], h1_lower}) - 8'sd1;
+                h1_high_probe <= (h1_high == 5'd31) ? 5'd31 : h1_high + 5'd1;
                 h1_track_on <= 1'b1;
-                // the delay run is found again at the centred h1, where the eye is widest
-                second_sweep <= 1'b1;
-                walking <= 1'b1;
-                walk_target <= '0;
-                ascending <= 1'b1;
-                run_length <= '0;
-                best_length <= '0;
-                best_low <= '0;
-                best_raw_length <= '0;
-                best_raw_low <= '0;
-                state <= SWEEP;
-                step <= '0;
+                step <= 4'd3;
               end
+              // the delay run is found again at the kept h1, where the eye is widest
               4'd3: begin
                 h1 <= h1_pick;
                 h1_trained <= h1_pick;
@@ -798,10 +792,12 @@ module rx_sequencer #(
                   end
                 end else begin
                   offset_centre <= best_low + $signed(best_length >> 1);
-                  low_offset <= $signed(best_length >> 1) + 8'sd1;
-                  high_offset <= $signed(best_length) - $signed(best_length >> 1);
+                  low_probe <= best_low - 8'sd1;
+                  high_probe <= best_low + $signed(best_length);
                   offset <= best_low + $signed(best_length >> 1);
                   h1 <= h1_pick;
+                  early_probe <= clamp_probe($signed({2'b00, delay_centre}) - $signed({2'b00, early_offset}));
+                  late_probe <= clamp_probe($signed({2'b00, delay_centre}) + $signed({2'b00, late_offset}));
                   state <= LOCK;
                   step <= '0;
                 end
@@ -850,7 +846,7 @@ module rx_sequencer #(
                   if (track_count == 10'(TRACK_PERIOD_WORDS - 1)) begin
                     track_count <= '0;
                     walking <= 1'b1;
-                    walk_target <= clamp_delay($signed({2'b00, delay_centre}) - $signed({2'b00, early_offset}));
+                    walk_target <= early_probe;
                     step <= 4'd1;
                   end else
                     track_count <= track_count + 10'd1;
@@ -867,7 +863,7 @@ module rx_sequencer #(
                 if (!measuring) begin
                   errors_early <= error_sum;
                   walking <= 1'b1;
-                  walk_target <= clamp_delay($signed({2'b00, delay_centre}) + $signed({2'b00, late_offset}));
+                  walk_target <= late_probe;
                   step <= 4'd3;
                 end
               4'd4:
@@ -876,21 +872,21 @@ module rx_sequencer #(
                   walking <= 1'b1;
                   walk_target <= delay_centre;
                   h1 <= h1_centre;
-                  offset <= offset_centre - low_offset;
+                  offset <= low_probe;
                   step <= 4'd5;
                 end
               4'd6:
                 if (!measuring) begin
                   errors_low <= error_sum;
-                  offset <= offset_centre + high_offset;
+                  offset <= high_probe;
                   step <= 4'd7;
                 end
               4'd8:
                 if (!measuring) begin
                   errors_high <= error_sum;
                   offset <= offset_centre;
-                  if (h1_probes_in_range) begin
-                    h1 <= 5'(h1_probe_high);
+                  if (h1_track_on) begin
+                    h1 <= h1_high_probe;
                     step <= 4'd9;
                   end else
                     step <= 4'd15;
@@ -899,12 +895,12 @@ module rx_sequencer #(
                 if (!measuring) begin
                   errors_h1_high <= error_sum;
                   errors_h1_low <= '0;
-                  if (h1_probe_low >= 0)
-                    h1 <= 5'(h1_probe_low);
+                  if (h1_low_probe >= 0)
+                    h1 <= 5'(h1_low_probe);
                   else begin
                     force_on <= 1'b1;
                     force_value <= 1'b1;
-                    h1 <= 5'(h1_probe_mirror);
+                    h1 <= h1_probe_mirror;
                   end
                   step <= 4'd11;
                 end
@@ -926,30 +922,59 @@ module rx_sequencer #(
                 end
               4'd15:
                 if (!measuring) begin
-                  if (errors_early > errors_late + 16'(TRACK_DEADBAND) && {1'b0, delay_centre} + {1'b0, late_offset} < 8'd127) begin
+                  // each delay probe follows its own edge, outward after a clean burst and inward after errors
+                  if (errors_early == '0) begin
+                    if (early_probe > 7'd1) early_probe <= early_probe - 7'd1;
+                  end else if (early_probe + 7'd1 < delay_centre)
+                    early_probe <= early_probe + 7'd1;
+                  if (errors_late == '0) begin
+                    if (late_probe < 7'd126) late_probe <= late_probe + 7'd1;
+                  end else if (late_probe > delay_centre + 7'd1)
+                    late_probe <= late_probe - 7'd1;
+                  // the centre moves one step toward the probes' middle
+                  if (probe_sum > {delay_centre, 1'b0} + 8'd1) begin
                     delay_centre <= delay_centre + 7'd1;
                     walk_target <= delay_centre + 7'd1;
-                  end else if (errors_late > errors_early + 16'(TRACK_DEADBAND) && delay_centre > early_offset) begin
+                  end else if (probe_sum + 8'd1 < {delay_centre, 1'b0}) begin
                     delay_centre <= delay_centre - 7'd1;
                     walk_target <= delay_centre - 7'd1;
                   end else
                     walk_target <= delay_centre;
                   walking <= 1'b1;
-                  if (errors_low > errors_high + 16'(TRACK_DEADBAND) && offset_centre < 8'sd63) begin
+                  // the offset probes and the h1 probes follow their edges in the same way
+                  if (errors_low == '0) begin
+                    if (low_probe > -8'sd63) low_probe <= low_probe - 8'sd1;
+                  end else if (low_probe + 8'sd1 < offset_centre)
+                    low_probe <= low_probe + 8'sd1;
+                  if (errors_high == '0) begin
+                    if (high_probe < 8'sd63) high_probe <= high_probe + 8'sd1;
+                  end else if (high_probe > offset_centre + 8'sd1)
+                    high_probe <= high_probe - 8'sd1;
+                  if (offset_probe_sum > $signed({offset_centre, 1'b0}) + 9'sd1) begin
                     offset_centre <= offset_centre + 8'sd1;
                     offset <= offset_centre + 8'sd1;
-                  end else if (errors_high > errors_low + 16'(TRACK_DEADBAND) && offset_centre > -8'sd63) begin
+                  end else if (offset_probe_sum + 9'sd1 < $signed({offset_centre, 1'b0})) begin
                     offset_centre <= offset_centre - 8'sd1;
                     offset <= offset_centre - 8'sd1;
                   end else
                     offset <= offset_centre;
-                  // h1 moves one code toward the probe with fewer errors, within its range of the trained code
-                  if (h1_probes_in_range && errors_h1_low > errors_h1_high + 16'(TRACK_DEADBAND)
+                  if (h1_track_on) begin
+                    if (errors_h1_high == '0) begin
+                      if (h1_high_probe != 5'd31) h1_high_probe <= h1_high_probe + 5'd1;
+                    end else if ({1'b0, h1_high_probe} > {1'b0, h1_pick} + 6'd1)
+                      h1_high_probe <= h1_high_probe - 5'd1;
+                    if (errors_h1_low == '0) begin
+                      if (h1_low_probe > -8'sd30) h1_low_probe <= h1_low_probe - 8'sd1;
+                    end else if (h1_low_probe + 8'sd1 < $signed({3'b000, h1_pick}))
+                      h1_low_probe <= h1_low_probe + 8'sd1;
+                  end
+                  // h1 stays within its range of the trained code
+                  if (h1_probes_inside && h1_probe_sum > $signed({3'b000, h1_pick, 1'b0}) + 9'sd1
                       && {1'b0, h1_pick} < {1'b0, h1_trained} + 6'(TRACK_H1_RANGE) && h1_pick != 5'd31) begin
                     h1_pick <= h1_pick + 5'd1;
                     h1 <= h1_pick + 5'd1;
                     if (h1_centre != 5'd31) h1_centre <= h1_centre + 5'd1;
-                  end else if (h1_probes_in_range && errors_h1_high > errors_h1_low + 16'(TRACK_DEADBAND)
+                  end else if (h1_probes_inside && h1_probe_sum + 9'sd1 < $signed({3'b000, h1_pick, 1'b0})
                                && {1'b0, h1_pick} + 6'(TRACK_H1_RANGE) > {1'b0, h1_trained} && h1_pick != '0) begin
                     h1_pick <= h1_pick - 5'd1;
                     h1 <= h1_pick - 5'd1;

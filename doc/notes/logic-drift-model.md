@@ -8,32 +8,30 @@ The logic bench's drift case trains one lane on the model with typical devices a
 
 The lane moves from the cold to the hot tables in `DRIFT_STEPS` equal steps over `DRIFT_CYCLES` host cycles. Each step is `model.tables.blend`, every field interpolated between the two ends, and `LaneModel.move`, which keeps the bits in flight and the slicer states. Interpolation moves the clock path about 14 ps a step, less than one delay code, so the case tests tracking of a slow drift. Switching at a few points would move the sample by a large part of the eye at once, which tracking is not built to follow. The conditions between the ends are not simulated, and the interpolation assumes each field changes smoothly between them. The lane is built with the latency of both ends, so the decision slot of a bit does not change during the move.
 
-After `SETTLE_CYCLES` on the hot tables the bench stops tracking and reads the codes. Both the tracked codes and the codes read at the end of training are judged on the hot tables by the error count of a 65536-bit PRBS7 stream and by `model.figures.estimate_at_codes`, the eye width at 1e-12 and the upper bound of the error rate at the codes' own sampling instant. The case passes when the lane trained and locked, the tracked codes count no error and their bound is at or below 1e-12.
+The codes at the end of training are read with tracking held for a moment, so that they are the centre codes and not a probe's. After `SETTLE_CYCLES` on the hot tables the bench stops tracking and reads the codes again. Both sets are judged on the hot tables by the error count of a 65536-bit PRBS7 stream and by `model.figures.estimate_at_codes`, the eye width at 1e-12 and the upper bound of the error rate at the codes' own sampling instant. The case passes when the lane trained and locked, the tracked codes count no error and their bound is at or below 1e-12.
+
+`python3 -m logic.drift --cold FILE --hot FILE` runs the drift case alone and prints the error counts at every probe of every tracking burst and the centre codes each burst leaves. `--fields` names the table fields that drift, and the others stay at the cold end.
+
+## Failure
+
+On the tables of the widened clock receiver and the slicer pair with matched switches, built by `signoff sim signoff/lane.toml logic` on a clean copy, the lane trained at delay 54 and h1 1, tracked to delay 50 and h1 6 and ended in the fail state on a lock time-out, with 514 ps of clock drift between the two ends. Around the behavioural lane the same sequencer followed a drift of the same size.
+
+## Cause
+
+Tracking balanced the error counts of two probes held at a fixed distance either side of each centre: the first failing delay codes, offsets and h1 codes either side of the trained runs. Such a count carries information only while its probe sits on the edge of the eye. A probe inside a closed region counts errors near its largest, so the difference of two such counts is noise, and the centre walks at random. It happens in two ways on the model. An eye open over nearly a whole UI has closed bands only a few delay codes wide, and both delay probes start in them. A pulse that shrinks from the cold to the hot end shrinks the vertical eye, so both offset probes and both h1 probes end up deep in the closed region.
+
+The synthetic tables of `tests/cases/drift_tables.py` show the second way. They are the model tests' small link, whose eye is open for 576 ps of the 625 ps UI with a closed band of 4 to 7 delay codes, and at the hot end the clock path is 514 ps later and the pulse 0.73 of its height, as on the current cells. In every run below the delay followed the clock path. With balanced counts, from the 22nd of the 40 drift steps on, the offset probes and the h1 probes each counted 100 to 260 errors of the 512 bits of a probe at nearly every burst, and the common offset walked from 0 to -15 steps and h1 from code 4 to code 9. Whether the lane survived that walk was chance. The committed sequencer ended with its thresholds 12.8 mV below the mid level, and the same balancing with only the delay probes changed lost lock in the last steps.
+
+## Fix
+
+Each probe now follows its own edge ("Training sequencer", section "Lock and tracking"). After a clean burst it moves one step outward and after errors one step inward, and the centre moves one step toward the middle of its two probes. A probe then stays on its edge whatever the shape of the eye, and the centre stays between two edges that move with the drift.
 
 ## Results
 
-Two runs, model, typical devices. The first, `python3 -m logic.bench --tables build/run/model/ber-tt/tables.npz --cold build/run/drift/tables/tables-cold/tables.npz --hot build/run/drift/tables/tables-hot/tables.npz --folder build/run/drift/bench`, took its drift tables from cells that held a trial slicer pair with wider input switches (design note "Reset charge in the other phase's aperture"). The second is `signoff sim signoff/lane.toml logic` on the committed cells, which builds all three tables itself.
+Model and logic, synthetic tables from `python3 tests/cases/drift_tables.py build/run/logic/synthetic`, drift case alone with `python3 -m logic.drift --cold build/run/logic/synthetic/cold.npz --hot build/run/logic/synthetic/hot.npz`, the committed sequencer run from a copy of the tree. The errors are those of the tracked codes on the hot tables in 65536 bits.
 
-| figure | cold to hot |
-|---|---|
-| clock path at code 64, both clocks | 553 ps later |
-| data pulse peak time | 34 ps later |
-| data pulse peak | 153 mV to 112 mV |
-| mid level | 74 mV to 55 mV |
-
-| run | codes | delay | h1 | common trim | errors in 65536 bits | error rate bound | eye width at 1e-12 |
-|---|---|---|---|---|---|---|---|
-| trial slicer pair | trained | 45 | 16 | 38 | 3053 | 0.42 | 0 UI |
-| trial slicer pair | tracked | 21 | 16 | 30 | 149 | 3.1e-3 | 0 UI |
-| committed cells | trained | | | | 0 | 0.521 | 0.446 UI |
-| committed cells | tracked | 25 codes earlier | | | 0 | 1.8e-38 | 0.854 UI |
-| trial slicer pair, h1 centred and tracked | trained | 48 | 1 | 37 | 0 | 0.53 | 0.833 UI |
-| trial slicer pair, h1 centred and tracked | tracked | 21 | 0 | 34 | 0 | 1.3e-149 | 0.854 UI |
-
-On the committed cells the case passes, and the bench prints no h1 or trim codes for the drift lane. On the trial slicer pair's tables it failed. Tracking follows the clock path, 24 codes earlier, but it moves only the delay code and the common trim offset, and h1 stays at the code that training picked at the cold end. The pulse's first post-cursor shrinks with the pulse, so the tap that suited the cold end overcorrects at the hot end. On the hot tables at the tracked delay and trims, h1 code 12 opens the eye to 0.54 UI with a bound of 8.7e-15, while codes 14 and 18 leave it closed. The tracked trims also stop 8.2 mV below the mid level, and raising them by four codes alone opens 0.12 UI.
-
-With h1 centred in training and balanced in tracking ("Training sequencer", sections "H1 centring" and "Lock and tracking"), the same command on the same trial tables (folder build/run/h1/bench) passes the case. Training picks h1 code 1 at the cold end, and tracking ends at code 0 with the thresholds 1.4 mV from the mid level. The trained codes also count no error on the hot tables, though their bound of 0.53 still fails the target, because the sample sits 306 ps before the pulse's peak until tracking moves it.
-
-The clock_drift bench gave 427 ps at code 64 for the same two conditions on the receiver of those runs, before it was widened for its duty under mismatch. It starts at the receiver's input with a 0.6 V source at both ends and folds its phase into one period, while the model's table runs from the far-end clock driver at the scaled vddl.
-
-On tables of the widened clock receiver and the slicer pair with matched switches, built by `signoff sim signoff/lane.toml logic` on a clean copy, the case fails with either sequencer. With h1 centring the lane trains at delay 54 and h1 1, tracks to delay 50 and h1 6 and ends in the fail state after a time-out, with no error counted at either set of codes. The sequencer before h1 centring, run on the same three tables with the drift case alone, keeps delay 52 and ends untrained with its trims 13 codes down. The clock drifts 514 ps between the two ends. The cause is not yet found.
+| sequencer | fields that drift | lane at the end | errors | tracked delay | thresholds against the mid level |
+|---|---|---|---|---|---|
+| balanced probes | all | trained, locked | 0 | 24 | -12.8 mV |
+| delay probes on their edges, the others balanced | all | failed on a lock time-out | 2010 | 27 | -14.6 mV |
+| every probe on its edge | all | trained, locked | 0 | 24 | -1.3 mV |

@@ -32,3 +32,14 @@ One model lane on each corner's tables (`python3 -m logic.train --tables build/r
 | ff | 83 | 1 | 3 | 35 |
 
 The logic bench's sixteen model lanes on the tt tables trained with h1 codes 0 and 1. In the trace of one lane on the tt tables, the DFE codes 0 to 17 passed, forced hi passed 0 to 27 and forced lo 0 to 16. The lower edge mirrors to code -15 and the middle is code 1. The forced edges differ by 11 codes because fine centring, which comes later, had not yet moved the thresholds to the mid level.
+
+## Post-cursors from 1 to 25 mV
+
+The behavioural lane's main pulse is a Gaussian 0.8 UI wide, which still adds about 20 mV to the level one UI after its peak, so a lane given a post-cursor of 1 mV really has a first post-cursor near 20 mV at its sampling instant and trains h1 near code 4. The h1 case of the logic bench therefore narrows the main pulse to 0.4 UI, where it adds less than 0.3 mV one UI on, and gives eight lanes post-cursors of 1, 2, 4, 7, 10, 14, 19 and 25 mV with tracking off. Each trained h1 must lie within one code of the code whose tap is half the first post-cursor at the lane's sampling instant, code k setting a threshold offset of k - 1/2 DAC steps.
+
+| post-cursor | 1 mV | 2 mV | 4 mV | 7 mV | 10 mV | 14 mV | 19 mV | 25 mV |
+|---|---|---|---|---|---|---|---|---|
+| code for half the post-cursor at the sampling instant | 0.71 | 0.88 | 1.25 | 1.78 | 2.31 | 3.03 | 3.91 | 4.95 |
+| trained h1 | 0 | 1 | 1 | 2 | 2 | 3 | 3 | 5 |
+
+The table is from the h1 case alone (`logic.train.simulate` of the case `h1`) with the sequencer whose probes follow their edges. Every lane trained and the largest error is 0.91 codes.
