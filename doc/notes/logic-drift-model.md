@@ -22,6 +22,8 @@ Tracking balanced the error counts of two probes held at a fixed distance either
 
 The synthetic tables of `tests/cases/drift_tables.py` show the second way. They are the model tests' small link, whose eye is open for 576 ps of the 625 ps UI with a closed band of 4 to 7 delay codes, and at the hot end the clock path is 514 ps later and the pulse 0.73 of its height, as on the current cells. In every run below the delay followed the clock path. With balanced counts, from the 22nd of the 40 drift steps on, the offset probes and the h1 probes each counted 100 to 260 errors of the 512 bits of a probe at nearly every burst, and the common offset walked from 0 to -15 steps and h1 from code 4 to code 9. Whether the lane survived that walk was chance. The committed sequencer ended with its thresholds 12.8 mV below the mid level, and the same balancing with only the delay probes changed lost lock in the last steps.
 
+The model's side was checked by drifting parts of the tables with `--fields`. With the clock delay alone drifting, tracking moved the delay 42 codes earlier and left the thresholds where training put them. With every other field drifting, it moved the delay one code and the common offset 8 steps down, as the mid level fell with the pulse. Both ended with no error (results below). Neither `LaneModel.move` nor `model.tables.blend` was found at fault.
+
 ## Fix
 
 Each probe now follows its own edge ("Training sequencer", section "Lock and tracking"). After a clean burst it moves one step outward and after errors one step inward, and the centre moves one step toward the middle of its two probes. A probe then stays on its edge whatever the shape of the eye, and the centre stays between two edges that move with the drift.
@@ -35,3 +37,7 @@ Model and logic, synthetic tables from `python3 tests/cases/drift_tables.py buil
 | balanced probes | all | trained, locked | 0 | 24 | -12.8 mV |
 | delay probes on their edges, the others balanced | all | failed on a lock time-out | 2010 | 27 | -14.6 mV |
 | every probe on its edge | all | trained, locked | 0 | 24 | -1.3 mV |
+| every probe on its edge | clock delay alone | trained, locked | 0 | 23 | -1.0 mV |
+| every probe on its edge | all but the clock delay | trained, locked | 0 | 66 | -1.3 mV |
+
+On the current cells' tables the drift case has not been run with this sequencer (see the open item of the logic bench).
