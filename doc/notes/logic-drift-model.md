@@ -40,4 +40,15 @@ Model and logic, synthetic tables from `python3 tests/cases/drift_tables.py buil
 | every probe on its edge | clock delay alone | trained, locked | 0 | 23 | -1.0 mV |
 | every probe on its edge | all but the clock delay | trained, locked | 0 | 66 | -1.3 mV |
 
-On the current cells' tables the drift case has not been run with this sequencer (see the open item of the logic bench).
+On the current cells' tables, built by `python3 -m logic.bench` (`all_tables`) into build/run/logic/first, the drift case alone (`python3 -m logic.drift --cold build/run/logic/first/tables-cold/tables.npz --hot build/run/logic/first/tables-hot/tables.npz`) passes with every probe on its edge. The figures from the model are `logic.bench.drift_figures` at the codes the case read.
+
+| figure | trained codes | tracked codes |
+|---|---|---|
+| delay, h1, trims | 53, 1, 39 | 23, 1, 35 |
+| errors in 65536 bits on the hot tables | 0 | 0 |
+| sample against the pulse's peak | 278.9 ps | -194.9 ps |
+| thresholds against the mid level | 10.9 mV | 2.6 mV |
+| eye width at an estimated 1e-12 | 0.820 UI | 0.856 UI |
+| upper bound of the error rate at the codes' own sampling instant | 0.53 | 5.3e-142 |
+
+The clock path at code 64 moved 513 ps between the ends. The lane stayed locked through all 40 steps, and the delay probes followed their edges from codes 31 and 71 to codes 3 and 45.
