@@ -52,3 +52,5 @@ On the current cells' tables, built by `python3 -m logic.bench` (`all_tables`) i
 | upper bound of the error rate at the codes' own sampling instant | 0.53 | 5.3e-142 |
 
 The clock path at code 64 moved 513 ps between the ends. The lane stayed locked through all 40 steps, and the delay probes followed their edges from codes 31 and 71 to codes 3 and 45.
+
+The committed sequencer, run the same way from a copy of the tree on the same tables, also ended trained and locked with no error (delay 23, thresholds 1.7 mV below the mid level). From the 14th drift step on, however, its offset probes counted 107 to 220 errors at nearly every burst, the random walk that the synthetic runs show, so that whether it passes depends on the run.
