@@ -238,4 +238,4 @@ With override set, the lane drives the override codes and the CTRL bits force_en
 Checks
 ------
 
-The logic bench (``python3 -m logic.bench``) closes each lane's loop in Verilator and runs the reset test in Icarus. Sixteen lanes train on the model, built from tables of the typical corner, each lane with its own noise and jitter. The other cases need eyes, offsets and drifts that the bench sets at will, so they close their loops around a behavioural lane with the model's interface (``logic.stub``). They are sixteen lanes trained (among them an eye across delay code 0, a start in the closed part of the eye, a mid level 40 mV below Vref and an eye split at its middle code by errors once in 100 bits) with every h1 within 2 codes of the code that matches the lane's first post-cursor at its sampling instant, eight lanes whose first post-cursor runs from 1 to 25 mV on a main pulse too narrow to add to it, each with its trained h1 within one code of the code whose tap is half the post-cursor (code k sets a threshold offset of k - 1/2 DAC steps), offsets just inside and 5 steps beyond the trim range, an idle line, a stuck-high line, the forwarded clock stopped and restarted, every lane on its own clock phase with no word lost, and the code-change latency against the discard. A drift case trains one model lane on tables of typical devices at 1.89 V and 0 C, then moves it to tables at 1.71 V and 105 C in 40 interpolated steps while tracking runs, and judges the tracked codes by the errors they count and by the model's estimate at them, at most 1e-12. A lane counts as trained when it is done and locked, its delay lies in the middle half of the error-free run of delay codes around it (at least 3 codes either side of the middle), and the Gray code it drives decodes to the code in CODES0. ``make train LANES=16`` trains the lanes on the model built at ``CORNER``. ``make logic-check`` trains two behavioural lanes in a few CPU minutes and fails when a lane is not centred on the delay code it drives.
+The logic bench (``python3 -m logic.bench``) closes each lane's loop in Verilator and runs the reset test in Icarus. Sixteen lanes train on the model's module, built from tables of the typical corner, each lane with its own noise and jitter, its own clock skew and its own slicer offsets (``model.module``). The other cases need eyes, offsets and drifts that the bench sets at will, so they close their loops around a behavioural lane with the model's interface (``logic.stub``). They are sixteen lanes trained (among them an eye across delay code 0, a start in the closed part of the eye, a mid level 40 mV below Vref and an eye split at its middle code by errors once in 100 bits) with every h1 within 2 codes of the code that matches the lane's first post-cursor at its sampling instant, eight lanes whose first post-cursor runs from 1 to 25 mV on a main pulse too narrow to add to it, each with its trained h1 within one code of the code whose tap is half the post-cursor (code k sets a threshold offset of k - 1/2 DAC steps), offsets just inside and 5 steps beyond the trim range, an idle line, a stuck-high line, the forwarded clock stopped and restarted, every lane on its own clock phase with no word lost, and the code-change latency against the discard. A drift case trains one model lane on tables of typical devices at 1.89 V and 0 C, then moves it to tables at 1.71 V and 105 C in 40 interpolated steps while tracking runs, and judges the tracked codes by the errors they count and by the model's estimate at them, at most 1e-12. A lane counts as trained when it is done and locked, its delay lies in the middle half of the error-free run of delay codes around it (at least 3 codes either side of the middle), and the Gray code it drives decodes to the code in CODES0. ``make train LANES=16`` trains the lanes of the module built at ``CORNER`` and prints each lane's skew, offsets and codes. ``make logic-check`` trains two behavioural lanes in a few CPU minutes and fails when a lane is not centred on the delay code it drives.

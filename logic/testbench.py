@@ -35,12 +35,19 @@ def stub_lanes(count, seed):
     return lanes
 
 
-def model_lanes(tables_path, count, seed):
-    """Model lanes with each its own noise and jitter, or stub lanes without tables."""
+def model_lanes(tables_path, count, seed, module=False):
+    """Model lanes with each its own noise and jitter, or stub lanes without tables.
+
+    With module set they are the first count lanes of the model's module, each also with its own
+    clock skew and slicer offsets.
+    """
     if tables_path is None:
         return stub_lanes(count, seed)
     from model.tables import load
     tables = load(tables_path)
+    if module:
+        from model.module import Module
+        return Module(tables, seed, lanes=count).lanes
     from model.lane import LaneModel
     return [LaneModel(tables, seed * 100 + lane) for lane in range(count)]
 
@@ -70,7 +77,7 @@ async def lane_result(harness, lane):
 async def train(dut):
     settings = config()
     lanes = settings["lanes"]
-    models = model_lanes(settings["tables"], lanes, settings["seed"])
+    models = model_lanes(settings["tables"], lanes, settings["seed"], settings.get("module", False))
     harness = Harness(dut, models)
     await harness.start()
     cocotb.start_soon(harness.drive())
@@ -247,9 +254,9 @@ async def h1(dut):
 
 @cocotb.test()
 async def model(dut):
-    """Sixteen lanes train on the model, each with its own noise and jitter."""
+    """Sixteen lanes of the model's module train, each with its own noise, jitter, skew and offsets."""
     settings = config()
-    models = model_lanes(settings["tables"], 16, settings["seed"])
+    models = model_lanes(settings["tables"], 16, settings["seed"], module=True)
     harness = Harness(dut, models)
     await harness.start()
     cocotb.start_soon(harness.drive())

@@ -50,10 +50,11 @@ def simulate(runner, folder, testcase, config):
     return json.loads(result_path.read_text())
 
 
-def train(tables_path, lanes, folder, words_per_point=WORDS_PER_POINT, seed=1):
+def train(tables_path, lanes, folder, words_per_point=WORDS_PER_POINT, seed=1, module=False):
     """Codes of each lane trained by the RTL around LaneModel, with done, fail and cal_fail.
 
-    tables_path None closes the loops on the logic's own stub lane in place of the model.
+    tables_path None closes the loops on the logic's own stub lane in place of the model. With
+    module set the lanes are those of model.module, each with its own skew and slicer offsets.
     """
     if not 1 <= lanes <= 16:
         raise ValueError(f"lanes must be 1 to 16, not {lanes}")
@@ -64,7 +65,8 @@ def train(tables_path, lanes, folder, words_per_point=WORDS_PER_POINT, seed=1):
         if not Path(tables_path).is_file():
             raise FileNotFoundError(f"no tables file {tables_path}")
     runner = build(folder)
-    config = {"tables": tables_path, "lanes": lanes, "words_per_point": words_per_point, "seed": seed}
+    config = {"tables": tables_path, "lanes": lanes, "words_per_point": words_per_point, "seed": seed,
+              "module": module}
     result = simulate(runner, folder, "train", config)
     if len(result["lanes"]) != lanes:
         raise RuntimeError(f"training returned {len(result['lanes'])} lanes, not {lanes}")
@@ -96,9 +98,18 @@ def main():
     tables_path = arguments.tables
     if arguments.corner:
         tables_path = corner_tables(arguments.corner, arguments.folder)
-    results = train(None if arguments.stub else tables_path, arguments.lanes, arguments.folder, arguments.words)
+    drawn = None
+    if not arguments.stub:
+        from model.module import Module
+        from model.tables import load
+        drawn = Module(load(tables_path), lanes=arguments.lanes)
+    results = train(None if arguments.stub else tables_path, arguments.lanes, arguments.folder, arguments.words,
+                    module=not arguments.stub)
     trained = 0
     for lane, result in enumerate(results):
+        if drawn is not None:
+            print(f"lane{lane}_skew_ps = {drawn.skews[lane] * 1e12:.1f}")
+            print(f"lane{lane}_offsets_mv = " + " ".join(f"{value * 1e3:.1f}" for value in drawn.offsets[lane]))
         for name in CODE_NAMES + ["done", "fail", "cal_fail"]:
             print(f"lane{lane}_{name} = {result[name]}")
         trained += result["done"] and not result["fail"]

@@ -27,6 +27,18 @@ The trip points are found by a successive approximation inside the transient (se
 
 `model.lane.LaneModel(tables, seed).run(codes, sent)` returns the receiver's decisions for the far end's bits, one slot each, phase a on even slots. A slot samples at its clock's far-end edge plus the clock path at the delay code, the slicer's aperture delay and the jitter, a fixed number of slots late, so every bit it sees has been sent. The aggressors send random bits. With `cal` set each slicer's input sits on its threshold and its own noise decides, and with `force_en` set each phase passes q_hi or q_lo as `force_val` says. `offset_mv(slicer, trim)` reads the trip point table, and `margins(codes)` gives the decision instant against the pulse's peak in ps and the centre of the thresholds against the mid level in mV.
 
+## Module
+
+`model.module.Module(tables, seed)` holds the sixteen lanes of a module, which share the forwarded clock's receiver and spine and differ by what each lane owns. Each lane's delay line adds its own skew to both of its clocks at every delay code, and its four slicers add their own offsets to their trip points at every trim code. The skew and the offsets are drawn once per lane from the corner's mismatch with fixed seeds, so a module is the same on every run. The spine is lumped in the clock table's deck, so no skew from a lane's place along it is modelled. The logic bench's model case and `make train LANES=16` train these lanes, and the lane bench and `make ber` train one lane without them, because the transistor lane they serve has no drawn mismatch.
+
+| corner | skew of a lane, rms | slicer offset before trim, rms |
+|---|---|---|
+| tt | 1.14 ps | 5.75 mV |
+| ss | 3.33 ps | 7.59 mV |
+| ff | 0.85 ps | 8.32 mV |
+
+The skew is from `signoff sim signoff/lane.toml rx_dly_spacing --corner tt,ss,ff --samples 2`, the difference between the two samples' delays at codes 0 and 127, and the offset from `signoff sim signoff/lane.toml slicer_offset --corner tt,ss,ff --samples 2`, the difference between the two samples' untrimmed offsets of each slicer, both schematic. Two samples give only a rough rms. The skew is a few picoseconds against delay steps of 7 to 19.5 ps, so the lanes differ mostly in their trims. Sixteen lanes trained by `python3 -m logic.train --tables build/run/logic/first/tables-cold/tables.npz --lanes 16` (typical devices at 1.89 V and 0 C) all trained at delay 53 with h1 at code 0 or 1 and trims from 34 to 44, each lane's own.
+
 ## Estimator
 
 For each phase and each sampling offset the estimator draws bit patterns, with the decided bit and the one before it in equal numbers, and moves the noise and jitter means to the point of the pattern's error region nearest the origin in units of their rms values. Each error is weighted by f(n)/f*(n), as in "4-PAM System Simulation for 25 Gbps Designs" by Gupta, Lu and Kladopoulos, section "The IIS Estimator". A wrong previous decision selects the other slicer, so each phase is estimated after a right and after a wrong decision of the other phase, and the two-state chain of the alternating phases is solved for the stationary rate. A phase counts as open when the chain's rate from the upper 95 % bounds is at or below the target. The eye width is the widest open run of offsets, scanned at 1/32 UI and each edge refined by six halvings.
