@@ -116,9 +116,9 @@ Lock and tracking
 
 At the trained delay and h1, the chosen ref_code and the centred offset, the checker is restarted after the discard and must lock within the lock time-out. Lock sets done and lock and enters tracking. Tracking waits ``TRACK_PERIOD_WORDS``, then takes a burst of measurements of ``TRACK_WORDS`` each. The delay code walks to the early probe and then to the late probe, and at the raised h1 the offset is set to its low probe and then its high probe. At the centred delay and offset h1 is then set to its upper probe and to its lower probe. A lower probe below code 0 is measured at its mirrored code in forced mode, once with force_val at 1 and once at 0, and the two counts are added. Each forced slicer puts at risk only the bits that follow one value, so together they match the bits at risk at the upper probe.
 
-Each probe follows its own edge of the eye. After a clean burst it moves one step outward, and after a burst with errors one step inward, but never onto the centre's neighbour. The centre then moves one step toward the middle of its two probes when that middle lies a step or more away. The delay probes never reach code 0 or 127. The offset probes stay within 63 steps of zero. The upper h1 probe stays at or below code 31 and the lower one at or above code -30, which is code 31 mirrored, and h1 moves only while neither h1 probe sits at that end of its range and stays within ``TRACK_H1_RANGE`` codes of its trained code. The raised h1 of the offset probes moves with h1. Every probe starts at the first failing code or offset either side of its trained run.
+Each probe follows its own edge of the eye. After a clean burst it moves one step outward, and after a burst with errors one step inward, but never onto the centre. The centre then moves one step toward the middle of its two probes when that middle lies a step or more away. The delay probes never reach code 0 or 127. The offset probes stay within 63 steps of zero. The upper h1 probe stays at or below code 31 and the lower one at or above code -30, which is code 31 mirrored, and h1 moves only while neither h1 probe sits at that end of its range and stays within ``TRACK_H1_RANGE`` codes of its trained code. The raised h1 of the offset probes moves with h1. Every probe starts at the first failing code or offset either side of its trained run.
 
-Probes at a fixed distance from the centre, whose error counts are balanced, fail in two ways. An eye that is open over nearly a whole UI puts the first failing delay codes either side in two closed bands one UI apart, which are the same point of the eye, so both counts stay equal however far the clock path drifts. An eye that shrinks, as the pulse does from 1.89 V and 0 C to 1.71 V and 105 C, leaves both offset probes and both h1 probes deep in the closed region, where every count is near its largest and their difference is noise, so the offset and h1 walk at random. A probe that follows its edge reads the edge's position in both cases.
+Probes held at a fixed distance from the centre, whose error counts are balanced, tell the centre's position only while they sit on the eye's edges. A probe inside a closed region counts errors near its largest, so the difference of two such counts is noise and the centre walks at random. An eye that is open over nearly a whole UI has closed bands only a few delay codes wide, in which both delay probes start, and an eye that shrinks, as the pulse does from 1.89 V and 0 C to 1.71 V and 105 C, leaves both offset probes and both h1 probes deep in the closed region. A probe that follows its edge stays on it in both cases.
 
 The lane then locks again with the same time-out, so the sample follows the centre of the eye as the clock path, the mid level and the post-cursor drift. Tracking runs only while the track enable bit of CTRL is set.
 
