@@ -37,7 +37,7 @@ The trip points are found by a successive approximation inside the transient (se
 | ss | 3.33 ps | 7.59 mV |
 | ff | 0.85 ps | 8.32 mV |
 
-The skew is from `signoff sim signoff/lane.toml rx_dly_spacing --corner tt,ss,ff --samples 2`, the difference between the two samples' delays at codes 0 and 127, and the offset from `signoff sim signoff/lane.toml slicer_offset --corner tt,ss,ff --samples 2`, the difference between the two samples' untrimmed offsets of each slicer, both schematic. Two samples give only a rough rms. The skew is a few picoseconds against delay steps of 7 to 19.5 ps, so the lanes differ mostly in their trims. Sixteen lanes trained by `python3 -m logic.train --tables build/run/logic/first/tables-cold/tables.npz --lanes 16` (typical devices at 1.89 V and 0 C) all trained at delay 53 with h1 at code 0 or 1 and trims from 34 to 44, each lane's own.
+The skew is from `signoff sim signoff/lane.toml rx_dly_spacing --corner tt,ss,ff --samples 2`, the difference between the two samples' delays at codes 0 and 127, and the offset from `signoff sim signoff/lane.toml slicer_offset --corner tt,ss,ff --samples 2`, the difference between the two samples' untrimmed offsets of each slicer, both schematic. Two samples give only a rough rms. The skew is a few picoseconds against delay steps of 7 to 19.5 ps, so the lanes differ mostly in their trims. Sixteen lanes trained by `python3 -m logic.train --tables build/run/logic/first/tables-cold/tables.npz --lanes 16` (typical devices at 1.89 V and 0 C) all trained at delay 53 with h1 at code 0 or 1 and trims from 34 to 44, each lane's own. The logic bench's model case alone (`logic.train.simulate` of the case `model`) on tt tables built by `logic.bench.model_tables` trained all 16 lanes at delay 40 or 41 with trims, common offset included, from 32 to 44.
 
 ## Estimator
 
