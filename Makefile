@@ -70,3 +70,8 @@ SAMPLES ?= 5
 slicer-majority-check: netlist $(PACKAGES)
 	signoff sim signoff/lane.toml slicer_offset --corner $(CORNER) --samples $(SAMPLES) --at majority=3,64 -j 3 \
 	  --out build/run/slicer-majority-$(CORNER)
+
+# the RTL around the behavioural lane, two lanes trained, in a few CPU minutes
+.PHONY: logic-check
+logic-check: $(PACKAGES)
+	$(PYTHON) -m logic.check --folder build/run/logic/check
