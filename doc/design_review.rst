@@ -171,7 +171,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The logic bench's drift case failed on the model while the RTL tracked the same drift on the behavioural lane, and the bench checked h1 training only with 25 mV post-cursors.
      - high
      - Tracking bursts are logged at both probes, the cause is mended, and a case with small post-cursors checks the trained h1.
-     - logic bench, drift case and the h1 case, row logic_bench
+     - logic bench, drift case and the h1 case over post-cursors of 1 to 25 mV, row logic_bench
    * - J4
      - The estimator shifted jitter toward the nearest error point alone, so a hypothesis failing on both sides of the sampling instant lost one side (0.50 of the exact rate), and jitter was cut at 8 sigma.
      - medium
@@ -195,8 +195,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - K2
      - The model's selection is behavioural, so no table carries a fault in rx_dfe_sel, and a trained h1 two codes off passes a lane whose right code is 2.
      - high
-     - The lane counts selection errors, and training's h1 code must lie within one code of the pulse's h1 over two.
-     - lane bench, row selection_errors; model bench, row h1_trained
+     - The lane counts selection errors, and training's h1 code must lie within one code of the pulse's h1 over two, taken one UI after the decision instant.
+     - lane bench, row selection_errors; model bench, rows h1_trained and h1_trained_slow
    * - K3
      - Calibration with the logic's 64-decision majority at every step would cost about six times today's slicer_offset CPU.
      - high
@@ -206,7 +206,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A model fault written into rx_slicer_pair reaches no bench once the pair is drawn.
      - high
      - The model's fault is the h1 tap's polarity swapped in rx_dac, a block that stays a schematic.
-     - the fault's run against row h1_trained
+     - fault rx_dac_h1_polarity against row h1_trained
    * - K5
      - A replica-locked line holding its range at one period would sit exactly on the delay_range row at ff.
      - medium
