@@ -65,6 +65,8 @@ Each figure names its source (schematic or model), its corner and the run that m
 
 `doc/plots/eye_tt.png` shows the lane's eye at tt, `doc/plots/channel_loss.png` the channel's loss and `doc/plots/training_trace.png` one lane's training. The crossed corners of `benches/crossed_corners.toml` are described in the design notes.
 
+A 1 % step of the receiver's supply at tt moves the path from the receiver pads to clka by 1.29 ps/mV at code 0, 2.28 ps/mV at code 64 and 3.29 ps/mV at code 127 (schematic, sim clock_supply). Interpolated in the code, the typical trained codes of about 30 to 60 see 1.75 to 2.21 ps/mV, so 2.3 to 2.9 mV rms of noise on the receiver's vdd alone would use the whole 5 ps rms clock jitter that the model assumes, with none of it shared with the data path (design note "Clock path supply sensitivity").
+
 ## Use
 
 The project needs ngspice, xschem, Verilator, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt` (numba for the model and cocotb for the logic bench), and the sign-off command `signoff`. `signoff` judges every figure against the specification, and only a run whose last line is SIGNOFF PASS is signed off.
