@@ -78,13 +78,12 @@ make ber TARGET=1e-12     # the model's error-rate estimate at the trained codes
 make test                 # netlists, tests, signoff run on each configuration, open items
 ```
 
-Each target installs the packages of `requirements.txt` into the Python it runs (`PYTHON`, python3 by default) once, before its first use. `make block BENCH=name CORNER=tt` runs one block bench from `benches/` in its own folder under `build/run/`. Three checks are longer than CI allows and are run by hand, with their results in the design notes.
+Each target installs the packages of `requirements.txt` into the Python it runs (`PYTHON`, python3 by default) once, before its first use. `make block BENCH=name CORNER=tt` runs one block bench from `benches/` in its own folder under `build/run/`. Two checks are longer than CI allows and are run by hand, with their results in the design notes. `make logic-check` trains two lanes of the RTL around the behavioural lane, and is the short test that catches the logic fault.
 
 | target | compares |
 |---|---|
 | make clock-table-check CORNER=ss | the model's spliced clock table against every code stepped on whole edges |
 | make slicer-majority-check CORNER=ss | the slicer benches' three-decision calibration against the sequencer's 64-decision one |
-| make logic-check | the RTL around the behavioural lane, two lanes trained (the logic fault's own test) |
 
 | folder | content |
 |---|---|
