@@ -13,3 +13,7 @@ The mean of the two trip points meets the offset row, but a slicer whose trip po
 ## Cause
 
 Not yet found. In sample 2 at ss with the earlier codes, the StrongARM's drains still sat at 0.08 to 0.11 V at the next sampling edge, and their difference changed with the previous decision, by 13 mV after a 1 and -30 mV after a 0 for lo_a. An NMOS of 0.84 um between the two drains of each slicer, on the reset clock, was tried in a plain ngspice run of `slicer_offset` for the same sample at ss. It raised the four slicers' hysteresis from 8.4 to 19.2 mV to 16.3 to 26.0 mV, so the drains' difference alone does not explain the memory, and the cell was left unchanged.
+
+## Effect on the trained h1
+
+Training on the model centres h1 on the eye that the slicers' tables give, and those tables hold each slicer's hysteresis. A slicer that trips lower after a 1 lowers vth_hi's trip point exactly when vth_hi is selected, so the DAC must set a larger offset to put the effective threshold at half the post-cursor. At ss the lane trained on the model at delay 34 and h1 code 10, where half the post-cursor one UI after the decision instant (40.0 mV) is 7.93 of the DAC's 2.69 mV steps, so the DAC code sits 2.07 codes high while the eye is centred (`signoff sim signoff/lane.toml lane --corner ss`, which then carried 128 bits with no bit or selection error). At tt and ff, where the hysteresis is a few mV, the same figure reads 0.95 and 0.60 codes. The row h1_trained holds tt and ff, and h1_trained_slow holds ss and stays open until the memory is mended.
