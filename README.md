@@ -25,47 +25,53 @@ Training runs in the logic around the model. The sequencer calibrates the four s
 
 ## Results
 
-Each figure names its source (schematic or model), its corner and the run that made it. `sim BENCH` is `signoff sim signoff/lane.toml BENCH --corner c`, `block BENCH` is `make block BENCH=BENCH CORNER=c`, `signoff run` is a clean-clone run of `make test` that was stopped once its lane benches had failed in the clock table (see the design note "Clock table from one transient"), and `sim lane` trains the codes with the logic on the model before its transient. Model figures are estimates that assume 2 mV rms noise at the slicer input and 5 ps rms clock jitter. A lane run compares about 130 bits, which proves no low error rate.
+Each figure names its source (schematic or model), its corner and the run that made it. `ci` is the clean-clone `.ci/run` of 479b2a6 with an empty HOME, `sim BENCH` is `signoff sim signoff/lane.toml BENCH --corner c`, and `block BENCH` is `make block BENCH=BENCH CORNER=c`. The lane bench trains the codes with the logic on the model at its corner before its transient. Model figures are estimates that assume 2 mV rms noise at the slicer input and 5 ps rms clock jitter. A lane run compares about 130 bits, which proves no low error rate.
 
 | figure | tt | ss | ff | limit | source and run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors at the codes trained on the model, bits compared | 0 in 136 | 0 in 128 | 0 in 136 | 0 in at least 127 | schematic, sim lane |
-| codes trained on the model, delay, h1, ref | 40, 1, 3 | 36, 1, 3 | 91, 0, 1 | | model and logic, sim lane |
-| eye height at the slicer input, decision instant, trained codes | 132.0 mV | 112.2 mV | 134.8 mV | | schematic, sim lane |
-| the model's eye height against the transistors' | 0.89 % | 0.78 % | 0.31 % | at most 20 | model and schematic, sim lane |
-| decision instant, transistors less the model, against the pulse's peak | 24.9 ps | 23.6 ps | 19.6 ps | within 62.5 | model and schematic, sim lane |
-| energy per bit, clock driver and receiver divided by 16 | 8.22 pJ | 7.65 pJ | 10.60 pJ | at most 20 at tt | schematic, sim lane |
-| CPU time of the whole-lane transient | 1407 s | 1295 s | 1374 s | | sim lane |
-| eye width at an estimated 1e-12, trained codes | 0.861 UI | 0.830 UI | 0.864 UI | at least 0.30 | model, sim lane |
-| eye width at an estimated 1e-15, trained codes | 0.846 UI | 0.811 UI | 0.849 UI | at least 0.40 (stretch) | model, sim lane |
-| composed pulse against the whole pulse deck | 0.94 % | 0.44 % | 1.60 % | at most 2 | model, sim lane |
-| CPU time of the model's table runs | 1725 s | 1556 s | 1905 s | at most 300 | model, sim lane |
-| victim loss at 800 MHz | 7.10 dB | 8.58 dB | 6.55 dB | at least 7 at tt | schematic, sim channel |
-| line impedance, delay | 55.2 ohm, 6.55 ps/mm | 55.2 ohm, 6.55 ps/mm | 55.1 ohm, 6.55 ps/mm | 45 to 65 ohm, 5.8 to 7 ps/mm | schematic, sim channel |
-| pad and ESD capacitance | 214 fF | 246 fF | 184 fF | at least 200 at tt | schematic, sim channel |
-| received mid level | 68.2 mV | 60.1 mV | 70.8 mV | | schematic, long runs through tx_lane, channel and rx_term |
-| h1 threshold at the lowest and top code | -1.42, 86.4 mV | -1.34, 82.0 mV | -1.49, 90.8 mV | at most 0, at least 80 | schematic, sim h1_dac |
-| largest h1 step | 2.83 mV | 2.69 mV | 2.98 mV | at most 4 | schematic, sim h1_dac |
-| largest Vref step between ref_codes | 12.8 mV | 12.2 mV | 13.5 mV | at most 15.3 | schematic, sim h1_dac |
-| slicer offset after calibration against the threshold node, worst of 10 mismatch samples | 3.73 mV | 9.77 mV | 5.57 mV | at most 10 | schematic, sim slicer_offset --samples 10 |
-| slicer trim step | 2.29 mV | 1.73 mV | 2.81 mV | 1.5 to 3.0 | schematic, sim slicer |
-| sampling edge to settled selected decision, 20 mV | | 522.7 ps | 314.5 ps | at most 600 at ss | schematic, sim slicer_timing, tt not run on this slicer pair |
-| retiming latch setup slack, other edge 15 ps early, 5 mismatch samples | | no value in 1 (sample 2 decides wrong with +172.9 ps of slack) | | above 0 in every sample at ss | schematic, sim slicer_timing --samples 5 |
-| slicer aperture delay | 69.5 ps | | | | schematic, sim slicer_aperture, ss and ff not run on this slicer pair |
-| delay-line range | 2038 ps | | 1348 ps | at least 1250 at ff | schematic, block rx_dly |
-| largest delay step over 128 codes, codes that lose the clock | | 31.8 ps, 0 | | at most 40 ps, 0 | schematic, sim rx_dly_codes |
-| shortest clock pulse across a Gray code step | | 588.8 ps | | at least 585 | schematic, block rx_dly_step |
-| clka to clkb, 3 mismatch samples, rx_dly alone | 624.2 to 637.9 ps | | | 610 to 640 | schematic, sim rx_dly_spacing |
-| cka to ckb at the clock spine, 3 mismatch samples | 618.9 to 631.1 ps | 613.3 to 636.7 ps | 621.3 to 628.8 ps | 610 to 640 | schematic, sim clock_receiver --samples 3 |
-| clka to clkb, 3 mismatch samples, whole clock path | 608.7 to 641.3 ps | 577.3 to 672.7 ps | 614.4 to 635.6 ps | 610 to 640 | schematic, sim clock_spacing --samples 3 |
-| receiver pads to clka at code 0 | 1607 ps | | | at most 1000 | schematic, sim clock_fixed_delay |
-| clock path drift, 1.89 V and 0 C to 1.71 V and 105 C, code 64 | 387 ps | | | | schematic, block clock_drift |
-| return loss, 50 to 800 MHz | 29.2 dB | 21.4 dB | 22.0 dB | at least 12 | schematic, signoff run of the first lane (termination and pads unchanged) |
-| logic bench failures, cases, lanes trained, unknowns after reset | 1, 15, 16, 0 | | | 0, at least 4, 16, 0 | model and logic, sim logic (the drift case fails) |
+| PRBS7 bit errors at the codes trained on the model, bits compared | 0 in 136 | 0 in 128 | 0 in 136 | 0 in at least 127 | schematic, ci |
+| selection errors, selections checked | 0 of 143 | 0 of 143 | 0 of 143 | 0 | schematic, ci |
+| codes trained on the model, delay, h1, ref | 37, 9, 4 | 34, 10, 4 | 88, 6, 4 | | model and logic, ci |
+| trained h1 less half the post-cursor at the decision instant, in DAC codes | 2.05 | 2.07 | 0.60 | within 1 | model, ci |
+| eye height at the slicer input, decision instant, trained codes | 149.3 mV | 121.0 mV | 178.2 mV | | schematic, ci |
+| the model's eye height against the transistors' | 1.44 % | 1.39 % | 0.72 % | at most 20 | model and schematic, ci |
+| decision instant, transistors less the model, against the pulse's peak | 18.0 ps | 26.2 ps | 33.4 ps | within 62.5 | model and schematic, ci |
+| energy per bit, clock driver and receiver divided by 16 | 8.55 pJ | 7.92 pJ | 11.05 pJ | at most 20 at tt | schematic, ci |
+| CPU time of the whole-lane transient | 1428 s | 1419 s | 1473 s | | ci |
+| eye width at an estimated 1e-12, trained codes | 0.838 UI | 0.778 UI | 0.837 UI | at least 0.30 | model, ci |
+| eye width at an estimated 1e-15, trained codes | 0.818 UI | 0.755 UI | 0.820 UI | at least 0.40 (stretch) | model, ci |
+| eye width at an estimated 1e-12, h1 at code 0 | 0.764 UI | 0.647 UI | 0.780 UI | | model, ci |
+| composed pulse against the whole pulse deck | 0.58 % | 0.24 % | 1.03 % | at most 2 | model, ci |
+| CPU time of the model's table runs | 1178 s | 1097 s | 1295 s | at most 300 | model, ci |
+| victim loss at 800 MHz, at 10 MHz | 7.10, 3.10 dB | 8.17, 3.86 dB | 6.71, 2.83 dB | at least 7 at 800 MHz at tt | schematic, ci |
+| loss rise from 10 MHz to 800 MHz | 4.00 dB | 4.31 dB | 3.89 dB | at least 3.5 at tt | schematic, ci |
+| line impedance over its cross-section formula's, delay | 1.036, 6.45 ps/mm | 1.037, 6.45 ps/mm | 1.036, 6.45 ps/mm | 0.9 to 1.1, 5.8 to 7 ps/mm | schematic, ci |
+| pulse h0, h1, h2 | 189.4, 16.78, 2.02 mV | 184.5, 21.89, 3.13 mV | 181.0, 12.65, 1.32 mV | h1 at least 10 at tt | schematic, ci at tt, sim channel_pulse at ss and ff |
+| pad and ESD capacitance | 214 fF | 246 fF | 184 fF | at least 200 at tt | schematic, ci |
+| received mid level | 104.1 mV | 94.1 mV | 109.4 mV | | schematic, block channel_level |
+| h1 threshold at the lowest and top code | -1.42, 86.4 mV | -1.34, 82.0 mV | -1.49, 90.8 mV | at most 0, at least 80 | schematic, ci |
+| largest h1 step | 2.83 mV | 2.69 mV | 2.98 mV | at most 4 | schematic, ci |
+| Vref over vddl at ref_code 0, 4 and 7 | 0.0736, 0.1653, 0.2321 | 0.0735, 0.1651, 0.2318 | 0.0736, 0.1655, 0.2325 | at most 0.0749, 0.163 to 0.167, at least 0.231 | schematic, ci |
+| largest Vref step between ref_codes | 13.8 mV | 13.1 mV | 14.6 mV | at most 15.3 | schematic, ci |
+| slicer offset after calibration, worst of 10 mismatch samples, before calibration | 2.94, 30.1 mV | 6.58, 24.2 mV | 4.34, 33.2 mV | at most 10 after | schematic, ci |
+| slicer trim step | 2.29 mV | 1.73 mV | 2.81 mV | 1.5 to 3.0 | schematic, ci |
+| sampling edge to settled selected decision, 20 mV | | 524.4 ps | 314.5 ps | at most 600 at ss | schematic, ci |
+| retiming latch setup slack, other edge 15 ps early, 5 mismatch samples | | 221.4 to 241.7 ps | | above 0 in every sample at ss | schematic, ci |
+| slicer aperture delay | 69.5 ps | 72.7 ps | 53.1 ps | | schematic, ci |
+| delay-line range | | | 1348 ps | at least 1250 at ff | schematic, ci |
+| largest delay step over 128 codes, codes that lose the clock | | 31.8 ps, 0 | | at most 40 ps, 0 | schematic, ci |
+| shortest clock pulse across a Gray code step | | 588.8 ps | | at least 585 | schematic, ci |
+| clka to clkb, 3 mismatch samples, rx_dly alone | 624.2 to 637.9 ps | | | 610 to 640 | schematic, ci |
+| cka to ckb at the clock spine, 3 mismatch samples | 616.2 to 633.8 ps | | | 610 to 640 | schematic, ci |
+| clka to clkb, 3 mismatch samples, whole clock path | 609.9 to 640.1 ps | | | 610 to 640 | schematic, ci |
+| receiver pads to clka at code 0 | 1635 ps | | | at most 1000 | schematic, ci |
+| clock path supply sensitivity at codes 0, 64 and 127 | 1.32, 2.31, 3.32 ps/mV | | | | schematic, ci |
+| return loss, 50 to 800 MHz | 28.3 dB | 21.2 dB | 21.9 dB | at least 12 | schematic, ci |
+| logic bench failures, cases, lanes trained, unknowns after reset | 0, 16, 16, 0 | | | 0, at least 4, 16, 0 | model and logic, sim logic |
 
-`doc/plots/eye_tt.png` shows the lane's eye at tt, `doc/plots/channel_loss.png` the channel's loss and `doc/plots/training_trace.png` one lane's training. The crossed corners of `benches/crossed_corners.toml` are described in the design notes.
+`doc/plots/channel_loss.png` shows the channel's loss, `doc/plots/eye_tt.png` the lane's eye at tt and `doc/plots/training_trace.png` one lane's training. The crossed corners of `benches/crossed_corners.toml` are described in the design notes.
 
-A 1 % step of the receiver's supply at tt moves the path from the receiver pads to clka by 1.29 ps/mV at code 0, 2.28 ps/mV at code 64 and 3.29 ps/mV at code 127 (schematic, sim clock_supply). Interpolated in the code, the typical trained codes of about 30 to 60 see 1.75 to 2.21 ps/mV, so 2.3 to 2.9 mV rms of noise on the receiver's vdd alone would use the whole 5 ps rms clock jitter that the model assumes, with none of it shared with the data path (design note "Clock path supply sensitivity").
+The clock path's supply sensitivity in the table is from a 1 % step of the receiver's vdd at tt. Interpolated in the code, the typical trained codes of about 30 to 60 see 1.8 to 2.2 ps/mV, so 2.2 to 2.8 mV rms of noise on the receiver's vdd alone would use the whole 5 ps rms clock jitter that the model assumes, with none of it shared with the data path (design note "Clock path supply sensitivity").
 
 ## Use
 
