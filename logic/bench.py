@@ -57,7 +57,8 @@ def model_tables(folder, decks=2):
 # the drift case's lane has typical devices at the supply and temperature of these corners
 DRIFT_DEVICES = "tt"
 DRIFT_ENDS = {"cold": "ff", "hot": "ss"}
-# tables built at once, each one deck at a time, as its clock deck takes most of a build
+# tables built at once, each two decks at a time; the bench starts late in a sign-off run, because
+# its rows follow the lane's and the blocks' in the locked limits, and its builds are then its longest part
 TABLE_BUILDS = 3
 # clock path code at which the drift in clock delay is printed
 DRIFT_CODE = 64
@@ -81,8 +82,8 @@ def drift_tables(folder, end, decks=2):
 
 def all_tables(folder, given):
     """Paths of the typical, cold and hot tables, each built in folder unless given."""
-    jobs = {"tt": (model_tables, folder, 1), "cold": (drift_tables, folder, "cold", 1),
-            "hot": (drift_tables, folder, "hot", 1)}
+    jobs = {"tt": (model_tables, folder, 2), "cold": (drift_tables, folder, "cold", 2),
+            "hot": (drift_tables, folder, "hot", 2)}
     paths = {name: Path(path).resolve() for name, path in given.items() if path}
     missing = [name for name in jobs if name not in paths]
     if missing:
