@@ -31,8 +31,10 @@ def main():
     result = train.simulate(runner, folder, "trace", config)
     # a candidate run measured again comes at steps from VERIFY_STEP on
     points = [point for point in result["points"] if point["state"] == SWEEP and point["step"] < VERIFY_STEP]
-    if len(points) != 128 * 32:
-        raise RuntimeError(f"the sweep recorded {len(points)} points, not {128 * 32}")
+    # the delay row swept again at the centred h1 follows the grid
+    if len(points) not in (128 * 32, 128 * 33):
+        raise RuntimeError(f"the sweep recorded {len(points)} points, not {128 * 32} and one row")
+    points = points[:128 * 32]
 
     errors = np.full((32, 128), np.nan)
     for point in points:

@@ -1,0 +1,18 @@
+# Sign-off run time
+
+A clean-clone `.ci/run` builds the netlists, runs the tests and then `signoff run signoff/lane.toml`. Nearly all of its time is the sign-off run's benches, and the plan holds the whole run under 50 minutes before the layout, the flow and the faults, and under 80 with them.
+
+## Order of the runs
+
+signoff starts one run for each bench, corner and mismatch sample that a row needs, eight at a time on eight cores, in the order of the rows. The rows of the locked limits come first, because the configuration includes them before its own, so the order of the `[[bench]]` entries in `signoff/lane.toml` does not set it. The lane, model, return-loss, slicer offset and slicer timing rows lead the locked list, and the logic bench's rows follow the blocks'. In the clean-clone run of 479b2a6 the lane and model benches and all 30 slicer_offset samples started first, and the logic bench started about 30 minutes in and ended the run. The logic bench's three table builds therefore run two decks each, which shortens them when the cores have emptied.
+
+## Cost of one run
+
+| part | CPU or wall time | run |
+|---|---|---|
+| model tables at one corner, three decks at a time | 1097 to 1295 CPU s, about 1000 s wall under load | ci, model bench |
+| whole-lane transient at one corner | 1419 to 1473 CPU s | ci, lane bench |
+| all 128 delay codes stepped at ss | about 1700 CPU s | ci, rx_dly_codes |
+| logic bench, three table builds one deck each and 16 cases | about 45 minutes wall | sim logic |
+
+The clean-clone run of 479b2a6 started its sign-off at 08:09 and its spec check had not ended after 60 minutes, so the whole run is over the 50 minutes that the plan sets before the layout, the flow and the faults.
