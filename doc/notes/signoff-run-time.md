@@ -13,6 +13,6 @@ signoff starts one run for each bench, corner and mismatch sample that a row nee
 | model tables at one corner, three decks at a time | 1097 to 1295 CPU s, about 1000 s wall under load | ci, model bench |
 | whole-lane transient at one corner | 1419 to 1473 CPU s | ci, lane bench |
 | all 128 delay codes stepped at ss | about 1700 CPU s | ci, rx_dly_codes |
-| logic bench, three table builds one deck each and 16 cases | about 45 minutes wall | sim logic |
+| logic bench, three table builds one deck each and 16 cases | about 45 minutes wall | sim logic, ci |
 
-The clean-clone run of 479b2a6 started its sign-off at 08:09 and its spec check had not ended after 60 minutes, so the whole run is over the 50 minutes that the plan sets before the layout, the flow and the faults.
+In the clean-clone run of 479b2a6 the tests and netlists took about 3 minutes and the spec check 4045 s, so the run is over the 50 minutes that the plan sets before the layout, the flow and the faults. Its faults took about 25 minutes more, most of it the DAC fault's reruns of the model bench at tt and ff against the trained-h1 row. That fault is now aimed at the h1_high row of the DAC bench, which runs in seconds. The lane benches cost about 35 minutes each, and the logic bench about 45, so the run can't fall under 50 minutes while the logic bench starts 30 minutes in and the model's tables cost four times the 300 CPU seconds of model_cpu.
