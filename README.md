@@ -67,7 +67,7 @@ Each figure names its source (schematic or model), its corner and the run that m
 | receiver pads to clka at code 0 | 1635 ps | | | at most 1000 | schematic, ci |
 | clock path supply sensitivity at codes 0, 64 and 127 | 1.32, 2.31, 3.32 ps/mV | | | | schematic, ci |
 | return loss, 50 to 800 MHz | 28.3 dB | 21.2 dB | 21.9 dB | at least 12 | schematic, ci |
-| logic bench failures, cases, lanes trained, unknowns after reset | 0, 16, 16, 0 | | | 0, at least 4, 16, 0 | model and logic, sim logic |
+| logic bench failures, cases, lanes trained, unknowns after reset | 0, 16, 16, 0 | | | 0, at least 4, 16, 0 | model and logic, ci |
 
 `doc/plots/channel_loss.png` shows the channel's loss, `doc/plots/eye_tt.png` the lane's eye at tt and `doc/plots/training_trace.png` one lane's training. The crossed corners of `benches/crossed_corners.toml` are described in the design notes.
 
