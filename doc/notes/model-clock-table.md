@@ -86,3 +86,7 @@ With three at a time the build ends with the third spliced deck, which starts wh
 The whole clock path stepped through all codes took 3053 CPU seconds at tt. Splitting it at the pads into the clock deck and one stepped deck of the receiver's path brought the clock table to 1207 CPU seconds at tt, 1105 of them the stepped deck. On the cross-coupled line the stepped deck first read codes on the edge after their switch, which gave dips at the carries and a table that was not monotonic, and a 20 ps time step left about 2 ps of noise on an edge against tolerances of 1 and 0.5 ps. Both were fixed as described under Reference, and the tolerances became 2.5 and 2 ps. At ff two time points 0.5 fs apart printed alike, so every model and lane deck sets `numdgt` to 15.
 
 Two cheaper tables were weighed at tt. Stage sums from 25 held codes missed the stepped table by 11.8 ps, because the 20 ps time step's error does not cancel in a sum of stages taken from different codes. The first spliced deck, with every code in one deck and checked against codes held six periods, came within 1.27 ps of the stepped table at tt, 7.20 ps at ss and 4.81 ps at ff for 605 to 692 CPU seconds, but was not kept because its check differed from the splice by 5.76 ps at ss against a 2 ps tolerance.
+
+## Settling of the whole clock path on the RC legs
+
+On the RC-dominated clock legs the first early lane run at ss stopped in the clock deck, because the last three of six edges after the missing period spread 3.0 ps against the 2 ps check. The legs' long tail was still settling after the gap, at 0.1 to 0.3 ps a period. The whole path now runs eight periods after the gap, where the same run's last three edges spread 0.6 ps (model decks at ss, run by hand with six and twelve periods).
