@@ -206,7 +206,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A model fault written into rx_slicer_pair reaches no bench once the pair is drawn.
      - high
      - The model's fault is the h1 tap's polarity swapped in rx_dac, a block that stays a schematic.
-     - fault rx_dac_h1_polarity, aimed at row h1_high while h1_trained is open; on the model it moves the trained h1 6.4 codes below half the post-cursor at tt
+     - fault rx_dac_h1_polarity, aimed at row h1_trained_slow; on the model it moves the trained h1 6.4 codes below half the post-cursor at tt and 5.8 at ss
    * - K5
      - A replica-locked line holding its range at one period would sit exactly on the delay_range row at ff.
      - medium

@@ -62,7 +62,7 @@ States
      - delay and h1 sweep and the pick, then one delay row at the centred h1
    * - 8
      - h1
-     - h1 centring at the picked delay
+     - h1 centring at the picked delay, and again at the trained delay
    * - 4
      - centre
      - fine threshold centring with a common trim offset
@@ -95,7 +95,7 @@ The delay code first walks to 0. The sweep then visits every delay code at each 
 
 A candidate wider than the run that gave the best so far, both as the sweep saw them, is measured again before the sweep goes on. The delay code walks back to the failing code below the candidate, steps upward through the run to the failing code above it with ``VERIFY_WORDS`` words at each code, and walks back to where the sweep left off. A run of this second pass counts only when codes that fail in the same pass bound it on both sides. Its widest run, the earliest of equal width, becomes the best when it is wider than the best so far. Between two eyes the closed band can be a single delay code wide, and a short point there often reads clean, which joins two eyes into one run whose centre lies in the closed band. The longer window sees that code's errors and splits the run. A bounding code that reads clean in the longer window, such as code 0 below an eye that goes on past it, leaves the run beside it without a bound.
 
-The pick is the widest confirmed run, the earliest of equal width, and the h1 code where it was found. Many h1 codes give runs of the same width, so the pick tells little about the first post-cursor. The delay is set to the run's centre, and h1 is centred there as described below. The sweep then runs once more over every delay code at the centred h1 alone, where the eye is widest, and picks again by the same rules. Its run's centre becomes the trained delay, and the first failing codes either side are kept as the tracker's probes. When that row holds no bounded run, the first pick's delay stays.
+The pick is the widest confirmed run, the earliest of equal width, and the h1 code where it was found. Many h1 codes give runs of the same width, so the pick tells little about the first post-cursor. The delay is set to the run's centre, and h1 is centred there as described below. The sweep then runs once more over every delay code at the centred h1 alone, where the eye is widest, and picks again by the same rules. Its run's centre becomes the trained delay, and the first failing codes either side are kept as the tracker's probes. The first post-cursor at the sampling instant falls as the delay moves later on the RC line, so h1 is centred once more at the trained delay and that centre is the trained h1. When that row holds no bounded run, the first pick's delay and its h1 stay.
 
 H1 centring
 ~~~~~~~~~~~

@@ -562,12 +562,20 @@ module rx_sequencer #(
                   state <= FAIL;
                   fail <= 1'b1;
                 end else if (second_sweep) begin
+                  // the post-cursor moves with the sampling instant, so h1 is centred again at the new delay
                   delay_centre <= 7'(best_low + 8'(best_length >> 1));
                   early_offset <= 7'(best_length >> 1) + 7'd1;
                   late_offset <= 7'(best_length - (best_length >> 1));
                   walking <= 1'b1;
                   walk_target <= 7'(best_low + 8'(best_length >> 1));
-                  state <= CENTRE;
+                  level_phase <= LEVEL_PICK;
+                  h1_low <= h1_pick;
+                  h1_high <= h1_pick;
+                  h1_low_bounded <= 1'b0;
+                  forced_edge <= -7'sd1;
+                  forced_edge_hi <= -7'sd1;
+                  h1_track_on <= 1'b0;
+                  state <= LEVEL;
                   step <= '0;
                 end else begin
                   delay_centre <= 7'(best_low + 8'(best_length >> 1));
@@ -634,7 +642,7 @@ module rx_sequencer #(
               default: step <= '0;
             endcase
 
-          // h1 centring at the picked delay
+          // h1 centring at the picked delay, and again at the trained delay
           LEVEL:
             case (step)
               4'd0:
@@ -710,22 +718,26 @@ module rx_sequencer #(
                 h1_track_on <= 1'b1;
                 step <= 4'd3;
               end
-              // the delay run is found again at the kept h1, where the eye is widest
               4'd3: begin
                 h1 <= h1_pick;
                 h1_trained <= h1_pick;
                 h1_centre <= (h1_pick > 5'(31 - CENTRE_RAISE)) ? 5'd31 : h1_pick + 5'(CENTRE_RAISE);
-                second_sweep <= 1'b1;
-                walking <= 1'b1;
-                walk_target <= '0;
-                ascending <= 1'b1;
-                run_length <= '0;
-                best_length <= '0;
-                best_low <= '0;
-                best_raw_length <= '0;
-                best_raw_low <= '0;
-                state <= SWEEP;
                 step <= '0;
+                if (second_sweep)
+                  state <= CENTRE;
+                else begin
+                  // the delay run is found again at the kept h1, where the eye is widest
+                  second_sweep <= 1'b1;
+                  walking <= 1'b1;
+                  walk_target <= '0;
+                  ascending <= 1'b1;
+                  run_length <= '0;
+                  best_length <= '0;
+                  best_low <= '0;
+                  best_raw_length <= '0;
+                  best_raw_low <= '0;
+                  state <= SWEEP;
+                end
               end
               default: step <= '0;
             endcase

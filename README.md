@@ -21,7 +21,7 @@ Each phase has two PMOS-input StrongARM slicers, one at Vref + h1 and one at Vre
 
 The channel is a fine line 12 um wide with 2 um of dielectric of permittivity 3.5 to each plane and its aggressors 6 um away, about 14 ohm. Its L, C and mutual terms come from that cross-section, its copper carries 0.39 %/K, and its thickness is fitted for 7.1 dB at 800 MHz at tt. The line is RC-dominated, so its loss rises with frequency and the pulse has a first post-cursor for the DFE to cancel.
 
-Training runs in the logic around the model. The sequencer calibrates the four slicers' offsets, sweeps the delay and h1 codes without waiting for lock, picks the widest error-free delay run, centres h1 at that delay and finds the delay run again at the centred h1, centres the threshold with ref_code and a common trim offset, locks and then tracks the eye's centre in delay and h1. `doc/sequencer.rst` describes it. The lane bench then runs the corner's transistor deck at the codes that training found.
+Training runs in the logic around the model. The sequencer calibrates the four slicers' offsets, sweeps the delay and h1 codes without waiting for lock, picks the widest error-free delay run, centres h1 at that delay, finds the delay run again at the centred h1 and centres h1 once more at the new delay, centres the threshold with ref_code and a common trim offset, locks and then tracks the eye's centre in delay and h1. `doc/sequencer.rst` describes it. The lane bench then runs the corner's transistor deck at the codes that training found.
 
 ## Results
 

@@ -43,3 +43,24 @@ The behavioural lane's main pulse is a Gaussian 0.8 UI wide, which still adds ab
 | trained h1 | 0 | 1 | 1 | 2 | 2 | 3 | 3 | 5 |
 
 The table is from the h1 case alone (`logic.train.simulate` of the case `h1`) with the sequencer whose probes follow their edges. Every lane trained and the largest error is 0.91 codes.
+
+## h1 centred at the first pick's delay
+
+On the RC line training set h1 one to two codes above the code whose threshold offset is half the first post-cursor one UI after the decision instant (h1_trained, pending after the clean-clone run of 479b2a6 read 2.05 codes at tt and 2.07 at ss).
+
+### Cause
+
+h1 was centred at the first pick's delay, and the delay row swept again at the centred h1 then moved the delay later. The post-cursor at the sampling instant falls as the sample moves later on the RC line's decaying tail, so the trained h1 belonged to the first delay. The trace of one lane on the tt tables of `make ber TARGET=1e-12 CORNER=tt` shows it. h1 was centred at delay code 33, where half the post-cursor is 23.0 mV and the noise-free conditional eyes centre 8.6 codes above Vref's code 0, and the trained delay was code 37, where half the post-cursor is 18.4 mV (code 7.0). The passing codes at delay 33 ran from the forced mirror -14 to code 31, whose middle is code 8.
+
+### Fix
+
+After the delay row at the centred h1, the sequencer centres h1 once more at the trained delay, and that centre is the trained h1 ("Training sequencer", section "Sweep and pick").
+
+### Results
+
+One lane on the tables of `make ber TARGET=1e-12 CORNER=c` (`logic.train.simulate` of the trace case). The offset is the trained code less the code for half the post-cursor, as the model bench prints h1_code_offset.
+
+| tables | delay | h1 before | h1 now | code for half the post-cursor | offset now |
+|---|---|---|---|---|---|
+| tt | 37 | 8 | 7 | 7.01 | -0.01 |
+| ss | 34 | 9 | 8 | 8.03 | -0.03 |

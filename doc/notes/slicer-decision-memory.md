@@ -16,4 +16,4 @@ Not yet found. In sample 2 at ss with the earlier codes, the StrongARM's drains 
 
 ## Effect on the trained h1
 
-Training on the model centres h1 on the eye that the slicers' tables give, and those tables hold each slicer's hysteresis. A slicer that trips lower after a 1 lowers vth_hi's trip point exactly when vth_hi is selected, so the DAC must set a larger offset to put the effective threshold at half the post-cursor. At ss the lane trained on the model at delay 34 and h1 code 10, where half the post-cursor one UI after the decision instant (40.0 mV) is 7.93 of the DAC's 2.69 mV steps, so the DAC code sits 2.07 codes high while the eye is centred (`signoff sim signoff/lane.toml lane --corner ss`, which then carried 128 bits with no bit or selection error). At ff, where the hysteresis is a few mV, the same figure reads 0.60 codes. At tt it read 0.95 codes (code 8) on tables built before the spliced clock table and 2.05 codes (code 9) in the clean-clone run of 479b2a6, so the memory is not the whole cause there, and the h1 centre moves by a code with small changes of the tables. The rows h1_trained (tt and ff) and h1_trained_slow (ss) stay open.
+Training on the model centres h1 on the eye that the slicers' tables give, and those tables hold each slicer's hysteresis. A slicer that trips lower after a 1 lowers vth_hi's trip point exactly when vth_hi is selected, so the DAC must set a larger offset to put the effective threshold at half the post-cursor. At ss the lane trained on the model at delay 34 and h1 code 10, where half the post-cursor one UI after the decision instant (40.0 mV) is 7.93 of the DAC's 2.69 mV steps, so the DAC code sits 2.07 codes high while the eye is centred (`signoff sim signoff/lane.toml lane --corner ss`, which then carried 128 bits with no bit or selection error). At ff, where the hysteresis is a few mV, the same figure reads 0.60 codes. At tt it read 0.95 codes (code 8) on tables built before the spliced clock table and 2.05 codes (code 9) in the clean-clone run of 479b2a6, so the memory is not the whole cause there. The larger cause was that h1 was centred at the first pick's delay and kept after the delay moved (design note "h1 centring", section "h1 centred at the first pick's delay"). With h1 centred again at the trained delay, one lane on the ss tables of `make ber TARGET=1e-12 CORNER=ss` trains h1 code 8, 0.03 codes below half the post-cursor, so the memory moves the trained code by much less than a code.
