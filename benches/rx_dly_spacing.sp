@@ -186,8 +186,11 @@ let spacing_min_ps = spacing_low * 1e12
 let spacing_max_ps = spacing_high * 1e12
 echo "delay_min_ps = $&delay_min_ps"
 echo "range_ps = $&range_ps"
-echo "step_max_ps = $&step_max_ps"
-echo "step_min_ps = $&step_min_ps"
+* steps only where two measured codes are neighbours, which codes 0 and 127 alone are not
+if adjacent > 0
+  echo "step_max_ps = $&step_max_ps"
+  echo "step_min_ps = $&step_min_ps"
+end
 echo "reversals = $&reversals"
 echo "chain_skew_max_ps = $&chain_skew_max_ps"
 echo "duty_pct_code0 = $&duty_pct_code0"
