@@ -6,7 +6,7 @@ import os
 import resource
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import Future, ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -50,16 +50,18 @@ def model_tables(folder, decks=2):
     else:
         header, netlist = spice.setup(folder, "tt", lane.CELLS)
     path = folder / "tables.npz"
-    tables.build("tt", folder, header, netlist, decks=decks).save(path)
+    tables.shared("tt", folder, header, netlist, decks=decks)
     return path
 
 
 # the drift case's lane has typical devices at the supply and temperature of these corners
 DRIFT_DEVICES = "tt"
 DRIFT_ENDS = {"cold": "ff", "hot": "ss"}
-# tables built at once, each two decks at a time; the bench starts late in a sign-off run, because
-# its rows follow the lane's and the blocks' in the locked limits, and its builds are then its longest part
+# tables built at once, each two decks at a time, beside the cases that need none; the bench
+# starts late in a sign-off run, because its rows follow the lane's and the blocks' in the locked limits
 TABLE_BUILDS = 3
+# cases simulated at a time, the behavioural lane's on one thread and the model's on the other
+CASE_THREADS = 2
 # clock path code at which the drift in clock delay is printed
 DRIFT_CODE = 64
 
@@ -76,21 +78,41 @@ def drift_tables(folder, end, decks=2):
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
     path = folder / "tables.npz"
     name = f"{DRIFT_DEVICES} at {supply['vdd']} V {supply['temp']} C"
-    tables.build(name, folder, header, netlist, decks=decks).save(path)
+    tables.shared(name, folder, header, netlist, decks=decks)
     return path
 
 
-def all_tables(folder, given):
-    """Paths of the typical, cold and hot tables, each built in folder unless given."""
+def start_tables(pool, folder, given):
+    """Futures of the typical, cold and hot tables' paths, each built in folder unless given."""
     jobs = {"tt": (model_tables, folder, 2), "cold": (drift_tables, folder, "cold", 2),
             "hot": (drift_tables, folder, "hot", 2)}
-    paths = {name: Path(path).resolve() for name, path in given.items() if path}
-    missing = [name for name in jobs if name not in paths]
-    if missing:
-        with ProcessPoolExecutor(max_workers=min(TABLE_BUILDS, len(missing))) as pool:
-            running = {name: pool.submit(*jobs[name]) for name in missing}
-            paths.update({name: job.result() for name, job in running.items()})
-    return paths
+    futures = {}
+    for name, job in jobs.items():
+        if given.get(name):
+            futures[name] = Future()
+            futures[name].set_result(Path(given[name]).resolve())
+        else:
+            futures[name] = pool.submit(*job)
+    return futures
+
+
+def run_cases(folder, runner, config, tables):
+    """Each case's result. The stub cases run on one thread while the tables build, and the
+    model's cases on another as their tables come."""
+
+    def case(name, needs):
+        paths = {key: str(tables[key].result()) for key in needs}
+        # each case has a runner of its own on the one build, since a runner keeps a test's settings
+        return train.simulate(get_runner("verilator") if name != "model" else runner, folder, name,
+                              {**config, **paths})
+
+    with ThreadPoolExecutor(max_workers=CASE_THREADS) as pool:
+        model = [pool.submit(case, "model", ("tt",))]
+        stubs = pool.submit(lambda: {name: case(name, ()) for name in ("fifo", "lanes", "h1", "faults")})
+        model.append(pool.submit(case, "drift", ("cold", "hot")))
+        runs = stubs.result()
+        runs.update({"model": model[0].result(), "drift": model[1].result()})
+    return runs
 
 
 def drift_figures(cold_path, hot_path, drift):
@@ -122,12 +144,12 @@ def main():
     folder = Path(arguments.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    paths = all_tables(folder, {"tt": arguments.tables, "cold": arguments.cold, "hot": arguments.hot})
-    runner = train.build(folder)
-    config = {"words_per_point": arguments.words, "seed": arguments.seed, "tables": str(paths["tt"]),
-              "cold": str(paths["cold"]), "hot": str(paths["hot"])}
-    runs = {name: train.simulate(runner, folder, name, config)
-            for name in ("fifo", "lanes", "h1", "faults", "model", "drift")}
+    given = {"tt": arguments.tables, "cold": arguments.cold, "hot": arguments.hot}
+    config = {"words_per_point": arguments.words, "seed": arguments.seed, "tables": None, "cold": None, "hot": None}
+    with ProcessPoolExecutor(max_workers=TABLE_BUILDS) as builds:
+        tables = start_tables(builds, folder, given)
+        runs = run_cases(folder, train.build(folder), config, tables)
+        paths = {name: job.result() for name, job in tables.items()}
     reset = reset_test(folder)
 
     drift = runs["drift"]["drift"]

@@ -42,7 +42,7 @@ def simulate(runner, folder, testcase, config):
         result_path.unlink()
     environment = {"LOGIC_CONFIG": str(config_path), "LOGIC_RESULT": str(result_path),
                    "PYTHONPATH": os.pathsep.join([str(ROOT)] + sys.path)}
-    runner.test(test_module="logic.testbench", hdl_toplevel="bench_top", testcase=testcase,
+    runner.test(test_module="logic.testbench", hdl_toplevel="bench_top", hdl_toplevel_lang="verilog", testcase=testcase,
                 build_dir=folder / "verilator", test_dir=folder, extra_env=environment,
                 results_xml=str(folder / f"{testcase}_results.xml"), log_file=folder / f"{testcase}.log")
     if not result_path.exists():
@@ -81,7 +81,7 @@ def corner_tables(corner, folder):
     folder = Path(folder).resolve() / f"tables-{corner}"
     header, netlist = spice.setup(folder, corner, lane.CELLS)
     path = folder / "tables.npz"
-    tables.build(corner, folder, header, netlist).save(path)
+    tables.shared(corner, folder, header, netlist)
     return path
 
 

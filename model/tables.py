@@ -1,5 +1,8 @@
+import fcntl
+import hashlib
 import heapq
 import itertools
+import os
 import resource
 import threading
 import time
@@ -9,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from model import blocks, link
-from simulation import measure
+from simulation import measure, spice
 
 FORMAT = "nepad-dfe-rx model tables 1"
 SLICERS = blocks.SLICERS
@@ -290,4 +293,49 @@ def build(corner, folder, header, netlist, decks=3):
               "pulse_error_pct": 0.0, "cpu_seconds": cpu}
     tables = Tables(corner, corner, **fields)
     tables.fields["pulse_error_pct"] = np.asarray(link.pulse_error_pct(tables, results["pulse"]))
+    return tables
+
+
+# the project's files and folders that shape the table decks and their reading
+SOURCES = ("model", "simulation/measure.py", "simulation/spice.py", "spice")
+
+
+def key(corner, header, netlist):
+    """A name for the tables that a corner's models, cells and the project's deck sources make."""
+    digest = hashlib.sha256()
+    digest.update(f"{FORMAT}\n{corner}\n".encode())
+    digest.update(Path(header).read_bytes())
+    digest.update(Path(netlist).read_bytes())
+    for source in SOURCES:
+        source = spice.ROOT / source
+        for path in sorted(source.rglob("*")) if source.is_dir() else [source]:
+            if path.is_file() and path.suffix in (".py", ".sp", ".spice"):
+                digest.update(str(path.relative_to(spice.ROOT)).encode())
+                digest.update(path.read_bytes())
+    return digest.hexdigest()[:20]
+
+
+def shared(corner, folder, header, netlist, decks=3, store=None):
+    """The corner's tables, built once for identical models, cells and sources and then read.
+
+    The lane, model and logic benches of one sign-off run start together and ask for the same
+    tables, so the first builds them while the others wait on the lock, which the kernel drops
+    if the builder dies. A copy goes to folder/tables.npz either way.
+    """
+    store = Path(store or spice.ROOT / "build/tables")
+    store.mkdir(parents=True, exist_ok=True)
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    name = f"{corner.replace(' ', '_')}-{key(corner, header, netlist)}"
+    path = store / f"{name}.npz"
+    with open(store / f"{name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.is_file():
+            tables = load(path)
+            (Path(folder) / "tables-source.txt").write_text(f"read from {path}\n")
+        else:
+            tables = build(corner, folder, header, netlist, decks=decks)
+            partial = store / f"{name}.{os.getpid()}.npz"
+            tables.save(partial)
+            os.replace(partial, path)
+    tables.save(Path(folder) / "tables.npz")
     return tables

@@ -7,6 +7,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -793,9 +794,8 @@ class Training:
         return True
 
     def run(self, corner, folder, header, netlist):
-        tables = self.tables.build(corner, folder, header, netlist)
+        tables = self.tables.shared(corner, folder, header, netlist)
         path = Path(folder) / "tables.npz"
-        tables.save(path)
         results = self.train.train(path, 1, folder)
         if len(results) != 1:
             raise ValueError(f"training returned {len(results)} lanes for one")
@@ -833,6 +833,19 @@ def main():
     bench = Bench(folder.resolve(), header.resolve(), netlist.resolve())
 
     figures = {}
+    # The pulse deck runs beside the table build and the trip deck beside the lane, each in a
+    # worker process that is reaped only at the end, so neither adds to the CPU seconds that
+    # the table build and the lane read from their own children.
+    with ProcessPoolExecutor(max_workers=1) as beside:
+        status = run(args, bench, folder, header, netlist, figures, beside)
+    report(figures, folder)
+    return status
+
+
+def run(args, bench, folder, header, netlist, figures, beside):
+    """The bench's figures into figures; the exit status."""
+    if not args.model:
+        pulse_job = beside.submit(pulse, bench)
     try:
         if Training.built() and not args.own_codes:
             codes, status, model, found = Training().run(args.corner, folder, header, netlist)
@@ -841,10 +854,8 @@ def main():
             if args.model:
                 figures.update(model)
                 figures.update(code_figures(codes))
-                report(figures, folder)
                 return 0 if figures["trained"] else 1
             if not figures["trained"]:
-                report(figures, folder)
                 print("lane: training on the model did not finish, so the lane has no codes to run", file=sys.stderr)
                 return 1
         elif args.model:
@@ -853,31 +864,31 @@ def main():
         else:
             model = None
 
-        shape = pulse(bench)
+        shape = pulse_job.result()
         figures.update(pulse_figures(shape))
         if model is None:
             codes, h1 = choose_receiver(bench, shape)
-        else:
-            clock, h1, apertures = found["clock"], found["h1"], found["apertures"]
-
-        trips = mission_trips(bench, codes, h1)
-        if model is None:
-            apertures = {slicer: value["mean"] for slicer, value in slicer_apertures(bench, codes, trips).items()}
+            trips_job = beside.submit(mission_trips, bench, codes, h1)
+            apertures = {slicer: value["mean"] for slicer, value in slicer_apertures(bench, codes, trips_job.result()).items()}
             # the decision instant, not the clock pin, goes to the middle of the pulse
             codes["delay"], clock = choose_delay(bench, shape["centre"] - float(np.mean(list(apertures.values()))))
+        else:
+            clock, h1, apertures = found["clock"], found["h1"], found["apertures"]
+            trips_job = beside.submit(mission_trips, bench, codes, h1)
         figures.update({"clock_delay_ps": clock * 1e12, "h1_dac_mv": h1 * 1e3})
         figures.update(code_figures(check_codes(codes)))
+        phases = {phase: float(np.mean([apertures[slicer] for slicer in SLICERS if phase_of(slicer) == phase]))
+                  for phase in ("a", "b")}
+
+        timing = Timing(clock)
+        sent, data, cpu = lane(bench, timing, codes, shape["driver"])
+        trips = trips_job.result()
         for slicer in SLICERS:
             figures[f"mission_offset_{slicer}_mv"] = trips[slicer]["offset"] * 1e3
             figures[f"hysteresis_{slicer}_mv"] = trips[slicer]["hysteresis"] * 1e3
             if model is not None:
                 figures[f"model_offset_{slicer}_mv"] = found["offsets"][slicer] * 1e3
             figures[f"aperture_{slicer}_ps"] = apertures[slicer] * 1e12
-        phases = {phase: float(np.mean([apertures[slicer] for slicer in SLICERS if phase_of(slicer) == phase]))
-                  for phase in ("a", "b")}
-
-        timing = Timing(clock)
-        sent, data, cpu = lane(bench, timing, codes, shape["driver"])
         measured, compared = lane_figures(sent, data, timing, shape["launch"], h1, phases)
         figures.update(measured)
         figures.update(selection_figures(sent, data, timing, shape["launch"], apertures, compared))
@@ -885,10 +896,8 @@ def main():
         if model is not None:
             figures.update(compare_model(figures, model))
     except (RuntimeError, ValueError, KeyError, subprocess.TimeoutExpired) as error:
-        report(figures, folder)
         print(f"lane: {error}", file=sys.stderr)
         return 1
-    report(figures, folder)
     return 0
 
 

@@ -359,7 +359,7 @@ def test_training_hands_the_model_every_code_and_reads_its_tables(tmp_path):
         return {"eye_height_mv": 100.0, "sample_time_ps": 0.0}
 
     training = lane.Training.__new__(lane.Training)
-    training.tables = SimpleNamespace(build=lambda *arguments: Tables())
+    training.tables = SimpleNamespace(shared=lambda *arguments: Tables())
     training.train = SimpleNamespace(train=lambda path, lanes, folder: [
         {**CODES, "cal": 0, "force_en": 0, "force_val": 0, "done": 1, "fail": 0, "cal_fail": 0, "lock": 1}])
     training.figures = SimpleNamespace(figures=figures)

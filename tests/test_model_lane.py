@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -320,3 +322,25 @@ def test_whole_path_delay_at_code_zero():
     outputs[-1] += 3e-12
     with pytest.raises(blocks.DeckError):
         blocks.settled_delay(outputs, inputs)
+
+
+def test_shared_tables_are_built_once_and_rebuilt_for_other_cells(tmp_path, monkeypatch):
+    built = []
+
+    def build(corner, folder, header, netlist, decks=3):
+        built.append(Path(netlist).read_text())
+        return synthetic_tables()
+
+    monkeypatch.setattr(tables, "build", build)
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* tt\n")
+    netlist.write_text(".subckt a\n.ends\n")
+    store = tmp_path / "store"
+    first = tables.shared("tt", tmp_path / "first", header, netlist, store=store)
+    second = tables.shared("tt", tmp_path / "second", header, netlist, store=store)
+    assert len(built) == 1
+    assert np.array_equal(first.clock_delay, second.clock_delay)
+    assert (tmp_path / "second" / "tables.npz").is_file()
+    netlist.write_text(".subckt b\n.ends\n")
+    tables.shared("tt", tmp_path / "third", header, netlist, store=store)
+    assert len(built) == 2
