@@ -53,26 +53,44 @@ let period = 1250e-12
 let half_period = 625e-12
 
 * q to d through the open latch on the equal-decision bits, rise then fall, both phases
+* d is read from its q edge on, because at ss the other phase's late decision changes the select
+* and moves d before that edge
 let t0 = 3500e-12
+let q_rise_a = -1
+meas tran q_rise_a when v(q_lo_a)=$&half td=$&t0 cross=1
 let total_rise_a = -1
-meas tran total_rise_a trig v(q_lo_a) val=$&half td=$&t0 cross=1 targ v(d_a) val=$&half td=$&t0 cross=1
 let close_rise_a = 1
-meas tran close_rise_a trig v(d_a) val=$&half td=$&t0 cross=1 targ v(xsela.enable) val=$&half td=$&t0 fall=1
+if q_rise_a gt 0
+  meas tran total_rise_a trig v(q_lo_a) val=$&half td=$&t0 cross=1 targ v(d_a) val=$&half td=$&q_rise_a cross=1
+  meas tran close_rise_a trig v(d_a) val=$&half td=$&q_rise_a cross=1 targ v(xsela.enable) val=$&half td=$&t0 fall=1
+end
 let t0 = 4750e-12
+let q_fall_a = -1
+meas tran q_fall_a when v(q_hi_a)=$&half td=$&t0 cross=1
 let total_fall_a = -1
-meas tran total_fall_a trig v(q_hi_a) val=$&half td=$&t0 cross=1 targ v(d_a) val=$&half td=$&t0 cross=1
 let close_fall_a = 1
-meas tran close_fall_a trig v(d_a) val=$&half td=$&t0 cross=1 targ v(xsela.enable) val=$&half td=$&t0 fall=1
+if q_fall_a gt 0
+  meas tran total_fall_a trig v(q_hi_a) val=$&half td=$&t0 cross=1 targ v(d_a) val=$&half td=$&q_fall_a cross=1
+  meas tran close_fall_a trig v(d_a) val=$&half td=$&q_fall_a cross=1 targ v(xsela.enable) val=$&half td=$&t0 fall=1
+end
 let t0 = 4125e-12
+let q_rise_b = -1
+meas tran q_rise_b when v(q_hi_b)=$&half td=$&t0 cross=1
 let total_rise_b = -1
-meas tran total_rise_b trig v(q_hi_b) val=$&half td=$&t0 cross=1 targ v(d_b) val=$&half td=$&t0 cross=1
 let close_rise_b = 1
-meas tran close_rise_b trig v(d_b) val=$&half td=$&t0 cross=1 targ v(xselb.enable) val=$&half td=$&t0 fall=1
+if q_rise_b gt 0
+  meas tran total_rise_b trig v(q_hi_b) val=$&half td=$&t0 cross=1 targ v(d_b) val=$&half td=$&q_rise_b cross=1
+  meas tran close_rise_b trig v(d_b) val=$&half td=$&q_rise_b cross=1 targ v(xselb.enable) val=$&half td=$&t0 fall=1
+end
 let t0 = 5375e-12
+let q_fall_b = -1
+meas tran q_fall_b when v(q_lo_b)=$&half td=$&t0 cross=1
 let total_fall_b = -1
-meas tran total_fall_b trig v(q_lo_b) val=$&half td=$&t0 cross=1 targ v(d_b) val=$&half td=$&t0 cross=1
 let close_fall_b = 1
-meas tran close_fall_b trig v(d_b) val=$&half td=$&t0 cross=1 targ v(xselb.enable) val=$&half td=$&t0 fall=1
+if q_fall_b gt 0
+  meas tran total_fall_b trig v(q_lo_b) val=$&half td=$&t0 cross=1 targ v(d_b) val=$&half td=$&q_fall_b cross=1
+  meas tran close_fall_b trig v(d_b) val=$&half td=$&q_fall_b cross=1 targ v(xselb.enable) val=$&half td=$&t0 fall=1
+end
 
 * latch gap, a closing to b opening and back
 let t0 = 7250e-12

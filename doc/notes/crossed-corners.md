@@ -87,8 +87,10 @@ rx_slicer_pair and rx_dfe_sel were run at the four crossings on the schematic, w
 | rx_dfe_sel | q to d through the open latch (ps) | 174.9 | 27.3 | 146.2 | 27.6 |
 | rx_dfe_sel | d settled to latch closing (ps) | 70.8 | 116.0 | 96.2 | 117.0 |
 | rx_dfe_sel | gap between the latches (ps) | 73.1 | 72.1 | 71.4 | 74.7 |
-| rx_dfe_sel | selection errors in 32 bits and forced errors in 16 | not reached | 0, 0 | not reached | 0, 0 |
+| rx_dfe_sel | selection errors in 32 bits and forced errors in 16 | 14, 2 | 0, 0 | 14, 2 | 0, 0 |
 
 At ss_cold the loop misses the specification's 600 ps for the slow corner, although every decision is right and the retiming latch keeps its setup slack. The row holds at the locked ss corner only, so the crossing is listed in `signoff/pending`.
 
-The rx_dfe_sel bench fails at ss_cold and ss_passive_low. In its falling q-to-d case d_a crosses 173.6 ps (ss_cold) and 208.7 ps (ss_passive_low) before the q edge that the case times, and at ss_passive_low d_b does so by 217.1 ps, so the measure reads a negative delay and the bench stops before its bit check. The q inputs of this bench come from kit inverters at fixed times, 440 ps after each sampling edge, while the latches' own timing follows the corner. Whether d is still finishing the previous bit there or the selection is late is not yet known, and the crossing stands in `signoff/pending`.
+The rx_dfe_sel bench first failed at ss_cold and ss_passive_low. In its falling q-to-d case d_a crossed 173.6 ps (ss_cold) and 208.7 ps (ss_passive_low) before the q edge that the case times, and at ss_passive_low d_b did so by 217.1 ps, so the measure read a negative delay and the bench stopped before its bit check. The same happens at the locked ss corner. There the other phase's selected decision settles while this phase's latch is open and moves d through the selector before this phase's own q edge. The q-to-d cases now read d from their q edge on, and the bench reaches its bit check at every corner.
+
+The bit check then counts 14 selection errors in 32 bits, 16 of them with differing slicers, and 2 forced errors in 16 at ss, ss_cold and ss_passive_low, and none at tt, ff and the two fast crossings (`signoff sim benches/crossed_corners.toml rx_dfe_sel --corner c`). At ss d_b reads 0 at 22 of the 24 bits checked, and d_a follows the expected bit one bit late. The q inputs of this bench come from kit inverters at fixed times, 440 ps after each sampling edge, so whether the selector or the bench's timing at the slow corner is at fault is not yet known. The lane bench at ss counts no selection error, but its two slicers of a phase never differ there, so it can't tell. Both stand in `signoff/pending`.
