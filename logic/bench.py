@@ -60,6 +60,8 @@ DRIFT_ENDS = {"cold": "ff", "hot": "ss"}
 # tables built at once, each two decks at a time, beside the cases that need none; the bench
 # starts late in a sign-off run, because its rows follow the lane's and the blocks' in the locked limits
 TABLE_BUILDS = 3
+# the cases' configuration names each table's path
+CONFIG_KEYS = {"tt": "tables", "cold": "cold", "hot": "hot"}
 # cases simulated at a time, the behavioural lane's on one thread and the model's on the other
 CASE_THREADS = 2
 # clock path code at which the drift in clock delay is printed
@@ -101,7 +103,7 @@ def run_cases(folder, runner, config, tables):
     model's cases on another as their tables come."""
 
     def case(name, needs):
-        paths = {key: str(tables[key].result()) for key in needs}
+        paths = {CONFIG_KEYS[key]: str(tables[key].result()) for key in needs}
         # each case has a runner of its own on the one build, since a runner keeps a test's settings
         return train.simulate(get_runner("verilator") if name != "model" else runner, folder, name,
                               {**config, **paths})

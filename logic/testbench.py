@@ -41,6 +41,8 @@ def model_lanes(tables_path, count, seed, module=False):
     With module set they are the first count lanes of the model's module, each also with its own
     clock skew and slicer offsets.
     """
+    if tables_path is None and module:
+        raise ValueError("the model's module needs tables, and none were given")
     if tables_path is None:
         return stub_lanes(count, seed)
     from model.tables import load

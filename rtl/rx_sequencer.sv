@@ -561,33 +561,21 @@ module rx_sequencer #(
                 end else if (best_length == '0) begin
                   state <= FAIL;
                   fail <= 1'b1;
-                end else if (second_sweep) begin
-                  // the post-cursor moves with the sampling instant, so h1 is centred again at the new delay
-                  delay_centre <= 7'(best_low + 8'(best_length >> 1));
-                  early_offset <= 7'(best_length >> 1) + 7'd1;
-                  late_offset <= 7'(best_length - (best_length >> 1));
-                  walking <= 1'b1;
-                  walk_target <= 7'(best_low + 8'(best_length >> 1));
-                  level_phase <= LEVEL_PICK;
-                  h1_low <= h1_pick;
-                  h1_high <= h1_pick;
-                  h1_low_bounded <= 1'b0;
-                  forced_edge <= -7'sd1;
-                  forced_edge_hi <= -7'sd1;
-                  h1_track_on <= 1'b0;
-                  state <= LEVEL;
-                  step <= '0;
                 end else begin
+                  // h1 is centred at the first pick's delay, and again at the second pass's,
+                  // because the post-cursor moves with the sampling instant
                   delay_centre <= 7'(best_low + 8'(best_length >> 1));
                   early_offset <= 7'(best_length >> 1) + 7'd1;
                   late_offset <= 7'(best_length - (best_length >> 1));
-                  h1_pick <= best_h1;
-                  h1 <= best_h1;
+                  if (!second_sweep) begin
+                    h1_pick <= best_h1;
+                    h1 <= best_h1;
+                  end
                   walking <= 1'b1;
                   walk_target <= 7'(best_low + 8'(best_length >> 1));
                   level_phase <= LEVEL_PICK;
-                  h1_low <= best_h1;
-                  h1_high <= best_h1;
+                  h1_low <= second_sweep ? h1_pick : best_h1;
+                  h1_high <= second_sweep ? h1_pick : best_h1;
                   h1_low_bounded <= 1'b0;
                   forced_edge <= -7'sd1;
                   forced_edge_hi <= -7'sd1;

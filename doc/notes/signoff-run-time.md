@@ -27,4 +27,4 @@ Inside the lane bench the transistor pulse deck runs beside the table build, and
 |---|---|---|---|
 | table builds in a run | 9 | 5 | configuration |
 | lane bench at tt after training, pulse and trip decks | 39 s and 236 s in series | beside other runs | `python3 -m simulation.lane --corner tt` |
-| logic bench wall time, two drift builds and the cases | 2017 s | | `python3 -m logic.bench --tables` on the tt tables of `make ber` |
+| logic bench wall time, two drift builds and the cases | 2017 s | 901 s | `python3 -m logic.bench --tables` on the tt tables of `make ber`, both on the same machine with other runs |
