@@ -3,6 +3,7 @@ import hashlib
 import heapq
 import itertools
 import os
+import re
 import resource
 import threading
 import time
@@ -240,17 +241,21 @@ class Pool:
         return self.results
 
 
-def build(corner, folder, header, netlist, decks=3):
+def build(corner, folder, header, netlist, decks=3, store=None):
     """Run the corner's table decks in folder and return its tables.
 
     Up to decks ngspice runs at a time, the longest first. The whole clock path starts at once,
     because the spliced clock decks need its received levels, and those decks go ahead of the rest
-    when it ends.
+    when it ends. With a store, the clock part is read from it when the clock path's own cells,
+    decks and sources are unchanged, and kept there when it is built.
     """
     if decks not in (1, 2, 3):
         raise ValueError(f"decks at a time is 1 to 3, not {decks}")
     bench = blocks.Bench(folder, header, netlist)
     pool = Pool(bench, decks)
+    clock_path = Path(store) / f"clock-{corner.replace(' ', '_')}-{clock_key(corner, header, netlist)}.npz" \
+        if store else None
+    clock_part = load_clock(clock_path) if clock_path and clock_path.is_file() else None
 
     def clock():
         whole = blocks.whole_clock(bench)
@@ -267,7 +272,8 @@ def build(corner, folder, header, netlist, decks=3):
         return table, blocks.timing_table(bench, table, level)
 
     # ranks from the CPU seconds of each deck at tt
-    pool.add(0, "clock", clock)
+    if clock_part is None:
+        pool.add(0, "clock", clock)
     pool.add(1, "slicers", slicers)
     pool.add(2, "pulse", lambda: blocks.whole_pulse(bench))
     pool.add(3, "driver", lambda: blocks.driver_table(bench))
@@ -284,9 +290,18 @@ def build(corner, folder, header, netlist, decks=3):
     lines += [f"cpu = {cpu:.1f}", f"wall = {time.monotonic() - began:.1f}"]
     (bench.folder / "seconds.txt").write_text("\n".join(lines) + "\n")
 
-    groups = blocks.splice_groups()
-    clock_delay, clock_spread = blocks.splice_table(results["clock"], groups,
-                                                     [results[f"clock_line_{index}"] for index in range(len(groups))])
+    if clock_part is None:
+        groups = blocks.splice_groups()
+        clock_delay, clock_spread = blocks.splice_table(
+            results["clock"], groups, [results[f"clock_line_{index}"] for index in range(len(groups))])
+        clock_cpu = sum(seconds for name, seconds in bench.cpu.items() if name.startswith("clock_"))
+        if clock_path:
+            save_clock(clock_path, clock_delay, clock_spread, clock_cpu)
+    else:
+        clock_delay, clock_spread, clock_cpu = clock_part
+        # the figure is the CPU of all the table decks, the clock's as it was built
+        cpu += clock_cpu
+        (bench.folder / "clock-source.txt").write_text(f"read from {clock_path}\n")
     slicer_fields, timing = results["slicers"]
     fields = {"frequency": blocks.frequencies(), **results["driver"], **results["network"], **results["receiver"],
               **results["dac"], **slicer_fields, **timing, "clock_delay": clock_delay, "clock_spread": clock_spread,
@@ -333,9 +348,85 @@ def shared(corner, folder, header, netlist, decks=3, store=None):
             tables = load(path)
             (Path(folder) / "tables-source.txt").write_text(f"read from {path}\n")
         else:
-            tables = build(corner, folder, header, netlist, decks=decks)
+            tables = build(corner, folder, header, netlist, decks=decks, store=store)
             partial = store / f"{name}.{os.getpid()}.npz"
             tables.save(partial)
             os.replace(partial, path)
     tables.save(Path(folder) / "tables.npz")
     return tables
+
+
+# the decks of the clock table, whose cells the clock part's name covers
+CLOCK_DECKS = ("clock", "clock_line")
+
+
+def subckts(text):
+    """Each subcircuit of a netlist by name, with its text."""
+    found = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends", text, re.M | re.S | re.I):
+        found[match.group(1).lower()] = match.group(0)
+    return found
+
+
+def instanced(text):
+    """Names of the subcircuits that a text's instance lines call."""
+    joined = re.sub(r"\n\+", " ", text)
+    names = set()
+    for line in joined.splitlines():
+        if line[:1] in ("x", "X"):
+            words = [word for word in line.split()[1:] if "=" not in word]
+            if words:
+                names.add(words[-1].lower())
+    return names
+
+
+def clock_key(corner, header, netlist):
+    """A name for the clock part: the corner's models, the clock decks, the project files they
+    include, the netlist's cells that they reach and the sources that read them."""
+    digest = hashlib.sha256()
+    digest.update(f"{FORMAT}\nclock\n{corner}\n".encode())
+    digest.update(Path(header).read_bytes())
+    texts = []
+    for name in CLOCK_DECKS:
+        deck = (blocks.DECKS / f"{name}.sp").read_text()
+        texts.append(deck)
+        for level in re.findall(r"^\.include\s+\$ROOT/(\S+)", deck, re.M):
+            texts.append((spice.ROOT / level).read_text())
+    # comments name the schematic's path, which differs between copies of the project
+    cells_text = re.sub(r"^\*.*\n", "", Path(netlist).read_text(), flags=re.M)
+    cells = subckts(cells_text)
+    # lines outside the cells, such as the kit's standard cell library
+    digest.update(re.sub(r"^\.subckt\s.*?^\.ends", "", cells_text, flags=re.M | re.S | re.I).encode())
+    reached, waiting = set(), set().union(*(instanced(text) for text in texts))
+    while waiting:
+        name = waiting.pop()
+        if name in cells and name not in reached:
+            reached.add(name)
+            waiting |= instanced(cells[name])
+    for text in texts + [cells[name] for name in sorted(reached)]:
+        digest.update(text.encode())
+    for source in SOURCES:
+        source = spice.ROOT / source
+        if source.name == "spice":
+            continue
+        for path in sorted(source.rglob("*")) if source.is_dir() else [source]:
+            if path.is_file() and path.suffix in (".py", ".sp", ".spice"):
+                digest.update(path.read_bytes())
+    return digest.hexdigest()[:20]
+
+
+def save_clock(path, delay, spread, cpu):
+    partial = path.with_name(f"{path.stem}.{os.getpid()}.npz")
+    with open(partial, "wb") as handle:
+        np.savez(handle, format=np.array(FORMAT), clock_delay=delay, clock_spread=spread, cpu_seconds=cpu)
+    os.replace(partial, path)
+
+
+def load_clock(path):
+    try:
+        with np.load(path, allow_pickle=False) as archive:
+            if str(archive["format"]) != FORMAT:
+                raise TablesError(f"{path}: format {str(archive['format'])!r}, {FORMAT!r} expected")
+            return np.array(archive["clock_delay"]), float(archive["clock_spread"]), float(archive["cpu_seconds"])
+    except (zipfile.BadZipFile, ValueError, OSError, EOFError, KeyError) as error:
+        raise TablesError(f"{path}: not a readable clock part ({error})") from None

@@ -327,7 +327,7 @@ def test_whole_path_delay_at_code_zero():
 def test_shared_tables_are_built_once_and_rebuilt_for_other_cells(tmp_path, monkeypatch):
     built = []
 
-    def build(corner, folder, header, netlist, decks=3):
+    def build(corner, folder, header, netlist, decks=3, store=None):
         built.append(Path(netlist).read_text())
         return synthetic_tables()
 
@@ -344,3 +344,21 @@ def test_shared_tables_are_built_once_and_rebuilt_for_other_cells(tmp_path, monk
     netlist.write_text(".subckt b\n.ends\n")
     tables.shared("tt", tmp_path / "third", header, netlist, store=store)
     assert len(built) == 2
+
+
+def test_clock_part_name_follows_the_clock_path_cells_alone(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    cells = {
+        "rx_dly": ".subckt rx_dly a b\nx1 a b delay_stage\n.ends",
+        "delay_stage": ".subckt delay_stage a b\nr1 a b 1k\n.ends",
+        "rx_dac": ".subckt rx_dac a b\nr1 a b 1k\n.ends",
+    }
+
+    def key(**changed):
+        netlist = tmp_path / "cells.spice"
+        netlist.write_text("\n".join({**cells, **changed}.values()) + "\n")
+        return tables.clock_key("tt", header, netlist)
+
+    assert key(rx_dac=".subckt rx_dac a b\nr1 a b 2k\n.ends") == key()
+    assert key(delay_stage=".subckt delay_stage a b\nr1 a b 2k\n.ends") != key()

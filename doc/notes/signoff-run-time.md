@@ -21,6 +21,8 @@ In the clean-clone run of 479b2a6 the tests and netlists took about 3 minutes an
 
 The lane and model benches of one corner build the same tables from the same models, cells and deck sources, and the logic bench builds the typical corner's too. `model.tables.shared` names the tables by a hash of the corner's model header, the cells and the files that shape the decks, builds them once under `build/tables` and lets the other benches read them. The benches of a sign-off run start together, so the first to ask builds while the others wait on a file lock, which the kernel drops if the builder dies. A change to any cell or deck source gives a new name and a new build. This removes four of the nine table builds of a run.
 
+The clock part of the tables, the whole clock deck and its three spliced decks, costs most of a build. It is kept under its own name, from the corner's models, the clock decks and the project files they include, and only those cells of the netlist that the clock decks reach, with comments left out because they name the schematic's path. A fault in a cell off the clock path, such as the one in rx_dac, then rebuilds every table but the clock's in its copy of the project and its build. The model's CPU figure still counts the clock decks' CPU as they were built.
+
 Inside the lane bench the transistor pulse deck runs beside the table build, and the mission-mode trip deck beside the lane's transient, each in a worker process that is reaped at the end so that neither adds to the CPU seconds of the table build or of the lane. The logic bench builds its two drift tables while the cases around the behavioural lane run, and its sixteen model lanes run on a second thread.
 
 | part | before | now | run |
@@ -28,3 +30,16 @@ Inside the lane bench the transistor pulse deck runs beside the table build, and
 | table builds in a run | 9 | 5 | configuration |
 | lane bench at tt after training, pulse and trip decks | 39 s and 236 s in series | beside other runs | `python3 -m simulation.lane --corner tt` |
 | logic bench wall time, two drift builds and the cases | 2017 s | 901 s | `python3 -m logic.bench --tables` on the tt tables of `make ber`, both on the same machine with other runs |
+
+## Delay codes in four runs
+
+rx_dly_codes stepped all 128 codes in one transient of about 1700 CPU seconds at ss. Its rows follow the logic bench's, so that one run started late and could end a sign-off run on its own. The deck now steps count codes up from code first, which the line holds from the start, and the rows run it at first = 0, 31, 63 and 95 with 33 codes each, side by side. Each step between neighbouring codes lies inside one run. A code held from the start reads up to 1.6 ps later than the same code reached by stepping.
+
+| code at tt | one run from code 0 | run from code 30 |
+|---|---|---|
+| 30 | 1667.6 ps | 1669.2 ps |
+| 31 | 1682.1 ps | 1683.4 ps |
+| 32 | 1696.5 ps | 1697.2 ps |
+| 33 | 1711.4 ps | 1712.0 ps |
+
+Both are `signoff sim benches/crossed_corners.toml rx_dly_codes --corner tt --at first=F --at count=N`, with 34 codes from code 0 and 4 codes from code 30.
