@@ -1,5 +1,9 @@
 rx_dly every code in one transient, stepped in binary order
 .csparam supply={vdd}
+.csparam first_code={first}
+.csparam code_count={count}
+.csparam stop_time={start + (count + lead + 2)*window}
+.csparam lead_windows={lead}
 .param window=6.25n start=3.2n
 
 vdd vdd 0 {vdd}
@@ -15,14 +19,32 @@ bckb sourceb 0 v = {vdd} - v(train) * v(gate)
 rckb sourceb ckb_in 50
 
 * gray bit k is high for codes 2^k to 3*2^k - 1 modulo 2^(k+2), one code every five cycles
-* from 9.45 ns on, each change in mid cycle
-vcode6 level6 0 pulse(0 {vdd} {start + 64 * window} 100p 100p {128 * window} {256 * window})
-vcode5 level5 0 pulse(0 {vdd} {start + 32 * window} 100p 100p {64 * window - 100p} {128 * window})
-vcode4 level4 0 pulse(0 {vdd} {start + 16 * window} 100p 100p {32 * window - 100p} {64 * window})
-vcode3 level3 0 pulse(0 {vdd} {start + 8 * window} 100p 100p {16 * window - 100p} {32 * window})
-vcode2 level2 0 pulse(0 {vdd} {start + 4 * window} 100p 100p {8 * window - 100p} {16 * window})
-vcode1 level1 0 pulse(0 {vdd} {start + 2 * window} 100p 100p {4 * window - 100p} {8 * window})
-vcode0 level0 0 pulse(0 {vdd} {start + window} 100p 100p {2 * window - 100p} {4 * window})
+* from 15.7 ns on, each change in mid cycle; the run steps count codes up from code first, which
+* the line holds from the start for lead more windows, so that a long line's first edges after
+* the restart have settled before the first code is read; a bit that starts high is a pulse to 0
+.param first=0 count=128 lead=1
+.param phase6={first - 256*floor(first/256)} high6={phase6 >= 64 && phase6 < 192 ? 1 : 0}
+.param edge6={start + window*(lead + (high6 ? (192 - phase6) - 256*floor((192 - phase6)/256) : (64 - phase6) - 256*floor((64 - phase6)/256)))}
+.param phase5={first - 128*floor(first/128)} high5={phase5 >= 32 && phase5 < 96 ? 1 : 0}
+.param edge5={start + window*(lead + (high5 ? (96 - phase5) - 128*floor((96 - phase5)/128) : (32 - phase5) - 128*floor((32 - phase5)/128)))}
+.param phase4={first - 64*floor(first/64)} high4={phase4 >= 16 && phase4 < 48 ? 1 : 0}
+.param edge4={start + window*(lead + (high4 ? (48 - phase4) - 64*floor((48 - phase4)/64) : (16 - phase4) - 64*floor((16 - phase4)/64)))}
+.param phase3={first - 32*floor(first/32)} high3={phase3 >= 8 && phase3 < 24 ? 1 : 0}
+.param edge3={start + window*(lead + (high3 ? (24 - phase3) - 32*floor((24 - phase3)/32) : (8 - phase3) - 32*floor((8 - phase3)/32)))}
+.param phase2={first - 16*floor(first/16)} high2={phase2 >= 4 && phase2 < 12 ? 1 : 0}
+.param edge2={start + window*(lead + (high2 ? (12 - phase2) - 16*floor((12 - phase2)/16) : (4 - phase2) - 16*floor((4 - phase2)/16)))}
+.param phase1={first - 8*floor(first/8)} high1={phase1 >= 2 && phase1 < 6 ? 1 : 0}
+.param edge1={start + window*(lead + (high1 ? (6 - phase1) - 8*floor((6 - phase1)/8) : (2 - phase1) - 8*floor((2 - phase1)/8)))}
+.param phase0={first - 4*floor(first/4)} high0={phase0 >= 1 && phase0 < 3 ? 1 : 0}
+.param edge0={start + window*(lead + (high0 ? (3 - phase0) - 4*floor((3 - phase0)/4) : (1 - phase0) - 4*floor((1 - phase0)/4)))}
+
+vcode6 level6 0 pulse({high6*vdd} {(1 - high6)*vdd} {edge6} 100p 100p {128 * window - 100p} {256 * window})
+vcode5 level5 0 pulse({high5*vdd} {(1 - high5)*vdd} {edge5} 100p 100p {64 * window - 100p} {128 * window})
+vcode4 level4 0 pulse({high4*vdd} {(1 - high4)*vdd} {edge4} 100p 100p {32 * window - 100p} {64 * window})
+vcode3 level3 0 pulse({high3*vdd} {(1 - high3)*vdd} {edge3} 100p 100p {16 * window - 100p} {32 * window})
+vcode2 level2 0 pulse({high2*vdd} {(1 - high2)*vdd} {edge2} 100p 100p {8 * window - 100p} {16 * window})
+vcode1 level1 0 pulse({high1*vdd} {(1 - high1)*vdd} {edge1} 100p 100p {4 * window - 100p} {8 * window})
+vcode0 level0 0 pulse({high0*vdd} {(1 - high0)*vdd} {edge0} 100p 100p {2 * window - 100p} {4 * window})
 rcode6 level6 code6 1k
 rcode5 level5 code5 1k
 rcode4 level4 code4 1k
@@ -46,12 +68,12 @@ save v(cka_in) v(clka) v(clkb) v(clka_d) v(clkb_d)
 let half = supply / 2
 let period = 1250p
 let restart = 8.5n
-tran 10p 815n
+tran 10p $&stop_time
 
-* code n is applied at 3.2 ns + n windows and reaches the loads 3.4 ns later, so it is read on
-* the edge launched 4.4 ns after it was applied, which leaves the line before the next code
-* switches; code 0 is read on the second edge after the restart, edges counted from the restart
-let count = 128
+* the run's code n is applied at 3.2 ns + (n + lead) windows and reaches the loads 3.4 ns later, so
+* it is read on the edge launched 4.4 ns after it was applied, which leaves the line before the next
+* code switches; edges are counted from the restart
+let count = code_count
 let delay = vector(count) * 0
 let spacing = vector(count) * 0
 let failed = vector(count) * 0
@@ -60,7 +82,7 @@ let spacing_low = 1
 let spacing_high = 0
 let code = 0
 while code < count
-  let index = max(2, 5 * code)
+  let index = 5 * (code + lead_windows)
   foreach name t_in t_rise t_fall t_next t_b t_b_fall t_open_b t_open_a
     let $name = -1
   end
@@ -114,20 +136,24 @@ while code < count
   let delay_ps = delay[code] * 1e12
   let spacing_ps = spacing[code] * 1e12
   let flag = failed[code]
-  echo "code $&code delay_ps $&delay_ps spacing_ps $&spacing_ps failed $&flag"
+  let applied = first_code + code
+  echo "code $&applied delay_ps $&delay_ps spacing_ps $&spacing_ps failed $&flag"
   let code = code + 1
 end
 
-let delay_min_ps = delay[0] * 1e12
-let range_ps = (delay[count - 1] - delay[0]) * 1e12
+let delay_first_ps = delay[0] * 1e12
+let delay_last_ps = delay[count - 1] * 1e12
+let last_code = first_code + count - 1
 let step_max_ps = step_max * 1e12
 let step_min_ps = step_min * 1e12
 let spacing_min_ps = spacing_low * 1e12
 let spacing_max_ps = spacing_high * 1e12
 let gap_min_ps = gap_min * 1e12
 echo "codes_failed = $&codes_failed"
-echo "delay_min_ps = $&delay_min_ps"
-echo "range_ps = $&range_ps"
+echo "first_code = $&first_code"
+echo "last_code = $&last_code"
+echo "delay_first_ps = $&delay_first_ps"
+echo "delay_last_ps = $&delay_last_ps"
 echo "step_max_ps = $&step_max_ps"
 echo "step_min_ps = $&step_min_ps"
 echo "reversals = $&reversals"

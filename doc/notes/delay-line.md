@@ -38,7 +38,7 @@ Each line ends in a 2 um and a 6 um inverter with cross pairs, driving clka and 
 | bench | content |
 |---|---|
 | benches/rx_dly.sp | 16 codes held, each loaded before the clocks stop and timed on the third edge after they restart |
-| benches/rx_dly_codes.sp | every code stepped in binary order, one code every five cycles, in one transient |
+| benches/rx_dly_codes.sp | count codes from code first stepped in binary order, one code every five cycles, in one transient; all 128 by default, and four runs of 33 that overlap by one code in sign-off |
 | benches/rx_dly_step.sp | the Gray step between codes 63 and 64 while the clocks run |
 | benches/clock_spacing.sp | clock driver, clock legs, rx_ckrx and rx_dly at the top code, spacing and latch gap |
 | benches/clock_fixed_delay.sp | the same path at code 0, receiver pads to clka |

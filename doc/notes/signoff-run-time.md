@@ -43,3 +43,5 @@ rx_dly_codes stepped all 128 codes in one transient of about 1700 CPU seconds at
 | 33 | 1711.4 ps | 1712.0 ps |
 
 Both are `signoff sim benches/crossed_corners.toml rx_dly_codes --corner tt --at first=F --at count=N`, with 34 codes from code 0 and 4 codes from code 30.
+
+A long line's first edges after the clock restarts are still settling, and the first runs from codes 31 and 63 at ss flagged their first code as lost. Each run now holds its first code one window longer and reads it on the fifth edge after the restart. The four runs at ss then pass every code, with the largest step 31.8 ps and no reversal (`signoff sim signoff/lane.toml rx_dly_codes --corner ss`), against 31.7 ps in the one run of all 128 codes in the design note "Delay line".
