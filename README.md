@@ -69,7 +69,7 @@ Each figure names its source (schematic or model), its corner and the run that m
 | return loss, 50 to 800 MHz | 28.3 dB | 21.2 dB | 21.9 dB | at least 12 | schematic, ci |
 | logic bench failures, cases, lanes trained, unknowns after reset | 0, 16, 16, 0 | | | 0, at least 4, 16, 0 | model and logic, ci |
 
-`doc/plots/channel_loss.png` shows the channel's loss, `doc/plots/eye_tt.png` the lane's eye at tt and `doc/plots/training_trace.png` one lane's training. The crossed corners of `benches/crossed_corners.toml` are described in the design notes.
+`doc/plots/channel_loss.png` shows the channel's loss, `doc/plots/eye_tt.png` the lane's eye at tt and `doc/plots/training_trace.png` one lane's training sweep on the tt tables of `make ber TARGET=1e-12 CORNER=tt` (`python3 doc/plots/training_trace.py --tables` on those tables). The crossed corners of `benches/crossed_corners.toml` are described in the design notes.
 
 The clock path's supply sensitivity in the table is from a 1 % step of the receiver's vdd at tt. Interpolated in the code, the typical trained codes of about 30 to 60 see 1.8 to 2.2 ps/mV, so 2.2 to 2.8 mV rms of noise on the receiver's vdd alone would use the whole 5 ps rms clock jitter that the model assumes, with none of it shared with the data path (design note "Clock path supply sensitivity").
 
