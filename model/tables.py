@@ -311,6 +311,12 @@ def build(corner, folder, header, netlist, decks=3, store=None):
     return tables
 
 
+def uncommented(text):
+    """A netlist without its comment lines, which name the bench that asked for it or the
+    schematic's path and differ between benches and copies of the project."""
+    return re.sub(r"^\*.*\n", "", text, flags=re.M)
+
+
 # the project's files and folders that shape the table decks and their reading
 SOURCES = ("model", "simulation/measure.py", "simulation/spice.py", "spice")
 
@@ -320,7 +326,7 @@ def key(corner, header, netlist):
     digest = hashlib.sha256()
     digest.update(f"{FORMAT}\n{corner}\n".encode())
     digest.update(Path(header).read_bytes())
-    digest.update(Path(netlist).read_bytes())
+    digest.update(uncommented(Path(netlist).read_text()).encode())
     for source in SOURCES:
         source = spice.ROOT / source
         for path in sorted(source.rglob("*")) if source.is_dir() else [source]:
@@ -392,8 +398,7 @@ def clock_key(corner, header, netlist):
         texts.append(deck)
         for level in re.findall(r"^\.include\s+\$ROOT/(\S+)", deck, re.M):
             texts.append((spice.ROOT / level).read_text())
-    # comments name the schematic's path, which differs between copies of the project
-    cells_text = re.sub(r"^\*.*\n", "", Path(netlist).read_text(), flags=re.M)
+    cells_text = uncommented(Path(netlist).read_text())
     cells = subckts(cells_text)
     # lines outside the cells, such as the kit's standard cell library
     digest.update(re.sub(r"^\.subckt\s.*?^\.ends", "", cells_text, flags=re.M | re.S | re.I).encode())

@@ -337,6 +337,8 @@ def test_shared_tables_are_built_once_and_rebuilt_for_other_cells(tmp_path, monk
     netlist.write_text(".subckt a\n.ends\n")
     store = tmp_path / "store"
     first = tables.shared("tt", tmp_path / "first", header, netlist, store=store)
+    # each bench's netlist names the bench in its first comment
+    netlist.write_text("* the cells of another bench\n.subckt a\n.ends\n")
     second = tables.shared("tt", tmp_path / "second", header, netlist, store=store)
     assert len(built) == 1
     assert np.array_equal(first.clock_delay, second.clock_delay)
