@@ -25,24 +25,25 @@ Training runs in the logic around the model. The sequencer calibrates the four s
 
 ## Results
 
-Each figure names its source (schematic or model), its corner and the run that made it. `ci` is the clean-clone `.ci/run` of 479b2a6 with an empty HOME, `sim BENCH` is `signoff sim signoff/lane.toml BENCH --corner c`, and `block BENCH` is `make block BENCH=BENCH CORNER=c`. The lane bench trains the codes with the logic on the model at its corner before its transient. Model figures are estimates that assume 2 mV rms noise at the slicer input and 5 ps rms clock jitter. A lane run compares about 130 bits, which proves no low error rate.
+Each figure names its source (schematic or model), its corner and the run that made it. `ci` is the clean-clone `.ci/run` of 8d2653c with an empty HOME, `sim BENCH` is `signoff sim signoff/lane.toml BENCH --corner c`, and `block BENCH` is `make block BENCH=BENCH CORNER=c`. The lane bench trains the codes with the logic on the model at its corner before its transient. Model figures are estimates that assume 2 mV rms noise at the slicer input and 5 ps rms clock jitter. A lane run compares about 130 bits, which proves no low error rate.
 
 | figure | tt | ss | ff | limit | source and run |
 |---|---|---|---|---|---|
 | PRBS7 bit errors at the codes trained on the model, bits compared | 0 in 136 | 0 in 128 | 0 in 136 | 0 in at least 127 | schematic, ci |
 | selection errors, selections checked | 0 of 143 | 0 of 143 | 0 of 143 | 0 | schematic, ci |
-| codes trained on the model, delay, h1, ref | 37, 9, 4 | 34, 10, 4 | 88, 6, 4 | | model and logic, ci |
-| trained h1 less half the post-cursor at the decision instant, in DAC codes | 2.05 | 2.07 | 0.60 | within 1 | model, ci |
-| eye height at the slicer input, decision instant, trained codes | 149.3 mV | 121.0 mV | 178.2 mV | | schematic, ci |
-| the model's eye height against the transistors' | 1.44 % | 1.39 % | 0.72 % | at most 20 | model and schematic, ci |
+| selector bench, selection errors in 32 bits with 16 differing, forced errors in 16 | 0, 0 | 14, 2 | 0, 0 | 0, 0 | schematic, ci |
+| codes trained on the model, delay, h1, ref | 37, 7, 4 | 34, 8, 4 | 88, 4, 4 | | model and logic, ci |
+| trained h1 less half the post-cursor at the decision instant, in DAC codes | 0.05 | 0.07 | -1.40 | within 1 | model, ci |
+| eye height at the slicer input, decision instant, trained codes | 160.6 mV | 131.8 mV | 177.3 mV | | schematic, ci |
+| the model's eye height against the transistors' | 1.35 % | 1.28 % | 3.06 % | at most 20 | model and schematic, ci |
 | decision instant, transistors less the model, against the pulse's peak | 18.0 ps | 26.2 ps | 33.4 ps | within 62.5 | model and schematic, ci |
 | energy per bit, clock driver and receiver divided by 16 | 8.55 pJ | 7.92 pJ | 11.05 pJ | at most 20 at tt | schematic, ci |
-| CPU time of the whole-lane transient | 1428 s | 1419 s | 1473 s | | ci |
-| eye width at an estimated 1e-12, trained codes | 0.838 UI | 0.778 UI | 0.837 UI | at least 0.30 | model, ci |
-| eye width at an estimated 1e-15, trained codes | 0.818 UI | 0.755 UI | 0.820 UI | at least 0.40 (stretch) | model, ci |
-| eye width at an estimated 1e-12, h1 at code 0 | 0.764 UI | 0.647 UI | 0.780 UI | | model, ci |
+| CPU time of the whole-lane transient, with other runs on the same cores | 1645 s | 1461 s | 1642 s | | ci |
+| eye width at an estimated 1e-12, trained codes | 0.833 UI | 0.769 UI | 0.854 UI | at least 0.30 | model, ci |
+| eye width at an estimated 1e-15, trained codes | 0.813 UI | 0.746 UI | 0.834 UI | at least 0.40 (stretch) | model, ci |
+| eye width at an estimated 1e-12, h1 at code 0 | 0.764 UI | 0.647 UI | 0.798 UI | | model, ci |
 | composed pulse against the whole pulse deck | 0.58 % | 0.24 % | 1.03 % | at most 2 | model, ci |
-| CPU time of the model's table runs | 1178 s | 1097 s | 1295 s | at most 300 | model, ci |
+| CPU time of the model's table runs | 1244 s | 1128 s | 1337 s | at most 300 | model, ci |
 | victim loss at 800 MHz, at 10 MHz | 7.10, 3.10 dB | 8.17, 3.86 dB | 6.71, 2.83 dB | at least 7 at 800 MHz at tt | schematic, ci |
 | loss rise from 10 MHz to 800 MHz | 4.00 dB | 4.31 dB | 3.89 dB | at least 3.5 at tt | schematic, ci |
 | line impedance over its cross-section formula's, delay | 1.036, 6.45 ps/mm | 1.037, 6.45 ps/mm | 1.036, 6.45 ps/mm | 0.9 to 1.1, 5.8 to 7 ps/mm | schematic, ci |
@@ -59,7 +60,7 @@ Each figure names its source (schematic or model), its corner and the run that m
 | retiming latch setup slack, other edge 15 ps early, 5 mismatch samples | | 221.4 to 241.7 ps | | above 0 in every sample at ss | schematic, ci |
 | slicer aperture delay | 69.5 ps | 72.7 ps | 53.1 ps | | schematic, ci |
 | delay-line range | | | 1348 ps | at least 1250 at ff | schematic, ci |
-| largest delay step over 128 codes, codes that lose the clock | | 31.8 ps, 0 | | at most 40 ps, 0 | schematic, ci |
+| largest delay step over 128 codes in four runs of 33, codes that lose the clock | | 31.8 ps, 0 | | at most 40 ps, 0 | schematic, ci |
 | shortest clock pulse across a Gray code step | | 588.8 ps | | at least 585 | schematic, ci |
 | clka to clkb, 3 mismatch samples, rx_dly alone | 624.2 to 637.9 ps | | | 610 to 640 | schematic, ci |
 | cka to ckb at the clock spine, 3 mismatch samples | 616.2 to 633.8 ps | | | 610 to 640 | schematic, ci |

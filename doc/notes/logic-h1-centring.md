@@ -64,3 +64,9 @@ One lane on the tables of `make ber TARGET=1e-12 CORNER=c` (`logic.train.simulat
 |---|---|---|---|---|---|
 | tt | 37 | 8 | 7 | 7.01 | -0.01 |
 | ss | 34 | 9 | 8 | 8.03 | -0.03 |
+
+In the clean-clone `.ci/run` of 8d2653c the model bench read 0.05 codes at tt (code 7) and 0.07 at ss (code 8), and -1.40 at ff (code 4, half the post-cursor 5.40 codes), so h1_trained stays open at ff.
+
+### The top code at ff
+
+The trace of one lane on that run's ff tables shows why. At the trained delay every DFE code from 0 to 31 passes, forced hi passes to code 26 and forced lo to code 23, so the passing range runs from the mirror -22 to code 31 and its middle is code 4. Half the post-cursor lies at 5.40 codes, so the range's true upper edge is near code 33, beyond the DAC, and the cut moves the middle down by about a code. On the ff tables of `make ber TARGET=1e-12 CORNER=ff` the forced lo edge lay one code higher and the lane trained code 5 (-0.47). Where code 31 passes, the sequencer needs the upper edge from beyond the DAC's range, for example from a differential trim offset on the hi and lo slicers, and that is not built.

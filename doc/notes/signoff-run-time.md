@@ -45,3 +45,9 @@ rx_dly_codes stepped all 128 codes in one transient of about 1700 CPU seconds at
 Both are `signoff sim benches/crossed_corners.toml rx_dly_codes --corner tt --at first=F --at count=N`, with 34 codes from code 0 and 4 codes from code 30.
 
 A long line's first edges after the clock restarts are still settling, and the first runs from codes 31 and 63 at ss flagged their first code as lost. Each run now holds its first code one window longer and reads it on the fifth edge after the restart. The four runs at ss then pass every code, with the largest step 31.8 ps and no reversal (`signoff sim signoff/lane.toml rx_dly_codes --corner ss`), against 31.7 ps in the one run of all 128 codes in the design note "Delay line".
+
+## Clean-clone run of 8d2653c
+
+`.ci/run` on a clean clone with an empty HOME took 64.6 minutes of wall time and 25,819 CPU seconds, against about 83 minutes and 30,900 CPU seconds for 479b2a6. The spec check took 3425 s and the faults 356 s. The DAC fault's model run at ss read the clock part from the copied build and built the rest of its tables in 3.5 minutes.
+
+The three lanes' table builds shared the cores with the slicer offset runs at a load of 10 to 13, and their transients then took 1461 to 1645 CPU seconds, so the lane benches ended about 52 minutes into the run. The slicer bench at ss and ff, whose rows come late in the configuration, started after them and ran alone for about 5 minutes before the faults. At this packing the 50 minutes of the plan need about a quarter less CPU, and the lane transients and the table builds are its largest parts.
