@@ -51,3 +51,9 @@ A long line's first edges after the clock restarts are still settling, and the f
 `.ci/run` on a clean clone with an empty HOME took 64.6 minutes of wall time and 25,819 CPU seconds, against about 83 minutes and 30,900 CPU seconds for 479b2a6. The spec check took 3425 s and the faults 356 s. The DAC fault's model run at ss read the clock part from the copied build and built the rest of its tables in 3.5 minutes.
 
 The three lanes' table builds shared the cores with the slicer offset runs at a load of 10 to 13, and their transients then took 1461 to 1645 CPU seconds, so the lane benches ended about 52 minutes into the run. The slicer bench at ss and ff, whose rows come late in the configuration, started after them and ran alone for about 5 minutes before the faults. At this packing the 50 minutes of the plan need about a quarter less CPU, and the lane transients and the table builds are its largest parts.
+
+## Failures met on the way
+
+The first clean-clone run with shared tables built six tables at once instead of three. signoff writes the name of the asking bench into the first comment line of each netlist it hands out, so the lane and model benches of a corner named the same tables differently. The names now leave out the netlist's comment lines, and the model test for shared tables gives the second bench a netlist with another comment.
+
+The first version of the logic bench's parallel cases passed each case its tables under the keys tt, cold and hot, while the cases read tables, cold and hot. The sixteen-lane case then found no tables and trained sixteen behavioural lanes in 147 s, and passed. The bench now maps the keys to the cases' names, and the module of model lanes refuses to start without tables.
