@@ -34,10 +34,12 @@ lane: netlist $(PACKAGES)
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 
 # every configuration in signoff/, then the open items
+# the tests run beside the sign-off run, and their log is printed when it ends
 test: netlist $(PACKAGES)
-	$(PYTHON) -m pytest -q tests
-	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	@mkdir -p build; $(PYTHON) -m pytest -q tests > build/tests.log 2>&1 & tests=$$!; \
+	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; \
+	wait $$tests || status=1; echo "tests:"; cat build/tests.log; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # the model's error-rate estimate at the codes that training finds on it; FAR=corner puts the

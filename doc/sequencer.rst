@@ -104,7 +104,9 @@ h1 is centred vertically as the delay is centred horizontally. In the DFE the hi
 
 When the post-cursor is smaller than the half opening, code 0 passes and the lower edge lies below the DAC's range. It is then found in forced mode, where one slicer decides every bit. The bits after a 0 then meet the hi slicer's threshold h1 above Vref on an eye that the post-cursor has moved down, as a DFE tap of the opposite sign would place it. h1 code 0 lies half a step below zero, so forced code c stands for DFE code 1 - c. The sequencer steps h1 up from code 0 with force_val at 1 and then at 0, each until a code fails, and takes the lower of the two last passing codes. The forced slicer on the side to which Vref is off from the mid level fails first, as the DFE's own upper edge does, so the mirror of the lower code is the DFE's lower edge. A middle below code 0, from a negative post-cursor, becomes code 0.
 
-The first failing codes either side of the trained h1, the lower one possibly mirrored, are kept as the tracker's h1 probes. When the picked code itself fails over the longer window, the pick is kept and h1 is not tracked.
+When code 31 passes as well, the upper edge lies beyond the DAC's range and the middle of the passing codes falls low. Both edges then come in by the same amount when the four trip points move together toward the side of the eye that binds them. With Vref above the mid level the hi slicer binds both the DFE's upper edge and the forced edge, and with Vref below it the lo slicer does, so the forced slicer that failed first tells the side. The sequencer adds ``LEVEL_SHIFT`` trim steps of common offset toward that side and measures both edges again from the middle it found. It repeats this up to ``LEVEL_SHIFTS`` times while code 31 still passes and no trim would leave its range, takes the middle of the last pass, and returns the offset to zero. Forced edges cut alike at code 31 leave the side unknown, and the offset then rises, so the next pass tells it. When the middle of the last pass fails with the offset applied, the middle before it stays.
+
+The first failing codes either side of the trained h1, the lower one possibly mirrored, are kept as the tracker's h1 probes. They are those of the first pass, without common offset. When the picked code itself fails over the longer window, the pick is kept and h1 is not tracked.
 
 Fine centring
 ~~~~~~~~~~~~~
@@ -172,6 +174,12 @@ Counts
    * - further h1 raise (``CENTRE_STEP``)
      - 1
      - codes
+   * - common offset of an h1 centring pass beyond code 31 (``LEVEL_SHIFT``)
+     - 8
+     - trim steps
+   * - such passes at most (``LEVEL_SHIFTS``)
+     - 3
+     -
    * - ones from one half still counted as half (``REF_TOLERANCE``)
      - 8
      - decisions
@@ -238,4 +246,4 @@ With override set, the lane drives the override codes and the CTRL bits force_en
 Checks
 ------
 
-The logic bench (``python3 -m logic.bench``) closes each lane's loop in Verilator and runs the reset test in Icarus. Sixteen lanes train on the model's module, built from tables of the typical corner, each lane with its own noise and jitter, its own clock skew and its own slicer offsets (``model.module``). The other cases need eyes, offsets and drifts that the bench sets at will, so they close their loops around a behavioural lane with the model's interface (``logic.stub``). They are sixteen lanes trained (among them an eye across delay code 0, a start in the closed part of the eye, a mid level 40 mV below Vref and an eye split at its middle code by errors once in 100 bits) with every h1 within 2 codes of the code that matches the lane's first post-cursor at its sampling instant, eight lanes whose first post-cursor runs from 1 to 25 mV on a main pulse too narrow to add to it, each with its trained h1 within one code of the code whose tap is half the post-cursor (code k sets a threshold offset of k - 1/2 DAC steps), offsets just inside and 5 steps beyond the trim range, an idle line, a stuck-high line, the forwarded clock stopped and restarted, every lane on its own clock phase with no word lost, and the code-change latency against the discard. A drift case trains one model lane on tables of typical devices at 1.89 V and 0 C, then moves it to tables at 1.71 V and 105 C in 40 interpolated steps while tracking runs, and judges the tracked codes by the errors they count and by the model's estimate at them, at most 1e-12. A lane counts as trained when it is done and locked, its delay lies in the middle half of the error-free run of delay codes around it (at least 3 codes either side of the middle), and the Gray code it drives decodes to the code in CODES0. ``make train LANES=16`` trains the lanes of the module built at ``CORNER`` and prints each lane's skew, offsets and codes. ``make logic-check`` trains two behavioural lanes in a few CPU minutes and fails when a lane is not centred on the delay code it drives.
+The logic bench (``python3 -m logic.bench``) closes each lane's loop in Verilator and runs the reset test in Icarus. Sixteen lanes train on the model's module, built from tables of the typical corner, each lane with its own noise and jitter, its own clock skew and its own slicer offsets (``model.module``). The other cases need eyes, offsets and drifts that the bench sets at will, so they close their loops around a behavioural lane with the model's interface (``logic.stub``). They are sixteen lanes trained (among them an eye across delay code 0, a start in the closed part of the eye, a mid level 40 mV below Vref and an eye split at its middle code by errors once in 100 bits) with every h1 within 2 codes of the code that matches the lane's first post-cursor at its sampling instant, eight lanes whose first post-cursor runs from 1 to 25 mV on a main pulse too narrow to add to it and a ninth whose eye is so tall that code 31 passes, each with its trained h1 within one code of the code whose tap is half the post-cursor (code k sets a threshold offset of k - 1/2 DAC steps), offsets just inside and 5 steps beyond the trim range, an idle line, a stuck-high line, the forwarded clock stopped and restarted, every lane on its own clock phase with no word lost, and the code-change latency against the discard. A drift case trains one model lane on tables of typical devices at 1.89 V and 0 C, then moves it to tables at 1.71 V and 105 C in 40 interpolated steps while tracking runs, and judges the tracked codes by the errors they count and by the model's estimate at them, at most 1e-12. A lane counts as trained when it is done and locked, its delay lies in the middle half of the error-free run of delay codes around it (at least 3 codes either side of the middle), and the Gray code it drives decodes to the code in CODES0. ``make train LANES=16`` trains the lanes of the module built at ``CORNER`` and prints each lane's skew, offsets and codes. ``make logic-check`` trains two behavioural lanes in a few CPU minutes and fails when a lane is not centred on the delay code it drives.

@@ -226,17 +226,22 @@ async def lanes(dut):
 POST_CURSORS_MV = (1.0, 2.0, 4.0, 7.0, 10.0, 14.0, 19.0, 25.0)
 NARROW_WIDTH_PS = 0.4 * UI_PS
 H1_CASE_TOLERANCE = 1.0
+# a last lane whose eye is so tall that DFE code 31 still passes, with Vref above its mid level
+TALL_EYE = {"h0": 240.0, "post_cursor": 10.0, "mid": 95.0}
 
 
 @cocotb.test()
 async def h1(dut):
-    """Lanes whose first post-cursor runs from 1 to 25 mV train h1 to within one code of half of it."""
+    """Lanes whose first post-cursor runs from 1 to 25 mV, and one whose eye is taller than the DAC's
+    range, train h1 to within one code of half of it."""
     settings = config()
-    models = stub_lanes(len(POST_CURSORS_MV), settings["seed"] + 2)
-    for lane, post_cursor in zip(models, POST_CURSORS_MV):
+    models = stub_lanes(len(POST_CURSORS_MV) + 1, settings["seed"] + 2)
+    for lane, post_cursor in zip(models, POST_CURSORS_MV + (TALL_EYE["post_cursor"],)):
         lane.post_cursor = post_cursor
         lane.tail_cursor = 0.0
         lane.main_width = NARROW_WIDTH_PS
+    models[-1].h0 = TALL_EYE["h0"]
+    models[-1].mid = TALL_EYE["mid"]
     harness = Harness(dut, models)
     await harness.start()
     cocotb.start_soon(harness.drive())
@@ -245,7 +250,7 @@ async def h1(dut):
     waited = await harness.wait_finished(range(len(models)), TRAIN_LIMIT_CYCLES)
     results = [await lane_result(harness, lane) for lane in range(len(models))]
     harness.running = False
-    for model_lane, result, post_cursor in zip(models, results, POST_CURSORS_MV):
+    for model_lane, result, post_cursor in zip(models, results, POST_CURSORS_MV + (TALL_EYE["post_cursor"],)):
         result["post_cursor_mv"] = post_cursor
         result["h1_ideal"] = h1_ideal(model_lane, codes_for(result))
         result["trained"] = trained(result)

@@ -9,6 +9,8 @@ module rx_sequencer #(
   parameter int TRACK_H1_RANGE = 8,
   parameter int CENTRE_RAISE = 1,
   parameter int CENTRE_STEP = 1,
+  parameter int LEVEL_SHIFT = 8,
+  parameter int LEVEL_SHIFTS = 3,
   parameter int REF_DEFAULT = 4,
   parameter int REF_TOLERANCE = 8,
   parameter int DELAY_START = 64
@@ -125,6 +127,8 @@ module rx_sequencer #(
   logic signed [6:0] forced_edge, forced_edge_hi;
   logic              h1_track_on;
   logic              second_sweep;
+  // common offset that moves the thresholds off the eye's middle while code 31 still passes
+  logic [1:0]        level_shifts;
 
   localparam logic [1:0] LEVEL_DOWN = 2'd0;
   localparam logic [1:0] LEVEL_UP = 2'd1;
@@ -140,6 +144,16 @@ module rx_sequencer #(
   assign h1_middle = ($signed({h1_lower[6], h1_lower}) + $signed({3'b000, h1_high})) >>> 1;
   // a middle below code 0 means a negative first post-cursor, which code 0 serves best
   assign h1_level = h1_middle < 0 ? 5'd0 : h1_middle[4:0];
+
+  // The thresholds move toward the side that binds both the forced edge and the DFE's upper edge,
+  // so both edges come in by the same amount and their middle stays on the post-cursor.
+  logic              level_up, level_room;
+  logic signed [8:0] level_offset;
+  // forced edges cut alike at code 31 leave the side unknown, and the next pass tells it
+  assign level_up = forced_edge_hi <= forced_edge;
+  assign level_offset = $signed({offset[7], offset}) + ((level_up ^ trim_polarity) ? 9'(LEVEL_SHIFT) : -9'(LEVEL_SHIFT));
+  assign level_room = level_offset >= -$signed({3'b000, trim_low_bound}) && level_offset <= 9'sd63 - $signed({3'b000, trim_high_bound})
+                      && 32'(level_shifts) < LEVEL_SHIFTS;
 
   // tracking
   logic [9:0]  track_count;
@@ -289,6 +303,7 @@ module rx_sequencer #(
       h1_low_probe <= '0;
       h1_high_probe <= '0;
       h1_track_on <= 1'b0;
+      level_shifts <= '0;
       second_sweep <= 1'b0;
       watchdog <= '0;
       lock_timer <= '0;
@@ -580,6 +595,7 @@ module rx_sequencer #(
                   forced_edge <= -7'sd1;
                   forced_edge_hi <= -7'sd1;
                   h1_track_on <= 1'b0;
+                  level_shifts <= '0;
                   state <= LEVEL;
                   step <= '0;
                 end
@@ -646,7 +662,11 @@ module rx_sequencer #(
                   step <= 4'd0;
                   case (level_phase)
                     LEVEL_PICK:
-                      if (!error_free)
+                      if (!error_free && level_shifts != '0) begin
+                        // the last pass's middle fails with the thresholds moved, so that middle stays
+                        offset <= '0;
+                        step <= 4'd3;
+                      end else if (!error_free)
                         // the pick fails the longer window, so it is kept and h1 is not tracked
                         step <= 4'd3;
                       else if (h1 == '0)
@@ -701,10 +721,28 @@ module rx_sequencer #(
               4'd2: begin
                 // middle of the passing h1 codes, the lower of two middles
                 h1_pick <= h1_level;
-                h1_low_probe <= ($signed({h1_lower[6], h1_lower}) < -8'sd29) ? -8'sd30 : $signed({h1_lower[6], h1_lower}) - 8'sd1;
-                h1_high_probe <= (h1_high == 5'd31) ? 5'd31 : h1_high + 5'd1;
-                h1_track_on <= 1'b1;
-                step <= 4'd3;
+                // tracking's probes belong to the thresholds without a shift
+                if (level_shifts == '0) begin
+                  h1_low_probe <= ($signed({h1_lower[6], h1_lower}) < -8'sd29) ? -8'sd30 : $signed({h1_lower[6], h1_lower}) - 8'sd1;
+                  h1_high_probe <= (h1_high == 5'd31) ? 5'd31 : h1_high + 5'd1;
+                  h1_track_on <= 1'b1;
+                end
+                if (h1_high == 5'd31 && !h1_low_bounded && level_room) begin
+                  // code 31 passes, so the upper edge lies beyond the DAC: both edges are measured again
+                  // with the thresholds moved further to the binding side
+                  level_shifts <= level_shifts + 2'd1;
+                  offset <= 8'(level_offset);
+                  h1 <= h1_level;
+                  h1_low <= h1_level;
+                  h1_high <= h1_level;
+                  forced_edge <= -7'sd1;
+                  forced_edge_hi <= -7'sd1;
+                  level_phase <= LEVEL_PICK;
+                  step <= '0;
+                end else begin
+                  offset <= '0;
+                  step <= 4'd3;
+                end
               end
               4'd3: begin
                 h1 <= h1_pick;

@@ -1,3 +1,4 @@
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -337,8 +338,6 @@ def test_model_bench_prints_training_and_fails_when_it_did_not_finish(tmp_path, 
 
 
 def test_training_hands_the_model_every_code_and_reads_its_tables(tmp_path):
-    from types import SimpleNamespace
-
     class Tables:
         aperture = np.array([70e-12, 72e-12, 74e-12, 76e-12])
         clock_delay = np.vstack([np.linspace(1e-9, 4e-9, 128), np.linspace(1.1e-9, 4.1e-9, 128)])
@@ -347,7 +346,7 @@ def test_training_hands_the_model_every_code_and_reads_its_tables(tmp_path):
         offset = np.tile((np.arange(64) - 32) * 2e-3, (4, 1))
 
         def save(self, path):
-            path.write_text("tables")
+            np.savez(path, aperture=self.aperture, clock_delay=self.clock_delay)
 
         def dac_row(self, ref):
             return ref
@@ -358,12 +357,27 @@ def test_training_hands_the_model_every_code_and_reads_its_tables(tmp_path):
         seen.update(codes)
         return {"eye_height_mv": 100.0, "sample_time_ps": 0.0}
 
+    def shared(corner, folder, header, netlist):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        Tables().save(Path(folder) / "tables.npz")
+        return Tables()
+
+    trainings = []
+
+    def train(path, lanes, folder):
+        trainings.append(folder)
+        return [{**CODES, "cal": 0, "force_en": 0, "force_val": 0, "done": 1, "fail": 0, "cal_fail": 0, "lock": 1}]
+
     training = lane.Training.__new__(lane.Training)
-    training.tables = SimpleNamespace(shared=lambda *arguments: Tables())
-    training.train = SimpleNamespace(train=lambda path, lanes, folder: [
-        {**CODES, "cal": 0, "force_en": 0, "force_val": 0, "done": 1, "fail": 0, "cal_fail": 0, "lock": 1}])
+    training.tables = SimpleNamespace(shared=shared)
+    training.train = SimpleNamespace(train=train)
     training.figures = SimpleNamespace(figures=figures)
-    codes, status, model, found = training.run("tt", tmp_path, "header", "netlist")
+    store = tmp_path / "training"
+    codes, status, model, found = training.run("tt", tmp_path / "lane", "header", "netlist", store=store)
+    # the other bench of the corner reads the same training
+    again = training.run("tt", tmp_path / "model", "header", "netlist", store=store)
+    assert len(trainings) == 1
+    assert again == (codes, status, model, found)
     assert codes == CODES
     assert {name: seen[name] for name in ("cal", "force_en", "force_val")} == {"cal": 0, "force_en": 0, "force_val": 0}
     assert status == {"done": 1, "fail": 0, "cal_fail": 0}

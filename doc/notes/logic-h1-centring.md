@@ -69,4 +69,20 @@ In the clean-clone `.ci/run` of 8d2653c the model bench read 0.05 codes at tt (c
 
 ### The top code at ff
 
-The trace of one lane on that run's ff tables shows why. At the trained delay every DFE code from 0 to 31 passes, forced hi passes to code 26 and forced lo to code 23, so the passing range runs from the mirror -22 to code 31 and its middle is code 4. Half the post-cursor lies at 5.40 codes, so the range's true upper edge is near code 33, beyond the DAC, and the cut moves the middle down by about a code. On the ff tables of `make ber TARGET=1e-12 CORNER=ff` the forced lo edge lay one code higher and the lane trained code 5 (-0.47). Where code 31 passes, the sequencer needs the upper edge from beyond the DAC's range, for example from a differential trim offset on the hi and lo slicers, and that is not built.
+The trace of one lane on that run's ff tables shows why. At the trained delay every DFE code from 0 to 31 passes, forced hi passes to code 26 and forced lo to code 23, so the passing range runs from the mirror -22 to code 31 and its middle is code 4. Half the post-cursor lies at 5.40 codes, so the range's true upper edge is near code 33, beyond the DAC, and the cut moves the middle down by about a code. On the ff tables of `make ber TARGET=1e-12 CORNER=ff` the forced lo edge lay one code higher and the lane trained code 5 (-0.47).
+
+### Fix for the top code
+
+A threshold offset d of Vref from the mid level narrows the DFE's passing codes and the forced ones by the same amount from the side that binds them, so the upper edge U and the forced edge F read e + p - |d| and e - p - |d| for a half opening e and half post-cursor p, and (U - F) / 2 is p at any d. When code 31 passes, the sequencer moves the four trip points together by 8 trim steps toward the binding side, which the lower forced edge names, and measures both edges again. It does so up to three times while code 31 passes, and keeps the last pass's middle ("Training sequencer", section "H1 centring"). A common offset moves the slicers' own trip points and not the DAC's output, so it reaches below the lo threshold's floor near ground, which a lower ref_code would not.
+
+The h1 case of the logic bench gained a ninth lane with a 240 mV main pulse, a 10 mV post-cursor and its mid level 4 mV below Vref. The sequencer before this change trained it to code 0, 2.36 codes from the target, and the case failed. With the change it trains code 2 and the case passes (`logic.train.simulate` of the case `h1` on each tree).
+
+### Results of the fix
+
+The model bench on the tables of the clean-clone run of c1049b5 (`signoff sim signoff/lane.toml model --corner ff` and `--corner tt,ss`), with the sequencer of this change.
+
+| corner | delay | h1 | h1_code_offset before | h1_code_offset now |
+|---|---|---|---|---|
+| tt | 36 | 7 | 0.05 | -0.33 |
+| ss | 34 | 8 | 0.07 | 0.07 |
+| ff | 87 | 6 | -1.40 | 0.32 |
