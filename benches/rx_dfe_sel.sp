@@ -1,28 +1,69 @@
 rx_dfe_sel cross-connected selector pair
+* 60 mV is about half the lane's eye at ss, and clear of the slicers' untrimmed offset and hysteresis
+.param input=0.1 overdrive=0.06
+.param one={input-overdrive} zero={input+overdrive}
 
-* clocks through 50 ohm
-vclka clka_source vss pulse(0 {vdd} 1000p 60p 60p 565p 1250p)
-rclka clka_source clka 50
-vclka_d clka_d_source vss pulse(0 {vdd} 1080p 60p 60p 565p 1250p)
-rclka_d clka_d_source clka_d 50
-vclkb clkb_source vss pulse(0 {vdd} 1625p 60p 60p 565p 1250p)
-rclkb clkb_source clkb 50
-vclkb_d clkb_d_source vss pulse(0 {vdd} 1705p 60p 60p 565p 1250p)
-rclkb_d clkb_d_source clkb_d 50
+* clocks through 50 ohm, then the delay line's output stage and 80 ps copy as in the lane
+vclka clka_source vss pulse({vdd} 0 1000p 60p 60p 565p 1250p)
+rclka clka_source clka_in 50
+vclkb clkb_source vss pulse({vdd} 0 1625p 60p 60p 565p 1250p)
+rclkb clkb_source clkb_in 50
+xchain_a1p chain_a1 clka_in vdd_clock vdd_clock sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xchain_a1n chain_a1 clka_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xchain_a2p chain_a2 chain_a1 vdd_clock vdd_clock sky130_fd_pr__pfet_01v8 w=3.6 l=0.15
+xchain_a2n chain_a2 chain_a1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
+xchain_a3p clka chain_a2 vdd_clock vdd_clock sky130_fd_pr__pfet_01v8 w=9.6 l=0.15
+xchain_a3n clka chain_a2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+xlate_a1p late_a clka vdd_clock vdd_clock sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+xlate_a1n late_a clka vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15
+xlate_a2p clka_d late_a vdd_clock vdd_clock sky130_fd_pr__pfet_01v8 w=5 l=0.15
+xlate_a2n clka_d late_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xchain_b1p chain_b1 clkb_in vdd_clock vdd_clock sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xchain_b1n chain_b1 clkb_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xchain_b2p chain_b2 chain_b1 vdd_clock vdd_clock sky130_fd_pr__pfet_01v8 w=3.6 l=0.15
+xchain_b2n chain_b2 chain_b1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
+xchain_b3p clkb chain_b2 vdd_clock vdd_clock sky130_fd_pr__pfet_01v8 w=9.6 l=0.15
+xchain_b3n clkb chain_b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+xlate_b1p late_b clkb vdd_clock vdd_clock sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+xlate_b1n late_b clkb vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15
+xlate_b2p clkb_d late_b vdd_clock vdd_clock sky130_fd_pr__pfet_01v8 w=5 l=0.15
+xlate_b2n clkb_d late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 
-* slicer decisions, 440 ps after their sampling edge, each from a kit inverter
-vq_hi_a q_hi_a_source vss pwl(0p {vdd} 3940p {vdd} 4000p 0 5190p 0 5250p {vdd} 6440p {vdd} 6500p 0 10190p 0 10250p {vdd} 12690p {vdd} 12750p 0 13940p 0 14000p {vdd} 16440p {vdd} 16500p 0 18940p 0 19000p {vdd} 22690p {vdd} 22750p 0 25190p 0 25250p {vdd} 27690p {vdd} 27750p 0 28940p 0 29000p {vdd} 31440p {vdd} 31500p 0)
-rq_hi_a q_hi_a_source q_hi_a_in 50
-xq_hi_a q_hi_a_in vss vss vdrive vdrive q_hi_a sky130_fd_sc_hd__inv_2
-vq_lo_a q_lo_a_source vss pwl(0p {vdd} 3940p {vdd} 4000p 0 5190p 0 5250p {vdd} 8940p {vdd} 9000p 0 12690p 0 12750p {vdd} 15190p {vdd} 15250p 0 17690p 0 17750p {vdd} 20190p {vdd} 20250p 0 22690p 0 22750p {vdd} 25190p {vdd} 25250p 0 27690p 0 27750p {vdd} 28940p {vdd} 29000p 0 31440p 0 31500p {vdd})
-rq_lo_a q_lo_a_source q_lo_a_in 50
-xq_lo_a q_lo_a_in vss vss vdrive vdrive q_lo_a sky130_fd_sc_hd__inv_2
-vq_hi_b q_hi_b_source vss pwl(0p {vdd} 4565p {vdd} 4625p 0 5815p 0 5875p {vdd} 7065p {vdd} 7125p 0 10815p 0 10875p {vdd} 13315p {vdd} 13375p 0 15815p 0 15875p {vdd} 17065p {vdd} 17125p 0 19565p 0 19625p {vdd} 20815p {vdd} 20875p 0 22065p 0 22125p {vdd} 23315p {vdd} 23375p 0 24565p 0 24625p {vdd} 29565p {vdd} 29625p 0)
-rq_hi_b q_hi_b_source q_hi_b_in 50
-xq_hi_b q_hi_b_in vss vss vdrive vdrive q_hi_b sky130_fd_sc_hd__inv_2
-vq_lo_b q_lo_b_source vss pwl(0p {vdd} 4565p {vdd} 4625p 0 5815p 0 5875p {vdd} 8315p {vdd} 8375p 0 9565p 0 9625p {vdd} 12065p {vdd} 12125p 0 14565p 0 14625p {vdd} 15815p {vdd} 15875p 0 18315p 0 18375p {vdd} 20815p {vdd} 20875p 0 23315p 0 23375p {vdd} 24565p {vdd} 24625p 0 29565p 0 29625p {vdd})
-rq_lo_b q_lo_b_source q_lo_b_in 50
-xq_lo_b q_lo_b_in vss vss vdrive vdrive q_lo_b sky130_fd_sc_hd__inv_2
+* line end and termination seen from the slicers, 25 ohm
+vinput input_source vss dc {input}
+rinput input_source in 25
+
+* each slicer's threshold moves to one side of the input while its slicer is in reset,
+* 300 ps before the sampling edge, which sets the decision the pattern asks for
+vthreshold_hi_a threshold_hi_a_source vss pwl(0p {zero} 3200p {zero} 3260p {one} 4450p {one}
++ 4510p {zero} 5700p {zero} 5760p {one} 9450p {one} 9510p {zero} 11950p {zero} 12010p {one}
++ 13200p {one} 13260p {zero} 15700p {zero} 15760p {one} 18200p {one} 18260p {zero} 21950p {zero}
++ 22010p {one} 24450p {one} 24510p {zero} 26950p {zero} 27010p {one} 28200p {one} 28260p {zero}
++ 30700p {zero} 30760p {one})
+rthreshold_hi_a threshold_hi_a_source vth_hi_a 50
+vthreshold_lo_a threshold_lo_a_source vss pwl(0p {zero} 3200p {zero} 3260p {one} 4450p {one}
++ 4510p {zero} 8200p {zero} 8260p {one} 11950p {one} 12010p {zero} 14450p {zero} 14510p {one}
++ 16950p {one} 17010p {zero} 19450p {zero} 19510p {one} 21950p {one} 22010p {zero} 24450p {zero}
++ 24510p {one} 26950p {one} 27010p {zero} 28200p {zero} 28260p {one} 30700p {one} 30760p {zero})
+rthreshold_lo_a threshold_lo_a_source vth_lo_a 50
+vthreshold_hi_b threshold_hi_b_source vss pwl(0p {zero} 3825p {zero} 3885p {one} 5075p {one}
++ 5135p {zero} 6325p {zero} 6385p {one} 10075p {one} 10135p {zero} 12575p {zero} 12635p {one}
++ 15075p {one} 15135p {zero} 16325p {zero} 16385p {one} 18825p {one} 18885p {zero} 20075p {zero}
++ 20135p {one} 21325p {one} 21385p {zero} 22575p {zero} 22635p {one} 23825p {one} 23885p {zero}
++ 28825p {zero} 28885p {one})
+rthreshold_hi_b threshold_hi_b_source vth_hi_b 50
+vthreshold_lo_b threshold_lo_b_source vss pwl(0p {zero} 3825p {zero} 3885p {one} 5075p {one}
++ 5135p {zero} 7575p {zero} 7635p {one} 8825p {one} 8885p {zero} 11325p {zero} 11385p {one}
++ 13825p {one} 13885p {zero} 15075p {zero} 15135p {one} 17575p {one} 17635p {zero} 20075p {zero}
++ 20135p {one} 22575p {one} 22635p {zero} 23825p {zero} 23885p {one} 28825p {one} 28885p {zero})
+rthreshold_lo_b threshold_lo_b_source vth_lo_b 50
+
+* static controls through 1 kohm, trims at the middle code
+vcal cal_source vss dc 0
+rcal cal_source cal 1k
+vtrim_top trim_top_source vss dc {vdd}
+rtrim_top trim_top_source trim_top 1k
+rtrim_rest vss trim_rest 1k
 
 * force register levels through 1 kohm
 vforce_en force_en_source vss pwl(0 0 22350p 0 22410p {vdd})
@@ -30,15 +71,35 @@ vforce_val force_val_source vss pwl(0 {vdd} 27350p {vdd} 27410p 0)
 rforce_en force_en_source force_en 1k
 rforce_val force_val_source force_val 1k
 
+* the slicer pairs drive q as in the lane
+xslicer_a in vth_hi_a vth_lo_a clka cal trim_top trim_rest trim_rest trim_rest trim_rest trim_rest
++ trim_top trim_rest trim_rest trim_rest trim_rest trim_rest q_hi_a q_lo_a vdd_slicer vss rx_slicer_pair
+xslicer_b in vth_hi_b vth_lo_b clkb cal trim_top trim_rest trim_rest trim_rest trim_rest trim_rest
++ trim_top trim_rest trim_rest trim_rest trim_rest trim_rest q_hi_b q_lo_b vdd_slicer vss rx_slicer_pair
+
 xsela q_hi_a q_lo_a d_b clka clka_d force_en force_val d_a vsel vss rx_dfe_sel
 xselb q_hi_b q_lo_b d_a clkb clkb_d force_en force_val d_b vsel vss rx_dfe_sel
 
-* demux input and wire
-xloada d_a vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 mult=1
-xloadb d_b vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 mult=1
+* demux inputs
+xdemux_a clka d_a vss vss vsel vsel demux_a sky130_fd_sc_hd__dfxtp_1
+xdemux_b clkb d_b vss vss vsel vsel demux_b sky130_fd_sc_hd__dfxtp_1
+
+* wire estimates as in the lane
+xwire_in in vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mf=1
+xwire_q_hi_a q_hi_a vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mf=1
+xwire_q_lo_a q_lo_a vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mf=1
+xwire_q_hi_b q_hi_b vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mf=1
+xwire_q_lo_b q_lo_b vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mf=1
+xwire_d_a d_a vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mf=1
+xwire_d_b d_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mf=1
+xwire_clka clka vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mf=1
+xwire_clkb clkb vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mf=1
+xwire_clka_d clka_d vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mf=1
+xwire_clkb_d clkb_d vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mf=1
 
 vsel vsel vss {vdd}
-vdrive vdrive vss {vdd}
+vclock_supply vdd_clock vss {vdd}
+vslicer_supply vdd_slicer vss {vdd}
 vss vss 0 0
 
 .tran 1p 34750p 0 2p
@@ -53,8 +114,7 @@ let period = 1250e-12
 let half_period = 625e-12
 
 * q to d through the open latch on the equal-decision bits, rise then fall, both phases
-* d is read from its q edge on, because at ss the other phase's late decision changes the select
-* and moves d before that edge
+* d is read from its q edge on, so that a move of the select before that edge is not taken for it
 let t0 = 3500e-12
 let q_rise_a = -1
 meas tran q_rise_a when v(q_lo_a)=$&half td=$&t0 cross=1
@@ -158,29 +218,49 @@ if failed gt 0
   quit 1
 end
 
-* decisions sampled while each latch holds, against d = previous ? q_hi : q_lo
-linearize v(vsel) v(d_a) v(d_b) v(q_hi_a) v(q_lo_a) v(q_hi_b) v(q_lo_b)
-let half = 0.5 * v(vsel)[1]
-let step = time[1] - time[0]
-let first = 2250e-12
-let period = 1250e-12
-let half_period = 625e-12
+* each decision read where its latch closes, and the held d just before the latch opens again,
+* against d = previous ? q_hi : q_lo
+compose pattern_hi_a values 0 1 0 1 1 1 0 0 1 0 0 1 1 0 0 0 1 1 0 0 1 0 0 1
+compose pattern_lo_a values 0 1 0 0 0 1 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 1 1 0
+compose pattern_hi_b values 0 1 0 1 1 1 0 0 1 1 0 1 1 0 1 0 1 0 0 0 0 1 1 1
+compose pattern_lo_b values 0 1 0 0 1 0 0 1 1 0 1 1 0 0 1 1 0 1 1 1 1 0 0 0
 let prev = 0
 let errors = 0
 let forced_errors = 0
 let differing = 0
+let missed = 0
+let slicer_misses = 0
 let j = 0
 while j lt 24
-  let ta = first + j * period + half_period + 300e-12
-  let tb = ta + half_period
-  let ia = floor(ta / step + 0.5)
-  let ib = floor(tb / step + 0.5)
-  let hia = v(q_hi_a)[ia] gt half
-  let loa = v(q_lo_a)[ia] gt half
-  let hib = v(q_hi_b)[ib] gt half
-  let lob = v(q_lo_b)[ib] gt half
-  let da = v(d_a)[ia] gt half
-  let db = v(d_b)[ib] gt half
+  let t0 = first + j * period - 100e-12
+  let close_a = -1
+  let open_a = -1
+  meas tran close_a when v(xsela.enable)=$&half fall=1 td=$&t0
+  meas tran open_a when v(xsela.enable)=$&half rise=1 td=$&close_a
+  let t0 = t0 + half_period
+  let close_b = -1
+  let open_b = -1
+  meas tran close_b when v(xselb.enable)=$&half fall=1 td=$&t0
+  meas tran open_b when v(xselb.enable)=$&half rise=1 td=$&close_b
+  if close_a le 0 or open_a le close_a or close_b le 0 or open_b le close_b
+    let missed = missed + 1
+  end
+  let held_a = open_a - 20e-12
+  let held_b = open_b - 20e-12
+  meas tran q_hi_a_at find v(q_hi_a) at=$&close_a
+  meas tran q_lo_a_at find v(q_lo_a) at=$&close_a
+  meas tran q_hi_b_at find v(q_hi_b) at=$&close_b
+  meas tran q_lo_b_at find v(q_lo_b) at=$&close_b
+  meas tran d_a_held find v(d_a) at=$&held_a
+  meas tran d_b_held find v(d_b) at=$&held_b
+  let hia = q_hi_a_at gt half
+  let loa = q_lo_a_at gt half
+  let hib = q_hi_b_at gt half
+  let lob = q_lo_b_at gt half
+  let da = d_a_held gt half
+  let db = d_b_held gt half
+  let slicer_misses = slicer_misses + (hia ne pattern_hi_a[j]) + (loa ne pattern_lo_a[j])
+  let slicer_misses = slicer_misses + (hib ne pattern_hi_b[j]) + (lob ne pattern_lo_b[j])
   if j lt 16
     let sa = prev
   else
@@ -208,6 +288,13 @@ echo "sel_differing_bits = $&differing"
 echo "sel_errors = $&errors"
 echo "force_bits = 16"
 echo "force_errors = $&forced_errors"
+echo "slicer_misses = $&slicer_misses"
+
+* a closing edge not found, or a slicer off its pattern, leaves the check short of its cases
+if missed gt 0 or slicer_misses gt 0
+  echo "$&missed latch edges not found, $&slicer_misses slicer decisions off the pattern"
+  quit 1
+end
 .endc
 
 .end

@@ -31,7 +31,7 @@ Each figure names its source (schematic or model), its corner and the run that m
 |---|---|---|---|---|---|
 | PRBS7 bit errors at the codes trained on the model, bits compared | 0 in 136 | 0 in 128 | 0 in 136 | 0 in at least 127 | schematic, ci |
 | selection errors, selections checked | 0 of 143 | 0 of 143 | 0 of 143 | 0 | schematic, ci |
-| selector bench, selection errors in 32 bits with 16 differing, forced errors in 16 | 0, 0 | 14, 2 | 0, 0 | 0, 0 | schematic, ci |
+| selector bench, selection errors in 32 bits with 16 differing, forced errors in 16 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, sim rx_dfe_sel |
 | codes trained on the model, delay, h1, ref | 37, 7, 4 | 34, 8, 4 | 88, 4, 4 | | model and logic, ci |
 | trained h1 less half the post-cursor at the decision instant, in DAC codes | 0.05 | 0.07 | -1.40 | within 1 | model, ci |
 | eye height at the slicer input, decision instant, trained codes | 160.6 mV | 131.8 mV | 177.3 mV | | schematic, ci |

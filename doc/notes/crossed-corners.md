@@ -71,7 +71,7 @@ rx_dly_codes steps the line through all 128 codes in one transient. It was run a
 
 ## Slicer pair and selector
 
-rx_slicer_pair and rx_dfe_sel were run at the four crossings on the schematic, without mismatch, with the benches that calibrate as the sequencer does (design note "Calibration in the slicer benches"). The command is the one above with the bench `slicer`, `slicer_timing` or `rx_dfe_sel`.
+rx_slicer_pair and rx_dfe_sel were run at the four crossings on the schematic, without mismatch. The slicer benches calibrate as the sequencer does (design note "Calibration in the slicer benches"). The command is the one above with the bench `slicer`, `slicer_timing` or `rx_dfe_sel`.
 
 | bench | figure | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|
@@ -84,13 +84,23 @@ rx_slicer_pair and rx_dfe_sel were run at the four crossings on the schematic, w
 | slicer_timing | sampling edge to settled selected decision (ps) | 633.9 | 369.8 | 498.2 | 330.9 |
 | slicer_timing | retiming latch setup slack (ps) | 106.8 | 333.0 | 256.7 | 350.4 |
 | slicer_timing | retiming latch hold margin (ps) | 270.7 | 131.2 | 163.0 | 121.9 |
-| rx_dfe_sel | q to d through the open latch (ps) | 174.9 | 27.3 | 146.2 | 27.6 |
-| rx_dfe_sel | d settled to latch closing (ps) | 70.8 | 116.0 | 96.2 | 117.0 |
-| rx_dfe_sel | gap between the latches (ps) | 73.1 | 72.1 | 71.4 | 74.7 |
-| rx_dfe_sel | selection errors in 32 bits and forced errors in 16 | 14, 2 | 0, 0 | 14, 2 | 0, 0 |
+| rx_dfe_sel | q to d through the open latch (ps) | 38.9 | 22.6 | 33.9 | 21.4 |
+| rx_dfe_sel | d at half the supply to latch closing (ps) | 281.6 | 441.7 | 392.5 | 449.2 |
+| rx_dfe_sel | gap between the latches (ps) | 100.9 | 67.8 | 69.3 | 72.5 |
+| rx_dfe_sel | selection errors in 32 bits and forced errors in 16 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 
 At ss_cold the loop misses the specification's 600 ps for the slow corner, although every decision is right and the retiming latch keeps its setup slack. The row holds at the locked ss corner only, so the crossing is listed in `signoff/pending`.
 
-The rx_dfe_sel bench first failed at ss_cold and ss_passive_low. In its falling q-to-d case d_a crossed 173.6 ps (ss_cold) and 208.7 ps (ss_passive_low) before the q edge that the case times, and at ss_passive_low d_b did so by 217.1 ps, so the measure read a negative delay and the bench stopped before its bit check. The same happens at the locked ss corner. There the other phase's selected decision settles while this phase's latch is open and moves d through the selector before this phase's own q edge. The q-to-d cases now read d from their q edge on, and the bench reaches its bit check at every corner.
+The rx_dfe_sel figures above come from the bench as it now stands. It first failed at ss_cold and ss_passive_low, where its falling q-to-d case found d moving 174 to 217 ps before the q edge that the case timed, and its q-to-d cases have since read d from their q edge on. Its bit check then counted 14 selection errors in 32 bits and 2 forced errors in 16 at ss, ss_cold and ss_passive_low, and none at tt, ff and the two fast crossings.
 
-The bit check then counts 14 selection errors in 32 bits, 16 of them with differing slicers, and 2 forced errors in 16 at ss, ss_cold and ss_passive_low, and none at tt, ff and the two fast crossings (`signoff sim benches/crossed_corners.toml rx_dfe_sel --corner c`). At ss d_b reads 0 at 22 of the 24 bits checked, and d_a follows the expected bit one bit late. The q inputs of this bench come from kit inverters at fixed times, 440 ps after each sampling edge, so whether the selector or the bench's timing at the slow corner is at fault is not yet known. The lane bench at ss counts no selection error, but its two slicers of a phase never differ there, so it can't tell. Both stand in `signoff/pending`.
+The bench's q timing caused both, not the selector (design note "Late slicer decisions in the selector bench"). Its kit inverters switched 440 ps after each sampling edge, so at ss q settled up to 719 ps after the clock pin's crossing, and d reached half the supply 10 to 15 ps before the latch's closing edge, too late for the latch to hold it. Each latch kept the bit before. In the lane at ss q settles by 426 ps. The bench now makes q with two slicer pairs whose thresholds move to either side of the input, clocks them through the delay line's output stage and 80 ps copy, loads d with the demux flip-flop and the lane's wire, and reads each decision at its latch's closing edge. It keeps all 32 selection bits, 16 with differing slicers, and all 16 forced bits, and it fails when a slicer leaves the pattern. A run takes about 160 CPU seconds at ss against 26 before.
+
+| run | selection errors | forced errors | q to d (ps) | d at half the supply to latch closing (ps) | gap between the latches (ps) |
+|---|---|---|---|---|---|
+| `signoff sim signoff/lane.toml rx_dfe_sel --corner tt` | 0 | 0 | 27.1 | 410.4 | 73.0 |
+| same, `--corner ss` | 0 | 0 | 37.6 | 385.9 | 78.2 |
+| same, `--corner ff` | 0 | 0 | 19.3 | 453.8 | 65.0 |
+| same, `--corner ss --samples 5` | 0 in each | 0 in each | 37.4 to 38.2 | 384.0 to 398.3 | 50.6 to 84.6 |
+| same, `--corner tt --samples 5` | 0 in each | 0 in each | 27.1 to 27.6 | 408.0 to 419.2 | 57.8 to 79.0 |
+
+Every run, the crossings' among them, had 16 differing decisions and no slicer off its pattern. selector_errors and selector_forced_errors are met at every corner and have left `signoff/pending`.
