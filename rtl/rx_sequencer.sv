@@ -145,16 +145,6 @@ module rx_sequencer #(
   // a middle below code 0 means a negative first post-cursor, which code 0 serves best
   assign h1_level = h1_middle < 0 ? 5'd0 : h1_middle[4:0];
 
-  // The thresholds move toward the side that binds both the forced edge and the DFE's upper edge,
-  // so both edges come in by the same amount and their middle stays on the post-cursor.
-  logic              level_up, level_room;
-  logic signed [8:0] level_offset;
-  // forced edges cut alike at code 31 leave the side unknown, and the next pass tells it
-  assign level_up = forced_edge_hi <= forced_edge;
-  assign level_offset = $signed({offset[7], offset}) + ((level_up ^ trim_polarity) ? 9'(LEVEL_SHIFT) : -9'(LEVEL_SHIFT));
-  assign level_room = level_offset >= -$signed({3'b000, trim_low_bound}) && level_offset <= 9'sd63 - $signed({3'b000, trim_high_bound})
-                      && 32'(level_shifts) < LEVEL_SHIFTS;
-
   // tracking
   logic [9:0]  track_count;
   logic [7:0]  probe_sum;
@@ -197,6 +187,16 @@ module rx_sequencer #(
       if (trim[slicer] > trim_high_bound) trim_high_bound = trim[slicer];
     end
   end
+
+  // The thresholds move toward the side that binds both the forced edge and the DFE's upper edge,
+  // so both edges come in by the same amount and their middle stays on the post-cursor.
+  logic              level_up, level_room;
+  logic signed [8:0] level_offset;
+  // forced edges cut alike at code 31 leave the side unknown, and the next pass tells it
+  assign level_up = forced_edge_hi <= forced_edge;
+  assign level_offset = $signed({offset[7], offset}) + ((level_up ^ trim_polarity) ? 9'(LEVEL_SHIFT) : -9'(LEVEL_SHIFT));
+  assign level_room = level_offset >= -$signed({3'b000, trim_low_bound}) && level_offset <= 9'sd63 - $signed({3'b000, trim_high_bound})
+                      && 32'(level_shifts) < LEVEL_SHIFTS;
 
   logic run_better, raw_better, verify_run_better;
   assign run_better = run_length > best_length || (run_length == best_length && run_low < best_low);

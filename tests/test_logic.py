@@ -1,3 +1,5 @@
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -86,3 +88,10 @@ def test_h1_ideal_is_the_first_post_cursor_in_codes():
     assert h1_ideal(lane, dict(CODES, delay=0)) == pytest.approx(4.5)
     lane.post_cursor = -lane.post_cursor
     assert h1_ideal(lane, dict(CODES, delay=0)) == pytest.approx(-3.5)
+
+
+def test_rtl_elaborates_in_icarus(tmp_path):
+    # the reset test runs in Icarus, which refuses a name used before its declaration
+    result = subprocess.run(["iverilog", "-g2012", "-s", "rx_logic", "-o", str(tmp_path / "rx_logic.vvp"),
+                             *map(str, train.rtl_sources())], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
