@@ -122,11 +122,12 @@ def drift_figures(cold_path, hot_path, drift):
     from model import figures, link, tables
 
     cold, hot = tables.load(cold_path), tables.load(hot_path)
-    values = {}
-    for name in ("tracked", "untracked"):
-        codes = drift["tracked_codes" if name == "tracked" else "trained_codes"]
-        for figure, value in figures.estimate_at_codes(hot, codes).items():
-            values[f"drift_{name}_{figure}"] = value
+    # both estimates at once, since they end the bench
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        estimates = {name: pool.submit(figures.estimate_at_codes, hot, drift[f"{codes}_codes"])
+                     for name, codes in (("tracked", "tracked"), ("untracked", "trained"))}
+        values = {f"drift_{name}_{figure}": value for name, job in estimates.items()
+                  for figure, value in job.result().items()}
     values["drift_clock_ps"] = float(np.mean(hot.clock_delay[:, DRIFT_CODE] - cold.clock_delay[:, DRIFT_CODE])) * 1e12
     values["drift_launch_ps"] = (link.compose(hot).launch - link.compose(cold).launch) * 1e12
     values["drift_target"] = figures.TARGET

@@ -19,7 +19,8 @@ module bench_top (
   input  logic          lane_clk_13,
   input  logic          lane_clk_14,
   input  logic          lane_clk_15,
-  input  logic [127:0]  dout,
+  input  logic [1023:0] batch_words,
+  input  logic          batch_toggle,
   input  logic [3:0]    bus_lane,
   input  logic [3:0]    bus_address,
   input  logic          bus_write,
@@ -34,7 +35,8 @@ module bench_top (
   output logic [15:0]   force_val,
   output logic [255:0]  tx_word,
   output logic [15:0]   done,
-  output logic [15:0]   fail
+  output logic [15:0]   fail,
+  output logic [1023:0] lane_codes
 );
 
   // a lane takes its own clock port where selected, so that it can have its own phase or stop alone
@@ -45,6 +47,32 @@ module bench_top (
                     lane_clk_3, lane_clk_2, lane_clk_1, lane_clk_0};
 
   assign lane_clk = (lane_own & lane_select) | ({16{lane_clk_common}} & ~lane_select);
+
+  // the host hands over eight words of decisions at once and toggles batch_toggle. The batch is
+  // taken at the next rising edge of clk and steps one word on each edge, so each word is held 5 ns.
+  logic [1023:0] words;
+  logic [2:0]    word;
+  logic          taken;
+  logic [127:0]  dout;
+
+  always @(posedge clk or negedge clk) begin
+    if (clk && batch_toggle != taken) begin
+      words <= batch_words;
+      word  <= 3'd0;
+      taken <= batch_toggle;
+    end else if (word != 3'd7) begin
+      word <= word + 3'd1;
+    end
+  end
+
+  assign dout = words[word * 128 +: 128];
+
+  // each lane's codes in a 64-bit word of its own, so that the host reads them all at once
+  for (genvar lane = 0; lane < 16; lane++) begin : codes_word
+    assign lane_codes[64 * lane +: 64] = {13'd0, force_val[lane], force_en[lane], cal[lane],
+                                         trim_codes[24 * lane +: 24], 5'd0, ref_code[3 * lane +: 3],
+                                         3'd0, h1_code[5 * lane +: 5], 1'd0, delay_gray[7 * lane +: 7]};
+  end
 
   rx_logic logic_top (
     .clk            (clk),

@@ -8,6 +8,7 @@ LANES = 16
 HOST_PERIOD_PS = 10000
 LANE_PERIOD_PS = 5000
 CYCLES_PER_BATCH = 8
+BATCH_PS = CYCLES_PER_BATCH * HOST_PERIOD_PS // 2
 COMMON_PHASE_PS = 1650
 
 CTRL, STATUS, FIFO, TRIM0, TRIM1, CODES0, CODES1, ERRORS, WORDS = range(9)
@@ -35,15 +36,20 @@ class Source:
         self.kind = kind
         self.pattern = np.roll(prbs7(127), -start)
         self.position = 0
+        # the pattern repeated past a batch, so that a batch is one slice from any position
+        self.repeated = np.resize(self.pattern, 127 + 8 * CYCLES_PER_BATCH)
 
     def take(self, count):
         if self.kind == "idle":
             return np.zeros(count, np.uint8)
         if self.kind == "high":
             return np.ones(count, np.uint8)
-        indices = (self.position + np.arange(count)) % 127
+        if self.position + count <= len(self.repeated):
+            bits = self.repeated[self.position:self.position + count].copy()
+        else:
+            bits = self.pattern[(self.position + np.arange(count)) % 127]
         self.position = (self.position + count) % 127
-        return self.pattern[indices]
+        return bits
 
 
 class Harness:
@@ -59,11 +65,14 @@ class Harness:
         self.calibrated = [None] * LANES
         self.batches = 0
         self.running = True
+        # each lane's codes word as last read
+        self.words = np.full(LANES, -1, np.int64)
 
     async def start(self):
         dut = self.dut
         dut.rst_n.value = 0
-        dut.dout.value = 0
+        dut.batch_words.value = 0
+        dut.batch_toggle.value = 0
         dut.bus_lane.value = 0
         dut.bus_address.value = 0
         dut.bus_write.value = 0
@@ -149,38 +158,39 @@ class Harness:
         }
 
     def read_codes(self):
-        dut = self.dut
-        delay = int(dut.delay_gray.value)
-        h1 = int(dut.h1_code.value)
-        ref = int(dut.ref_code.value)
-        trims = int(dut.trim_codes.value)
-        cal = int(dut.cal.value)
-        force_en = int(dut.force_en.value)
-        force_val = int(dut.force_val.value)
-        for lane in range(LANES):
-            trim = field(trims, lane, 24)
+        """Each lane's codes from its 64-bit word of lane_codes, decoded again where the word changed."""
+        value = int(self.dut.lane_codes.value)
+        words = np.frombuffer(value.to_bytes(8 * LANES, "little"), dtype="<i8")
+        for lane in np.flatnonzero(words != self.words):
+            word = int(words[lane])
+            trim = (word >> 24) & 0xFFFFFF
             previous = self.codes[lane]
             self.codes[lane] = {
-                "delay": gray_to_binary(field(delay, lane, 7)),
-                "h1": field(h1, lane, 5),
-                "ref": field(ref, lane, 3),
+                "delay": gray_to_binary(word & 0x7F),
+                "h1": (word >> 8) & 0x1F,
+                "ref": (word >> 16) & 0x7,
                 "trim_hi_a": trim & 0x3F,
                 "trim_lo_a": (trim >> 6) & 0x3F,
                 "trim_hi_b": (trim >> 12) & 0x3F,
                 "trim_lo_b": (trim >> 18) & 0x3F,
-                "cal": (cal >> lane) & 1,
-                "force_en": (force_en >> lane) & 1,
-                "force_val": (force_val >> lane) & 1,
+                "cal": (word >> 48) & 1,
+                "force_en": (word >> 49) & 1,
+                "force_val": (word >> 50) & 1,
             }
             # trims as calibration leaves them, before any common offset
             if previous is not None and previous["cal"] and not self.codes[lane]["cal"]:
                 self.calibrated[lane] = {name: self.codes[lane][name] for name in TRIM_NAMES}
+        self.words = words
 
     async def drive(self):
-        """Each 5 ns, one byte of decisions a lane; the models run once a batch of cycles."""
+        """Each 5 ns, one byte of decisions a lane; the models run once a batch of cycles.
+
+        The bench top starts a batch on the rising edge of clk after it is handed over, and the
+        codes for the next are read on the falling edge that ends it.
+        """
         dut = self.dut
         bits_per_batch = 8 * CYCLES_PER_BATCH
-        words = [0] * CYCLES_PER_BATCH
+        toggle = 0
         while self.running:
             self.read_codes()
             frame = np.zeros((LANES, bits_per_batch), np.uint8)
@@ -188,16 +198,19 @@ class Harness:
                 if model is not None:
                     frame[lane] = model.run(self.codes[lane], self.sources[lane].take(bits_per_batch))
             packed = np.packbits(frame.reshape(LANES, CYCLES_PER_BATCH, 8), axis=2, bitorder="little")
-            packed = packed.reshape(LANES, CYCLES_PER_BATCH)
-            for cycle in range(CYCLES_PER_BATCH):
-                words[cycle] = int.from_bytes(packed[:, cycle].tobytes(), "little")
+            # word w of a batch in bits 128 w up, lane n's byte in bits 8 n up of its word
+            words = packed.reshape(LANES, CYCLES_PER_BATCH).T
+            dut.batch_words.value = int.from_bytes(words.tobytes(), "little")
+            toggle ^= 1
+            dut.batch_toggle.value = toggle
             self.batches += 1
-            for cycle in range(CYCLES_PER_BATCH):
-                if cycle % 2 == 0:
-                    await RisingEdge(dut.clk)
-                else:
-                    await FallingEdge(dut.clk)
-                dut.dout.value = words[cycle]
+            # each timer ends between edges, so that the edge after it ends the batch
+            if self.batches > 1:
+                await Timer(BATCH_PS - HOST_PERIOD_PS // 4, unit="ps")
+            else:
+                await RisingEdge(dut.clk)
+                await Timer(BATCH_PS - 3 * HOST_PERIOD_PS // 4, unit="ps")
+            await FallingEdge(dut.clk)
 
     async def wait_finished(self, lanes, limit_cycles, poll_cycles=2000):
         """Host cycles until every lane in lanes is done or failed; None past the limit."""

@@ -7,16 +7,21 @@ UI_PS = 625.0
 SLICERS = ("hi_a", "lo_a", "hi_b", "lo_b")
 HISTORY = 8
 LATENCY = 6
+CODE_NAMES = ("delay", "h1", "ref", "trim_hi_a", "trim_lo_a", "trim_hi_b", "trim_lo_b", "cal", "force_en", "force_val")
+# attributes that a run changes, which leave the derived values valid
+RUN_STATE = ("history", "decisions", "previous", "derived", "drawn", "used")
+# normal values drawn at a time, which continue the generator's sequence as single draws would
+NOISE_BLOCK = 8192
 
 
-@numba.njit(cache=False)
+@numba.njit(cache=True)
 def _pulse(time, h0, width, post, tail):
     ui = 625.0
     return (h0 * math.exp(-(time / width) ** 2) + post * math.exp(-((time - ui) / (0.45 * ui)) ** 2)
             + tail * math.exp(-((time - 2 * ui) / (0.45 * ui)) ** 2))
 
 
-@numba.njit(cache=False)
+@numba.njit(cache=True)
 def _decide(bits, first, tau, jitter, noise, shape, mid, thresholds, trips, cal, force_en, force_val,
             previous, phase):
     count = noise.shape[0] // 2
@@ -45,6 +50,26 @@ def _decide(bits, first, tau, jitter, noise, shape, mid, thresholds, trips, cal,
         decisions[index] = decision
         previous = decision
     return decisions
+
+
+@numba.njit(cache=True)
+def _run(history, sent, noise, noise_mv, first, tau, jitter, shape, mid, thresholds, trips, cal, force_en,
+         force_val, previous, phase):
+    kept = history.shape[0]
+    count = sent.shape[0]
+    # the bits kept from the last run, then the new ones
+    bits = np.empty(kept + count)
+    for index in range(kept):
+        bits[index] = history[index]
+    for index in range(count):
+        bits[kept + index] = sent[index]
+    for index in range(kept):
+        history[index] = np.uint8(bits[count + index])
+    # the even draws are slicer noise in mV, and the odd ones stay in units of the jitter
+    for index in range(0, 2 * count, 2):
+        noise[index] *= noise_mv
+    return _decide(bits, first, tau, jitter, noise, shape, mid, thresholds, trips, cal, force_en, force_val,
+                   previous, phase)
 
 
 def pulse(lane, time):
@@ -85,6 +110,26 @@ class StubLane:
         self.decisions = 0
         self.previous = 0
 
+    def __setattr__(self, name, value):
+        object.__setattr__(self, name, value)
+        if name == "random":
+            # noise drawn from another generator is dropped with it
+            object.__setattr__(self, "drawn", np.zeros(0))
+            object.__setattr__(self, "used", 0)
+        elif name not in RUN_STATE:
+            # a setting changed after the first run drops the values derived from the settings
+            object.__setattr__(self, "derived", {})
+
+    def draw(self, count):
+        """The next count values of the generator's normal sequence, drawn a block at a time."""
+        if self.used + count > len(self.drawn):
+            left = self.drawn[self.used:]
+            self.drawn = np.concatenate([left, self.random.standard_normal(max(NOISE_BLOCK, count - len(left)))])
+            self.used = 0
+        values = self.drawn[self.used:self.used + count]
+        self.used += count
+        return values
+
     # levels
     def trip_mv(self, slicer, trim):
         return self.offsets[slicer] + (trim - 32) * self.trim_step
@@ -106,17 +151,19 @@ class StubLane:
     def run(self, codes, sent):
         sent = np.asarray(sent, np.uint8)
         count = len(sent)
-        bits = np.concatenate([self.history, sent])
-        self.history = bits[-(HISTORY + LATENCY):].copy()
-        tau, shift = self.sample_time(codes["delay"])
-        shift = max(-3, min(3, shift))
-        noise = self.random.standard_normal(2 * count)
-        noise[0::2] *= self.noise
-        trips = np.array([self.trip_mv(slicer, codes[f"trim_{name}"]) for slicer, name in enumerate(SLICERS)])
-        shape = np.array([self.h0, self.main_width, self.post_cursor, self.tail_cursor])
-        decisions = _decide(bits.astype(np.float64), HISTORY + shift, tau, self.jitter, noise, shape, self.mid,
-                            np.array(self.thresholds(codes)), trips, bool(codes["cal"]), bool(codes["force_en"]),
-                            bool(codes["force_val"]), self.previous, self.decisions % 2)
+        key = tuple(codes[name] for name in CODE_NAMES)
+        derived = self.derived.get(key)
+        if derived is None:
+            tau, shift = self.sample_time(codes["delay"])
+            trips = np.array([self.trip_mv(slicer, codes[f"trim_{name}"]) for slicer, name in enumerate(SLICERS)])
+            shape = np.array([self.h0, self.main_width, self.post_cursor, self.tail_cursor])
+            derived = self.derived[key] = (HISTORY + max(-3, min(3, shift)), tau, shape,
+                                           np.array(self.thresholds(codes)), trips)
+        first, tau, shape, thresholds, trips = derived
+        noise = self.draw(2 * count)
+        decisions = _run(self.history, sent, noise, self.noise, first, tau, self.jitter, shape, self.mid, thresholds,
+                         trips, bool(codes["cal"]), bool(codes["force_en"]), bool(codes["force_val"]), self.previous,
+                         self.decisions % 2)
         if codes["delay"] == self.band_code and not codes["cal"]:
             wrong = (self.decisions + np.arange(count)) % self.band_period == 0
             decisions[wrong] ^= 1

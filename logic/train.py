@@ -26,8 +26,11 @@ def build(folder):
     """Verilator build of bench_top under folder/verilator."""
     cocotb_tools.runner.MAX_PARALLEL_BUILD_JOBS = BUILD_JOBS
     runner = get_runner("verilator")
+    # the runner makes every signal public, and the bench's control file names the few it reads
     runner.build(sources=rtl_sources() + [ROOT / "logic" / "bench_top.sv"], hdl_toplevel="bench_top",
-                 build_dir=Path(folder) / "verilator", build_args=["-Wno-fatal", "--x-assign", "0", "--x-initial", "0"],
+                 build_dir=Path(folder) / "verilator",
+                 build_args=["-Wno-fatal", "--x-assign", "0", "--x-initial", "0", "--no-public-flat-rw",
+                             str(ROOT / "logic" / "bench_top.vlt")],
                  timescale=("1ps", "1ps"), log_file=Path(folder) / "verilator_build.log")
     return runner
 

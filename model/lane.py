@@ -9,6 +9,8 @@ JITTER = 5e-12
 CODES = {"delay": 128, "h1": 32, "ref": 8, "trim_hi_a": 64, "trim_lo_a": 64, "trim_hi_b": 64, "trim_lo_b": 64,
          "cal": 2, "force_en": 2, "force_val": 2}
 HI, LO = 0, 1
+# slots of noise drawn at a time
+DRAWS = 4096
 
 
 def check_codes(codes):
@@ -35,7 +37,8 @@ class LaneModel:
         reaches = [reach(link.compose(each), each) for each in (tables, *later)]
         self.latency = max(latency for latency, _ in reaches)
         self.memory = max(span for _, span in reaches) + self.latency + 4
-        self.history = np.zeros((3, self.memory), dtype=np.int8)
+        # bits in flight, slot k in column k modulo a power of two
+        self.history = np.zeros((3, 1 << int(self.memory).bit_length()), dtype=np.int8)
         self.slot = 0
         self.raw = np.zeros(4, dtype=np.int8)
         self.previous = 0
@@ -51,37 +54,61 @@ class LaneModel:
         self.link = composed
         self.slicers = slicer.Slicers(tables)
         self.pulses = np.array([composed.victim] + list(composed.aggressors))
+        # time step, period, support and baseline of the pulses
+        self.shape = np.array([composed.time[1] - composed.time[0], composed.period, composed.first, composed.last,
+                               composed.baseline])
         self.settings = {}
+
+    @property
+    def random(self):
+        return self.generator
+
+    @random.setter
+    def random(self, generator):
+        # draws already taken from another generator are dropped with it
+        self.generator = generator
+        self.aggressors = np.zeros((2, 0), dtype=np.int8)
+        self.jitter = np.zeros(0)
+        self.noise = np.zeros((0, 2))
+        self.coins = np.zeros((0, 2))
+        self.drawn = 0
+
+    def draw(self, count):
+        """The index of the next count slots' aggressor bits, jitter, slicer noise and coins, which
+        are drawn a block at a time."""
+        left = self.jitter.shape[0] - self.drawn
+        if left < count:
+            size = max(DRAWS, count - left)
+            start = self.drawn
+            self.aggressors = np.concatenate([self.aggressors[:, start:],
+                                              self.generator.integers(0, 2, size=(2, size), dtype=np.int8)], axis=1)
+            self.jitter = np.concatenate([self.jitter[start:], self.generator.normal(0.0, JITTER, size)])
+            self.noise = np.concatenate([self.noise[start:], self.generator.normal(0.0, NOISE, (size, 2))])
+            self.coins = np.concatenate([self.coins[start:], self.generator.random((size, 2))])
+            self.drawn = 0
+        start = self.drawn
+        self.drawn += count
+        return start
 
     def run(self, codes, sent):
         key = tuple(codes.get(name) for name in CODES)
-        if key not in self.settings:
+        setting = self.settings.get(key)
+        if setting is None:
             check_codes(codes)
+            thresholds, trips, hysteresis, margins, apertures = self.slicers.setting(codes)
             delays = np.array([self.tables.clock_delay[0, codes["delay"]], self.tables.clock_delay[1, codes["delay"]]])
-            self.settings[key] = (self.slicers.setting(codes), delays)
-        (thresholds, trips, hysteresis, margins, apertures), delays = self.settings[key]
+            switches = np.array([codes["cal"], codes["force_en"], codes["force_val"]], dtype=np.int64)
+            setting = self.settings[key] = (delays, apertures, thresholds, trips, hysteresis, margins, switches)
         sent = np.asarray(sent)
-        count = len(sent)
-        if sent.ndim != 1 or sent.dtype.kind not in "biu" or (count and (sent.min() < 0 or sent.max() > 1)):
+        if sent.ndim != 1 or sent.dtype.kind not in "biu":
             raise ValueError("sent bits must be a sequence of 0 and 1")
+        count = len(sent)
         if count == 0:
             return np.zeros(0, dtype=np.int8)
-
-        bits = np.zeros((3, self.memory + count), dtype=np.int8)
-        bits[:, :self.memory] = self.history
-        bits[0, self.memory:] = sent
-        bits[1:, self.memory:] = self.random.integers(0, 2, size=(2, count))
-
-        slots = self.slot + np.arange(count)
-        jitter = self.random.normal(0.0, JITTER, count)
-        noise = self.random.normal(0.0, NOISE, (count, 2))
-        coins = self.random.random((count, 2))
+        start = self.draw(count)
         decisions, self.previous = decide(
-            bits, self.memory, slots, self.latency, delays, apertures, jitter, noise, coins,
-            self.pulses, self.link.time[1] - self.link.time[0], self.link.period, self.link.first, self.link.last,
-            self.link.baseline, thresholds, trips, hysteresis, margins, self.raw, self.previous,
-            int(codes["cal"]), int(codes["force_en"]), int(codes["force_val"]))
-        self.history = bits[:, -self.memory:].copy()
+            self.history, self.slot, sent, start, self.aggressors, self.jitter, self.noise, self.coins, self.latency,
+            self.pulses, self.shape, *setting, self.raw, self.previous)
         self.slot += count
         return decisions
 
@@ -111,60 +138,91 @@ def reach(composed, tables):
 
 
 @njit(cache=True)
-def pulse_value(pulse, time, step, period):
-    place = (time % period) / step
-    index = int(place)
-    fraction = place - index
-    count = pulse.shape[0]
-    return pulse[index % count] * (1 - fraction) + pulse[(index + 1) % count] * fraction
+def slicer_input(history, now, instant, pulses, shape, crosstalk):
+    """The baseline and the pulses of the victim's and the aggressors' bits in flight at instant.
+
+    Bit k of slot k reaches the instant from its own launch edge. The crosstalk terms are added
+    after all of the victim's, one aggressor after the other.
+    """
+    step, period, first, last, baseline = shape[0], shape[1], shape[2], shape[3], shape[4]
+    mask = history.shape[1] - 1
+    samples = pulses.shape[1]
+    # bits older than the pulse's support or than the slots kept add nothing
+    lowest = max(0, int(np.floor((first - instant + now * UI) / UI)) - 1)
+    highest = min(mask, now, int(np.ceil((last - instant + now * UI) / UI)) + 1)
+    value = baseline
+    reached = 0
+    for back in range(lowest, highest + 1):
+        age = instant - (now - back) * UI
+        if age < first:
+            continue
+        if age > last:
+            break
+        # the pulse's record is one period, and its precursor sits at its end
+        if age < 0:
+            age += period
+        place = age / step
+        index = int(place)
+        fraction = place - index
+        if index >= samples:
+            index -= samples
+        following = index + 1 if index + 1 < samples else 0
+        column = (now - back) & mask
+        value += history[0, column] * (pulses[0, index] * (1 - fraction) + pulses[0, following] * fraction)
+        for source in range(2):
+            crosstalk[source, reached] = history[source + 1, column] * (
+                pulses[source + 1, index] * (1 - fraction) + pulses[source + 1, following] * fraction)
+        reached += 1
+    for source in range(2):
+        for term in range(reached):
+            value += crosstalk[source, term]
+    return value
 
 
 @njit(cache=True)
-def decide(bits, memory, slots, latency, delays, apertures, jitter, noise, coins, pulses, step, period,
-           first, last, baseline, thresholds, trips, hysteresis, margins, raw, previous, calibrate, force, force_value):
-    count = slots.shape[0]
-    decisions = np.zeros(count, dtype=np.int8)
-    span = bits.shape[1]
+def decide(history, slot, sent, start, aggressors, jitter, noise, coins, latency, pulses, shape, delays, apertures,
+           thresholds, trips, hysteresis, margins, switches, raw, previous):
+    count = sent.shape[0]
     for n in range(count):
-        slot = slots[n]
-        phase = slot % 2
-        column = memory + n
-        sample_slot = slot - latency
-        decided = np.zeros(2, dtype=np.int8)
+        if sent[n] != 0 and sent[n] != 1:
+            raise ValueError("sent bits must be a sequence of 0 and 1")
+    calibrate, force, force_value = switches[0], switches[1], switches[2]
+    mask = history.shape[1] - 1
+    decisions = np.zeros(count, dtype=np.int8)
+    crosstalk = np.empty((2, history.shape[1]))
+    for n in range(count):
+        now = slot + n
+        draw = start + n
+        column = now & mask
+        history[0, column] = sent[n]
+        history[1, column] = aggressors[0, draw]
+        history[2, column] = aggressors[1, draw]
+        phase = now % 2
+        chosen_high = chosen_low = 0
         for level in range(2):
             which = 2 * phase + level
-            instant = sample_slot * UI + delays[phase] + apertures[which] + jitter[n]
-            value = baseline
-            # bit k of slot k reaches the instant from its own launch edge
-            for source in range(3):
-                for back in range(span):
-                    k = column - back
-                    if k < 0:
-                        break
-                    if bits[source, k] == 0:
-                        continue
-                    age = instant - (slot - back) * UI
-                    if age < first:
-                        continue
-                    if age > last:
-                        break
-                    value += pulse_value(pulses[source], age, step, period)
             if calibrate == 1:
                 # each slicer's input is tied to its own threshold, and its noise is its own
-                difference = noise[n, level]
+                difference = noise[draw, level]
             else:
-                difference = value + noise[n, 0] - thresholds[level]
+                instant = (now - latency) * UI + delays[phase] + apertures[which] + jitter[draw]
+                value = slicer_input(history, now, instant, pulses, shape, crosstalk)
+                difference = value + noise[draw, 0] - thresholds[level]
             trip = trips[which] + (-hysteresis[which] / 2 if raw[which] == 1 else hysteresis[which] / 2)
             excess = difference - trip
             if abs(excess) < margins[which]:
-                decided[level] = 1 if coins[n, level] < 0.5 else 0
+                decided = 1 if coins[draw, level] < 0.5 else 0
             else:
-                decided[level] = 1 if excess > 0 else 0
-            raw[which] = decided[level]
+                decided = 1 if excess > 0 else 0
+            raw[which] = decided
+            if level == HI:
+                chosen_high = decided
+            else:
+                chosen_low = decided
         if force == 1:
-            chosen = decided[HI] if force_value == 1 else decided[LO]
+            chosen = chosen_high if force_value == 1 else chosen_low
         else:
-            chosen = decided[HI] if previous == 1 else decided[LO]
+            chosen = chosen_high if previous == 1 else chosen_low
         decisions[n] = chosen
         previous = chosen
     return decisions, previous

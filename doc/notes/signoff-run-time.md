@@ -52,6 +52,40 @@ A long line's first edges after the clock restarts are still settling, and the f
 
 The three lanes' table builds shared the cores with the slicer offset runs at a load of 10 to 13, and their transients then took 1461 to 1645 CPU seconds, so the lane benches ended about 52 minutes into the run. The slicer bench at ss and ff, whose rows come late in the configuration, started after them and ran alone for about 5 minutes before the faults. At this packing the 50 minutes of the plan need about a quarter less CPU, and the lane transients and the table builds are its largest parts.
 
+## Logic bench cases
+
+In the clean-clone run of 8d2653c the logic bench took 4385 CPU seconds and 1548 s of wall time. Its two drift table builds took 1558 and 1385 of those CPU seconds, and the cases and their Verilator build most of the rest. Each case profiled with `cProfile` in its simulator's Python, and each lane model timed on its own, showed four costs.
+
+- LaneModel took about 650 us for each call of 64 bits, most of it its decision loop at 6.4 us a bit, with a float and two integer modulos for every bit in flight, and the rest four draws from its generator and new arrays. The model case calls it once a batch of four host cycles for each of its sixteen lanes.
+- The harness wrote `dout` after each of the eight clk edges of a batch and read seven code outputs, about 1.3 ms a batch with no lane model at all.
+- The cocotb runner builds with `--public-flat-rw`, which keeps every signal of the sixteen lanes public. With the new harness and no lane model a batch then took 0.6 ms, against 0.27 ms with only the signals that the bench reads.
+- The behavioural lane took about 80 us a call, and each case's process compiled its kernels again.
+
+| file | change |
+|---|---|
+| `model/lane.py` | the loop visits only the bits within the pulse's support, keeps the bits in flight in a ring, and the lane draws noise, jitter, coins and aggressor bits 4096 slots at a time |
+| `logic/stub.py` | values derived from the codes kept for each set of codes, the history kept in place, the noise drawn 8192 values at a time, the compiled kernels cached |
+| `logic/bench_top.sv`, `logic/harness.py` | the harness hands over a batch of eight words at once, and the bench top steps one word on each clk edge. All lanes' codes come from one output, and only a lane whose codes changed is decoded again |
+| `logic/bench_top.vlt`, `logic/train.py` | the build keeps public only the bench top's ports, the checker's word and the sequencer |
+| `logic/bench.py` | the drift case's two estimates run at once |
+
+The harness still reads the codes on the falling edge of clk that ends a batch, and the next batch still starts on the rising edge after it, so the lag from a code change to the checker is unchanged. Drawing one call at a time, the new loop gave the old decisions bit for bit over 600,000 decisions at random codes, with calibration, forced slicers and a move between tables, and with the new harness the whole bench printed every figure as before. The behavioural lane's blocks continue its generator's sequence, so the FIFO, sixteen-lane, h1 and faults cases and `make logic-check` give the same results as before. The model's blocks put other draws on each slot, so the model and drift cases train to codes within one step of the earlier ones, and every case still passes.
+
+| case | before | now |
+|---|---|---|
+| model | 483 s | 157 s |
+| FIFO | 8 s | 4 s |
+| sixteen lanes | 121 s | 51 s |
+| h1 | 55 s | 25 s |
+| faults | 76 s | 32 s |
+| drift | 162 s | 65 s |
+| whole bench, CPU | 1018 s | 444 s |
+| whole bench, wall | 538 s | 244 s |
+
+Both columns are `python3 -m logic.bench --tables T --cold C --hot H` on the clean-clone run's tables of the typical corner and the two drift ends, before at 683c835 and now with this change, one after the other on the same machine with other runs beside them. The cases are cocotb's real time, and the whole bench is its own cpu_seconds and wall_seconds.
+
+The bench with its table builds was not run again. There the drift case waits for the later of the two drift builds, which took 1324 s of wall time in the clean-clone run, so those builds now set the bench's wall time and most of its CPU.
+
 ## Failures met on the way
 
 The first clean-clone run with shared tables built six tables at once instead of three. signoff writes the name of the asking bench into the first comment line of each netlist it hands out, so the lane and model benches of a corner named the same tables differently. The names now leave out the netlist's comment lines, and the model test for shared tables gives the second bench a netlist with another comment.
