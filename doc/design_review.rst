@@ -196,7 +196,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The model's selection is behavioural, so no table carries a fault in rx_dfe_sel, and a trained h1 two codes off passes a lane whose right code is 2.
      - high
      - The lane counts selection errors, and training's h1 code must lie within one code of the pulse's h1 over two, taken one UI after the decision instant.
-     - lane bench, row selection_errors; model bench, rows h1_trained and h1_trained_slow; rx_dfe_sel bench, rows selector_errors and selector_forced_errors, which miss at ss and are open
+     - lane bench, row selection_errors; model bench, rows h1_trained and h1_trained_slow; rx_dfe_sel bench with the slicer pair driving the selectors, rows selector_errors and selector_forced_errors
    * - K3
      - Calibration with the logic's 64-decision majority at every step would cost about six times today's slicer_offset CPU.
      - high

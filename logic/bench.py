@@ -66,6 +66,9 @@ CONFIG_KEYS = {"tt": "tables", "cold": "cold", "hot": "hot"}
 CASE_THREADS = 2
 # clock path code at which the drift in clock delay is printed
 DRIFT_CODE = 64
+# Added niceness of the whole bench. In a sign-off run it starts beside the lanes' transients,
+# which end the run, so it yields to them.
+BENCH_NICE = 5
 
 
 def drift_tables(folder, end, decks=2):
@@ -143,6 +146,7 @@ def main():
     parser.add_argument("--words", type=int, default=train.WORDS_PER_POINT, help="words per sweep point")
     parser.add_argument("--seed", type=int, default=1)
     arguments = parser.parse_args()
+    os.nice(BENCH_NICE)
     started = time.monotonic()
     folder = Path(arguments.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
