@@ -246,8 +246,8 @@ def build(corner, folder, header, netlist, decks=3, store=None):
 
     Up to decks ngspice runs at a time, the longest first. The whole clock path starts at once,
     because the spliced clock decks need its received levels, and those decks go ahead of the rest
-    when it ends. With a store, the clock part is read from it when the clock path's own cells,
-    decks and sources are unchanged, and kept there when it is built.
+    when it ends. With a store, the clock part and the slicer part are each read from it when
+    their own cells, decks and sources are unchanged, and kept there when they are built.
     """
     if decks not in (1, 2, 3):
         raise ValueError(f"decks at a time is 1 to 3, not {decks}")
@@ -256,6 +256,9 @@ def build(corner, folder, header, netlist, decks=3, store=None):
     clock_path = Path(store) / f"clock-{corner.replace(' ', '_')}-{clock_key(corner, header, netlist)}.npz" \
         if store else None
     clock_part = load_clock(clock_path) if clock_path and clock_path.is_file() else None
+    slicer_path = Path(store) / f"slicers-{corner.replace(' ', '_')}-{slicer_key(corner, header, netlist)}.npz" \
+        if store else None
+    slicer_part = load_slicers(slicer_path) if slicer_path and slicer_path.is_file() else None
 
     def clock():
         whole = blocks.whole_clock(bench)
@@ -274,7 +277,8 @@ def build(corner, folder, header, netlist, decks=3, store=None):
     # ranks from the CPU seconds of each deck at tt
     if clock_part is None:
         pool.add(0, "clock", clock)
-    pool.add(1, "slicers", slicers)
+    if slicer_part is None:
+        pool.add(1, "slicers", slicers)
     pool.add(2, "pulse", lambda: blocks.whole_pulse(bench))
     pool.add(3, "driver", lambda: blocks.driver_table(bench))
     pool.add(4, "network", lambda: blocks.network_table(bench))
@@ -302,7 +306,15 @@ def build(corner, folder, header, netlist, decks=3, store=None):
         # the figure is the CPU of all the table decks, the clock's as it was built
         cpu += clock_cpu
         (bench.folder / "clock-source.txt").write_text(f"read from {clock_path}\n")
-    slicer_fields, timing = results["slicers"]
+    if slicer_part is None:
+        slicer_fields, timing = results["slicers"]
+        if slicer_path:
+            save_slicers(slicer_path, slicer_fields, timing,
+                         sum(seconds for name, seconds in bench.cpu.items() if name in SLICER_RUNS))
+    else:
+        slicer_fields, timing, slicer_cpu = slicer_part
+        cpu += slicer_cpu
+        (bench.folder / "slicers-source.txt").write_text(f"read from {slicer_path}\n")
     fields = {"frequency": blocks.frequencies(), **results["driver"], **results["network"], **results["receiver"],
               **results["dac"], **slicer_fields, **timing, "clock_delay": clock_delay, "clock_spread": clock_spread,
               "pulse_error_pct": 0.0, "cpu_seconds": cpu}
@@ -364,6 +376,9 @@ def shared(corner, folder, header, netlist, decks=3, store=None):
 
 # the decks of the clock table, whose cells the clock part's name covers
 CLOCK_DECKS = ("clock", "clock_line")
+# the decks of the slicer tables, and the runs made from them
+SLICER_DECKS = ("offset", "timing")
+SLICER_RUNS = ("hysteresis", "offset", "timing")
 
 
 def subckts(text):
@@ -389,11 +404,20 @@ def instanced(text):
 def clock_key(corner, header, netlist):
     """A name for the clock part: the corner's models, the clock decks, the project files they
     include, the netlist's cells that they reach and the sources that read them."""
+    return part_key(corner, header, netlist, "clock", CLOCK_DECKS)
+
+
+def slicer_key(corner, header, netlist):
+    """A name for the slicer part, made as the clock part's is from the slicer decks."""
+    return part_key(corner, header, netlist, "slicers", SLICER_DECKS)
+
+
+def part_key(corner, header, netlist, part, decks):
     digest = hashlib.sha256()
-    digest.update(f"{FORMAT}\nclock\n{corner}\n".encode())
+    digest.update(f"{FORMAT}\n{part}\n{corner}\n".encode())
     digest.update(Path(header).read_bytes())
     texts = []
-    for name in CLOCK_DECKS:
+    for name in decks:
         deck = (blocks.DECKS / f"{name}.sp").read_text()
         texts.append(deck)
         for level in re.findall(r"^\.include\s+\$ROOT/(\S+)", deck, re.M):
@@ -425,6 +449,30 @@ def save_clock(path, delay, spread, cpu):
     with open(partial, "wb") as handle:
         np.savez(handle, format=np.array(FORMAT), clock_delay=delay, clock_spread=spread, cpu_seconds=cpu)
     os.replace(partial, path)
+
+
+def save_slicers(path, slicer_fields, timing, cpu):
+    arrays = {f"slicer:{name}": np.asarray(value) for name, value in slicer_fields.items()}
+    arrays.update({f"timing:{name}": np.asarray(value) for name, value in timing.items()})
+    partial = path.with_name(f"{path.stem}.{os.getpid()}.npz")
+    with open(partial, "wb") as handle:
+        np.savez(handle, format=np.array(FORMAT), cpu_seconds=cpu, **arrays)
+    os.replace(partial, path)
+
+
+def load_slicers(path):
+    try:
+        with np.load(path, allow_pickle=False) as archive:
+            if str(archive["format"]) != FORMAT:
+                raise TablesError(f"{path}: format {str(archive['format'])!r}, {FORMAT!r} expected")
+            parts = {"slicer": {}, "timing": {}}
+            for name in archive.files:
+                if ":" in name:
+                    part, field = name.split(":", 1)
+                    parts[part][field] = np.array(archive[name])
+            return parts["slicer"], parts["timing"], float(archive["cpu_seconds"])
+    except (zipfile.BadZipFile, ValueError, OSError, EOFError, KeyError) as error:
+        raise TablesError(f"{path}: not a readable slicer part ({error})") from None
 
 
 def load_clock(path):

@@ -73,8 +73,6 @@ CLOCK_SETTLED = 5e-12
 WORD = 4 * PERIOD
 WORDS = 16
 LANE_TIMEOUT = 4 * 3600
-# added niceness of the decks that run beside the table build and the transient
-BESIDE_NICE = 10
 FIGURES = "lane.figures"
 SUPPLIES = [("v(vdd_tx)", "i(vdd_tx)", 1.0), ("v(vddl_tx)", "i(vddl_tx)", 1.0),
             ("v(vdd_ckdrv)", "i(vdd_ckdrv)", 1 / 16), ("v(vddl_ckdrv)", "i(vddl_ckdrv)", 1 / 16),
@@ -882,10 +880,9 @@ def main():
     figures = {}
     # The pulse deck runs beside the table build and the trip deck beside the lane, each in a
     # worker process that is reaped only at the end, so neither adds to the CPU seconds that
-    # the table build and the lane read from their own children. The worker runs at a lower
-    # priority, because both decks end long before their results are needed, and the lane's
-    # transient ends a sign-off run.
-    with ProcessPoolExecutor(max_workers=1, initializer=os.nice, initargs=(BESIDE_NICE,)) as beside:
+    # the table build and the lane read from their own children. Both keep the bench's priority,
+    # because at a lower one the trip deck ended minutes after the transient.
+    with ProcessPoolExecutor(max_workers=1) as beside:
         status = run(args, bench, folder, header, netlist, figures, beside)
     report(figures, folder)
     return status

@@ -232,10 +232,10 @@ def test_pool_stops_the_others_when_one_fails():
     assert "never" not in pool.results
 
 
-def test_build_assembles_the_tables_from_the_pool(monkeypatch, tmp_path):
+def patch_decks(monkeypatch, calls):
+    """Every table deck replaced by fields of the synthetic tables, each slicer run counted in calls."""
     from test_model_lane import synthetic_tables
     fields = synthetic_tables().fields
-    groups = blocks.splice_groups()
 
     class Finished:
         def __init__(self, codes):
@@ -252,8 +252,11 @@ def test_build_assembles_the_tables_from_the_pool(monkeypatch, tmp_path):
     monkeypatch.setattr(tables.measure, "read_wrdata", lambda codes: codes)
     monkeypatch.setattr(blocks, "splice_delays", lambda codes, group, threshold: (
         np.array([1e-9 + 10e-12 * np.array(group), 1e-9 + 11e-12 * np.array(group)]), 1e-12))
-    monkeypatch.setattr(blocks, "slicer_table", lambda bench: ({"offset": fields["offset"],
-                                                                 "hysteresis": fields["hysteresis"]}, 0.1))
+    def slicer_table(bench):
+        calls.append("slicers")
+        return {"offset": fields["offset"], "hysteresis": fields["hysteresis"]}, 0.1
+
+    monkeypatch.setattr(blocks, "slicer_table", slicer_table)
     monkeypatch.setattr(blocks, "timing_table", lambda bench, table, level: {
         name: fields[name] for name in ("resolution_input", "resolution_time", "aperture")})
     monkeypatch.setattr(blocks, "driver_table", pick("driver_spectrum", "driver_impedance", "driver_low",
@@ -263,6 +266,11 @@ def test_build_assembles_the_tables_from_the_pool(monkeypatch, tmp_path):
     monkeypatch.setattr(blocks, "dac_table", pick("dac_default", "dac_high", "dac_low", "dac_reference"))
     monkeypatch.setattr(blocks, "whole_pulse", lambda bench: (np.arange(4) * 1e-12, np.zeros(4)))
     monkeypatch.setattr(tables.link, "pulse_error_pct", lambda built, whole: 0.25)
+
+
+def test_build_assembles_the_tables_from_the_pool(monkeypatch, tmp_path):
+    patch_decks(monkeypatch, [])
+    groups = blocks.splice_groups()
     built = tables.build("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
     codes = np.arange(blocks.DELAY_CODES)
     assert np.allclose(built.clock_delay, [2.0e-9 + 10e-12 * codes, 2.1e-9 + 11e-12 * codes])
@@ -270,3 +278,24 @@ def test_build_assembles_the_tables_from_the_pool(monkeypatch, tmp_path):
     assert float(built.pulse_error_pct) == 0.25
     assert sum(len(codes) for codes in groups) == blocks.DELAY_CODES
     assert (tmp_path / "seconds.txt").read_text().splitlines()[-1].startswith("wall = ")
+
+
+def test_build_reads_the_slicer_part_of_unchanged_slicer_cells(monkeypatch, tmp_path):
+    calls = []
+    patch_decks(monkeypatch, calls)
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* tt\n")
+    slicer = ".subckt rx_slicer_pair in a b clk cal\nr1 in a 1k\n.ends\n"
+    netlist.write_text(slicer + ".subckt rx_dac a b\nr1 a b 1k\n.ends\n")
+    store = tmp_path / "store"
+    store.mkdir()
+    first = tables.build("tt", tmp_path / "first", header, netlist, store=store)
+    # a change in a cell that no slicer deck reaches, as the rx_dac fault makes
+    netlist.write_text(slicer + ".subckt rx_dac a b\nr1 a b 2k\n.ends\n")
+    second = tables.build("tt", tmp_path / "second", header, netlist, store=store)
+    assert calls == ["slicers"]
+    assert (tmp_path / "second" / "slicers-source.txt").is_file()
+    assert np.array_equal(first.offset, second.offset) and np.array_equal(first.aperture, second.aperture)
+    netlist.write_text(slicer.replace("1k", "2k") + ".subckt rx_dac a b\nr1 a b 2k\n.ends\n")
+    tables.build("tt", tmp_path / "third", header, netlist, store=store)
+    assert calls == ["slicers", "slicers"]

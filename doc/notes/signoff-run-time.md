@@ -1,10 +1,10 @@
 # Sign-off run time
 
-A clean-clone `.ci/run` builds the netlists, runs the tests and then `signoff run signoff/lane.toml`. Nearly all of its time is the sign-off run's benches, and the plan holds the whole run under 50 minutes before the layout, the flow and the faults, and under 80 with them.
+A clean-clone `.ci/run` builds the netlists and then runs `signoff run signoff/lane.toml` with the tests beside it. Nearly all of its time is the sign-off run's benches, and the plan holds the whole run under 50 minutes before the layout, the flow and the faults, and under 80 with them.
 
 ## Order of the runs
 
-signoff starts one run for each bench, corner and mismatch sample that a row needs, eight at a time on eight cores, in the order of the rows. The rows of the locked limits come first, because the configuration includes them before its own, so the order of the `[[bench]]` entries in `signoff/lane.toml` does not set it. The lane, model, return-loss, slicer offset and slicer timing rows lead the locked list, and the logic bench's rows follow the blocks'. In the clean-clone run of 479b2a6 the lane and model benches and all 30 slicer_offset samples started first, and the logic bench started about 30 minutes in and ended the run. The logic bench's three table builds therefore run two decks each, which shortens them when the cores have emptied.
+signoff starts one run for each bench, corner and mismatch sample that a row needs, eight at a time on eight cores, in the order of the rows. The rows of the locked limits come first, because the configuration includes them before its own, and the project's rows follow in the order of `signoff/lane.toml`, which lists its benches longest first. The lane, model, return-loss, slicer offset and slicer timing rows lead the locked list, and the logic bench's rows follow the blocks'. In the clean-clone run of 479b2a6 the lane and model benches and all 30 slicer_offset samples started first, and the logic bench started about 30 minutes in and ended the run. The logic bench's three table builds therefore run two decks each, which shortens them when the cores have emptied.
 
 ## Cost of one run
 
