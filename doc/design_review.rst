@@ -180,7 +180,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - J5
      - A clean-clone CI run cost about 30,000 CPU seconds and took 72 to 93 minutes, most of it in nine builds of the model's tables and their stepped clock deck.
      - high
-     - The clock table is held to 10 ps of the stepped deck and built cheaper, table decks run side by side, the offset search is cheaper, the tables are built once a corner and shared by the benches, and the longest single runs are split or run beside others.
+     - The clock table is held to 10 ps of the stepped deck and built cheaper, table decks run side by side, the offset search is cheaper, the tables and the training are built once a corner and shared by the benches, the longest single runs are split or run beside others, and the logic bench yields to the lanes' transients.
      - model_cpu printed at every corner; the clock table check outside CI; clean-clone CI time
    * - J6
      - A 1 % supply step at tt moved the clock path by 1.35 to 3.47 ps/mV, so about 2.5 mV rms of supply noise uses the whole 5 ps rms jitter that the model assumes.

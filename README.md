@@ -25,25 +25,25 @@ Training runs in the logic around the model. The sequencer calibrates the four s
 
 ## Results
 
-Each figure names its source (schematic or model), its corner and the run that made it. `ci` is the clean-clone `.ci/run` of 8d2653c with an empty HOME, `sim BENCH` is `signoff sim signoff/lane.toml BENCH --corner c`, and `block BENCH` is `make block BENCH=BENCH CORNER=c`. The lane bench trains the codes with the logic on the model at its corner before its transient. Model figures are estimates that assume 2 mV rms noise at the slicer input and 5 ps rms clock jitter. A lane run compares about 130 bits, which proves no low error rate.
+Each figure names its source (schematic or model), its corner and the run that made it. `ci` is the clean-clone `.ci/run` of b6e05c7 with an empty HOME, `sim BENCH` is `signoff sim signoff/lane.toml BENCH --corner c`, and `block BENCH` is `make block BENCH=BENCH CORNER=c`. The lane bench trains the codes with the logic on the model at its corner before its transient. Model figures are estimates that assume 2 mV rms noise at the slicer input and 5 ps rms clock jitter. A lane run compares about 130 bits, which proves no low error rate.
 
 | figure | tt | ss | ff | limit | source and run |
 |---|---|---|---|---|---|
 | PRBS7 bit errors at the codes trained on the model, bits compared | 0 in 136 | 0 in 128 | 0 in 136 | 0 in at least 127 | schematic, ci |
 | selection errors, selections checked | 0 of 143 | 0 of 143 | 0 of 143 | 0 | schematic, ci |
-| selector bench, selection errors in 32 bits with 16 differing, forced errors in 16 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, sim rx_dfe_sel |
-| codes trained on the model, delay, h1, ref | 37, 7, 4 | 34, 8, 4 | 88, 4, 4 | | model and logic, ci |
-| trained h1 less half the post-cursor at the decision instant, in DAC codes | 0.05 | 0.07 | -1.40 | within 1 | model, ci |
-| eye height at the slicer input, decision instant, trained codes | 160.6 mV | 131.8 mV | 177.3 mV | | schematic, ci |
-| the model's eye height against the transistors' | 1.35 % | 1.28 % | 3.06 % | at most 20 | model and schematic, ci |
-| decision instant, transistors less the model, against the pulse's peak | 18.0 ps | 26.2 ps | 33.4 ps | within 62.5 | model and schematic, ci |
-| energy per bit, clock driver and receiver divided by 16 | 8.55 pJ | 7.92 pJ | 11.05 pJ | at most 20 at tt | schematic, ci |
-| CPU time of the whole-lane transient, with other runs on the same cores | 1645 s | 1461 s | 1642 s | | ci |
-| eye width at an estimated 1e-12, trained codes | 0.833 UI | 0.769 UI | 0.854 UI | at least 0.30 | model, ci |
-| eye width at an estimated 1e-15, trained codes | 0.813 UI | 0.746 UI | 0.834 UI | at least 0.40 (stretch) | model, ci |
-| eye width at an estimated 1e-12, h1 at code 0 | 0.764 UI | 0.647 UI | 0.798 UI | | model, ci |
+| selector bench, selection errors in 32 bits with 16 differing, forced errors in 16 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, ci |
+| codes trained on the model, delay, h1, ref | 37, 7, 4 | 34, 8, 4 | 87, 5, 4 | | model and logic, ci |
+| trained h1 less half the post-cursor at the decision instant, in DAC codes | 0.05 | 0.07 | -0.68 | within 1 | model, ci |
+| eye height at the slicer input, decision instant, trained codes | 160.6 mV | 131.8 mV | 180.5 mV | | schematic, ci |
+| the model's eye height against the transistors' | 1.35 % | 1.28 % | 3.27 % | at most 20 | model and schematic, ci |
+| decision instant, transistors less the model, against the pulse's peak | 18.0 ps | 26.2 ps | 33.3 ps | within 62.5 | model and schematic, ci |
+| energy per bit, clock driver and receiver divided by 16 | 8.55 pJ | 7.92 pJ | 11.01 pJ | at most 20 at tt | schematic, ci |
+| CPU time of the whole-lane transient, with other runs on the same cores | 1561 s | 1510 s | 1579 s | | ci |
+| eye width at an estimated 1e-12, trained codes | 0.833 UI | 0.766 UI | 0.848 UI | at least 0.30 | model, ci |
+| eye width at an estimated 1e-15, trained codes | 0.813 UI | 0.743 UI | 0.830 UI | at least 0.40 (stretch) | model, ci |
+| eye width at an estimated 1e-12, h1 at code 0 | 0.764 UI | 0.644 UI | 0.803 UI | | model, ci |
 | composed pulse against the whole pulse deck | 0.58 % | 0.24 % | 1.03 % | at most 2 | model, ci |
-| CPU time of the model's table runs | 1244 s | 1128 s | 1337 s | at most 300 | model, ci |
+| CPU time of the model's table runs | 1427 s | 1267 s | 1509 s | at most 300 | model, ci |
 | victim loss at 800 MHz, at 10 MHz | 7.10, 3.10 dB | 8.17, 3.86 dB | 6.71, 2.83 dB | at least 7 at 800 MHz at tt | schematic, ci |
 | loss rise from 10 MHz to 800 MHz | 4.00 dB | 4.31 dB | 3.89 dB | at least 3.5 at tt | schematic, ci |
 | line impedance over its cross-section formula's, delay | 1.036, 6.45 ps/mm | 1.037, 6.45 ps/mm | 1.036, 6.45 ps/mm | 0.9 to 1.1, 5.8 to 7 ps/mm | schematic, ci |
@@ -70,7 +70,7 @@ Each figure names its source (schematic or model), its corner and the run that m
 | return loss, 50 to 800 MHz | 28.3 dB | 21.2 dB | 21.9 dB | at least 12 | schematic, ci |
 | logic bench failures, cases, lanes trained, unknowns after reset | 0, 16, 16, 0 | | | 0, at least 4, 16, 0 | model and logic, ci |
 
-`doc/plots/channel_loss.png` shows the channel's loss, `doc/plots/eye_tt.png` the lane's eye at tt and `doc/plots/training_trace.png` one lane's training sweep on the tt tables of `make ber TARGET=1e-12 CORNER=tt` (`python3 doc/plots/training_trace.py --tables` on those tables). The crossed corners of `benches/crossed_corners.toml` are described in the design notes.
+`doc/plots/channel_loss.png` shows the channel's loss, `doc/plots/eye_tt.png` the lane's eye at tt and `doc/plots/training_trace.png` one lane's training sweep on the tt tables of the clean-clone run of b6e05c7 (`python3 doc/plots/training_trace.py --tables` on those tables), which picked delay 37 and h1 7. The crossed corners of `benches/crossed_corners.toml` are described in the design notes.
 
 The clock path's supply sensitivity in the table is from a 1 % step of the receiver's vdd at tt. Interpolated in the code, the typical trained codes of about 30 to 60 see 1.8 to 2.2 ps/mV, so 2.2 to 2.8 mV rms of noise on the receiver's vdd alone would use the whole 5 ps rms clock jitter that the model assumes, with none of it shared with the data path (design note "Clock path supply sensitivity").
 

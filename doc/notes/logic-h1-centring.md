@@ -86,3 +86,5 @@ The model bench on the tables of the clean-clone run of c1049b5 (`signoff sim si
 | tt | 36 | 7 | 0.05 | -0.33 |
 | ss | 34 | 8 | 0.07 | 0.07 |
 | ff | 87 | 6 | -1.40 | 0.32 |
+
+The clean-clone runs of d764c4c and b6e05c7, whose model lanes draw their noise in blocks since the logic bench's speed-up, read 0.05 at tt (code 7), 0.07 at ss (code 8) and -0.68 at ff (code 5, at delay 87), and h1_trained and h1_trained_slow are met.

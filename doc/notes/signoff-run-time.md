@@ -21,7 +21,9 @@ In the clean-clone run of 479b2a6 the tests and netlists took about 3 minutes an
 
 The lane and model benches of one corner build the same tables from the same models, cells and deck sources, and the logic bench builds the typical corner's too. `model.tables.shared` names the tables by a hash of the corner's model header, the cells and the files that shape the decks, builds them once under `build/tables` and lets the other benches read them. The benches of a sign-off run start together, so the first to ask builds while the others wait on a file lock, which the kernel drops if the builder dies. A change to any cell or deck source gives a new name and a new build. This removes four of the nine table builds of a run.
 
-The clock part of the tables, the whole clock deck and its three spliced decks, costs most of a build. It is kept under its own name, from the corner's models, the clock decks and the project files they include, and only those cells of the netlist that the clock decks reach, with comments left out because they name the schematic's path. A fault in a cell off the clock path, such as the one in rx_dac, then rebuilds every table but the clock's in its copy of the project and its build. The model's CPU figure still counts the clock decks' CPU as they were built.
+The clock part of the tables, the whole clock deck and its three spliced decks, costs most of a build. It is kept under its own name, from the corner's models, the clock decks and the project files they include, and only those cells of the netlist that the clock decks reach, with comments left out because they name the schematic's path. The slicer part, the hysteresis, offset and timing runs, is kept the same way under a name from the slicer decks and the cells they reach. A fault in a cell off both paths, such as the one in rx_dac, then rebuilds only the pulse, driver, network, receiver and DAC tables in its copy of the project and its build. The model's CPU figure still counts both parts' CPU as they were built.
+
+The lane and model benches of a corner also train the same lane on the same tables. The training, with the model's figures at its codes, is named by a hash of the tables' arrays and of the logic, model and lane sources, kept under `build/training` and read by the second bench, which waits on its lock meanwhile.
 
 Inside the lane bench the transistor pulse deck runs beside the table build, and the mission-mode trip deck beside the lane's transient, each in a worker process that is reaped at the end so that neither adds to the CPU seconds of the table build or of the lane. The logic bench builds its two drift tables while the cases around the behavioural lane run, and its sixteen model lanes run on a second thread.
 
@@ -51,6 +53,27 @@ A long line's first edges after the clock restarts are still settling, and the f
 `.ci/run` on a clean clone with an empty HOME took 64.6 minutes of wall time and 25,819 CPU seconds, against about 83 minutes and 30,900 CPU seconds for 479b2a6. The spec check took 3425 s and the faults 356 s. The DAC fault's model run at ss read the clock part from the copied build and built the rest of its tables in 3.5 minutes.
 
 The three lanes' table builds shared the cores with the slicer offset runs at a load of 10 to 13, and their transients then took 1461 to 1645 CPU seconds, so the lane benches ended about 52 minutes into the run. The slicer bench at ss and ff, whose rows come late in the configuration, started after them and ran alone for about 5 minutes before the faults. At this packing the 50 minutes of the plan need about a quarter less CPU, and the lane transients and the table builds are its largest parts.
+
+## Clean-clone runs of d764c4c and b6e05c7
+
+The order of the project's rows, the shared training, the logic bench's lower priority and the tests beside the sign-off run came together in d764c4c, and b6e05c7 added the slicer part, moved rx_dfe_sel earlier and returned the trip deck to the lane's priority. Both ran as `.ci/run` on a clean clone with an empty HOME, one after the other on the same machine, and both ended SIGNOFF OPEN with exit 0. Every lane and model figure was the same in both, so their differences are in scheduling and in the machine.
+
+| figure | c1049b5 | d764c4c | b6e05c7 |
+|---|---|---|---|
+| wall time | 64.1 min | 55.8 min | 60.7 min |
+| CPU seconds, user and system | 26,114 | 23,262 | 24,898 |
+| spec check | 3442 s | 3052 s | 3462 s |
+| faults | 306 s | 285 s | 170 s |
+| lane transients, start to end | 36.5 min at tt | 27.2 to 28.4 min | 30.6 to 32.5 min |
+| lane benches end | 50.2 to 53.7 min | 44.5 to 47.0 min | 45.2 to 48.1 min |
+| logic bench, CPU and wall | 4385 s, 1548 s | 3166 s, 1944 s | 3550 s, 2322 s |
+| logic bench ends | 46.5 min | 50.4 min | 57.7 min |
+
+In d764c4c the trip deck ran at a niceness of 10 beside the transient and got 10 to 30 % of a core, so it ended 3.1 to 4.6 minutes after the transient and held the lane bench open that long. At the lane's own priority in b6e05c7 it ended inside the transient, and the transients took 3 to 4 minutes longer.
+
+The logic bench runs at a niceness of 5, so its two drift builds share the cores left by the lanes' transients and the blocks' runs at normal priority. In d764c4c it ended 0.5 minutes before the last block run, and in b6e05c7 it ended the spec check 2.7 minutes after the last one. The slicer part cut the DAC fault's table build to the pulse, driver, network, receiver and DAC decks, and the faults took 170 s.
+
+The same runs cost 7 % more CPU in b6e05c7, and runs that did the same work took longer in it, such as rx_dly at ff with 18.0 minutes against 15.2. The machine's other load is not known. Divided over eight cores, the CPU of d764c4c is 48 minutes and that of b6e05c7 51, so the 50 minutes of the plan need at least 2,000 CPU seconds less, which no order of the runs gives. The largest parts left are the three lane transients of 1410 to 1580 CPU seconds each, the three corners' table builds of 1220 to 1510 each and the two drift builds, of which the clock decks take about three quarters, and rx_dly_codes with four runs of about 450.
 
 ## Logic bench cases
 
