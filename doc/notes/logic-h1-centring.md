@@ -14,6 +14,8 @@ The first build raised the centring h1 to code 31 and failed every lane on the t
 
 With h1 centred at the first pick's delay, 3 of the 16 behavioural lanes of the lanes case failed the centred check. The eye at the centred h1 is wider than at the tied pick and reached delay code 0, so the delay found at the other h1 no longer lay in a bounded run. The delay row swept again at the centred h1 picks a bounded run, and all 16 lanes train.
 
+The first build of the shift for the top code used the trim bounds in a continuous assignment placed above their declaration. Verilator built it and every case of the logic bench passed, but Icarus refused to elaborate it, so the bench's reset test failed (`python3 -m logic.bench` on the clean-clone run's tables). The assignment now follows the declaration, and a test elaborates the RTL in Icarus.
+
 ## Results
 
 Behavioural lanes of the logic bench's lanes case, h1 against the code that matches the stub's first post-cursor at the trained delay, with 2 codes allowed by the case h1_centred. The new sequencer ran in `python3 -m logic.bench --tables build/run/model/ber-tt/tables.npz --cold build/run/drift/tables/tables-cold/tables.npz --hot build/run/drift/tables/tables-hot/tables.npz --folder build/run/h1/bench`, and the sequencer before this change ran the lanes case alone on a copy of the tree.
