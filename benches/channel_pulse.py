@@ -15,6 +15,12 @@ EDGE = 60e-12
 START = 1e-9
 SWING = 0.6
 FFT_LIMIT_PCT = 1.0
+# the decision instant is searched 1 ps apart over one UI either side of the peak, with the
+# tap 0.1 mV apart from 0 to half of h0
+SCAN_STEP = 1e-12
+TAP_STEP = 1e-4
+# an eye open by less than this is closed, which keeps rounding out of the runs
+OPEN_MARGIN = 1e-6
 
 
 def source(time):
@@ -45,6 +51,59 @@ def sample(time, wave, at):
     return np.interp(at, time, wave)
 
 
+def widest_open_run(opening):
+    """First and last index of the widest run of open points bounded by closed points, the earliest of equal runs."""
+    closed = np.flatnonzero(~(opening > OPEN_MARGIN))
+    if len(closed) < 2:
+        return None
+    lengths = np.diff(closed) - 1
+    widest = int(np.argmax(lengths))
+    if lengths[widest] == 0:
+        return None
+    return closed[widest] + 1, closed[widest + 1] - 1
+
+
+def decision_instant(time, wave, peak):
+    """Instant against the peak at which training on this pulse alone decides, and h0, h1, h2 there.
+
+    Training takes the widest error-free run of sampling instants, at the tap that first gives
+    it, sets the tap to half the first post-cursor at the run's middle, and takes the middle of
+    the widest run at that tap, whose first post-cursor sets the trained tap. Here a sampling
+    instant is open when the noise-free eye of the worst pattern of every other cursor is open,
+    with ideal slicers at the mid level plus and minus the tap after a 1 and a 0.
+    """
+    offsets = np.arange(-UNIT, UNIT, SCAN_STEP)
+    first = int(np.ceil((time[0] - peak - offsets[0]) / UNIT))
+    last = int(np.floor((time[-1] - peak - offsets[-1]) / UNIT))
+    if first > -1 or last < 2:
+        raise ValueError("the run does not hold the cursors either side of the decision instant")
+    ranks = np.arange(first, last + 1)
+    cursors = np.interp(peak + offsets[None, :] + UNIT * ranks[:, None], time, wave)
+    main, post = cursors[ranks == 0][0], cursors[ranks == 1][0]
+    rest = np.sum(np.abs(cursors[(ranks != 0) & (ranks != 1)]), axis=0)
+
+    def opening(tap):
+        return main - np.abs(post - 2 * tap) - rest
+
+    # widest run over every tap, the lowest tap first, as the sweep finds it
+    taps = np.arange(0, np.max(main) / 2, TAP_STEP)
+    if len(taps) == 0:
+        raise ValueError("the pulse never rises above its baseline")
+    best = None
+    for tap in taps:
+        run = widest_open_run(opening(tap))
+        if run is not None and (best is None or run[1] - run[0] > best[1] - best[0]):
+            best = run
+    if best is None:
+        raise ValueError("the pulse's eye is closed at every instant and tap")
+    middle = int(round((best[0] + best[1]) / 2))
+    run = widest_open_run(opening(post[middle] / 2))
+    if run is None:
+        raise ValueError("the pulse's eye is closed at the tap centred on its first post-cursor")
+    instant = peak + (offsets[run[0]] + offsets[run[1]]) / 2
+    return instant - peak, [sample(time, wave, instant + k * UNIT) for k in (0, 1, 2)]
+
+
 def figures(folder):
     # columns by name, with the time axis checked whole
     pulse = measure.read_wrdata(folder / "pulse.txt")
@@ -68,6 +127,7 @@ def figures(folder):
     if peak <= START or peak + 2 * UNIT > time[-1]:
         raise ValueError("received pulse has no peak inside the run")
     cursors = {offset: sample(time, victim, peak + offset * UNIT) for offset in (-1, 0, 1, 2)}
+    decision, decided = decision_instant(time, victim, peak)
 
     # crosstalk of every bit summed at its worst sign, at the victim's cursor and at every phase of the UI
     shifts = STEP * np.arange(-int(UNIT / 2 // STEP), int(UNIT / 2 // STEP) + 1)
@@ -81,6 +141,10 @@ def figures(folder):
         "h1_mv": 1e3 * cursors[1],
         "h2_mv": 1e3 * cursors[2],
         "precursor_mv": 1e3 * cursors[-1],
+        "decision_offset_ps": 1e12 * decision,
+        "decision_h0_mv": 1e3 * decided[0],
+        "decision_h1_mv": 1e3 * decided[1],
+        "decision_h2_mv": 1e3 * decided[2],
         "crosstalk_cursor_mv": 1e3 * sample(time, crosstalk, peak),
         "crosstalk_peak_mv": 1e3 * np.max(np.abs(crosstalk)),
         "crosstalk_worst_mv": 1e3 * worst[len(shifts) // 2],

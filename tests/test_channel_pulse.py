@@ -168,6 +168,57 @@ def test_baselines_are_removed(tmp_path):
     assert result["crosstalk_worst_mv"] == pytest.approx(17, abs=1e-4)
 
 
+# decision instant
+
+def lobe(time=TIME, echoes=((0, 1.0),), height=0.18, rise=400e-12, fall=100e-12):
+    """A triangle that rises for rise to its peak at PEAK and falls for fall, with scaled copies whole UIs later."""
+    wave = np.zeros_like(time)
+    for rank, scale in echoes:
+        shifted = time - PEAK - rank * UNIT
+        wave += scale * height * np.clip(np.minimum(1 + shifted / rise, 1 - shifted / fall), 0, None)
+    return wave
+
+
+def test_decision_instant_of_a_lobe_with_two_echoes(tmp_path):
+    # With the tap at 0 the eye is open over the whole lobe, whose middle lies 150 ps before the peak,
+    # where the lobe stands at 0.625 of its height m0. The tap r m0/2 then leaves it open above
+    # r m0/(1 + r - r2) of the height, 0.108696, which crosses the lobe 356.52 ps before and
+    # 89.13 ps after the peak.
+    write_run(tmp_path, victim=lobe(echoes=((0, 1.0), (1, 0.2), (2, 0.05))))
+    result = channel_pulse.figures(tmp_path)
+    assert result["decision_offset_ps"] == pytest.approx(-133.70, abs=1.5)
+    assert result["decision_h0_mv"] == pytest.approx(119.84, abs=0.7)
+    assert result["decision_h1_mv"] == pytest.approx(23.97, abs=0.14)
+    assert result["decision_h2_mv"] == pytest.approx(5.99, abs=0.04)
+    assert result["h0_mv"] == pytest.approx(180, abs=1e-3)
+    assert result["h1_mv"] == pytest.approx(36, abs=1e-3)
+
+
+def test_decision_instant_of_a_lone_lobe_is_its_middle():
+    offset, cursors = channel_pulse.decision_instant(TIME, lobe(rise=100e-12, fall=300e-12), PEAK)
+    assert offset * 1e12 == pytest.approx(100, abs=1.5)
+    assert cursors[0] == pytest.approx(0.12, abs=1e-3)
+    assert cursors[1:] == pytest.approx([0, 0], abs=1e-9)
+
+
+@pytest.mark.parametrize("echoes", [((0, 1.0), (2, 1.0)), ((0, 1.0), (-1, 1.0)), ((0, 1.0), (-1, 0.5), (1, 0.5), (2, 0.5))],
+                         ids=["second post-cursor as tall", "precursor as tall", "precursor and second post-cursor at half"])
+def test_decision_instant_of_a_closed_eye(echoes):
+    with pytest.raises(ValueError):
+        channel_pulse.decision_instant(TIME, lobe(echoes=echoes), PEAK)
+
+
+@pytest.mark.parametrize("wave, time", [
+    (np.zeros_like(TIME), TIME),
+    (np.where(np.arange(len(TIME)) == 1400, np.nan, lobe()), TIME),
+    (lobe(time=TIME[:3000]), TIME[:3000]),
+    (lobe(time=TIME[1000:]), TIME[1000:]),
+], ids=["flat", "one sample not a number", "ends before the second post-cursor", "starts after the precursor"])
+def test_decision_instant_refuses_a_bad_record(wave, time):
+    with pytest.raises(ValueError):
+        channel_pulse.decision_instant(time, wave, PEAK)
+
+
 # worst picks, larger value first and last
 
 @pytest.mark.parametrize("echo", [-2.4, 2.4], ids=["smaller pulse before", "smaller pulse after"])
