@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by reading and arithmetic. A second reading of the plan against the specification added the cases R1 to R4, a review of the first lane on transistors added G1 to G6, a review of the revised plan added H1 to H5, a review of the lane trained at three corners added J1 to J6, and a review of the plan revised for them added K1 to K5. Each finding below is designed in or planned, and none eases a limit. A test or run named as not yet run belongs to a part that is not built, and the part stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by reading and arithmetic. A second reading of the plan against the specification added the cases R1 to R4, a review of the first lane on transistors added G1 to G6, a review of the revised plan added H1 to H5, a review of the lane trained at three corners added J1 to J6, a review of the plan revised for them added K1 to K5, a review of the repaired lane added L1 to L8, and a review of the plan revised for them added M1 to M5. Each finding below is designed in or planned, and none eases a limit. A test or run named as not yet run belongs to a part that is not built, and the part stands in ``signoff/pending``. The runs that cover L1, L2, L7, L8 and M1 to M4 are named here and not yet recorded.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,68 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - medium
      - Hold the range at 1.1 periods or more and state the lock's static error.
      - rx_dly bench, row delay_range at ff, once the second clock path is built
+   * - L1
+     - At ss each slicer tripped 6.7 to 19.2 mV lower after a 1 than after a 0 (slicer_offset, 10 samples). The latch-node reset NMOS was still discharging the previous winner at the next sampling edge, so the latch nodes started apart in favour of the last decision.
+     - high
+     - The latch-node reset NMOS is 1.68 um wide. slicer_offset prints each slicer's hysteresis for every sample, and a row of the project, slicer_memory, holds it within 5 mV in 10 samples at every corner on the extracted pair.
+     - slicer_offset with 10 samples at tt, ss and ff on the extracted pair, row slicer_memory
+   * - L2
+     - The lane, model and logic benches shared tables and a training through a store under ``build/`` keyed by content, so a fault's copy read parts that it had not rebuilt, and model_cpu counted builds that its own bench had not run.
+     - high
+     - Each bench builds its own tables and trains its own lane in its own run folder, and nothing is kept between benches or runs. This takes back the sharing of J5.
+     - a clean-clone CI run in which no bench reads another's files and no ``build/tables`` or ``build/training`` exists; the faults rerun on a clean build
+   * - L3
+     - One lane's logic, synthesised and sized at ss_100C_1v60 with a 5 % derate and no wires, missed the 100 MHz host clock by 1.94 ns over 28 levels from trim through the trim bounds' compare chain and level_room to offset.
+     - high
+     - The trim bounds, level_offset, level_room and the saturating sums are registered, and the FIFO's full flag comes from the Gray pointers. The flow hardens one lane's logic in CI, and a make target outside CI routes the 16-lane module and records its figures.
+     - the logic's flow, rows flow_setup_slow, flow_hold_slow, flow_setup_fast and flow_hold_fast; the module top's route, recorded. Neither is built yet.
+   * - L4
+     - Every lane's PRBS generator had the same seed and enable, so all 16 lanes sent the same word in the same cycle, and the bench's harness fed each lane its own source and never took tx_word.
+     - medium
+     - A seed for each lane, and the harness takes the RTL's tx_word.
+     - logic bench case in which the lanes' words differ and the harness carries tx_word, not built yet
+   * - L5
+     - Turning override on or off moved delay_gray by several bits at once, the runt-clock hazard of F2 and R3.
+     - medium
+     - The one-step walker also walks to and from the override code.
+     - logic bench case that toggles override while the step checker watches delay_gray, not built yet
+   * - L6
+     - The fitted copper is 0.69 um thick, where an organic package has 2 to 15 um. The lane decides about 129 ps before the pulse's peak at tt, where h1 is about twice its value at the peak, and the pulse bench printed the cursors at the peak alone.
+     - medium
+     - The channel stays. The README and the channel note call 0.69 um an effective thickness that stands in for the package's loss, and give the same section with 2 um of copper and a strip narrowed to keep 7.1 dB. channel_pulse prints h0, h1 and h2 at the decision instant that training's rules pick on the pulse beside those at the peak.
+     - channel and channel_pulse at tt with ``--at channel_thickness=2u``, and with ``--at channel_width=1.58u`` as well (channel note, section Copper of 2 um); channel_pulse at tt, ss and ff prints decision_offset_ps and decision_h0_mv to decision_h2_mv; measurement tests with a known decision instant and with closed eyes
+   * - L7
+     - At ss_cold the slicer loop settled in 633.9 ps, all of it in the latch's regeneration, and extraction will add to the latch nodes.
+     - medium
+     - The loop is closed on the schematic before the pair is drawn, with the lvt cross pair widened and a regeneration change of the designers' choice, with its energy.
+     - slicer_timing at ss_cold on the extracted pair, recorded, with latch_setup counted to the instant the latch stops passing a new bit; row settle on the extracted pair at ss
+   * - L8
+     - The estimated wire loads were 1 by 1 um MIM devices, which would appear at LVS and which the extraction would count a second time.
+     - medium
+     - Wire loads are plain capacitors sized from a routing estimate for each node, stated beside it, and leave the slicer pair's schematic once it is drawn.
+     - LVS of the drawn pair; slicer_timing on the extracted pair
+   * - M1
+     - At ss_cold the retiming latch closes 740.7 ps after the sampling edge and needs 74.4 to 97.4 ps of its slack for itself. With the extracted latch nodes about 74 ps would remain, and the lane would keep the old bit at 1.71 V and 0 C, where no CI row runs.
+     - high
+     - latch_setup counts slack to the instant the latch stops passing a new bit, so the latch's own setup is inside it. The slicer pair's loop keeps its layout allowance at ss_cold as at ss.
+     - slicer_timing at ss_cold on the extracted pair with that slack above zero, recorded; row latch_setup at ss in CI
+   * - M2
+     - The trimmed offset was the mean of the trip points after a 0 and after a 1, so with 5 mV of hysteresis one trip point can lie 12.5 mV from the threshold while the offset row reads 10.
+     - medium
+     - The trimmed offset is the worse of the two trip points, held at 10 mV by the specification's row.
+     - slicer_offset at every corner with its mismatch samples, row offset_trimmed
+   * - M3
+     - With the 0.84 um reset, 10 samples already reached 4.2 mV of hysteresis at tt and 4.5 mV at ff, where the nodes are fully reset, and L1's fix was measured without mismatch.
+     - medium
+     - The cause at tt and ff is found, and slicer_offset runs its 10 samples at every corner on the extracted pair before the row slicer_memory lands.
+     - slicer_offset on the extracted pair, 10 samples at tt, ss and ff
+   * - M4
+     - Without the shared store a run on the slower machines costs about 29,800 to 30,900 CPU seconds, 62 to 64 minutes on 8 busy cores before the layout.
+     - medium
+     - The store goes (L2), and the CPU is paid for in the tables, whose clock part is three quarters of a build, so that the run's CPU on one machine rises by no more than 10 % for the removal.
+     - clean-clone CI wall time and CPU before and after the removal, on one machine
+   * - M5
+     - rx_registers holds the 16-lane bus decode and read mux, which belong to no lane, so a flow that hardens only rx_lane never places, routes or times them, nor hold on the host clock across the lanes.
+     - medium
+     - CI hardens rx_lane and then the module top with 16 rx_lane abstracts and rx_registers, and the flow rows take the worse of the two.
+     - the flow rows at the slow and fast corners for rx_lane and the module top, not built yet
