@@ -11,7 +11,7 @@ where b is the spacing of the planes and t the strip thickness. Because the diel
 | cross-section | value |
 |---|---|
 | strip width | 12 um |
-| strip thickness, fitted | 0.6878 um |
+| strip thickness, effective, fitted | 0.6878 um |
 | spacing to each neighbour, edge to edge | 6 um |
 | dielectric from strip face to each plane | 2 um |
 | permittivity at 800 MHz | 3.5 |
@@ -21,6 +21,8 @@ where b is the spacing of the planes and t the strip thickness. Because the diel
 
 The thickness is the one fitted figure. It sets R_dc so that the ladder's own ac analysis gives the victim 7.1 dB of loss at 800 MHz against 50 ohm at 27 C, with the aggressors terminated. The return planes are taken as lossless.
 
+The fitted 0.6878 um is an effective thickness that stands in for the package's loss, not the copper of a package. An organic package's copper is 2 to 15 um thick. Section Copper of 2 um gives what the same cross-section does with real copper, where the line keeps little post-cursor for the DFE (design review, case L6).
+
 | per mm, from the cross-section | value |
 |---|---|
 | impedance, lossless (cross-section formula) | 13.86 ohm |
@@ -28,7 +30,7 @@ The thickness is the one fitted figure. It sets R_dc so that the ladder's own ac
 | external inductance | 0.0865 nH |
 | internal inductance of the strip, low frequency | 0.0060 nH |
 | coupling coefficient to each neighbour | 0.0019 |
-| R_dc at 27 C | 2.146 ohm |
+| R_dc at 27 C, from the effective thickness | 2.146 ohm |
 | delay of the dielectric | 6.24 ps |
 
 At 800 MHz the strip's R_dc is 4.6 times its inductive reactance, and the diffusion length sqrt(2/(omega R C)) is 20.3 mm, about the length of the trace. At 10 MHz the line is the divider of its 42.9 ohm against the two 50 ohm ends. The design review found 15 ohm to give 3.69 dB of rise from 10 MHz to 800 MHz and the rise to fail at 16 ohm. The 13.86 ohm section leaves margin on both the rise and h1.
@@ -49,7 +51,7 @@ Figures from `signoff sim signoff/lane.toml channel --corner c` on the schematic
 | ss | 105 C | 3.86 dB | 8.17 dB | 4.31 dB | 14.37 ohm | 1.037 | 6.45 ps/mm | 246 fF |
 | ff | 0 C | 2.83 dB | 6.71 dB | 3.89 dB | 14.36 ohm | 1.036 | 6.45 ps/mm | 184 fF |
 
-The pulse check (`signoff sim signoff/lane.toml channel_pulse --corner c`, schematic) sends one 625 ps bit of 0.6 V with 60 ps edges from a 50 ohm source through pads, trace, pad and rx_term, and samples at the received pulse's peak. It runs the bare trace between 50 ohm ends in the same deck, compares that transient with the inverse FFT of the trace's S21 times the source's spectrum over 4096 points of 5 ps, and fails when they differ by more than 1 % of the bare pulse's peak. Crosstalk is from both aggressors pulsed together with the victim held low, as one pulse at the victim's cursor and as the sum of every bit at its worst sign, at the cursor and at the worst phase of the UI. The deck costs about 115 CPU seconds a corner.
+The pulse check (`signoff sim signoff/lane.toml channel_pulse --corner c`, schematic) sends one 625 ps bit of 0.6 V with 60 ps edges from a 50 ohm source through pads, trace, pad and rx_term, and samples at the received pulse's peak and at the decision instant below. It runs the bare trace between 50 ohm ends in the same deck, compares that transient with the inverse FFT of the trace's S21 times the source's spectrum over 4096 points of 5 ps, and fails when they differ by more than 1 % of the bare pulse's peak. Crosstalk is from both aggressors pulsed together with the victim held low, as one pulse at the victim's cursor and as the sum of every bit at its worst sign, at the cursor and at the worst phase of the UI. The deck costs about 115 CPU seconds a corner.
 
 | corner | h-1 | h0 | h1 | h2 | crosstalk at the cursor | worst, at the cursor | worst over the UI | against the FFT |
 |---|---|---|---|---|---|---|---|---|
@@ -57,7 +59,33 @@ The pulse check (`signoff sim signoff/lane.toml channel_pulse --corner c`, schem
 | ss | 0.15 mV | 184.5 mV | 21.89 mV | 3.13 mV | 0.21 mV | 0.44 mV | 0.73 mV | 0.11 % |
 | ff | 0.04 mV | 181.0 mV | 12.65 mV | 1.32 mV | 0.14 mV | 0.29 mV | 0.70 mV | 0.16 % |
 
+The decision instant is the one that training's rules pick on this pulse alone (training sequencer, section Sweep and pick). Over every tap, the lowest first, the bench takes the widest run of open sampling instants. It sets the tap to half the first post-cursor at that run's middle, and the decision instant is the middle of the widest run at that tap. An instant is open when the noise-free eye of the worst pattern of the other cursors is open, with ideal slicers at the mid level plus and minus the tap after a 1 and a 0. Instants are searched 1 ps apart over one UI either side of the peak, and taps 0.1 mV apart. The pulse creeps up to its peak, so the eye's middle lies well before the peak, where the first post-cursor is about twice its value at the peak. Training centres h1 on that post-cursor.
+
+| corner | decision instant against the peak | h0 there | h1 there | h2 there |
+|---|---|---|---|---|
+| tt | -207.0 ps | 168.5 mV | 35.46 mV | 3.96 mV |
+| ss | -186.5 ps | 163.5 mV | 40.25 mV | 5.50 mV |
+| ff | -220.0 ps | 162.0 mV | 30.02 mV | 2.81 mV |
+
+The lane's own decision instant also depends on the far-end driver's pulse, the delay line's steps, the slicers' offsets, noise and jitter, none of which this bench has. The design review read the lane of the clean-clone run of b6e05c7 at tt deciding about 129 ps before its own pulse's peak, with h1 of 33.8 mV there (case L6). Requiring the eye to be open by 2 to 40 mV in place of any opening moves the bench's instant at tt by at most 2 ps (the bench's function on the record of the tt run, outside the project).
+
 The coupling formula is for strips of zero thickness and leaves out the side walls. Their parallel-plate bound, e t/s per side, is under 1 % of the strip's capacitance, so the crosstalk stays well below the plan's budget even if it is understated.
+
+## Copper of 2 um
+
+The same cross-section with 2 um of copper, and a strip narrowed until it keeps 7.1 dB at 800 MHz with that copper, at tt on the schematic. The width is from a sweep of the channel bench (`signoff sim signoff/lane.toml channel --corner tt --at channel_thickness=2u --at channel_width=1.55u,1.58u,1.6u,1.62u`), which gives 7.19, 7.10, 7.04 and 6.99 dB. Both runs change the cross-section only through the parameters of `spice/channel_3line.spice`.
+
+| section | width | loss at 10 MHz | loss at 800 MHz | rise | impedance, formula | impedance, ladder at 1 GHz | h0, h1, h2 at the peak | decision instant against the peak | h1 there |
+|---|---|---|---|---|---|---|---|---|---|
+| 2 um of copper | 12 um | 1.20 dB | 4.73 dB | 3.53 dB | 13.11 ohm | 14.46 ohm | 240.2, 17.10, 1.95 mV | -247.5 ps | 41.43 mV |
+| 2 um of copper, narrowed | 1.58 um | 6.53 dB | 7.10 dB | 0.57 dB | 40.78 ohm | 50.37 ohm | 140.2, 0.57, 0.09 mV | -237.5 ps | 2.78 mV |
+
+| section | commands |
+|---|---|
+| 2 um of copper | `signoff sim signoff/lane.toml channel --corner tt --at channel_thickness=2u`, `signoff sim signoff/lane.toml channel_pulse --corner tt --at channel_thickness=2u` |
+| 2 um of copper, narrowed | `signoff sim signoff/lane.toml channel --corner tt --at channel_thickness=2u --at channel_width=1.58u`, `signoff sim signoff/lane.toml channel_pulse --corner tt --at channel_thickness=2u --at channel_width=1.58u` |
+
+With real copper the 12 um strip loses too little to meet the specification's 7 dB. The strip that keeps the loss is nearly flat, its loss almost all the divider of its R_dc against the 50 ohm ends, and its pulse leaves the DFE almost nothing to cancel. So a physical 20 mm fine line at this rate needs little equalisation, and the effective thickness keeps the post-cursor that the DFE, its tap and its selection need to be exercised (design review, case J1). The narrow strip's internal inductance is about half its external inductance, so its ladder reads 24 % above the formula's impedance, outside the 10 % that the project's impedance row allows. Its crosstalk summed at the worst phase of the UI is 6.34 mV, about nine times the fitted section's.
 
 ## Received level
 
