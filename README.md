@@ -19,7 +19,7 @@ nepad-dfe-rx is a 1.6 Gb/s NRZ single-ended die-to-die receiver lane for chiplet
 
 Each phase has two PMOS-input StrongARM slicers, one at Vref + h1 and one at Vref - h1. The other phase's previous decision selects between them through transmission gates, and a retiming latch that is open only while its clock and an 80 ps delayed copy are both high holds the selected decision. The delay line is two lines of 24 inverting stages, one for each clock phase, cross-coupled at every node and loaded by 127 switched unit capacitors. It takes a 7-bit Gray code through a two-flop synchroniser on its own clock, so a code step moves the sampling clock by exactly one step. rx_dac's 3-bit ref_code moves Vref both ways about its middle code 4, at 0.165 vddl, so that Vref can follow the received mid level.
 
-The channel is a fine line 12 um wide with 2 um of dielectric of permittivity 3.5 to each plane and its aggressors 6 um away, about 14 ohm. Its L, C and mutual terms come from that cross-section, its copper carries 0.39 %/K, and its thickness is fitted for 7.1 dB at 800 MHz at tt. The line is RC-dominated, so its loss rises with frequency and the pulse has a first post-cursor for the DFE to cancel.
+The channel is a fine line 12 um wide with 2 um of dielectric of permittivity 3.5 to each plane and its aggressors 6 um away, about 14 ohm. Its L, C and mutual terms come from that cross-section, and its copper carries 0.39 %/K. The copper's 0.69 um is an effective thickness, fitted for 7.1 dB at 800 MHz at tt, that stands in for the package's loss. An organic package has 2 to 15 um of copper. With 2 um the same section loses 4.73 dB at 800 MHz, and the strip that keeps 7.10 dB with it is 1.58 um wide, 40.8 ohm by the cross-section's formula and 50.4 ohm in the ladder at 1 GHz, with h1 of 0.57 mV at the pulse's peak and 2.78 mV at its decision instant (schematic, `sim channel` at tt with `--at channel_thickness=2u`, then `sim channel` and `sim channel_pulse` with `--at channel_width=1.58u` added, design note "Package trace cross-section"). So a physical line at this rate would leave the DFE little to do. The fitted line is RC-dominated, so its loss rises with frequency and the pulse has a first post-cursor for the DFE to cancel.
 
 Training runs in the logic around the model. The sequencer calibrates the four slicers' offsets, sweeps the delay and h1 codes without waiting for lock, picks the widest error-free delay run, centres h1 at that delay, finds the delay run again at the centred h1 and centres h1 once more at the new delay, centres the threshold with ref_code and a common trim offset, locks and then tracks the eye's centre in delay and h1. `doc/sequencer.rst` describes it. The lane bench then runs the corner's transistor deck at the codes that training found.
 
@@ -47,7 +47,8 @@ Each figure names its source (schematic or model), its corner and the run that m
 | victim loss at 800 MHz, at 10 MHz | 7.10, 3.10 dB | 8.17, 3.86 dB | 6.71, 2.83 dB | at least 7 at 800 MHz at tt | schematic, ci |
 | loss rise from 10 MHz to 800 MHz | 4.00 dB | 4.31 dB | 3.89 dB | at least 3.5 at tt | schematic, ci |
 | line impedance over its cross-section formula's, delay | 1.036, 6.45 ps/mm | 1.037, 6.45 ps/mm | 1.036, 6.45 ps/mm | 0.9 to 1.1, 5.8 to 7 ps/mm | schematic, ci |
-| pulse h0, h1, h2 | 189.4, 16.78, 2.02 mV | 184.5, 21.89, 3.13 mV | 181.0, 12.65, 1.32 mV | h1 at least 10 at tt | schematic, ci at tt, sim channel_pulse at ss and ff |
+| pulse h0, h1, h2 at the peak | 189.4, 16.78, 2.02 mV | 184.5, 21.89, 3.13 mV | 181.0, 12.65, 1.32 mV | h1 at least 10 at tt | schematic, sim channel_pulse |
+| pulse h0, h1, h2 at the decision instant that training's rules pick on the pulse, and that instant against the peak | 168.5, 35.46, 3.96 mV at -207.0 ps | 163.5, 40.25, 5.50 mV at -186.5 ps | 162.0, 30.02, 2.81 mV at -220.0 ps | | schematic, sim channel_pulse |
 | pad and ESD capacitance | 214 fF | 246 fF | 184 fF | at least 200 at tt | schematic, ci |
 | received mid level | 104.1 mV | 94.1 mV | 109.4 mV | | schematic, block channel_level |
 | h1 threshold at the lowest and top code | -1.42, 86.4 mV | -1.34, 82.0 mV | -1.49, 90.8 mV | at most 0, at least 80 | schematic, ci |
