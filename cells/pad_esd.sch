@@ -32,9 +32,9 @@ C {lab_pin.sym} 980.0 250.0 0 0 {name=l30 sig_type=std_logic lab=core}
 N 980.0 170.0 980.0 150.0 {lab=pad}
 C {lab_pin.sym} 980.0 150.0 0 0 {name=l32 sig_type=std_logic lab=pad}
 T {pad to core strap, 0.23 ohm} 920 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 200 0 0 {name=C2 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1}
+C {capa.sym} 1240 200 0 0 {name=Cwire_core m=1 value=4f}
 N 1240.0 170.0 1240.0 150.0 {lab=core}
 C {lab_pin.sym} 1240.0 150.0 0 0 {name=l36 sig_type=std_logic lab=core}
 N 1240.0 230.0 1240.0 250.0 {lab=vss}
 C {lab_pin.sym} 1240.0 250.0 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {wire estimate} 1180 250 0 0 0.2 0.2 {}
+T {wire, 40 um of metal} 1180 250 0 0 0.2 0.2 {}

@@ -155,18 +155,18 @@ N 1780.0 370.0 1800.0 370.0 {lab=vdd}
 C {lab_pin.sym} 1800.0 370.0 0 0 {name=l151 sig_type=std_logic lab=vdd}
 N 1780.0 400.0 1800.0 400.0 {lab=vdd}
 C {lab_pin.sym} 1800.0 400.0 0 0 {name=l153 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 400 0 0 {name=CYa W=1 L=1 MF=1}
+C {capa.sym} 2020 400 0 0 {name=Cwire_y_a m=1 value=5f}
 N 2020.0 370.0 2020.0 350.0 {lab=y_a}
 C {lab_pin.sym} 2020.0 350.0 0 0 {name=l156 sig_type=std_logic lab=y_a}
 N 2020.0 430.0 2020.0 450.0 {lab=vss}
 C {lab_pin.sym} 2020.0 450.0 0 0 {name=l158 sig_type=std_logic lab=vss}
-T {wire estimate} 1960 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 600 0 0 {name=CXa W=1 L=1 MF=1}
+T {wire, 50 um of metal} 1960 450 0 0 0.2 0.2 {}
+C {capa.sym} 200 600 0 0 {name=Cwire_x3_a m=1 value=4f}
 N 200.0 570.0 200.0 550.0 {lab=x3_a}
 C {lab_pin.sym} 200.0 550.0 0 0 {name=l162 sig_type=std_logic lab=x3_a}
 N 200.0 630.0 200.0 650.0 {lab=vss}
 C {lab_pin.sym} 200.0 650.0 0 0 {name=l164 sig_type=std_logic lab=vss}
-T {wire estimate} 140 650 0 0 0.2 0.2 {}
+T {wire, 40 um of metal} 140 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 600 0 0 {name=MTb L=0.5 W=192 nf=1}
 N 480.0 630.0 500.0 630.0 {lab=tail_b}
 C {lab_pin.sym} 500.0 630.0 0 0 {name=l168 sig_type=std_logic lab=tail_b}
@@ -284,12 +284,12 @@ N 1520.0 770.0 1540.0 770.0 {lab=vdd}
 C {lab_pin.sym} 1540.0 770.0 0 0 {name=l280 sig_type=std_logic lab=vdd}
 N 1520.0 800.0 1540.0 800.0 {lab=vdd}
 C {lab_pin.sym} 1540.0 800.0 0 0 {name=l282 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 800 0 0 {name=CYb W=1 L=1 MF=1}
+C {capa.sym} 1760 800 0 0 {name=Cwire_y_b m=1 value=5f}
 N 1760.0 770.0 1760.0 750.0 {lab=y_b}
 C {lab_pin.sym} 1760.0 750.0 0 0 {name=l285 sig_type=std_logic lab=y_b}
 N 1760.0 830.0 1760.0 850.0 {lab=vss}
 C {lab_pin.sym} 1760.0 850.0 0 0 {name=l287 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 800 0 0 {name=CXb W=1 L=1 MF=1}
+C {capa.sym} 2020 800 0 0 {name=Cwire_x3_b m=1 value=4f}
 N 2020.0 770.0 2020.0 750.0 {lab=x3_b}
 C {lab_pin.sym} 2020.0 750.0 0 0 {name=l290 sig_type=std_logic lab=x3_b}
 N 2020.0 830.0 2020.0 850.0 {lab=vss}
@@ -367,3 +367,5 @@ N 2040.0 970.0 2060.0 970.0 {lab=vdd}
 C {lab_pin.sym} 2060.0 970.0 0 0 {name=l363 sig_type=std_logic lab=vdd}
 N 2040.0 1000.0 2060.0 1000.0 {lab=vdd}
 C {lab_pin.sym} 2060.0 1000.0 0 0 {name=l365 sig_type=std_logic lab=vdd}
+T {wire, 50 um of metal} 1700 850 0 0 0.2 0.2 {}
+T {wire, 40 um of metal} 1960 850 0 0 0.2 0.2 {}

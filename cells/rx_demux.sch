@@ -31,18 +31,18 @@ C {lab_pin.sym} 400.0 200.0 0 0 {name=l29 sig_type=std_logic lab=clka}
 N 500.0 200.0 520.0 200.0 {lab=clock_fall}
 C {lab_pin.sym} 520.0 200.0 0 0 {name=l31 sig_type=std_logic lab=clock_fall}
 T {4 flop clocks, phase b} 400 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 200 0 0 {name=C1 W=1.4 L=1.4 MF=1}
+C {capa.sym} 720 200 0 0 {name=Cwire_clock_rise m=1 value=8f}
 N 720.0 170.0 720.0 150.0 {lab=clock_rise}
 C {lab_pin.sym} 720.0 150.0 0 0 {name=l35 sig_type=std_logic lab=clock_rise}
 N 720.0 230.0 720.0 250.0 {lab=vss}
 C {lab_pin.sym} 720.0 250.0 0 0 {name=l37 sig_type=std_logic lab=vss}
-T {wire estimate} 660 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 200 0 0 {name=C2 W=1 L=1 MF=1}
+T {wire, 80 um of metal} 660 250 0 0 0.2 0.2 {}
+C {capa.sym} 980 200 0 0 {name=Cwire_clock_fall m=1 value=3f}
 N 980.0 170.0 980.0 150.0 {lab=clock_fall}
 C {lab_pin.sym} 980.0 150.0 0 0 {name=l41 sig_type=std_logic lab=clock_fall}
 N 980.0 230.0 980.0 250.0 {lab=vss}
 C {lab_pin.sym} 980.0 250.0 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {wire estimate} 920 250 0 0 0.2 0.2 {}
+T {wire, 30 um of metal} 920 250 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 1240 200 0 0 {name=x3  VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 N 1200.0 200.0 1180.0 200.0 {lab=rst}
 C {lab_pin.sym} 1180.0 200.0 0 0 {name=l47 sig_type=std_logic lab=rst}
@@ -113,12 +113,12 @@ C {lab_pin.sym} 1440.0 400.0 0 0 {name=l111 sig_type=std_logic lab=count0_n}
 N 1540.0 400.0 1560.0 400.0 {lab=clk200}
 C {lab_pin.sym} 1560.0 400.0 0 0 {name=l113 sig_type=std_logic lab=clk200}
 T {10 fF of rtl and wire} 1440 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 600 0 0 {name=C3 W=1 L=1 MF=1}
+C {capa.sym} 200 600 0 0 {name=Cwire_word_clock m=1 value=3f}
 N 200.0 570.0 200.0 550.0 {lab=word_clock}
 C {lab_pin.sym} 200.0 550.0 0 0 {name=l117 sig_type=std_logic lab=word_clock}
 N 200.0 630.0 200.0 650.0 {lab=vss}
 C {lab_pin.sym} 200.0 650.0 0 0 {name=l119 sig_type=std_logic lab=vss}
-T {wire estimate} 140 650 0 0 0.2 0.2 {}
+T {wire, 30 um of metal} 140 650 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfxtp_1.sym} 460 600 0 0 {name=x11  VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 N 370.0 590.0 350.0 590.0 {lab=clock_rise}
 C {lab_pin.sym} 350.0 590.0 0 0 {name=l123 sig_type=std_logic lab=clock_rise}

@@ -69,8 +69,9 @@ def build(args):
     # register clocks, one from each input so both see the same load
     sheet.inverter("clock_bar", "cka_in", "clock_bar", 0.84, 2.1, "register clock, small input load")
     sheet.inverter("clock", "ckb_in", "clock", 0.84, 2.1)
-    sheet.cap("clock_wire", "clock", "vss", 1, 1, "wire estimate")
-    sheet.cap("clock_bar_wire", "clock_bar", "vss", 1, 1, "wire estimate")
+    # each runs past the 21 flops of the seven bit rows
+    sheet.wire("clock_wire", "clock", "vss", 100)
+    sheet.wire("clock_bar_wire", "clock_bar", "vss", 100)
     sheet.newline()
 
     # two-flop synchroniser on each gray bit
@@ -101,8 +102,9 @@ def build(args):
         else:
             data = "gray_bar6" if bit == 6 else f"binary_bar{bit}"
         gates = 2 * (1 << bit) * args.switch * 1.6
-        padding = max(0.0, args.line_cap - gates)
-        driver_n = round(args.line_n * max(gates, args.line_cap) / args.line_cap, 2)
+        load = gates + args.line_wire / 10
+        padding = max(0.0, args.line_cap - load)
+        driver_n = round(args.line_n * max(load, args.line_cap) / args.line_cap, 2)
         if args.buffered:
             sheet.flop(f"held{bit}", data, f"held{bit}", f"line {bit} register")
             buffer_n = round(max(0.42, driver_n / 3), 2)
@@ -111,9 +113,11 @@ def build(args):
             sheet.flop(f"held{bit}", data, f"held_bar{bit}", f"line {bit} register")
         sheet.inverter(f"line{bit}", f"held_bar{bit}", f"line{bit}", driver_n, round(2.5 * driver_n, 2),
                        f"weak, drives {2 << bit} switches" if bit in (6, 0) else "", length=args.line_length)
-        side = round(math.sqrt(padding / 2.0), 2) if padding > 2 else 1
-        sheet.cap(f"line_wire{bit}", f"line{bit}", "vss", side, side,
-                  "wire estimate and ramp padding" if bit == 0 else "")
+        # every line runs the length of both delay lines
+        sheet.wire(f"line_wire{bit}", f"line{bit}", "vss", args.line_wire)
+        if padding > 2:
+            side = round(math.sqrt(padding / 2.0), 2)
+            sheet.cap(f"line_padding{bit}", f"line{bit}", "vss", side, side, "ramp padding" if bit == 0 else "")
         sheet.newline()
 
     # two lines, one for each clock, cross-coupled at every node so that mismatch and the
@@ -135,7 +139,7 @@ def build(args):
             node = f"{phase}{stage}"
             sheet.inverter(f"stage{stage}_{phase}", previous, node, args.stage_n, args.stage_p,
                            "stage" if stage == 1 and phase == "a" else "")
-            sheet.cap(f"wire{stage}_{phase}", node, "vss", 1, 1, "wire estimate" if stage == 1 and phase == "a" else "")
+            sheet.wire(f"wire{stage}_{phase}", node, "vss", args.stage_wire)
             for bit, number, suffix in split_groups(count, args.single):
                 bottom = f"bottom{stage}_{phase}{bit}{suffix}"
                 note = "switched at its bottom plate" if stage == 1 and bit == 6 and phase == "a" else ""
@@ -187,6 +191,8 @@ def main():
     parser.add_argument("--cross", type=float, default=0.35)
     parser.add_argument("--out-n", type=float, default=4)
     parser.add_argument("--line-cap", type=float, default=30)
+    parser.add_argument("--line-wire", type=float, default=200, help="um of metal on each line")
+    parser.add_argument("--stage-wire", type=float, default=30, help="um of metal on each stage node")
     parser.add_argument("--single", action="store_true")
     parser.add_argument("--top", action="store_true")
     parser.add_argument("--buffered", action="store_true")

@@ -194,30 +194,30 @@ N 480.0 830.0 500.0 830.0 {lab=vss}
 C {lab_pin.sym} 500.0 830.0 0 0 {name=l193 sig_type=std_logic lab=vss}
 N 480.0 800.0 500.0 800.0 {lab=vss}
 C {lab_pin.sym} 500.0 800.0 0 0 {name=l195 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 800 0 0 {name=C1 W=1 L=1 MF=1}
+C {capa.sym} 720 800 0 0 {name=Cwire_p_m m=1 value=1.5f}
 N 720.0 770.0 720.0 750.0 {lab=p_m}
 C {lab_pin.sym} 720.0 750.0 0 0 {name=l198 sig_type=std_logic lab=p_m}
 N 720.0 830.0 720.0 850.0 {lab=vss}
 C {lab_pin.sym} 720.0 850.0 0 0 {name=l200 sig_type=std_logic lab=vss}
-T {wire estimate} 660 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 800 0 0 {name=C2 W=1 L=1 MF=1}
+T {wire, 15 um of metal} 660 850 0 0 0.2 0.2 {}
+C {capa.sym} 980 800 0 0 {name=Cwire_p_mb m=1 value=1.5f}
 N 980.0 770.0 980.0 750.0 {lab=p_mb}
 C {lab_pin.sym} 980.0 750.0 0 0 {name=l204 sig_type=std_logic lab=p_mb}
 N 980.0 830.0 980.0 850.0 {lab=vss}
 C {lab_pin.sym} 980.0 850.0 0 0 {name=l206 sig_type=std_logic lab=vss}
-T {wire estimate} 920 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 800 0 0 {name=C3 W=1.5 L=1.5 MF=1}
+T {wire, 15 um of metal} 920 850 0 0 0.2 0.2 {}
+C {capa.sym} 1240 800 0 0 {name=Cwire_p_out m=1 value=2f}
 N 1240.0 770.0 1240.0 750.0 {lab=p_out}
 C {lab_pin.sym} 1240.0 750.0 0 0 {name=l210 sig_type=std_logic lab=p_out}
 N 1240.0 830.0 1240.0 850.0 {lab=vss}
 C {lab_pin.sym} 1240.0 850.0 0 0 {name=l212 sig_type=std_logic lab=vss}
-T {wire estimate} 1180 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 800 0 0 {name=C4 W=1.5 L=1.5 MF=1}
+T {wire, 20 um of metal} 1180 850 0 0 0.2 0.2 {}
+C {capa.sym} 1500 800 0 0 {name=Cwire_p_outb m=1 value=2f}
 N 1500.0 770.0 1500.0 750.0 {lab=p_outb}
 C {lab_pin.sym} 1500.0 750.0 0 0 {name=l216 sig_type=std_logic lab=p_outb}
 N 1500.0 830.0 1500.0 850.0 {lab=vss}
 C {lab_pin.sym} 1500.0 850.0 0 0 {name=l218 sig_type=std_logic lab=vss}
-T {wire estimate} 1440 850 0 0 0.2 0.2 {}
+T {wire, 20 um of metal} 1440 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=M21 L=0.15 W=24 nf=5}
 N 220.0 1030.0 240.0 1030.0 {lab=p_up}
 C {lab_pin.sym} 240.0 1030.0 0 0 {name=l222 sig_type=std_logic lab=p_up}
@@ -256,18 +256,18 @@ N 1000.0 1030.0 1020.0 1030.0 {lab=vss}
 C {lab_pin.sym} 1020.0 1030.0 0 0 {name=l255 sig_type=std_logic lab=vss}
 N 1000.0 1000.0 1020.0 1000.0 {lab=vss}
 C {lab_pin.sym} 1020.0 1000.0 0 0 {name=l257 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 1000 0 0 {name=C5 W=2.2 L=2.2 MF=1}
+C {capa.sym} 1240 1000 0 0 {name=Cwire_p_up m=1 value=4f}
 N 1240.0 970.0 1240.0 950.0 {lab=p_up}
 C {lab_pin.sym} 1240.0 950.0 0 0 {name=l260 sig_type=std_logic lab=p_up}
 N 1240.0 1030.0 1240.0 1050.0 {lab=vss}
 C {lab_pin.sym} 1240.0 1050.0 0 0 {name=l262 sig_type=std_logic lab=vss}
-T {wire estimate} 1180 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1000 0 0 {name=C6 W=2.2 L=2.2 MF=1}
+T {wire, 40 um of metal} 1180 1050 0 0 0.2 0.2 {}
+C {capa.sym} 1500 1000 0 0 {name=Cwire_p_down m=1 value=3f}
 N 1500.0 970.0 1500.0 950.0 {lab=p_down}
 C {lab_pin.sym} 1500.0 950.0 0 0 {name=l266 sig_type=std_logic lab=p_down}
 N 1500.0 1030.0 1500.0 1050.0 {lab=vss}
 C {lab_pin.sym} 1500.0 1050.0 0 0 {name=l268 sig_type=std_logic lab=vss}
-T {wire estimate} 1440 1050 0 0 0.2 0.2 {}
+T {wire, 30 um of metal} 1440 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1200 0 0 {name=R1 W=2.85 L=0.628 mult=5}
 N 200.0 1230.0 200.0 1250.0 {lab=p_source}
 C {lab_pin.sym} 200.0 1250.0 0 0 {name=l272 sig_type=std_logic lab=p_source}
@@ -303,12 +303,12 @@ C {lab_pin.sym} 1020.0 1230.0 0 0 {name=l301 sig_type=std_logic lab=vss}
 N 1000.0 1200.0 1020.0 1200.0 {lab=vss}
 C {lab_pin.sym} 1020.0 1200.0 0 0 {name=l303 sig_type=std_logic lab=vss}
 T {about 6 of 49 ohm} 920 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 1200 0 0 {name=C7 W=2.2 L=2.2 MF=1}
+C {capa.sym} 1240 1200 0 0 {name=Cwire_padp m=1 value=6f}
 N 1240.0 1170.0 1240.0 1150.0 {lab=padp}
 C {lab_pin.sym} 1240.0 1150.0 0 0 {name=l307 sig_type=std_logic lab=padp}
 N 1240.0 1230.0 1240.0 1250.0 {lab=vss}
 C {lab_pin.sym} 1240.0 1250.0 0 0 {name=l309 sig_type=std_logic lab=vss}
-T {wire estimate} 1180 1250 0 0 0.2 0.2 {}
+T {wire, 60 um of metal} 1180 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1200 0 0 {name=M27 L=0.15 W=3 nf=1}
 N 1520.0 1230.0 1540.0 1230.0 {lab=n_sel_h_p}
 C {lab_pin.sym} 1540.0 1230.0 0 0 {name=l313 sig_type=std_logic lab=n_sel_h_p}
@@ -492,30 +492,30 @@ N 220.0 2030.0 240.0 2030.0 {lab=vss}
 C {lab_pin.sym} 240.0 2030.0 0 0 {name=l491 sig_type=std_logic lab=vss}
 N 220.0 2000.0 240.0 2000.0 {lab=vss}
 C {lab_pin.sym} 240.0 2000.0 0 0 {name=l493 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 2000 0 0 {name=C8 W=1 L=1 MF=1}
+C {capa.sym} 460 2000 0 0 {name=Cwire_n_m m=1 value=1.5f}
 N 460.0 1970.0 460.0 1950.0 {lab=n_m}
 C {lab_pin.sym} 460.0 1950.0 0 0 {name=l496 sig_type=std_logic lab=n_m}
 N 460.0 2030.0 460.0 2050.0 {lab=vss}
 C {lab_pin.sym} 460.0 2050.0 0 0 {name=l498 sig_type=std_logic lab=vss}
-T {wire estimate} 400 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 2000 0 0 {name=C9 W=1 L=1 MF=1}
+T {wire, 15 um of metal} 400 2050 0 0 0.2 0.2 {}
+C {capa.sym} 720 2000 0 0 {name=Cwire_n_mb m=1 value=1.5f}
 N 720.0 1970.0 720.0 1950.0 {lab=n_mb}
 C {lab_pin.sym} 720.0 1950.0 0 0 {name=l502 sig_type=std_logic lab=n_mb}
 N 720.0 2030.0 720.0 2050.0 {lab=vss}
 C {lab_pin.sym} 720.0 2050.0 0 0 {name=l504 sig_type=std_logic lab=vss}
-T {wire estimate} 660 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 2000 0 0 {name=C10 W=1.5 L=1.5 MF=1}
+T {wire, 15 um of metal} 660 2050 0 0 0.2 0.2 {}
+C {capa.sym} 980 2000 0 0 {name=Cwire_n_out m=1 value=2f}
 N 980.0 1970.0 980.0 1950.0 {lab=n_out}
 C {lab_pin.sym} 980.0 1950.0 0 0 {name=l508 sig_type=std_logic lab=n_out}
 N 980.0 2030.0 980.0 2050.0 {lab=vss}
 C {lab_pin.sym} 980.0 2050.0 0 0 {name=l510 sig_type=std_logic lab=vss}
-T {wire estimate} 920 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 2000 0 0 {name=C11 W=1.5 L=1.5 MF=1}
+T {wire, 20 um of metal} 920 2050 0 0 0.2 0.2 {}
+C {capa.sym} 1240 2000 0 0 {name=Cwire_n_outb m=1 value=2f}
 N 1240.0 1970.0 1240.0 1950.0 {lab=n_outb}
 C {lab_pin.sym} 1240.0 1950.0 0 0 {name=l514 sig_type=std_logic lab=n_outb}
 N 1240.0 2030.0 1240.0 2050.0 {lab=vss}
 C {lab_pin.sym} 1240.0 2050.0 0 0 {name=l516 sig_type=std_logic lab=vss}
-T {wire estimate} 1180 2050 0 0 0.2 0.2 {}
+T {wire, 20 um of metal} 1180 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 2000 0 0 {name=M47 L=0.15 W=24 nf=5}
 N 1520.0 2030.0 1540.0 2030.0 {lab=n_up}
 C {lab_pin.sym} 1540.0 2030.0 0 0 {name=l520 sig_type=std_logic lab=n_up}
@@ -554,18 +554,18 @@ N 740.0 2230.0 760.0 2230.0 {lab=vss}
 C {lab_pin.sym} 760.0 2230.0 0 0 {name=l553 sig_type=std_logic lab=vss}
 N 740.0 2200.0 760.0 2200.0 {lab=vss}
 C {lab_pin.sym} 760.0 2200.0 0 0 {name=l555 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 2200 0 0 {name=C12 W=2.2 L=2.2 MF=1}
+C {capa.sym} 980 2200 0 0 {name=Cwire_n_up m=1 value=4f}
 N 980.0 2170.0 980.0 2150.0 {lab=n_up}
 C {lab_pin.sym} 980.0 2150.0 0 0 {name=l558 sig_type=std_logic lab=n_up}
 N 980.0 2230.0 980.0 2250.0 {lab=vss}
 C {lab_pin.sym} 980.0 2250.0 0 0 {name=l560 sig_type=std_logic lab=vss}
-T {wire estimate} 920 2250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 2200 0 0 {name=C13 W=2.2 L=2.2 MF=1}
+T {wire, 40 um of metal} 920 2250 0 0 0.2 0.2 {}
+C {capa.sym} 1240 2200 0 0 {name=Cwire_n_down m=1 value=3f}
 N 1240.0 2170.0 1240.0 2150.0 {lab=n_down}
 C {lab_pin.sym} 1240.0 2150.0 0 0 {name=l564 sig_type=std_logic lab=n_down}
 N 1240.0 2230.0 1240.0 2250.0 {lab=vss}
 C {lab_pin.sym} 1240.0 2250.0 0 0 {name=l566 sig_type=std_logic lab=vss}
-T {wire estimate} 1180 2250 0 0 0.2 0.2 {}
+T {wire, 30 um of metal} 1180 2250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 2200 0 0 {name=R3 W=2.85 L=0.628 mult=5}
 N 1500.0 2230.0 1500.0 2250.0 {lab=n_source}
 C {lab_pin.sym} 1500.0 2250.0 0 0 {name=l570 sig_type=std_logic lab=n_source}
@@ -601,21 +601,21 @@ C {lab_pin.sym} 760.0 2430.0 0 0 {name=l599 sig_type=std_logic lab=vss}
 N 740.0 2400.0 760.0 2400.0 {lab=vss}
 C {lab_pin.sym} 760.0 2400.0 0 0 {name=l601 sig_type=std_logic lab=vss}
 T {about 6 of 49 ohm} 660 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 2400 0 0 {name=C14 W=2.2 L=2.2 MF=1}
+C {capa.sym} 980 2400 0 0 {name=Cwire_padn m=1 value=6f}
 N 980.0 2370.0 980.0 2350.0 {lab=padn}
 C {lab_pin.sym} 980.0 2350.0 0 0 {name=l605 sig_type=std_logic lab=padn}
 N 980.0 2430.0 980.0 2450.0 {lab=vss}
 C {lab_pin.sym} 980.0 2450.0 0 0 {name=l607 sig_type=std_logic lab=vss}
-T {wire estimate} 920 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 2400 0 0 {name=C15 W=1 L=1 MF=1}
+T {wire, 60 um of metal} 920 2450 0 0 0.2 0.2 {}
+C {capa.sym} 1240 2400 0 0 {name=Cwire_ck m=1 value=5f}
 N 1240.0 2370.0 1240.0 2350.0 {lab=ck}
 C {lab_pin.sym} 1240.0 2350.0 0 0 {name=l611 sig_type=std_logic lab=ck}
 N 1240.0 2430.0 1240.0 2450.0 {lab=vss}
 C {lab_pin.sym} 1240.0 2450.0 0 0 {name=l613 sig_type=std_logic lab=vss}
-T {wire estimate} 1180 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 2400 0 0 {name=C16 W=1 L=1 MF=1}
+T {wire, 50 um of metal} 1180 2450 0 0 0.2 0.2 {}
+C {capa.sym} 1500 2400 0 0 {name=Cwire_ckb m=1 value=5f}
 N 1500.0 2370.0 1500.0 2350.0 {lab=ckb}
 C {lab_pin.sym} 1500.0 2350.0 0 0 {name=l617 sig_type=std_logic lab=ckb}
 N 1500.0 2430.0 1500.0 2450.0 {lab=vss}
 C {lab_pin.sym} 1500.0 2450.0 0 0 {name=l619 sig_type=std_logic lab=vss}
-T {wire estimate} 1440 2450 0 0 0.2 0.2 {}
+T {wire, 50 um of metal} 1440 2450 0 0 0.2 0.2 {}

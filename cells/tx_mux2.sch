@@ -382,27 +382,27 @@ N 1000.0 1430.0 1020.0 1430.0 {lab=vss}
 C {lab_pin.sym} 1020.0 1430.0 0 0 {name=l381 sig_type=std_logic lab=vss}
 N 1000.0 1400.0 1020.0 1400.0 {lab=vss}
 C {lab_pin.sym} 1020.0 1400.0 0 0 {name=l383 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 1400 0 0 {name=C1 W=1 L=1 MF=1}
+C {capa.sym} 1240 1400 0 0 {name=Cwire_m m=1 value=1.5f}
 N 1240.0 1370.0 1240.0 1350.0 {lab=m}
 C {lab_pin.sym} 1240.0 1350.0 0 0 {name=l386 sig_type=std_logic lab=m}
 N 1240.0 1430.0 1240.0 1450.0 {lab=vss}
 C {lab_pin.sym} 1240.0 1450.0 0 0 {name=l388 sig_type=std_logic lab=vss}
-T {wire estimate} 1180 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1400 0 0 {name=C2 W=1 L=1 MF=1}
+T {wire, 15 um of metal} 1180 1450 0 0 0.2 0.2 {}
+C {capa.sym} 1500 1400 0 0 {name=Cwire_mb m=1 value=1.5f}
 N 1500.0 1370.0 1500.0 1350.0 {lab=mb}
 C {lab_pin.sym} 1500.0 1350.0 0 0 {name=l392 sig_type=std_logic lab=mb}
 N 1500.0 1430.0 1500.0 1450.0 {lab=vss}
 C {lab_pin.sym} 1500.0 1450.0 0 0 {name=l394 sig_type=std_logic lab=vss}
-T {wire estimate} 1440 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1600 0 0 {name=C3 W=1 L=1 MF=1}
+T {wire, 15 um of metal} 1440 1450 0 0 0.2 0.2 {}
+C {capa.sym} 200 1600 0 0 {name=Cwire_ck m=1 value=3f}
 N 200.0 1570.0 200.0 1550.0 {lab=ck}
 C {lab_pin.sym} 200.0 1550.0 0 0 {name=l398 sig_type=std_logic lab=ck}
 N 200.0 1630.0 200.0 1650.0 {lab=vss}
 C {lab_pin.sym} 200.0 1650.0 0 0 {name=l400 sig_type=std_logic lab=vss}
-T {wire estimate} 140 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 1600 0 0 {name=C4 W=1 L=1 MF=1}
+T {wire, 30 um of metal} 140 1650 0 0 0.2 0.2 {}
+C {capa.sym} 460 1600 0 0 {name=Cwire_ckb m=1 value=3f}
 N 460.0 1570.0 460.0 1550.0 {lab=ckb}
 C {lab_pin.sym} 460.0 1550.0 0 0 {name=l404 sig_type=std_logic lab=ckb}
 N 460.0 1630.0 460.0 1650.0 {lab=vss}
 C {lab_pin.sym} 460.0 1650.0 0 0 {name=l406 sig_type=std_logic lab=vss}
-T {wire estimate} 400 1650 0 0 0.2 0.2 {}
+T {wire, 30 um of metal} 400 1650 0 0 0.2 0.2 {}

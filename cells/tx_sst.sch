@@ -48,18 +48,18 @@ N 1000.0 230.0 1020.0 230.0 {lab=vss}
 C {lab_pin.sym} 1020.0 230.0 0 0 {name=l47 sig_type=std_logic lab=vss}
 N 1000.0 200.0 1020.0 200.0 {lab=vss}
 C {lab_pin.sym} 1020.0 200.0 0 0 {name=l49 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 200 0 0 {name=C1 W=2.2 L=2.2 MF=1}
+C {capa.sym} 1240 200 0 0 {name=Cwire_leg_up m=1 value=4f}
 N 1240.0 170.0 1240.0 150.0 {lab=leg_up}
 C {lab_pin.sym} 1240.0 150.0 0 0 {name=l52 sig_type=std_logic lab=leg_up}
 N 1240.0 230.0 1240.0 250.0 {lab=vss}
 C {lab_pin.sym} 1240.0 250.0 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {wire estimate} 1180 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=C2 W=2.2 L=2.2 MF=1}
+T {wire, 40 um of metal} 1180 250 0 0 0.2 0.2 {}
+C {capa.sym} 1500 200 0 0 {name=Cwire_leg_down m=1 value=3f}
 N 1500.0 170.0 1500.0 150.0 {lab=leg_down}
 C {lab_pin.sym} 1500.0 150.0 0 0 {name=l58 sig_type=std_logic lab=leg_down}
 N 1500.0 230.0 1500.0 250.0 {lab=vss}
 C {lab_pin.sym} 1500.0 250.0 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {wire estimate} 1440 250 0 0 0.2 0.2 {}
+T {wire, 30 um of metal} 1440 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 400 0 0 {name=R1 W=2.85 L=0.628 mult=5}
 N 200.0 430.0 200.0 450.0 {lab=leg_source}
 C {lab_pin.sym} 200.0 450.0 0 0 {name=l64 sig_type=std_logic lab=leg_source}
@@ -95,9 +95,9 @@ C {lab_pin.sym} 1020.0 430.0 0 0 {name=l93 sig_type=std_logic lab=vss}
 N 1000.0 400.0 1020.0 400.0 {lab=vss}
 C {lab_pin.sym} 1020.0 400.0 0 0 {name=l95 sig_type=std_logic lab=vss}
 T {about 6 of 49 ohm} 920 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 400 0 0 {name=C3 W=2.2 L=2.2 MF=1}
+C {capa.sym} 1240 400 0 0 {name=Cwire_pad m=1 value=6f}
 N 1240.0 370.0 1240.0 350.0 {lab=pad}
 C {lab_pin.sym} 1240.0 350.0 0 0 {name=l99 sig_type=std_logic lab=pad}
 N 1240.0 430.0 1240.0 450.0 {lab=vss}
 C {lab_pin.sym} 1240.0 450.0 0 0 {name=l101 sig_type=std_logic lab=vss}
-T {wire estimate} 1180 450 0 0 0.2 0.2 {}
+T {wire, 60 um of metal} 1180 450 0 0 0.2 0.2 {}

@@ -8,7 +8,7 @@ class Sheet:
         self.column = 0
         self.row = 0
         self.labels = 0
-        self.count = {"mos": 0, "cap": 0}
+        self.count = {"mos": 0, "cap": 0, "wire": 0}
 
     def place(self):
         x = 200 + 260 * self.column
@@ -55,6 +55,15 @@ class Sheet:
         self.label(x, y - 30, 0, -20, top)
         self.label(x, y + 30, 0, 20, bottom)
         self.note(x, y, note)
+
+    def wire(self, name, top, bottom, length):
+        # estimated routing as a plain capacitor, 0.1 fF per um of metal1 or metal2
+        x, y = self.place()
+        self.count["wire"] += 1
+        self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name=C{name} m=1 value={round(length / 10, 2):g}f}}")
+        self.label(x, y - 30, 0, -20, top)
+        self.label(x, y + 30, 0, 20, bottom)
+        self.note(x, y, f"wire, {length:g} um of metal")
 
     def text(self):
         return "\n".join(self.lines) + "\n"
