@@ -104,7 +104,7 @@ def build(args):
         gates = 2 * (1 << bit) * args.switch * 1.6
         load = gates + args.line_wire / 10
         padding = max(0.0, args.line_cap - load)
-        driver_n = round(args.line_n * max(load, args.line_cap) / args.line_cap, 2)
+        driver_n = round(args.line_n * max(gates, args.line_cap) / args.line_cap, 2)
         if args.buffered:
             sheet.flop(f"held{bit}", data, f"held{bit}", f"line {bit} register")
             buffer_n = round(max(0.42, driver_n / 3), 2)
