@@ -57,15 +57,15 @@ rodd odd_source d_odd 50
 
 * data lane as in tx_lane, with a supply for each block
 xmux d_even d_odd ck ckb out outb vdd_mux 0 tx_mux2
-xwire_out out 0 sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1 m=1
-xwire_outb outb 0 sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1 m=1
+cwire_out out 0 2f
+cwire_outb outb 0 2f
 xsst out outb pad vdd_sst vddl_sst 0 tx_sst
 xlink pad vdd_pads 0 link
 
 * a copy of the lane into the lumped load
 xmux_edge d_even d_odd ck ckb out_edge outb_edge vdd_static 0 tx_mux2
-xwire_out_edge out_edge 0 sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1 m=1
-xwire_outb_edge outb_edge 0 sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1 m=1
+cwire_out_edge out_edge 0 2f
+cwire_outb_edge outb_edge 0 2f
 xsst_edge out_edge outb_edge pad_edge vdd_static vddl_static 0 tx_sst
 xlumped pad_edge vdd_pads 0 lumped
 

@@ -15,7 +15,7 @@ Unit position p, counted from 1 at the input, belongs to bit 6 minus the number 
 
 ## Code path
 
-The Gray code passes a two-flop synchroniser of clocked-inverter flops on a register clock made from cka_in and ckb_in by one inverter each, so both inputs see the same load. It is decoded to binary in both polarities through pass gates, with no gate in the carry path, and registered one cycle later in one flop for each bit. Each flop drives its line through a buffer and a driver of 6 um and 15 um into 90 fF, the same on every line. The buffer's output rises faster than it falls, so at a carry the lines that switch units on lead the lines that switch units off by about 150 ps at ss.
+The Gray code passes a two-flop synchroniser of clocked-inverter flops on a register clock made from cka_in and ckb_in by one inverter each, so both inputs see the same load. It is decoded to binary in both polarities through pass gates, with no gate in the carry path, and registered one cycle later in one flop for each bit. Each flop drives its line through a buffer and a driver of 6 um and 15 um into 90 fF of switch gates, wire and ramp padding, the same on every line but line 6, whose 64 switches and wire carry 106 fF (design note "Wire load estimates"). The buffer's output rises faster than it falls, so at a carry the lines that switch units on lead the lines that switch units off by about 150 ps at ss.
 
 A code reaches the loads two to three cycles after it is applied, and every line switches on the same rising edge of the register clock.
 
@@ -68,7 +68,7 @@ Schematic, from the runs named. A held code is loaded before the clocks stop and
 | clock path drift, 1.89 V and 0 C to 1.71 V and 105 C, tt devices, code 64 | tt | 387 ps | clock_drift |
 | energy at codes 0 and 127 | tt | 2.92 and 7.48 pJ/bit | rx_dly |
 | range, held codes | tt | 2038 ps | rx_dly |
-| devices | | 762 MOSFETs and 311 MIM capacitors, no standard cells | |
+| devices | | 762 MOSFETs, 260 MIM capacitors and 57 wire estimates, no standard cells | |
 
 Three figures miss the design review's targets. Through the whole clock path the spacing leaves 625 +- 15 ps under mismatch. The receiver's two single-ended decisions set most of it at tt (design note "Clock receiver duty under mismatch"), and at ss the line multiplies any duty error at its input about six times (design note "Delay line gain on a duty error at ss"), so the line alone also reaches 650.9 ps there. The line's own mismatch matters at tt as well. With the receiver's spacing held within 2.4 ps of 625 ps by the duty loop and larger pair of that note, one of three samples at tt still read 606.9 and 643.3 ps at clka and clkb (`benches/clock_spacing.sp` with the spine's edges added, schematic). The pads to clka delay is above 1.0 ns at tt, for the reason below.
 
