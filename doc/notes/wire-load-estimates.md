@@ -30,17 +30,17 @@ A plain capacitor does not follow the corner's capacitance setting, while the MI
 | rx_dly | line0 to line6 | line driver along both lines' 24 stages | 200 um | 20 fF |
 | rx_dly | a1 to a24, b1 to b24 | the stage's half row of units, the cross pair and the next stage | 30 um | 3 fF |
 
-The mux-to-driver wire of the data lane, between tx_mux2 and tx_sst in the far end's lane netlist and in the tx bench, is the same 20 um as in tx_ckdrv's copy, so that the forwarded clock keeps its match to the data. With only the copy changed the clock led the data by 19.9 ps at the pads, against 13.8 ps before.
+The mux-to-driver wire of the data lane, between tx_mux2 and tx_sst in the far end's lane netlist and in the tx bench, is the same 20 um as in tx_ckdrv's copy, so that the forwarded clock keeps its match to the data. With only the copy changed the clock led the data at the pads by 19.9 ps, and with both it leads by 13.8 ps as before the change (`signoff sim benches/crossed_corners.toml tx --corner tt`, clock_data_skew_ps).
 
 The slicer pair's estimates follow the same rule and are written on its schematic. The design capacitors stay MIM devices: the bond pad's stack in pad_esd, rx_dac's kickback and decoupling capacitors, and the delay line's unit loads and ramp padding.
 
 ## Delay line ramp padding
 
-Each line of rx_dly carried one MIM device for its wire and its ramp padding together, which fills every line up to the same 90 fF so that all lines ramp together at a carry (design note "Delay line"). The padding is now a MIM of its own, sized for 90 fF less the switches' gates and the line's 20 fF of wire, and line 6, whose 64 switches alone carry 86 fF, has none and carries 106 fF. Its driver stays sized on its switches' gates. Scaling it with the wire to 7.07 um, with a buffer of 2.36 um, shortened the rising lines' head start at the carry from 146 to 130 ps at ss and the clock pulse across the step from 63 to 64 from 586.9 to 585.2 ps.
+Each line of rx_dly carried one MIM device for its wire and its ramp padding together, which fills every line up to the same 90 fF so that all lines ramp together at a carry (design note "Delay line"). The padding is now a MIM of its own, sized for 90 fF less the switches' gates and the line's 20 fF of wire, and line 6, whose 64 switches alone carry 86 fF, has none and carries 106 fF. Its driver stays sized on its switches' gates. Scaling it with the wire to 7.07 um, with a buffer of 2.36 um, shortened the rising lines' head start at the carry to 130 ps at ss and the clock pulse across the step from 63 to 64 to 585.2 ps, against 146 ps and the pulse in the results below with the driver kept (`signoff sim signoff/lane.toml rx_dly_step --corner ss` on each). The register clock's 10 fF of wire, against about 3 fF in the old MIM, also costs some of the margin. With the scaled driver, 2.6 fF put back on the register clock in the same deck gave 587.3 ps.
 
 ## Results
 
-Schematic, each from the run named. The figures before the change are the README's results, and for the far end and the demux, which the README does not give, the same command on the schematics before the change. rx_dac has no wire estimates, and h1_dac at tt, ss and ff gives the README's figures unchanged.
+Schematic, each from the run named. The figures before the change are the README's results, and for the decode slack, the far end and the demux, which the README does not give, the same command on the schematics before the change. rx_dac has no wire estimates, and h1_dac at tt, ss and ff gives the README's figures unchanged.
 
 | figure | corner | before | now | run |
 |---|---|---|---|---|
@@ -49,12 +49,11 @@ Schematic, each from the run named. The figures before the change are the README
 | decode slack to the line registers | ss | 483.9 ps | 475.9 ps | the same |
 | clka to clkb, rx_dly alone, 3 mismatch samples | tt | 624.2 to 637.9 ps | 622.5 to 637.0 ps | `signoff sim signoff/lane.toml rx_dly_spacing --corner tt --samples 3` |
 | cka to ckb at the clock spine, 3 mismatch samples | tt | 616.2 to 633.8 ps | 617.3 to 632.7 ps | `signoff sim signoff/lane.toml clock_receiver --corner tt --samples 3` |
-| clka to clkb, whole clock path, 3 mismatch samples | tt | 609.9 to 640.1 ps | 612.2 to 637.8 ps | `signoff sim signoff/lane.toml clock_spacing --corner tt --samples 3` |
+| clka to clkb, whole clock path, 3 mismatch samples, row 610 to 640 ps | tt | 609.9 to 640.1 ps | 612.2 to 637.8 ps | `signoff sim signoff/lane.toml clock_spacing --corner tt --samples 3` |
 | receiver pads to clka at code 0 | tt | 1635 ps | 1653.4 ps | `signoff sim signoff/lane.toml clock_fixed_delay --corner tt` |
 | pad and ESD capacitance | tt | 214 fF | 212.4 fF | `signoff sim signoff/lane.toml channel --corner tt` |
 | return loss, 50 to 800 MHz | tt | 28.3 dB | 28.4 dB | `signoff sim signoff/lane.toml rx_rl --corner tt` |
-| far end, clock to data skew at the pads | tt | -13.8 ps | -13.8 ps | `signoff sim benches/crossed_corners.toml tx --corner tt` |
-| far end energy per bit | tt | 1.659 pJ | 1.635 pJ | the same |
+| far end energy per bit | tt | 1.659 pJ | 1.635 pJ | `signoff sim benches/crossed_corners.toml tx --corner tt` |
 | far end PRBS7 bit errors in 127 bits | tt | 0 | 0 | the same |
 | demux energy per bit | tt | 0.334 pJ | 0.339 pJ | `signoff sim benches/crossed_corners.toml rx_demux --corner tt` |
 | demux bit errors in 64 bits | tt, ss | 0 | 0 | the same, and at `--corner ss` |
