@@ -55,16 +55,16 @@ Schematic, from the runs named. A held code is loaded before the clocks stop and
 | largest step, all 128 codes | ss | 31.7 ps | rx_dly_codes |
 | steps that do not rise, all 128 codes | ss | 0 | rx_dly_codes |
 | range, held codes 0 and 127 | ss | 2878 ps | held codes |
-| range, held codes | ff | 1348 ps | rx_dly |
+| range, held codes | ff | 1351.6 ps | rx_dly |
 | delay at code 0, cka_in to clka | ff | 1020 ps | rx_dly |
-| shortest clka pulse across the step from 63 to 64 | ss | 588.8 ps | rx_dly_step |
+| shortest clka pulse across the step from 63 to 64 | ss | 586.9 ps | rx_dly_step |
 | clka to clkb spacing, no mismatch, all codes | ss | 623.6 to 631.9 ps | rx_dly_codes |
 | clka to clkb spacing, codes 0 and 127, three mismatch samples | ss | 624.3 to 650.9 ps | rx_dly_spacing |
 | gap between the retiming latches, no mismatch, all codes | ss | 104.1 ps | rx_dly_codes |
 | clka to clkb spacing through the whole clock path, code 127, no mismatch | ss | 624.6 to 625.3 ps | clock_spacing |
 | the same, two mismatch samples | ss | 281.6 to 967.9 ps | clock_spacing |
 | gap between the retiming latches, same runs | ss | 98.2 ps or more | clock_spacing |
-| receiver pads to clka at code 0 | tt | 1607 ps | clock_fixed_delay |
+| receiver pads to clka at code 0 | tt | 1653 ps | clock_fixed_delay |
 | clock path drift, 1.89 V and 0 C to 1.71 V and 105 C, tt devices, code 64 | tt | 387 ps | clock_drift |
 | energy at codes 0 and 127 | tt | 2.92 and 7.48 pJ/bit | rx_dly |
 | range, held codes | tt | 2038 ps | rx_dly |
