@@ -32,7 +32,7 @@ A plain capacitor does not follow the corner's capacitance setting, while the MI
 
 The mux-to-driver wire of the data lane, between tx_mux2 and tx_sst in the far end's lane netlist and in the tx bench, is the same 20 um as in tx_ckdrv's copy, so that the forwarded clock keeps its match to the data. With only the copy changed the clock led the data at the pads by 19.9 ps, and with both it leads by 13.8 ps as before the change (`signoff sim benches/crossed_corners.toml tx --corner tt`, clock_data_skew_ps).
 
-The slicer pair's estimates follow the same rule and are written on its schematic. The design capacitors stay MIM devices: the bond pad's stack in pad_esd, rx_dac's kickback and decoupling capacitors, and the delay line's unit loads and ramp padding.
+The slicer pair's estimates follow the same rule and are written on its schematic. The wire estimates of the receiver's lane netlist (spice/rx_lane.spice) and the clock and DAC loads of the block benches are still MIM devices, and their figures above were run with them. The design capacitors stay MIM devices: the bond pad's stack in pad_esd, rx_dac's kickback and decoupling capacitors, and the delay line's unit loads and ramp padding.
 
 ## Delay line ramp padding
 
