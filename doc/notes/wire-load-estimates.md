@@ -46,6 +46,7 @@ Schematic, each from the run named. The figures before the change are the README
 |---|---|---|---|---|
 | delay-line range, held codes | ff | 1348 ps | 1351.6 ps | `signoff sim signoff/lane.toml rx_dly --corner ff` |
 | shortest clock pulse across a Gray code step | ss | 588.8 ps | 586.9 ps | `signoff sim signoff/lane.toml rx_dly_step --corner ss` |
+| largest delay step over 128 codes in four runs of 33, codes that lose the clock | ss | 31.8 ps, 0 | 31.4 ps, 0 | `signoff sim signoff/lane.toml rx_dly_codes --corner ss` |
 | decode slack to the line registers | ss | 483.9 ps | 475.9 ps | the same |
 | clka to clkb, rx_dly alone, 3 mismatch samples | tt | 624.2 to 637.9 ps | 622.5 to 637.0 ps | `signoff sim signoff/lane.toml rx_dly_spacing --corner tt --samples 3` |
 | cka to ckb at the clock spine, 3 mismatch samples | tt | 616.2 to 633.8 ps | 617.3 to 632.7 ps | `signoff sim signoff/lane.toml clock_receiver --corner tt --samples 3` |
@@ -57,3 +58,5 @@ Schematic, each from the run named. The figures before the change are the README
 | far end PRBS7 bit errors in 127 bits | tt | 0 | 0 | the same |
 | demux energy per bit | tt | 0.334 pJ | 0.339 pJ | `signoff sim benches/crossed_corners.toml rx_demux --corner tt` |
 | demux bit errors in 64 bits | tt, ss | 0 | 0 | the same, and at `--corner ss` |
+
+The stepped runs of all 128 codes at ss also give a clka to clkb spacing of 623.6 to 631.3 ps without mismatch, no reversal, and at least 104.1 ps between the retiming latches.
