@@ -46,8 +46,8 @@ Schematic, each from the run named. The figures before the change are the README
 |---|---|---|---|---|
 | delay-line range, held codes | ff | 1348 ps | 1351.6 ps | `signoff sim signoff/lane.toml rx_dly --corner ff` |
 | shortest clock pulse across a Gray code step | ss | 588.8 ps | 586.9 ps | `signoff sim signoff/lane.toml rx_dly_step --corner ss` |
-| largest delay step over 128 codes in four runs of 33, codes that lose the clock | ss | 31.8 ps, 0 | 31.4 ps, 0 | `signoff sim signoff/lane.toml rx_dly_codes --corner ss` |
 | decode slack to the line registers | ss | 483.9 ps | 475.9 ps | the same |
+| largest delay step over 128 codes in four runs of 33, codes that lose the clock | ss | 31.8 ps, 0 | 31.4 ps, 0 | `signoff sim signoff/lane.toml rx_dly_codes --corner ss` |
 | clka to clkb, rx_dly alone, 3 mismatch samples | tt | 624.2 to 637.9 ps | 622.5 to 637.0 ps | `signoff sim signoff/lane.toml rx_dly_spacing --corner tt --samples 3` |
 | cka to ckb at the clock spine, 3 mismatch samples | tt | 616.2 to 633.8 ps | 617.3 to 632.7 ps | `signoff sim signoff/lane.toml clock_receiver --corner tt --samples 3` |
 | clka to clkb, whole clock path, 3 mismatch samples, row 610 to 640 ps | tt | 609.9 to 640.1 ps | 612.2 to 637.8 ps | `signoff sim signoff/lane.toml clock_spacing --corner tt --samples 3` |
