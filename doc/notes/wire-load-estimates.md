@@ -40,7 +40,7 @@ Each line of rx_dly carried one MIM device for its wire and its ramp padding tog
 
 ## Results
 
-Schematic, each from the run named. The figures before the change are the README's results, and for the decode slack, the far end and the demux, which the README does not give, the same command on the schematics before the change. rx_dac has no wire estimates, and h1_dac at tt, ss and ff gives the README's figures unchanged.
+Schematic, each from the run named. The figures before the change are the README's results, and for those the README does not give, the same deck on the schematics before the change. rx_dac has no wire estimates, and h1_dac at tt, ss and ff gives the README's figures unchanged.
 
 | figure | corner | before | now | run |
 |---|---|---|---|---|
