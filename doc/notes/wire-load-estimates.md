@@ -51,6 +51,7 @@ Schematic, each from the run named. The figures before the change are the README
 | clka to clkb, rx_dly alone, 3 mismatch samples | tt | 624.2 to 637.9 ps | 622.5 to 637.0 ps | `signoff sim signoff/lane.toml rx_dly_spacing --corner tt --samples 3` |
 | cka to ckb at the clock spine, 3 mismatch samples | tt | 616.2 to 633.8 ps | 617.3 to 632.7 ps | `signoff sim signoff/lane.toml clock_receiver --corner tt --samples 3` |
 | clka to clkb, whole clock path, 3 mismatch samples, row 610 to 640 ps | tt | 609.9 to 640.1 ps | 612.2 to 637.8 ps | `signoff sim signoff/lane.toml clock_spacing --corner tt --samples 3` |
+| clock receiver delay, skew between cka and ckb | tt | 316.2 ps, 2.39 ps | 318.4 ps, 2.46 ps | `signoff sim benches/crossed_corners.toml rx_ckrx --corner tt` |
 | receiver pads to clka at code 0 | tt | 1635 ps | 1653.4 ps | `signoff sim signoff/lane.toml clock_fixed_delay --corner tt` |
 | pad and ESD capacitance | tt | 214 fF | 212.4 fF | `signoff sim signoff/lane.toml channel --corner tt` |
 | return loss, 50 to 800 MHz | tt | 28.3 dB | 28.4 dB | `signoff sim signoff/lane.toml rx_rl --corner tt` |
