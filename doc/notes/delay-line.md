@@ -15,7 +15,7 @@ Unit position p, counted from 1 at the input, belongs to bit 6 minus the number 
 
 ## Code path
 
-The Gray code passes a two-flop synchroniser of clocked-inverter flops on a register clock made from cka_in and ckb_in by one inverter each, so both inputs see the same load. It is decoded to binary in both polarities through pass gates, with no gate in the carry path, and registered one cycle later in one flop for each bit. Each flop drives its line through a buffer and a driver of 6 um and 15 um into 90 fF, the same on every line. The buffer's output rises faster than it falls, so at a carry the lines that switch units on lead the lines that switch units off by about 150 ps at ss.
+The Gray code passes a two-flop synchroniser of clocked-inverter flops on a register clock made from cka_in and ckb_in by one inverter each, so both inputs see the same load. It is decoded to binary in both polarities through pass gates, with no gate in the carry path, and registered one cycle later in one flop for each bit. Each flop drives its line through a buffer and a driver of 6 um and 15 um into 90 fF of switch gates, wire and ramp padding, the same on every line but line 6, whose 64 switches and wire carry 106 fF (design note "Wire load estimates"). The buffer's output rises faster than it falls, so at a carry the lines that switch units on lead the lines that switch units off by about 150 ps at ss.
 
 A code reaches the loads two to three cycles after it is applied, and every line switches on the same rising edge of the register clock.
 
@@ -55,20 +55,20 @@ Schematic, from the runs named. A held code is loaded before the clocks stop and
 | largest step, all 128 codes | ss | 31.7 ps | rx_dly_codes |
 | steps that do not rise, all 128 codes | ss | 0 | rx_dly_codes |
 | range, held codes 0 and 127 | ss | 2878 ps | held codes |
-| range, held codes | ff | 1348 ps | rx_dly |
+| range, held codes | ff | 1351.6 ps | rx_dly |
 | delay at code 0, cka_in to clka | ff | 1020 ps | rx_dly |
-| shortest clka pulse across the step from 63 to 64 | ss | 588.8 ps | rx_dly_step |
+| shortest clka pulse across the step from 63 to 64 | ss | 586.9 ps | rx_dly_step |
 | clka to clkb spacing, no mismatch, all codes | ss | 623.6 to 631.9 ps | rx_dly_codes |
 | clka to clkb spacing, codes 0 and 127, three mismatch samples | ss | 624.3 to 650.9 ps | rx_dly_spacing |
 | gap between the retiming latches, no mismatch, all codes | ss | 104.1 ps | rx_dly_codes |
 | clka to clkb spacing through the whole clock path, code 127, no mismatch | ss | 624.6 to 625.3 ps | clock_spacing |
 | the same, two mismatch samples | ss | 281.6 to 967.9 ps | clock_spacing |
 | gap between the retiming latches, same runs | ss | 98.2 ps or more | clock_spacing |
-| receiver pads to clka at code 0 | tt | 1607 ps | clock_fixed_delay |
+| receiver pads to clka at code 0 | tt | 1653 ps | clock_fixed_delay |
 | clock path drift, 1.89 V and 0 C to 1.71 V and 105 C, tt devices, code 64 | tt | 387 ps | clock_drift |
 | energy at codes 0 and 127 | tt | 2.92 and 7.48 pJ/bit | rx_dly |
 | range, held codes | tt | 2038 ps | rx_dly |
-| devices | | 762 MOSFETs and 311 MIM capacitors, no standard cells | |
+| devices | | 762 MOSFETs, 260 MIM capacitors and 57 wire estimates, no standard cells | |
 
 Three figures miss the design review's targets. Through the whole clock path the spacing leaves 625 +- 15 ps under mismatch. The receiver's two single-ended decisions set most of it at tt (design note "Clock receiver duty under mismatch"), and at ss the line multiplies any duty error at its input about six times (design note "Delay line gain on a duty error at ss"), so the line alone also reaches 650.9 ps there. The line's own mismatch matters at tt as well. With the receiver's spacing held within 2.4 ps of 625 ps by the duty loop and larger pair of that note, one of three samples at tt still read 606.9 and 643.3 ps at clka and clkb (`benches/clock_spacing.sp` with the spine's edges added, schematic). The pads to clka delay is above 1.0 ns at tt, for the reason below.
 
