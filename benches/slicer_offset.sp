@@ -360,7 +360,7 @@ end
 setplot const
 destroy all
 
-* trip point after a zero and after a one, their mean and their difference
+* trip point after a zero and after a one, the worse of them and their difference
 let after_zero = vector(4)
 let after_one = vector(4)
 let s = 0
@@ -370,7 +370,8 @@ repeat 4
   let s = s + 1
 end
 let widths = high - low
-let trimmed = 500*(after_zero + after_one)
+let zero_worse = abs(after_zero) ge abs(after_one)
+let trimmed = 1000*(zero_worse*after_zero + (1 - zero_worse)*after_one)
 let hysteresis = 1000*(after_zero - after_one)
 let untrimmed = 1000*untrimmed
 let search_resolution_mv = 1000*vecmax(widths)
@@ -409,6 +410,7 @@ let hysteresis_hi_b_mv = hysteresis[2]
 let hysteresis_lo_b_mv = hysteresis[3]
 let offset_untrimmed_mv = vecmax(abs(untrimmed))
 let offset_trimmed_mv = vecmax(abs(trimmed))
+let hysteresis_max_mv = vecmax(abs(hysteresis))
 echo code_hi_a = $&code_hi_a
 echo code_lo_a = $&code_lo_a
 echo code_hi_b = $&code_hi_b
@@ -429,6 +431,7 @@ echo hysteresis_lo_b_mv = $&hysteresis_lo_b_mv
 echo search_resolution_mv = $&search_resolution_mv
 echo offset_untrimmed_mv = $&offset_untrimmed_mv
 echo offset_trimmed_mv = $&offset_trimmed_mv
+echo hysteresis_max_mv = $&hysteresis_max_mv
 if failed > 0
   quit 1
 end
