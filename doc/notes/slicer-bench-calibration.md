@@ -28,7 +28,7 @@ Calibrated as above, the same sample trims to codes 31, 32, 15 and 31 and decide
 
 ## Trip points in `slicer_offset`
 
-With the calibration switch open and both phases running, the input is set before each sampling edge to a level against that phase's threshold node at its last edge, and each decision is read before the phase's next edge. Each slicer's trip point is bracketed twice, after a 0 and after a 1, and a trial level goes halfway into a bracket that the present decisions lead to. When the widest bracket of the phase is not reachable that way, an edge with the input 64 mV beyond both thresholds gives the slicers the previous decision it needs. The search stops when every bracket is narrower than 0.5 mV, and the bench fails when one is wider than 2 mV after 64 edges. At ff a trial can miss a bracket narrower than about 0.8 mV, because the threshold node moves between edges. The trip point is the mean of the two and the hysteresis their difference. The untrimmed trip points at code 32 come from one bracket each.
+With the calibration switch open and both phases running, the input is set before each sampling edge to a level against that phase's threshold node at its last edge, and each decision is read before the phase's next edge. Each slicer's trip point is bracketed twice, after a 0 and after a 1, and a trial level goes halfway into a bracket that the present decisions lead to. When the widest bracket of the phase is not reachable that way, an edge with the input 64 mV beyond both thresholds gives the slicers the previous decision it needs. The search stops when every bracket is narrower than 0.5 mV, and the bench fails when one is wider than 2 mV after 64 edges. At ff a trial can miss a bracket narrower than about 0.8 mV, because the threshold node moves between edges. The trimmed offset of a slicer is the worse of the two trip points, the one further from its threshold, so that the offset row bounds the trip point after either bit (design review, case M2). The hysteresis is the trip point after a 0 less that after a 1, and `hysteresis_max_mv` is its largest magnitude over the four slicers, which the row slicer_memory holds. The untrimmed trip points at code 32 come from one bracket each.
 
 The transient's time step is capped at 20 ps, which was not compared with a finer cap, and the demux flip-flops, which load only d, are left out of this bench.
 
@@ -41,8 +41,8 @@ All on the schematic.
 | `signoff sim signoff/lane.toml slicer_timing --corner ss --samples 5` | setup slack, 5 samples | 221.4 to 241.7 ps |
 | same | settle without mismatch | 524.4 ps |
 | same | wrong decisions of each slicer and selected, every run | 0 |
-| `signoff sim signoff/lane.toml slicer_offset --corner tt --samples 10` | worst trimmed offset | 2.9 mV |
-| same, `--corner ss` | worst trimmed offset | 6.6 mV |
-| same, `--corner ff` | worst trimmed offset | 4.3 mV |
+| `signoff sim signoff/lane.toml slicer_offset --corner tt --samples 10` | worst trimmed offset, worse trip point | 4.6 mV |
+| same, `--corner ss` | worst trimmed offset, worse trip point | 3.9 mV |
+| same, `--corner ff` | worst trimmed offset, worse trip point | 4.4 mV |
 
-The 30 runs of `slicer_offset` cost about 5,000 CPU seconds with the earlier calibration and search. A plain ngspice run of sample 2 at ss now takes 61 CPU seconds on a lightly loaded machine. The sign-off runs above took 59 to 76 CPU seconds at tt and 56 to 111 at ff, read from the process while it ran, with about 20 runs sharing 8 cores.
+The 30 runs of `slicer_offset` cost about 5,000 CPU seconds with the earlier calibration and search. A plain ngspice run of sample 2 at ss now takes 61 CPU seconds on a lightly loaded machine. The earlier sign-off runs of the same command took 59 to 76 CPU seconds at tt and 56 to 111 at ff, read from the process while it ran, with about 20 runs sharing 8 cores.
