@@ -25,7 +25,7 @@ The row is met at every corner, with 0.1 mV to spare at tt.
 
 With 0.84 um latch-node resets, the reset at 105 C was still discharging the last winner at the next sampling edge, and the other latch node started below it (design review, case L1). The 1.68 um resets leave the latch nodes under 1 mV apart after either decision. The drains, still reset by 0.84 um, end the reset 6 to 12 mV further apart after one decision than after the other, and up to 27 mV above ground, in samples 2, 9 and 10 at ss with the clock inverter's output read as it falls through half the supply. A slicer at ss now leans slightly toward changing its decision (-2.9 to 1.1 mV).
 
-Drain resets of 1.26 um clear the drains to 0.2 to 0.8 mV apart in that sample, and take its largest hysteresis from 2.9 to 1.1 mV. Over 10 samples they raised the memory at tt and ff and the worst trimmed offset to 9.4 mV (second table), so the drains keep 0.84 um. An equaliser NMOS of 0.84 um between the two drains, tried earlier in a plain ngspice run of one sample at ss, raised the memory from 8.4 to 19.2 mV to 16.3 to 26.0 mV.
+Drain resets of 1.26 um clear the drains to 0.2 to 0.8 mV apart in sample 9, and take its largest hysteresis from 2.9 to 1.1 mV. Over 10 samples they raised the memory at tt and ff and the worst trimmed offset to 9.4 mV (second table), so the drains keep 0.84 um. An equaliser NMOS of 0.84 um between the two drains, tried earlier in a plain ngspice run of one sample at ss, raised the memory from 8.4 to 19.2 mV to 16.3 to 26.0 mV.
 
 ## Cause at tt and ff
 
