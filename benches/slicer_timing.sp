@@ -419,7 +419,25 @@ repeat 28
       end
     end
     let settle = max(settle, settled - edge)
-    let slack = min(slack, close - settled)
+
+    * setup slack to the instant the latch stops passing the new bit, so the latch's own setup is in it
+    * Its keeper turns on as the enable falls, and holds whatever its feedback node d_bar then says.
+    * The bit is taken once d_bar has crossed half the supply, and the latch stops passing one at the
+    * enable's half-supply crossing, so the slack runs from d_bar's last crossing to that instant. In the
+    * selector bench's deck at ss with shorter clock high times, bits whose d_bar crossed up to 6 ps after
+    * the enable were still held, and d_bar never crossed in a lost bit (design note "Setup of the
+    * retiming latch").
+    let arrived = -1
+    if even
+      meas tran arrived when v(xselect_a.d_bar)=$&half cross=last from=$&edge to=$&held_time
+    else
+      meas tran arrived when v(xselect_b.d_bar)=$&half cross=last from=$&edge to=$&held_time
+    end
+    if arrived < 0
+      echo no crossing of the latch's feedback node after bit $&k
+      let failed = 1
+    end
+    let slack = min(slack, close - arrived)
     let settle_events = settle_events + 1
   end
 

@@ -12,4 +12,4 @@ With this drive at ss, q crosses half the supply 279 to 367 ps after the clock p
 
 ## Setup of the retiming latch at ss
 
-The latch needs q settled well before its enable falls, because its transmission gates begin to close before the enable reaches half the supply and its feedback inverter is slow to turn. Plain ngspice runs of the bench's ss deck with clka and clkb high 250, 275 and 300 ps shorter moved the closing edge toward q. With the edge at least 97.4 ps after every q had settled to 90 % of its swing the selector made no error, and at 74.4 ps it made 14 selection and 2 forced errors. In the passing run d had settled to 90 % of its swing 78.5 ps before the edge. slicer_timing's setup slack counts from that point of d to the same edge, and its row holds the slack only above zero, so up to about 80 ps of the latch's own setup at ss is not counted there.
+The latch needs q settled well before its enable falls, because its transmission gates begin to close before the enable reaches half the supply and its feedback inverter is slow to turn. Plain ngspice runs of the bench's ss deck with clka and clkb high 250, 275 and 300 ps shorter moved the closing edge toward q. With the edge at least 97.4 ps after every q had settled to 90 % of its swing the selector made no error, and at 74.4 ps it made 14 selection and 2 forced errors. In the passing run d had settled to 90 % of its swing 78.5 ps before the edge. slicer_timing's setup slack then counted from that point of d to the same edge, which left up to about 80 ps of the latch's own setup out of the row. It now counts from the latch's feedback node (design note "Setup of the retiming latch").
