@@ -234,12 +234,12 @@ C {lab_pin.sym} 1540.0 630.0 0 0 {name=l232 sig_type=std_logic lab=vss}
 N 1520.0 600.0 1540.0 600.0 {lab=vss}
 C {lab_pin.sym} 1540.0 600.0 0 0 {name=l234 sig_type=std_logic lab=vss}
 T {fast fall, tracks pass} 1440 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 600 0 0 {name=C1 W=1 L=1 MF=1}
+C {capa.sym} 1760 600 0 0 {name=Cwire_enable m=1 value=2f}
 N 1760.0 570.0 1760.0 550.0 {lab=enable}
 C {lab_pin.sym} 1760.0 550.0 0 0 {name=l238 sig_type=std_logic lab=enable}
 N 1760.0 630.0 1760.0 650.0 {lab=vss}
 C {lab_pin.sym} 1760.0 650.0 0 0 {name=l240 sig_type=std_logic lab=vss}
-T {wire estimate} 1700 650 0 0 0.2 0.2 {}
+T {wire, 20 um of metal} 1700 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 600 0 0 {name=M50 L=0.15 W=3 nf=1}
 N 2040.0 570.0 2060.0 570.0 {lab=hi_pass_n}
 C {lab_pin.sym} 2060.0 570.0 0 0 {name=l244 sig_type=std_logic lab=hi_pass_n}
