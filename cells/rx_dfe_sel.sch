@@ -437,7 +437,7 @@ N 1000.0 2430.0 1020.0 2430.0 {lab=q_lo}
 C {lab_pin.sym} 1020.0 2430.0 0 0 {name=l555 sig_type=std_logic lab=q_lo}
 N 1000.0 2460.0 1020.0 2460.0 {lab=vdd}
 C {lab_pin.sym} 1020.0 2460.0 0 0 {name=l556 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 2460.0 0 0 {name=Mhold_p L=0.15 W=1 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 2460.0 0 0 {name=Mhold_p L=0.15 W=2 nf=1}
 N 1260.0 2490.0 1280.0 2490.0 {lab=d_bar}
 C {lab_pin.sym} 1280.0 2490.0 0 0 {name=l557 sig_type=std_logic lab=d_bar}
 N 1220.0 2460.0 1200.0 2460.0 {lab=d}
@@ -446,8 +446,8 @@ N 1260.0 2430.0 1280.0 2430.0 {lab=vdd}
 C {lab_pin.sym} 1280.0 2430.0 0 0 {name=l559 sig_type=std_logic lab=vdd}
 N 1260.0 2460.0 1280.0 2460.0 {lab=vdd}
 C {lab_pin.sym} 1280.0 2460.0 0 0 {name=l560 sig_type=std_logic lab=vdd}
-T {feedback inverter} 1180 2510.0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2460.0 0 0 {name=Mhold_n L=0.15 W=0.5 nf=1}
+T {feedback inverter, 2 um turns d_bar sooner} 1180 2510.0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2460.0 0 0 {name=Mhold_n L=0.15 W=1 nf=1}
 N 1520.0 2430.0 1540.0 2430.0 {lab=d_bar}
 C {lab_pin.sym} 1540.0 2430.0 0 0 {name=l561 sig_type=std_logic lab=d_bar}
 N 1480.0 2460.0 1460.0 2460.0 {lab=d}
@@ -456,7 +456,7 @@ N 1520.0 2490.0 1540.0 2490.0 {lab=vss}
 C {lab_pin.sym} 1540.0 2490.0 0 0 {name=l563 sig_type=std_logic lab=vss}
 N 1520.0 2460.0 1540.0 2460.0 {lab=vss}
 C {lab_pin.sym} 1540.0 2460.0 0 0 {name=l564 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 2460.0 0 0 {name=Mkeep_p_bar L=0.15 W=3 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 2460.0 0 0 {name=Mkeep_p_bar L=0.15 W=1.5 nf=1}
 N 1780.0 2490.0 1800.0 2490.0 {lab=keep_pull}
 C {lab_pin.sym} 1800.0 2490.0 0 0 {name=l565 sig_type=std_logic lab=keep_pull}
 N 1740.0 2460.0 1720.0 2460.0 {lab=d_bar}
@@ -465,8 +465,8 @@ N 1780.0 2430.0 1800.0 2430.0 {lab=vdd}
 C {lab_pin.sym} 1800.0 2430.0 0 0 {name=l567 sig_type=std_logic lab=vdd}
 N 1780.0 2460.0 1800.0 2460.0 {lab=vdd}
 C {lab_pin.sym} 1800.0 2460.0 0 0 {name=l568 sig_type=std_logic lab=vdd}
-T {holds d while closed} 1700 2510.0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 2460.0 0 0 {name=Mkeep_p L=0.15 W=3 nf=1}
+T {holds d while closed, small so a late d wins sooner} 1700 2510.0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 2460.0 0 0 {name=Mkeep_p L=0.15 W=1.5 nf=1}
 N 2040.0 2490.0 2060.0 2490.0 {lab=d}
 C {lab_pin.sym} 2060.0 2490.0 0 0 {name=l569 sig_type=std_logic lab=d}
 N 2000.0 2460.0 1980.0 2460.0 {lab=enable}
@@ -475,7 +475,8 @@ N 2040.0 2430.0 2060.0 2430.0 {lab=keep_pull}
 C {lab_pin.sym} 2060.0 2430.0 0 0 {name=l571 sig_type=std_logic lab=keep_pull}
 N 2040.0 2460.0 2060.0 2460.0 {lab=vdd}
 C {lab_pin.sym} 2060.0 2460.0 0 0 {name=l572 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2660.0 0 0 {name=Mkeep_n L=0.15 W=1.5 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2660.0 0 0 {name=Mkeep_n L=0.15 W=0.75 nf=1}
+T {half width, pulls a late rising d back less} 140 2710.0 0 0 0.2 0.2 {}
 N 220.0 2630.0 240.0 2630.0 {lab=d}
 C {lab_pin.sym} 240.0 2630.0 0 0 {name=l573 sig_type=std_logic lab=d}
 N 180.0 2660.0 160.0 2660.0 {lab=enable_n}
@@ -484,7 +485,7 @@ N 220.0 2690.0 240.0 2690.0 {lab=keep_down}
 C {lab_pin.sym} 240.0 2690.0 0 0 {name=l575 sig_type=std_logic lab=keep_down}
 N 220.0 2660.0 240.0 2660.0 {lab=vss}
 C {lab_pin.sym} 240.0 2660.0 0 0 {name=l576 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 460 2660.0 0 0 {name=Mkeep_n_bar L=0.15 W=1.5 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 460 2660.0 0 0 {name=Mkeep_n_bar L=0.15 W=0.75 nf=1}
 N 480.0 2630.0 500.0 2630.0 {lab=keep_down}
 C {lab_pin.sym} 500.0 2630.0 0 0 {name=l577 sig_type=std_logic lab=keep_down}
 N 440.0 2660.0 420.0 2660.0 {lab=d_bar}
