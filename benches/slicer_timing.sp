@@ -420,24 +420,27 @@ repeat 28
     end
     let settle = max(settle, settled - edge)
 
-    * setup slack to the instant the latch stops passing the new bit, so the latch's own setup is in it
-    * Its keeper turns on as the enable falls, and holds whatever its feedback node d_bar then says.
-    * The bit is taken once d_bar has crossed half the supply, and the latch stops passing one at the
-    * enable's half-supply crossing, so the slack runs from d_bar's last crossing to that instant. In the
-    * selector bench's deck at ss with shorter clock high times, bits whose d_bar crossed up to 6 ps after
-    * the enable were still held, and d_bar never crossed in a lost bit (design note "Setup of the
-    * retiming latch").
+    * setup slack to the instant the latch stops passing a new bit, so the latch's own setup is in it
+    * The bit is taken once the feedback node d_bar has crossed half the supply, since the keeper then
+    * holds it. The latch stops passing one when enable_n, which closes the pass PMOS and turns on the
+    * keeper's NMOS, rises through half the supply, about 50 ps before the enable falls through it at ss.
+    * In the selector bench's deck at ss with shorter clock high times, this count read 5 to 8 ps below
+    * the time by which the closing edge could still move where that was 24 ps or more, lower closer
+    * in, and never above it (design note "Setup of the retiming latch").
     let arrived = -1
+    let stop = -1
     if even
       meas tran arrived when v(xselect_a.d_bar)=$&half cross=last from=$&edge to=$&held_time
+      meas tran stop when v(xselect_a.enable_n)=$&half rise=1 from=$&edge
     else
       meas tran arrived when v(xselect_b.d_bar)=$&half cross=last from=$&edge to=$&held_time
+      meas tran stop when v(xselect_b.enable_n)=$&half rise=1 from=$&edge
     end
-    if arrived < 0
-      echo no crossing of the latch's feedback node after bit $&k
+    if arrived < 0 | stop < 0
+      echo no crossing of the latch's feedback node or enable_n after bit $&k
       let failed = 1
     end
-    let slack = min(slack, close - arrived)
+    let slack = min(slack, stop - arrived)
     let settle_events = settle_events + 1
   end
 

@@ -1,10 +1,10 @@
 # Setup of the retiming latch
 
-The retiming latch in rx_dfe_sel passes the selected q to d through transmission gates while its clock and the 80 ps copy are both high, and a clocked keeper driven by the feedback inverter's output d_bar holds d once the enable falls. The keeper holds whatever d_bar says when it turns on, so a new bit is taken once d_bar has crossed half the supply, and the latch stops passing one at the enable's half-supply crossing. A rising bit needs more setup than a falling one, because the keeper's NMOS is gated by the NAND output enable_n, which rises about 50 ps before the enable falls, and it pulls a rising d back while the pass PMOS is closing.
+The retiming latch in rx_dfe_sel passes the selected q to d through transmission gates while its clock and the 80 ps copy are both high, and a clocked keeper driven by the feedback inverter's output d_bar holds d once it closes. The keeper holds whatever d_bar says when it turns on, so a new bit is taken once d_bar has crossed half the supply. A rising bit needs more setup than a falling one, because the keeper's NMOS and the pass PMOS are switched by the NAND output enable_n, which rises about 50 ps before the enable falls, and the keeper's NMOS pulls a rising d back while the pass PMOS closes.
 
 ## Measurement
 
-slicer_timing counts the setup slack of each changed decision from d_bar's last half-supply crossing to the enable's half-supply crossing, and latch_setup takes the least over the bits. The latch's own setup, the transit from q through the pass gate and the feedback inverter, is then inside the slack. The bench fails when d_bar does not cross after a changed decision. The count adds two measures a bit to the existing transient and no simulation time. The earlier count ran from d at 90 % of its swing to the same crossing and left out 74 to 97 ps that the latch needs at ss (design note "Late slicer decisions in the selector bench").
+slicer_timing counts the setup slack of each changed decision from d_bar's last half-supply crossing to enable_n's half-supply crossing as the latch closes, and latch_setup takes the least over the bits. enable_n is the NAND output that closes the pass PMOS and turns on the keeper's NMOS, about 50 ps before the enable itself falls through half the supply at ss. The latch's own setup, the transit from q through the pass gate and the feedback inverter and the keeper's early turn-on, is then inside the slack. The bench fails when d_bar or enable_n does not cross after a changed decision. The count adds two measures a bit to the existing transient and no simulation time. The earlier count ran from d at 90 % of its swing to the enable's crossing and left out 74 to 97 ps that the latch needs at ss (design note "Late slicer decisions in the selector bench").
 
 ## Check against the latch's boundary
 
@@ -17,4 +17,14 @@ Plain ngspice runs of the rx_dfe_sel bench's deck at ss, as `signoff sim signoff
 | 275 ps | 14, 2 | 105.5 to 106.5 ps | 50.5 to 53.0 ps | 73.7 to 75.2 ps | 67.6 ps | 29.4 ps |
 | 245 ps | 15, 6 | none | | 45.3 and 83.0 ps | none | |
 
-A rising bit was held with q at 90 % 93.6 ps before the enable's crossing and lost at 93.8 ps. d_bar never crossed in a lost bit, and crossed up to 6.0 ps after the enable's crossing in a held one, so the count reads up to 6 ps low at the boundary and never high. No falling bit was lost in these runs, because every falling bit follows a rising one that the shorter runs already lost, so the falling side of the boundary is not checked by them.
+A rising bit was held with q at 90 % 93.6 ps before the enable's crossing and lost at 93.8 ps, so a rising bit's margin is the time by which q at 90 % leads the enable's crossing by more than 93.7 ps. d_bar never crossed in a lost bit. The count against that margin, for the rising bits held:
+
+| source low time | margin | count |
+|---|---|---|
+| 300 ps | 32.0 to 32.5 ps | 26.6 to 27.5 ps |
+| 290 ps | 23.7 to 24.7 ps | 15.9 to 17.9 ps |
+| 300 ps | 18.0 ps | -24.6 ps |
+| 275 ps | 11.8 to 12.8 ps | -2.8 to -0.3 ps |
+| 300 ps | -0.6 to -0.1 ps | -58.2 to -53.2 ps |
+
+The count is 5 to 8 ps below the margin where that is 24 ps or more and further below it closer in, where the keeper's NMOS already slows d_bar, and it never reads above the margin. No falling bit was lost in these runs, because every falling bit follows a rising one that the shorter runs already lost, so the falling side of the boundary is not checked. A falling bit is fought by the keeper's PMOS, which turns on with the enable's fall after enable_n, so the count is lower than a falling bit's margin.
