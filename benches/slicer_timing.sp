@@ -423,7 +423,7 @@ repeat 28
     * setup slack to the instant the latch stops passing a new bit, so the latch's own setup is in it
     * The bit is taken once the feedback node d_bar has crossed half the supply, since the keeper then
     * holds it. The latch stops passing one when enable_n, which closes the pass PMOS and turns on the
-    * keeper's NMOS, rises through half the supply, about 50 ps before the enable falls through it at ss.
+    * keeper's NMOS, rises through half the supply, 40 to 55 ps before the enable falls through it at ss.
     * In the selector bench's deck at ss with shorter clock high times, this count read 5 to 8 ps below
     * the time by which the closing edge could still move where that was 24 ps or more, lower closer
     * in, and never above it (design note "Setup of the retiming latch").

@@ -59,5 +59,18 @@ Runs 10, 20 and 21 failed. In run 10 a closed latch output moved, and in runs 20
 
 ## Results
 
-| figure | ss_cold | ss | ff | command |
-|---|---|---|---|---|
+Schematic, the cells as they stand. The ss_cold column is `signoff sim benches/crossed_corners.toml slicer_timing --corner ss_cold`, the ss column `signoff sim signoff/lane.toml slicer_timing --corner ss --samples 5`, nominal and then the five samples, and the ff column `signoff sim signoff/lane.toml slicer_timing --corner ff`, run before the setup count ended at enable_n, which leaves its other figures alone. The figures before are the same commands on the cells before, without mismatch.
+
+| figure | ss_cold | ss | ff |
+|---|---|---|---|
+| sampling edge to settled selected decision | 544.1 ps | 451.5 ps, 451.3 to 457.0 ps | 267.1 ps |
+| the same before | 619.2 ps | 511.0 ps | |
+| sampling edge to the selected slicer's decision | 435.3 ps | 339.9 ps | 202.6 ps |
+| setup slack to enable_n's crossing | 188.6 ps | 301.1 ps, 286.3 to 308.1 ps | |
+| hold margin | 211.5 ps | 149.8 ps, 131.5 to 157.8 ps | 104.9 ps |
+| slicer energy, both pairs, a bit | 1.400 pJ | 1.526 pJ | 1.851 pJ |
+| the same before | 1.412 pJ | 1.540 pJ | |
+| selector energy, both, a bit | 0.185 pJ | 0.189 pJ | 0.220 pJ |
+| the same before | 0.209 pJ | 0.206 pJ | |
+
+At ss the loop is inside the 480 ps that leaves 120 ps for the layout. At ss_cold it is 64 ps above that, so the layout's 67 ps there would take it to about 611 ps, above the 600 ps that the specification sets at the slow corner, while the retiming latch would keep about 122 ps of setup slack. The losing latch node peaks at 0.70 V at ff as at ss_cold, and its set_bar stays 0.2 V or less below the supply there (a plain ngspice run of the ff deck with waveforms written).
