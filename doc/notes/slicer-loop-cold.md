@@ -74,3 +74,20 @@ Schematic, the cells as they stand. The ss_cold column is `signoff sim benches/c
 | the same before | 0.209 pJ | 0.206 pJ | |
 
 At ss the loop is inside the 480 ps that leaves 120 ps for the layout. At ss_cold it is 64 ps above that, so the layout's 67 ps there would take it to about 611 ps, above the 600 ps that the specification sets at the slow corner, while the retiming latch would keep about 122 ps of setup slack. The losing latch node peaks at 0.70 V at ff as at ss_cold, and its set_bar stays 0.2 V or less below the supply there (a plain ngspice run of the ff deck with waveforms written).
+
+The slicer bench alone, `signoff sim signoff/lane.toml slicer --corner tt,ss,ff`, schematic, without mismatch. The figures before are plain ngspice runs of the same tt and ff decks with the cell before.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| offset | -6.33 mV | -6.50 mV | -10.31 mV |
+| the same before | -5.92 mV | | -9.90 mV |
+| hysteresis | -0.35 mV | -1.17 mV | -0.12 mV |
+| the same before | -0.94 mV | | -1.17 mV |
+| trim step | 2.29 mV | 1.88 mV | 2.81 mV |
+| trim range | -75.2 to 69.0 mV | -60.6 to 55.0 mV | -92.1 to 84.4 mV |
+| decision time, 20 mV input | 272.9 ps | 332.5 ps | 208.5 ps |
+| the same before | 308.6 ps | | 244.0 ps |
+| energy a decision | 0.856 pJ | 0.796 pJ | 0.956 pJ |
+| the same before | 0.866 pJ | | 0.975 pJ |
+
+The aperture delay is 55.5 ps at tt, 71.9 ps at ss and 35.9 ps at ff (`signoff sim signoff/lane.toml slicer_aperture --corner tt,ss,ff`). rx_dfe_sel at tt, ss and ff (`signoff sim signoff/lane.toml rx_dfe_sel --corner tt,ss,ff`) made no selection or forced error, with 16 differing bits, and its latch gap is 71.2, 73.2 and 64.7 ps.
