@@ -50,7 +50,7 @@ def model_tables(folder, decks=2):
     else:
         header, netlist = spice.setup(folder, "tt", lane.CELLS)
     path = folder / "tables.npz"
-    tables.shared("tt", folder, header, netlist, decks=decks)
+    tables.build("tt", folder, header, netlist, decks=decks)
     return path
 
 
@@ -83,7 +83,7 @@ def drift_tables(folder, end, decks=2):
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
     path = folder / "tables.npz"
     name = f"{DRIFT_DEVICES} at {supply['vdd']} V {supply['temp']} C"
-    tables.shared(name, folder, header, netlist, decks=decks)
+    tables.build(name, folder, header, netlist, decks=decks)
     return path
 
 

@@ -84,7 +84,7 @@ def corner_tables(corner, folder):
     folder = Path(folder).resolve() / f"tables-{corner}"
     header, netlist = spice.setup(folder, corner, lane.CELLS)
     path = folder / "tables.npz"
-    tables.shared(corner, folder, header, netlist)
+    tables.build(corner, folder, header, netlist)
     return path
 
 

@@ -103,7 +103,7 @@ def main():
                 far = args.far or args.corner
                 name = args.corner if far == args.corner else f"{far}-{args.corner}"
                 folder = spice.ROOT / "build/run/model" / f"ber-{name}"
-                near = tables.shared(args.corner, folder / args.corner, *setup(args.corner, folder / args.corner),
+                near = tables.build(args.corner, folder / args.corner, *setup(args.corner, folder / args.corner),
                                     decks=args.decks)
                 if far != args.corner:
                     near = tables.combine(tables.far_end(far, folder / far, *setup(far, folder / far)), near)

@@ -1,9 +1,5 @@
-import fcntl
-import hashlib
 import heapq
 import itertools
-import os
-import re
 import resource
 import threading
 import time
@@ -241,24 +237,17 @@ class Pool:
         return self.results
 
 
-def build(corner, folder, header, netlist, decks=3, store=None):
-    """Run the corner's table decks in folder and return its tables.
+def build(corner, folder, header, netlist, decks=3):
+    """Run the corner's table decks in folder, save the tables there as tables.npz and return them.
 
     Up to decks ngspice runs at a time, the longest first. The whole clock path starts at once,
     because the spliced clock decks need its received levels, and those decks go ahead of the rest
-    when it ends. With a store, the clock part and the slicer part are each read from it when
-    their own cells, decks and sources are unchanged, and kept there when they are built.
+    when it ends. Every bench builds its own tables in its own folder and reads none from another.
     """
     if decks not in (1, 2, 3):
         raise ValueError(f"decks at a time is 1 to 3, not {decks}")
     bench = blocks.Bench(folder, header, netlist)
     pool = Pool(bench, decks)
-    clock_path = Path(store) / f"clock-{corner.replace(' ', '_')}-{clock_key(corner, header, netlist)}.npz" \
-        if store else None
-    clock_part = load_clock(clock_path) if clock_path and clock_path.is_file() else None
-    slicer_path = Path(store) / f"slicers-{corner.replace(' ', '_')}-{slicer_key(corner, header, netlist)}.npz" \
-        if store else None
-    slicer_part = load_slicers(slicer_path) if slicer_path and slicer_path.is_file() else None
 
     def clock():
         whole = blocks.whole_clock(bench)
@@ -275,10 +264,8 @@ def build(corner, folder, header, netlist, decks=3, store=None):
         return table, blocks.timing_table(bench, table, level)
 
     # ranks from the CPU seconds of each deck at tt
-    if clock_part is None:
-        pool.add(0, "clock", clock)
-    if slicer_part is None:
-        pool.add(1, "slicers", slicers)
+    pool.add(0, "clock", clock)
+    pool.add(1, "slicers", slicers)
     pool.add(2, "pulse", lambda: blocks.whole_pulse(bench))
     pool.add(3, "driver", lambda: blocks.driver_table(bench))
     pool.add(4, "network", lambda: blocks.network_table(bench))
@@ -294,192 +281,14 @@ def build(corner, folder, header, netlist, decks=3, store=None):
     lines += [f"cpu = {cpu:.1f}", f"wall = {time.monotonic() - began:.1f}"]
     (bench.folder / "seconds.txt").write_text("\n".join(lines) + "\n")
 
-    if clock_part is None:
-        groups = blocks.splice_groups()
-        clock_delay, clock_spread = blocks.splice_table(
-            results["clock"], groups, [results[f"clock_line_{index}"] for index in range(len(groups))])
-        clock_cpu = sum(seconds for name, seconds in bench.cpu.items() if name.startswith("clock_"))
-        if clock_path:
-            save_clock(clock_path, clock_delay, clock_spread, clock_cpu)
-    else:
-        clock_delay, clock_spread, clock_cpu = clock_part
-        # the figure is the CPU of all the table decks, the clock's as it was built
-        cpu += clock_cpu
-        (bench.folder / "clock-source.txt").write_text(f"read from {clock_path}\n")
-    if slicer_part is None:
-        slicer_fields, timing = results["slicers"]
-        if slicer_path:
-            save_slicers(slicer_path, slicer_fields, timing,
-                         sum(seconds for name, seconds in bench.cpu.items() if name in SLICER_RUNS))
-    else:
-        slicer_fields, timing, slicer_cpu = slicer_part
-        cpu += slicer_cpu
-        (bench.folder / "slicers-source.txt").write_text(f"read from {slicer_path}\n")
+    groups = blocks.splice_groups()
+    clock_delay, clock_spread = blocks.splice_table(
+        results["clock"], groups, [results[f"clock_line_{index}"] for index in range(len(groups))])
+    slicer_fields, timing = results["slicers"]
     fields = {"frequency": blocks.frequencies(), **results["driver"], **results["network"], **results["receiver"],
               **results["dac"], **slicer_fields, **timing, "clock_delay": clock_delay, "clock_spread": clock_spread,
               "pulse_error_pct": 0.0, "cpu_seconds": cpu}
     tables = Tables(corner, corner, **fields)
     tables.fields["pulse_error_pct"] = np.asarray(link.pulse_error_pct(tables, results["pulse"]))
+    tables.save(bench.folder / "tables.npz")
     return tables
-
-
-def uncommented(text):
-    """A netlist without its comment lines, which name the bench that asked for it or the
-    schematic's path and differ between benches and copies of the project."""
-    return re.sub(r"^\*.*\n", "", text, flags=re.M)
-
-
-# the project's files and folders that shape the table decks and their reading
-SOURCES = ("model", "simulation/measure.py", "simulation/spice.py", "spice")
-
-
-def key(corner, header, netlist):
-    """A name for the tables that a corner's models, cells and the project's deck sources make."""
-    digest = hashlib.sha256()
-    digest.update(f"{FORMAT}\n{corner}\n".encode())
-    digest.update(Path(header).read_bytes())
-    digest.update(uncommented(Path(netlist).read_text()).encode())
-    for source in SOURCES:
-        source = spice.ROOT / source
-        for path in sorted(source.rglob("*")) if source.is_dir() else [source]:
-            if path.is_file() and path.suffix in (".py", ".sp", ".spice"):
-                digest.update(str(path.relative_to(spice.ROOT)).encode())
-                digest.update(path.read_bytes())
-    return digest.hexdigest()[:20]
-
-
-def shared(corner, folder, header, netlist, decks=3, store=None):
-    """The corner's tables, built once for identical models, cells and sources and then read.
-
-    The lane, model and logic benches of one sign-off run start together and ask for the same
-    tables, so the first builds them while the others wait on the lock, which the kernel drops
-    if the builder dies. A copy goes to folder/tables.npz either way.
-    """
-    store = Path(store or spice.ROOT / "build/tables")
-    store.mkdir(parents=True, exist_ok=True)
-    Path(folder).mkdir(parents=True, exist_ok=True)
-    name = f"{corner.replace(' ', '_')}-{key(corner, header, netlist)}"
-    path = store / f"{name}.npz"
-    with open(store / f"{name}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if path.is_file():
-            tables = load(path)
-            (Path(folder) / "tables-source.txt").write_text(f"read from {path}\n")
-        else:
-            tables = build(corner, folder, header, netlist, decks=decks, store=store)
-            partial = store / f"{name}.{os.getpid()}.npz"
-            tables.save(partial)
-            os.replace(partial, path)
-    tables.save(Path(folder) / "tables.npz")
-    return tables
-
-
-# the decks of the clock table, whose cells the clock part's name covers
-CLOCK_DECKS = ("clock", "clock_line")
-# the decks of the slicer tables, and the runs made from them
-SLICER_DECKS = ("offset", "timing")
-SLICER_RUNS = ("hysteresis", "offset", "timing")
-
-
-def subckts(text):
-    """Each subcircuit of a netlist by name, with its text."""
-    found = {}
-    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends", text, re.M | re.S | re.I):
-        found[match.group(1).lower()] = match.group(0)
-    return found
-
-
-def instanced(text):
-    """Names of the subcircuits that a text's instance lines call."""
-    joined = re.sub(r"\n\+", " ", text)
-    names = set()
-    for line in joined.splitlines():
-        if line[:1] in ("x", "X"):
-            words = [word for word in line.split()[1:] if "=" not in word]
-            if words:
-                names.add(words[-1].lower())
-    return names
-
-
-def clock_key(corner, header, netlist):
-    """A name for the clock part: the corner's models, the clock decks, the project files they
-    include, the netlist's cells that they reach and the sources that read them."""
-    return part_key(corner, header, netlist, "clock", CLOCK_DECKS)
-
-
-def slicer_key(corner, header, netlist):
-    """A name for the slicer part, made as the clock part's is from the slicer decks."""
-    return part_key(corner, header, netlist, "slicers", SLICER_DECKS)
-
-
-def part_key(corner, header, netlist, part, decks):
-    digest = hashlib.sha256()
-    digest.update(f"{FORMAT}\n{part}\n{corner}\n".encode())
-    digest.update(Path(header).read_bytes())
-    texts = []
-    for name in decks:
-        deck = (blocks.DECKS / f"{name}.sp").read_text()
-        texts.append(deck)
-        for level in re.findall(r"^\.include\s+\$ROOT/(\S+)", deck, re.M):
-            texts.append((spice.ROOT / level).read_text())
-    cells_text = uncommented(Path(netlist).read_text())
-    cells = subckts(cells_text)
-    # lines outside the cells, such as the kit's standard cell library
-    digest.update(re.sub(r"^\.subckt\s.*?^\.ends", "", cells_text, flags=re.M | re.S | re.I).encode())
-    reached, waiting = set(), set().union(*(instanced(text) for text in texts))
-    while waiting:
-        name = waiting.pop()
-        if name in cells and name not in reached:
-            reached.add(name)
-            waiting |= instanced(cells[name])
-    for text in texts + [cells[name] for name in sorted(reached)]:
-        digest.update(text.encode())
-    for source in SOURCES:
-        source = spice.ROOT / source
-        if source.name == "spice":
-            continue
-        for path in sorted(source.rglob("*")) if source.is_dir() else [source]:
-            if path.is_file() and path.suffix in (".py", ".sp", ".spice"):
-                digest.update(path.read_bytes())
-    return digest.hexdigest()[:20]
-
-
-def save_clock(path, delay, spread, cpu):
-    partial = path.with_name(f"{path.stem}.{os.getpid()}.npz")
-    with open(partial, "wb") as handle:
-        np.savez(handle, format=np.array(FORMAT), clock_delay=delay, clock_spread=spread, cpu_seconds=cpu)
-    os.replace(partial, path)
-
-
-def save_slicers(path, slicer_fields, timing, cpu):
-    arrays = {f"slicer:{name}": np.asarray(value) for name, value in slicer_fields.items()}
-    arrays.update({f"timing:{name}": np.asarray(value) for name, value in timing.items()})
-    partial = path.with_name(f"{path.stem}.{os.getpid()}.npz")
-    with open(partial, "wb") as handle:
-        np.savez(handle, format=np.array(FORMAT), cpu_seconds=cpu, **arrays)
-    os.replace(partial, path)
-
-
-def load_slicers(path):
-    try:
-        with np.load(path, allow_pickle=False) as archive:
-            if str(archive["format"]) != FORMAT:
-                raise TablesError(f"{path}: format {str(archive['format'])!r}, {FORMAT!r} expected")
-            parts = {"slicer": {}, "timing": {}}
-            for name in archive.files:
-                if ":" in name:
-                    part, field = name.split(":", 1)
-                    parts[part][field] = np.array(archive[name])
-            return parts["slicer"], parts["timing"], float(archive["cpu_seconds"])
-    except (zipfile.BadZipFile, ValueError, OSError, EOFError, KeyError) as error:
-        raise TablesError(f"{path}: not a readable slicer part ({error})") from None
-
-
-def load_clock(path):
-    try:
-        with np.load(path, allow_pickle=False) as archive:
-            if str(archive["format"]) != FORMAT:
-                raise TablesError(f"{path}: format {str(archive['format'])!r}, {FORMAT!r} expected")
-            return np.array(archive["clock_delay"]), float(archive["clock_spread"]), float(archive["cpu_seconds"])
-    except (zipfile.BadZipFile, ValueError, OSError, EOFError, KeyError) as error:
-        raise TablesError(f"{path}: not a readable clock part ({error})") from None

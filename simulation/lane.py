@@ -1,6 +1,4 @@
 import argparse
-import fcntl
-import hashlib
 import importlib
 import importlib.util
 import json
@@ -796,26 +794,11 @@ class Training:
                 return False
         return True
 
-    def run(self, corner, folder, header, netlist, store=None):
-        """Codes, status, model figures and the model's own views of the lane, trained once for
-        identical tables and logic and then read. The lane and model benches of a corner train
-        the same lane on the same tables."""
-        tables = self.tables.shared(corner, folder, header, netlist)
-        path = Path(folder) / "tables.npz"
-        store = Path(store or spice.ROOT / "build/training")
-        store.mkdir(parents=True, exist_ok=True)
-        name = f"{corner.replace(' ', '_')}-{training_key(path)}"
-        saved = store / f"{name}.json"
-        with open(store / f"{name}.lock", "w") as lock:
-            fcntl.flock(lock, fcntl.LOCK_EX)
-            if saved.is_file():
-                result = json.loads(saved.read_text())
-                (Path(folder) / "training-source.txt").write_text(f"read from {saved}\n")
-            else:
-                result = self.trained(tables, path, folder)
-                partial = store / f"{name}.{os.getpid()}.json"
-                partial.write_text(json.dumps(result, indent=1, default=float))
-                os.replace(partial, saved)
+    def run(self, corner, folder, header, netlist):
+        """Codes, status, model figures and the model's own views of the lane, from tables built
+        and a lane trained in folder."""
+        tables = self.tables.build(corner, folder, header, netlist)
+        result = self.trained(tables, Path(folder) / "tables.npz", folder)
         (Path(folder) / "training.json").write_text(json.dumps(result, indent=1, default=float))
         return result["codes"], result["status"], result["model"], result["found"]
 
@@ -836,26 +819,6 @@ class Training:
         offsets = {slicer: float(tables.offset[index, codes[f"trim_{slicer}"]]) for index, slicer in enumerate(SLICERS)}
         return {"codes": codes, "status": status, "model": model,
                 "found": {"apertures": apertures, "clock": clock, "h1": h1, "offsets": offsets}}
-
-
-# what training reads besides the tables
-TRAINING_SOURCES = ("rtl", "logic", "model", "simulation/lane.py")
-
-
-def training_key(tables_path):
-    """A name for one lane's training from the tables' arrays and the sources that train and judge it."""
-    digest = hashlib.sha256()
-    with np.load(tables_path) as arrays:
-        for name in sorted(arrays.files):
-            digest.update(name.encode())
-            digest.update(np.ascontiguousarray(arrays[name]).tobytes())
-    for source in TRAINING_SOURCES:
-        source = spice.ROOT / source
-        for path in sorted(source.rglob("*")) if source.is_dir() else [source]:
-            if path.is_file() and path.suffix in (".py", ".sv"):
-                digest.update(str(path.relative_to(spice.ROOT)).encode())
-                digest.update(path.read_bytes())
-    return digest.hexdigest()[:20]
 
 
 def main():

@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -357,7 +358,10 @@ def test_training_hands_the_model_every_code_and_reads_its_tables(tmp_path):
         seen.update(codes)
         return {"eye_height_mv": 100.0, "sample_time_ps": 0.0}
 
-    def shared(corner, folder, header, netlist):
+    builds = []
+
+    def build(corner, folder, header, netlist):
+        builds.append(Path(folder))
         Path(folder).mkdir(parents=True, exist_ok=True)
         Tables().save(Path(folder) / "tables.npz")
         return Tables()
@@ -369,15 +373,16 @@ def test_training_hands_the_model_every_code_and_reads_its_tables(tmp_path):
         return [{**CODES, "cal": 0, "force_en": 0, "force_val": 0, "done": 1, "fail": 0, "cal_fail": 0, "lock": 1}]
 
     training = lane.Training.__new__(lane.Training)
-    training.tables = SimpleNamespace(shared=shared)
+    training.tables = SimpleNamespace(build=build)
     training.train = SimpleNamespace(train=train)
     training.figures = SimpleNamespace(figures=figures)
-    store = tmp_path / "training"
-    codes, status, model, found = training.run("tt", tmp_path / "lane", "header", "netlist", store=store)
-    # the other bench of the corner reads the same training
-    again = training.run("tt", tmp_path / "model", "header", "netlist", store=store)
-    assert len(trainings) == 1
+    codes, status, model, found = training.run("tt", tmp_path / "lane", "header", "netlist")
+    # the other bench of the corner builds and trains its own
+    again = training.run("tt", tmp_path / "model", "header", "netlist")
+    assert builds == [tmp_path / "lane", tmp_path / "model"]
+    assert trainings == [tmp_path / "lane", tmp_path / "model"]
     assert again == (codes, status, model, found)
+    assert json.loads((tmp_path / "model" / "training.json").read_text())["codes"] == CODES
     assert codes == CODES
     assert {name: seen[name] for name in ("cal", "force_en", "force_val")} == {"cal": 0, "force_en": 0, "force_val": 0}
     assert status == {"done": 1, "fail": 0, "cal_fail": 0}

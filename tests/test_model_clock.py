@@ -278,24 +278,17 @@ def test_build_assembles_the_tables_from_the_pool(monkeypatch, tmp_path):
     assert float(built.pulse_error_pct) == 0.25
     assert sum(len(codes) for codes in groups) == blocks.DELAY_CODES
     assert (tmp_path / "seconds.txt").read_text().splitlines()[-1].startswith("wall = ")
+    assert np.array_equal(tables.load(tmp_path / "tables.npz").clock_delay, built.clock_delay)
 
 
-def test_build_reads_the_slicer_part_of_unchanged_slicer_cells(monkeypatch, tmp_path):
+def test_each_build_runs_every_deck_in_its_own_folder(monkeypatch, tmp_path):
     calls = []
     patch_decks(monkeypatch, calls)
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* tt\n")
-    slicer = ".subckt rx_slicer_pair in a b clk cal\nr1 in a 1k\n.ends\n"
-    netlist.write_text(slicer + ".subckt rx_dac a b\nr1 a b 1k\n.ends\n")
-    store = tmp_path / "store"
-    store.mkdir()
-    first = tables.build("tt", tmp_path / "first", header, netlist, store=store)
-    # a change in a cell that no slicer deck reaches, as the rx_dac fault makes
-    netlist.write_text(slicer + ".subckt rx_dac a b\nr1 a b 2k\n.ends\n")
-    second = tables.build("tt", tmp_path / "second", header, netlist, store=store)
-    assert calls == ["slicers"]
-    assert (tmp_path / "second" / "slicers-source.txt").is_file()
-    assert np.array_equal(first.offset, second.offset) and np.array_equal(first.aperture, second.aperture)
-    netlist.write_text(slicer.replace("1k", "2k") + ".subckt rx_dac a b\nr1 a b 2k\n.ends\n")
-    tables.build("tt", tmp_path / "third", header, netlist, store=store)
+    for name in ("lane", "model"):
+        tables.build("tt", tmp_path / name, header, netlist)
+        assert (tmp_path / name / "tables.npz").is_file()
     assert calls == ["slicers", "slicers"]
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["lane", "model"]
+
+
