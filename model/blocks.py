@@ -1,3 +1,4 @@
+import functools
 import os
 import re
 import subprocess
@@ -211,10 +212,11 @@ def delays_by_code(outputs, inputs, applied):
     return table, worst
 
 
-# The clock path is split at the receiver pads. The whole path runs WHOLE periods at code 0 after
-# the missing period, and gives the far-end edge to clka and clkb and the levels that the clock legs
-# deliver across their terminations. The codes are stepped in decks of the receiver and the delay
-# line alone, driven by the legs' far ends as sources, and each code adds its difference from code 0.
+# The clock path is split at the spines. The whole path runs WHOLE periods at code 0 after the
+# missing period, and gives the far-end edge to clka and clkb, the levels that the clock legs deliver
+# across their terminations and the receiver's spine edges. The codes are stepped in decks of the
+# delay line alone, driven by those spine edges, and each code adds its difference from code 0. The
+# stepped reference deck keeps the pads, terminations and receiver, driven by the legs' far ends.
 WHOLE_SKIP = 3
 # The RC clock legs still settle after the missing period, so at ss the last three of six periods
 # spread 3.0 ps and those of eight 0.6 ps.
@@ -273,7 +275,66 @@ def whole_figures(data):
     delays = [settled_delay(measure.crossings(t, data[name], half), [time for time, value in edges if value == level])
               for name, level in (("v(clka)", 1), ("v(clkb)", 0))]
     levels = [received_levels(t, data[name], stop) for name in ("v(xclock.rxp_core)", "v(xclock.rxn_core)")]
-    return np.array(delays), levels, half
+    spines = {phase: spine_period(t, data["v(xclock.rxp_core)"], data[f"v(xclock.spine_{phase})"], levels[0], stop)
+              for phase in "ab"}
+    return np.array(delays), levels, half, spines
+
+
+# largest difference between a kept point's line and the record
+SPINE_FIT = 2e-3
+
+
+def spine_period(t, received, spine, received_range, stop):
+    """One period of a spine's record, from the received leg's last settled rising edge at its mid
+    level, as (phase, volts) points whose lines stay within SPINE_FIT of the record."""
+    low, high = received_range
+    rising = measure.crossings(t, received, (low + high) / 2, True)
+    rising = rising[rising <= stop - 2 * PERIOD]
+    if len(rising) == 0 or rising[-1] < stop - WHOLE_EDGES * PERIOD:
+        raise DeckError("no settled rising edge of the received clock leg two periods before the end")
+    start = rising[-1]
+    grid = np.arange(0.0, PERIOD + 0.5e-12, 1e-12)
+    values = np.interp(start + grid, t, spine)
+    again = np.interp(start + PERIOD + grid, t, spine)
+    if np.ptp(values) < 0.05:
+        raise DeckError(f"the spine swings {1e3 * np.ptp(values):.1f} mV, too little to be a clock")
+    middle = (values.max() + values.min()) / 2
+    moved = []
+    for rising in (True, False):
+        first, second = (measure.crossings(grid, wave, middle, rising) for wave in (values, again))
+        if len(first) != 1 or len(second) != 1:
+            raise DeckError("the spine does not cross its mid level once each way in a period")
+        moved.append(abs(second[0] - first[0]))
+    if max(moved) > WHOLE_SPREAD:
+        raise DeckError(f"the spine's edges move {max(moved) * 1e12:.2f} ps from one period to the next")
+    # the period closes on its own first value, so that it repeats without a step
+    values[-1] = values[0]
+    kept = [0]
+    while kept[-1] < len(grid) - 1:
+        first = kept[-1]
+        end = first + 1
+        while end + 1 < len(grid):
+            line = np.interp(grid[first:end + 2], grid[[first, end + 1]], values[[first, end + 1]])
+            if np.abs(line - values[first:end + 2]).max() > SPINE_FIT:
+                break
+            end += 1
+        kept.append(end)
+    return [(float(grid[index]), float(values[index])) for index in kept]
+
+
+def spine_sources(spines):
+    """The spines' sources for the clock_line deck: each spine's recorded period repeated from
+    START, the received edge at every far-end edge, and held at its first value before that. The
+    sources are expressions of time with no breakpoints, which would each cut the time step."""
+    sources = []
+    for phase in "ab":
+        points = spines[phase]
+        if points[0][0] != 0.0 or abs(points[-1][0] - PERIOD) > 1e-15:
+            raise DeckError(f"spine {phase}'s points do not span one period")
+        phase_time = f"time - {START:.6e} - {PERIOD:.6e} * floor((time - {START:.6e}) / {PERIOD:.6e})"
+        pairs = ", ".join(f"{time:.6e}, {value:.6g}" for time, value in points)
+        sources.append(f"time < {START:.6e} ? {points[0][1]:.6g} : pwl({phase_time}, {pairs})")
+    return sources
 
 
 def line_sources(levels, edges):
@@ -288,20 +349,20 @@ def line_sources(levels, edges):
 def stepped_start(bench, clock):
     """Every code stepped in one deck and read on whole edges, started in the background. clock is
     whole_clock's result. This deck is the reference that the spliced table is checked against."""
-    _, levels, _ = clock
+    levels = clock[1]
     applied, periods = code_schedule()
     cycles = SKIP + 1 + periods
     rxp, rxn = line_sources(levels, clock_edges(cycles, skip=SKIP))
     codes_levels = [(time, gray(code)) for code, time in enumerate(applied)]
     codes = "vcode_high code_high 0 {vdd}\n" + bit_lines("code", 7, codes_levels)
     stop = START + cycles * PERIOD
-    return bench.start("clock_line", "clock_stepped", RXP=rxp, RXN=rxn, CODES=codes, SAVE="v(rxp_source) v(clka) v(clkb)",
+    return bench.start("clock_stepped", "clock_stepped", RXP=rxp, RXN=rxn, CODES=codes, SAVE="v(rxp_source) v(clka) v(clkb)",
                        STOP=f"{stop * 1e9:.4f}n", STEP=f"{LINE_STEP * 1e12:g}p")
 
 
 def stepped_finish(output, clock):
     """The stepped table from the deck's record and whole_clock's result."""
-    whole, _, threshold = clock
+    whole, threshold = clock[0], clock[2]
     applied, periods = code_schedule()
     cycles = SKIP + 1 + periods
     data = measure.read_wrdata(output)
@@ -319,11 +380,12 @@ def stepped_finish(output, clock):
     return np.array(table), max(spreads)
 
 
-# Spliced decks: the codes are split over SPLICE_DECKS decks that run side by side. A deck holds its
+# Spliced decks: the codes are split over SPLICE_DECKS decks that run side by side, two because each
+# deck's first and last codes and its start cost 18 periods and 9 CPU seconds. A deck holds its
 # first code SPLICE_FIRST periods from the operating point, each later code two periods, and its last
 # code long enough that whole edges cross the line. A code's delay is spliced from the edges that
 # cross the line while its loads are settled, each piece following one edge.
-SPLICE_DECKS = 3
+SPLICE_DECKS = 2
 SPLICE_FIRST = 8
 SPLICE_HOLD = 2
 # A code that switches units off is held three periods, because each node is read only after its
@@ -352,17 +414,21 @@ def switches_off(previous, code):
 
 
 def splice_groups(count=SPLICE_DECKS):
-    """Codes 0 to DELAY_CODES - 1 in count runs of about equal length in periods."""
-    holds = [SPLICE_FIRST] + [SPLICE_OFF_HOLD if switches_off(code - 1, code) else SPLICE_HOLD
-                              for code in range(1, DELAY_CODES)]
-    total = sum(holds)
-    bounds = [0]
-    running = 0
-    for code, hold in enumerate(holds):
-        running += hold
-        if len(bounds) < count and running >= total * len(bounds) / count:
-            bounds.append(code + 1)
-    bounds.append(DELAY_CODES)
+    """Codes 0 to DELAY_CODES - 1 in count runs, split where the longest run is shortest in periods."""
+    @functools.cache
+    def longest(first, runs):
+        # the shortest longest run that splits codes first to DELAY_CODES - 1 into runs, and its split
+        if runs == 1:
+            return splice_schedule(list(range(first, DELAY_CODES)))[1], (DELAY_CODES,)
+        best = None
+        for bound in range(first + 1, DELAY_CODES - runs + 2):
+            rest, bounds = longest(bound, runs - 1)
+            length = max(splice_schedule(list(range(first, bound)))[1], rest)
+            if best is None or length < best[0]:
+                best = (length, (bound,) + bounds)
+        return best
+
+    bounds = (0,) + longest(0, count)[1]
     return [list(range(first, last)) for first, last in zip(bounds, bounds[1:])]
 
 
@@ -467,14 +533,13 @@ def whole_edge(trace, start, stop):
 
 def splice_start(bench, clock, codes, name):
     """One spliced deck through codes, started in the background."""
-    _, levels, _ = clock
     applied, periods = splice_schedule(codes)
-    rxp, rxn = line_sources(levels, clock_edges(periods + 1))
+    spine_a, spine_b = spine_sources(clock[3])
     steps = [(time, gray(code)) for code, time in zip(codes, applied)]
     lines = "vcode_high code_high 0 {vdd}\n" + bit_lines("code", 7, steps)
     nodes = " ".join(f"v({node})" for node in LINE_NODES["a"] + LINE_NODES["b"] + LINE_NETS)
     stop = START + periods * PERIOD
-    running = bench.start("clock_line", name, RXP=rxp, RXN=rxn, CODES=lines, SAVE=nodes,
+    running = bench.start("clock_line", name, SPINE_A=spine_a, SPINE_B=spine_b, CODES=lines, SAVE=nodes,
                           STOP=f"{stop * 1e9:.4f}n", STEP=f"{LINE_STEP * 1e12:g}p")
     running.codes = codes
     return running

@@ -248,10 +248,11 @@ def build(corner, folder, header, netlist, decks=3):
         raise ValueError(f"decks at a time is 1 to 3, not {decks}")
     bench = blocks.Bench(folder, header, netlist)
     pool = Pool(bench, decks)
+    groups = blocks.splice_groups()
 
     def clock():
         whole = blocks.whole_clock(bench)
-        for index, codes in enumerate(blocks.splice_groups()):
+        for index, codes in enumerate(groups):
             pool.add(0, f"clock_line_{index}", lambda codes=codes, index=index: spliced(whole, codes, index))
         return whole
 
@@ -281,7 +282,6 @@ def build(corner, folder, header, netlist, decks=3):
     lines += [f"cpu = {cpu:.1f}", f"wall = {time.monotonic() - began:.1f}"]
     (bench.folder / "seconds.txt").write_text("\n".join(lines) + "\n")
 
-    groups = blocks.splice_groups()
     clock_delay, clock_spread = blocks.splice_table(
         results["clock"], groups, [results[f"clock_line_{index}"] for index in range(len(groups))])
     slicer_fields, timing = results["slicers"]

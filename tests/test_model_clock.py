@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from model import blocks, tables
+from simulation import measure
 
 PERIOD = blocks.PERIOD
 HIGH = 1.8
@@ -291,4 +292,93 @@ def test_each_build_runs_every_deck_in_its_own_folder(monkeypatch, tmp_path):
     assert calls == ["slicers", "slicers"]
     assert sorted(path.name for path in tmp_path.iterdir()) == ["lane", "model"]
 
+
+
+
+def ramp_wave(t, transitions, initial, width):
+    """Levels joined by linear ramps of the given full width, each centred on its time."""
+    points = [(0.0, initial)]
+    for time, level in transitions:
+        points += [(time - width / 2, points[-1][1]), (time + width / 2, level)]
+    times, levels = zip(*points)
+    return np.interp(t, times, levels)
+
+
+def spine_record(rise_delay=250e-12, fall_delay=262e-12, fall_span=40e-12, rise_span=24e-12):
+    """A received leg between 0.05 and 0.35 V and a spine that falls rise_delay after each rising
+    received edge and rises fall_delay after each falling one, over the whole deck's length."""
+    cycles = blocks.WHOLE_SKIP + 1 + blocks.WHOLE
+    stop = blocks.START + cycles * PERIOD
+    t = np.arange(0.0, stop + 0.5e-12, 1e-12)
+    edges = [(time + 300e-12, level) for time, level in blocks.clock_edges(cycles, skip=blocks.WHOLE_SKIP)]
+    received = ramp_wave(t, [(time, 0.35 if level else 0.05) for time, level in edges], 0.05, 60e-12)
+    points = [(0.0, HIGH)]
+    for time, rising in edges:
+        width = (fall_span if rising else rise_span) / 0.8
+        centre = time + (rise_delay if rising else fall_delay)
+        points += [(centre - width / 2, points[-1][1]), (centre + width / 2, 0.0 if rising else HIGH)]
+    times, levels = zip(*points)
+    return t, received, np.interp(t, times, levels), stop
+
+
+def spine_value(source, time):
+    """The value of a spine source expression at one time, read as ngspice reads it."""
+    condition, rest = source.split(" ? ")
+    before, table = rest.split(" : pwl(", 1)
+    start = float(condition.split("<")[1])
+    if time < start:
+        return float(before)
+    argument, pairs = table.rstrip(")").split(", ", 1)
+    phase = eval(argument.replace("floor", "np.floor"), {"np": np, "time": time})
+    numbers = [float(word) for word in pairs.split(", ")]
+    return float(np.interp(phase, numbers[0::2], numbers[1::2]))
+
+
+def test_spine_period_keeps_the_spine_within_its_fit():
+    t, received, spine, stop = spine_record()
+    points = blocks.spine_period(t, received, spine, (0.05, 0.35), stop)
+    phases, values = np.array(points).T
+    assert phases[0] == 0.0 and phases[-1] == pytest.approx(PERIOD, abs=1e-15)
+    assert values[0] == values[-1] == pytest.approx(HIGH)
+    assert len(points) < 40
+    # the spine falls 250 ps after the received rising edge and rises 262 ps after the falling one
+    grid = np.arange(0.0, PERIOD, 1e-12)
+    wave = np.interp(grid, phases, values)
+    assert measure.crossings(grid, wave, HIGH / 2, False)[0] == pytest.approx(250e-12, abs=0.5e-12)
+    assert measure.crossings(grid, wave, HIGH / 2, True)[0] == pytest.approx(blocks.UI + 262e-12, abs=0.5e-12)
+    # the other way round
+    t, received, spine, stop = spine_record(rise_delay=262e-12, fall_delay=250e-12)
+    wave = np.interp(grid, *np.array(blocks.spine_period(t, received, spine, (0.05, 0.35), stop)).T)
+    assert measure.crossings(grid, wave, HIGH / 2, False)[0] == pytest.approx(262e-12, abs=0.5e-12)
+
+
+def test_spine_that_is_flat_or_unsettled_fails():
+    t, received, spine, stop = spine_record()
+    with pytest.raises(blocks.DeckError):
+        blocks.spine_period(t, received, np.full_like(t, HIGH), (0.05, 0.35), stop)
+    # a spine whose last two periods come 5 ps later than the ones before
+    late = spine.copy()
+    tail = t > stop - 2 * PERIOD
+    late[tail] = np.interp(t[tail] - 5e-12, t, spine)
+    with pytest.raises(blocks.DeckError):
+        blocks.spine_period(t, received, late, (0.05, 0.35), stop)
+    with pytest.raises(blocks.DeckError):
+        blocks.spine_period(t, np.zeros_like(t), spine, (0.05, 0.35), stop)
+
+
+def test_spine_sources_repeat_the_period_after_every_far_end_edge():
+    t, received, spine, stop = spine_record()
+    points = blocks.spine_period(t, received, spine, (0.05, 0.35), stop)
+    inverted = [(phase, HIGH - value) for phase, value in points]
+    first, second = blocks.spine_sources({"a": points, "b": inverted})
+    assert spine_value(first, blocks.START - 1e-12) == pytest.approx(HIGH)
+    assert spine_value(second, 0.0) == pytest.approx(0.0, abs=1e-9)
+    for cycle in (0, 5, 40):
+        edge = blocks.START + cycle * PERIOD
+        assert spine_value(first, edge + 250e-12) == pytest.approx(HIGH / 2, abs=0.05)
+        assert spine_value(first, edge + 200e-12) > HIGH - 0.01
+        assert spine_value(first, edge + blocks.UI + 262e-12) == pytest.approx(HIGH / 2, abs=0.05)
+        assert spine_value(second, edge + 300e-12) > HIGH - 0.01
+    with pytest.raises(blocks.DeckError):
+        blocks.spine_sources({"a": points[:-1], "b": inverted})
 

@@ -32,8 +32,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(ck) v(ckb) v(clka) v(clkb) v(xclock.rxp_core) v(xclock.rxn_core)
+save v(ck) v(ckb) v(clka) v(clkb) v(xclock.rxp_core) v(xclock.rxn_core) v(xclock.spine_a) v(xclock.spine_b)
 tran 2p @STOP@ 0 5p
-wrdata @OUTPUT@ v(ck) v(ckb) v(clka) v(clkb) v(xclock.rxp_core) v(xclock.rxn_core)
+wrdata @OUTPUT@ v(ck) v(ckb) v(clka) v(clkb) v(xclock.rxp_core) v(xclock.rxn_core) v(xclock.spine_a) v(xclock.spine_b)
 .endc
 .end

@@ -1,20 +1,13 @@
-nepad-dfe-rx clock receiver and delay line from the received clock pair, delay codes stepped in one transient
+nepad-dfe-rx delay line from the receiver's spine edges, delay codes stepped in one transient
 
-vdd_ckrx vdd_ckrx 0 {vdd}
 vdd_dly vdd_dly 0 {vdd}
 
-* the clock legs' far ends as 50 ohm sources with 60 ps edges, at twice the levels that the
-* whole clock path delivers across its terminations
-vrxp rxp_source 0 pwl(@RXP@)
-rrxp rxp_source rxp 50
-vrxn rxn_source 0 pwl(@RXN@)
-rrxn rxn_source rxn 50
-
-xpad_rxp rxp rxp_core vdd_ckrx 0 pad_esd
-xpad_rxn rxn rxn_core vdd_ckrx 0 pad_esd
-xterm_p rxp_core 0 rx_term
-xterm_n rxn_core 0 rx_term
-xreceiver rxp_core rxn_core spine_a spine_b vdd_ckrx 0 rx_ckrx
+* the receiver's spines as the whole clock deck records them, one period repeated, each through
+* the receiver's output resistance (33 ohm pulling down and 68 ohm pulling up at tt)
+bspine_a spine_a_source 0 v = @SPINE_A@
+rspine_a spine_a_source spine_a 50
+bspine_b spine_b_source 0 v = @SPINE_B@
+rspine_b spine_b_source spine_b 50
 
 * fifteen more lanes' delay-line inputs and the spine wire, as in rx_clock
 xspine_a spine_a 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 mf=1
