@@ -1,17 +1,17 @@
 # Clock table from one transient
 
-The model's clock table gives the far-end clock edge to clka and clkb rising for every delay code. It is built from one deck of the whole clock path at code 0 and three spliced decks of the receiver's clock path that share the codes between them, all at the receiver's corner.
+The model's clock table gives the far-end clock edge to clka and clkb rising for every delay code. It is built from one deck of the whole clock path at code 0 and two spliced decks of the delay line that share the codes between them, all at the receiver's corner.
 
 ## Design
 
-The clock path is split at the receiver pads.
+The clock path is split at the spines, the receiver's outputs.
 
 | deck | simulates | gives |
 |---|---|---|
-| clock | rx_clock whole, code 0 held, 10 periods | far-end edge to clka and clkb at code 0, low and high level of each received leg across its termination |
-| clock_line_0 to clock_line_2 | receiver pads, rx_term, rx_ckrx with the spine load, rx_dly and the slicer clock loads, about a third of the codes stepped in each, every line node written | received edge to clka and clkb for every code |
+| clock | rx_clock whole, code 0 held, 12 periods | far-end edge to clka and clkb at code 0, low and high level of each received leg across its termination, each spine's edges |
+| clock_line_0, clock_line_1 | rx_dly with the spine load and the slicer clock loads, driven at the spines, about half the codes stepped in each, every line node written | spine edge to clka and clkb for every code |
 
-The spliced decks drive each pad from a 50 ohm source with 60 ps edges whose levels are twice those that the clock deck measured, so the pad sees the received levels. A code's table entry is the clock deck's delay at code 0 plus the spliced delay at that code less the spliced delay at code 0. The clock legs and the far-end clock driver do not depend on the code, so they run for a few periods only. A clock deck of seven periods, two of them before the missing one, failed to find the missing period among its edges, so the deck keeps three before it and six after.
+The clock deck records one period of each spine, from the received leg's last settled rising edge at its mid level, as the points whose straight lines stay within 2 mV of the record, and the build stops when the spine's edges in that period and the one before differ by more than 2 ps. The spliced decks drive each spine through 50 ohm, about the receiver's output resistance (33 ohm pulling down and 68 ohm pulling up at tt, from an operating point of rx_ckrx with 50 mV across each output), from a source that repeats the period from every far-end rising edge on, so the received edge falls where the stepped deck's pads see it. The source is an expression of the time within the period and sets no breakpoints, at each of which ngspice would cut its time step. A code's table entry is the clock deck's delay at code 0 plus the spliced delay at that code less the spliced delay at code 0. The clock legs, the far-end clock driver, the pads, the terminations and the receiver do not depend on the code, so they run in the clock deck only, for a few periods. A clock deck of seven periods, two of them before the missing one, failed to find the missing period among its edges, so the deck keeps three before it and eight after.
 
 ## Spliced codes
 
@@ -34,58 +34,66 @@ The last code of each deck is read on its last whole edge, and also spliced over
 
 ## Build
 
-`model.tables.build` runs the table decks three at a time. The whole clock deck starts first, because the spliced decks need its received levels, and they go ahead of the other decks when it ends. The slicer decks follow, then the whole pulse, driver, network, receiver and DAC decks. When one deck fails, the others are stopped and the build raises the first failure. The build writes each deck's CPU seconds, their sum and its wall seconds to `seconds.txt` in its folder.
+`model.tables.build` runs the table decks three at a time. The whole clock deck starts first, because the spliced decks need its spine edges, and they go ahead of the other decks when it ends. The two spliced decks are split where the longer is shortest, 174 periods each. A third deck would shorten the build's wall time at the cost of one more start and 18 more periods of first and last codes. The slicer decks follow, then the whole pulse, driver, network, receiver and DAC decks. When one deck fails, the others are stopped and the build raises the first failure. The build writes each deck's CPU seconds, their sum and its wall seconds to `seconds.txt` in its folder.
 
 ## Reference
 
-`make clock-table-check CORNER=ss` runs the clock deck, the stepped deck of every code and the three spliced decks, three at a time, and prints the largest difference of the spliced table from the stepped one for each clock with its code, the whole-edge check and each deck's CPU seconds. It fails when the difference exceeds the build's own limit on the whole-edge check. The stepped deck costs more than a whole build, so it is not part of any sign-off bench.
+`make clock-table-check CORNER=ss` runs the clock deck, the stepped deck of every code and the two spliced decks, three at a time, and prints the largest difference of the spliced table from the stepped one for each clock with its code, the whole-edge check and each deck's CPU seconds. It fails when the difference exceeds the build's own limit on the whole-edge check. The stepped deck costs more than a whole build, so it is not part of any sign-off bench.
 
-The stepped deck holds code 0 and code 1 ten periods each, every later code five, and reads each code on the first edge that enters the line one period after the first edge that shows code 1's delay. The switching time is found once, from code 1, whose one unit sits in the middle of the line.
+The stepped deck keeps the receiver pads, rx_term and rx_ckrx, and drives each pad from a 50 ohm source with 60 ps edges whose levels are twice those that the clock deck measured, so the pad sees the received levels. The check therefore also covers the spliced decks' spine sources. The stepped deck holds code 0 and code 1 ten periods each, every later code five, and reads each code on the first edge that enters the line one period after the first edge that shows code 1's delay. The switching time is found once, from code 1, whose one unit sits in the middle of the line.
 
 ## Results
 
-The check ran at ss as `python3 -m model.clock_check --corner ss --decks 2`, the make target's command with two decks at a time, on a machine loaded with other runs. The whole-edge check is from the build of `make ber TARGET=1e-12 CORNER=ss DECKS=1`, whose spliced decks give the same table as the check's.
+The check ran at ss as `make clock-table-check CORNER=ss`, three decks at a time, on a machine with little other load, and passed.
 
 | figure at ss | stepped | spliced |
 |---|---|---|
-| CPU seconds of the deck or decks | 1418 | 876 (281, 301 and 294) |
-| largest difference from the stepped table, clka | | 6.89 ps at code 123 |
-| largest difference from the stepped table, clkb | | 6.74 ps at code 124 |
-| mean difference from the stepped table, clka and clkb | | 2.65 and 1.57 ps |
-| range, code 0 to code 127, clka | 2870.2 ps | 2872.0 ps |
-| steps, clka and clkb | 8.74 to 32.21 ps | 7.72 to 37.05 ps |
-| whole edge against the splice at a deck's last code | | 6.21 ps |
+| CPU seconds of the deck or decks | 331 | 163 (83 and 80) |
+| largest difference from the stepped table, clka | | 5.68 ps at code 123 |
+| largest difference from the stepped table, clkb | | 5.00 ps at code 124 |
+| mean difference from the stepped table, clka and clkb | | 1.47 and -0.18 ps |
+| range, code 0 to code 127, clka | 2869.8 ps | 2870.9 ps |
+| steps, clka | 8.49 to 32.13 ps | 7.71 to 37.06 ps |
+| steps, clkb | 8.60 to 28.67 ps | 9.01 to 33.54 ps |
+| whole edge against the splice at a deck's last code | | 6.07 ps |
 
-The eleven codes that differ by more than 5 ps all lie above code 95, on one clock at a time, and the splice runs long there.
+The five codes that differ by more than 5 ps, 96, 110, 119, 123 and 124, all lie above code 95, on one clock at a time. The clock deck took 39 CPU seconds and the check 372 s of wall time.
 
-At tt the check was not run as one command. The stepped deck alone (1421 CPU seconds) ran on the clock deck's record of an earlier tt build of the same cells and was compared with the table of `make ber TARGET=1e-12 CORNER=tt DECKS=1`. The spliced table differs from it by at most 4.20 ps on clka (code 21) and 2.26 ps on clkb (code 42), with steps of 6.73 to 19.38 ps against the stepped table's 6.71 to 19.67 ps. The check's own whole-edge line printed 0.00 ps, because the check was started with an earlier reading of each deck's last code that spliced it over its whole window and so took the whole edge itself. The committed reading gives the same table from the check's records.
+Whole builds ran one deck at a time as `make ber TARGET=1e-12 CORNER=c DECKS=1`, at 915a2e5 with the receiver in three spliced decks and at this change, the two started together on the same machine beside other runs. Each trained its lane.
 
-Whole builds ran one deck at a time, as `make ber TARGET=1e-12 CORNER=c DECKS=1`, beside other runs on the same cores. Each trained its lane.
+| CPU seconds | tt at 915a2e5 | tt | ss at 915a2e5 | ss |
+|---|---|---|---|---|
+| clock deck | 38.2 | 46.9 | 38.5 | 32.0 |
+| spliced clock decks | 277.7 in three | 207.7 in two | 249.3 in three | 178.7 in two |
+| slicer decks | 74.5 | 75.7 | 68.7 | 69.5 |
+| other decks | 18.2 | 21.6 | 19.0 | 19.7 |
+| all table decks | 408.6 | 351.8 | 375.5 | 300.0 |
+| wall seconds, one deck at a time | 421 | 367 | 404 | 327 |
 
-| build | tt | ss | ff |
-|---|---|---|---|
-| CPU seconds of all table decks | 1234 | 1196 | 1332 |
-| spliced clock decks | 870 | 829 | 985 |
-| clock deck | 115 | 112 | 119 |
-| slicer decks | 200 | 201 | 175 |
-| other decks | 50 | 54 | 55 |
-| wall seconds, one deck at a time | 1317 | 1720 | 1348 |
-| whole edge against the splice | 0.34 ps | | 0.61 ps |
-
-At tt the build also ran with more decks at a time, on cores less loaded than for the runs above. The same decks took 1059 to 1234 CPU seconds at tt as the load on the cores changed.
-
-| build at tt | CPU seconds | wall seconds |
-|---|---|---|
-| two decks at a time, `make ber TARGET=1e-12 CORNER=tt DECKS=2` | 1166 | 688 |
-| three decks at a time, `model.tables.build` with its default | 1059 | 477 |
-
-With three at a time the build ends with the third spliced deck, which starts when the slicer decks end. The stepped deck alone took 1421 CPU seconds at tt and 1418 at ss, and a build with it lasted at least that long.
+The decks' CPU seconds move with the load on the cores by as much as a tenth, so only builds started together are compared. The two commits' tables differ by at most 5.1 ps at tt and 4.9 ps at ss. Training chose delay code 37 against 36 at tt and 34 against 35 at ss, and the eye width at an estimated 1e-12 stayed within 0.001 UI.
 
 ## History
 
 The whole clock path stepped through all codes took 3053 CPU seconds at tt. Splitting it at the pads into the clock deck and one stepped deck of the receiver's path brought the clock table to 1207 CPU seconds at tt, 1105 of them the stepped deck. On the cross-coupled line the stepped deck first read codes on the edge after their switch, which gave dips at the carries and a table that was not monotonic, and a 20 ps time step left about 2 ps of noise on an edge against tolerances of 1 and 0.5 ps. Both were fixed as described under Reference, and the tolerances became 2.5 and 2 ps. At ff two time points 0.5 fs apart printed alike, so every model and lane deck sets `numdgt` to 15.
 
 Two cheaper tables were weighed at tt. Stage sums from 25 held codes missed the stepped table by 11.8 ps, because the 20 ps time step's error does not cancel in a sum of stages taken from different codes. The first spliced deck, with every code in one deck and checked against codes held six periods, came within 1.27 ps of the stepped table at tt, 7.20 ps at ss and 4.81 ps at ff for 605 to 692 CPU seconds, but was not kept because its check differed from the splice by 5.76 ps at ss against a 2 ps tolerance.
+
+Up to 915a2e5 the spliced decks kept the receiver pads, rx_term and rx_ckrx, in three decks of about 121 periods. At ss they came within 6.89 ps of the stepped table for 876 CPU seconds on a slower machine.
+
+The spines were first driven from ramps fitted to their recorded edges. The two corners of each ramp are breakpoints, at which ngspice cuts its time step, and the two spines' corners fell at different times, so those decks wrote 99 time points a period against 83 with the receiver and took 283 CPU seconds at tt against 279 (`make ber TARGET=1e-12 CORNER=tt DECKS=1` at both commits, started together). As an expression of time the source has no breakpoints. A 24-period spliced deck at code 0 and tt, run by hand beside one with the receiver, then wrote 1718 time points against 2076 and took 21 % less CPU.
+
+Further cuts were weighed at ss on the records of the clean-clone run of 915a2e5 and on a stepped deck of the same cells, and none was kept.
+
+| cut | result at ss |
+|---|---|
+| a code that switches off only units on three nodes or fewer held two periods, waiting for the first transition at those nodes alone | no edge crossed node 17 in one window |
+| a 40 ps time step, against 20 ps | code 127 less code 0 9.4 ps shorter |
+| a 10 ps time step, against 20 ps | code 127 less code 0 7.4 ps longer |
+| the clock deck at a 10 ps time step | stopped on a time step too small at a receiver pad |
+| every second or fourth code read and the rest interpolated, or two low bits' effects added | 4 to 9 ps from the stepped table on its own values, on top of the splice's difference |
+| sums of node delays from each code's own window | scattered by up to 8 ps |
+
+The time step's own error is larger than the check shows, because the stepped deck shares it: at 20 ps the table from code 0 to code 127 is about 7 ps shorter at ss than at 10 ps. The 62.5 ps reach of the sampling agreement holds it.
 
 ## Settling of the whole clock path on the RC legs
 

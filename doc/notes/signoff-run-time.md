@@ -17,21 +17,35 @@ signoff starts one run for each bench, corner and mismatch sample that a row nee
 
 In the clean-clone run of 479b2a6 the tests and netlists took about 3 minutes and the spec check 4045 s, so the run is over the 50 minutes that the plan sets before the layout, the flow and the faults. Its faults took about 25 minutes more, most of it the DAC fault's reruns of the model bench at tt and ff against the trained-h1 row. That fault is now aimed at the h1_high row of the DAC bench, which runs in seconds. The lane benches cost about 35 minutes each, and the logic bench about 45, so the run can't fall under 50 minutes while the logic bench starts 30 minutes in and the model's tables cost four times the 300 CPU seconds of model_cpu.
 
-## Shared tables and runs side by side
+## Each bench's own tables and runs side by side
 
-The lane and model benches of one corner build the same tables from the same models, cells and deck sources, and the logic bench builds the typical corner's too. `model.tables.shared` names the tables by a hash of the corner's model header, the cells and the files that shape the decks, builds them once under `build/tables` and lets the other benches read them. The benches of a sign-off run start together, so the first to ask builds while the others wait on a file lock, which the kernel drops if the builder dies. A change to any cell or deck source gives a new name and a new build. This removes four of the nine table builds of a run.
-
-The clock part of the tables, the whole clock deck and its three spliced decks, costs most of a build. It is kept under its own name, from the corner's models, the clock decks and the project files they include, and only those cells of the netlist that the clock decks reach, with comments left out because they name the schematic's path. The slicer part, the hysteresis, offset and timing runs, is kept the same way under a name from the slicer decks and the cells they reach. A fault in a cell off both paths, such as the one in rx_dac, then rebuilds only the pulse, driver, network, receiver and DAC tables in its copy of the project and its build. The model's CPU figure still counts both parts' CPU as they were built.
-
-The lane and model benches of a corner also train the same lane on the same tables. The training, with the model's figures at its codes, is named by a hash of the tables' arrays and of the logic, model and lane sources, kept under `build/training` and read by the second bench, which waits on its lock meanwhile.
+Every lane, model and logic bench builds its own tables in its own run folder, and the lane and model benches each train their own lane on them. A run therefore makes nine table builds, the lane's and the model's at each corner and the logic bench's typical and two drift builds, and six trainings, and a fault's copy builds every table that its run uses. Nothing is kept between benches or runs, and nothing writes under `build/tables` or `build/training` (design review, case L2). Up to 915a2e5 a store under `build/` named tables and trainings by a hash of their sources, so that a run made five builds and three trainings, and the rx_dac fault's copy read the clock and slicer parts of its tables. The clock decks were cut to pay for the difference (design note "Clock table from one transient").
 
 Inside the lane bench the transistor pulse deck runs beside the table build, and the mission-mode trip deck beside the lane's transient, each in a worker process that is reaped at the end so that neither adds to the CPU seconds of the table build or of the lane. The logic bench builds its two drift tables while the cases around the behavioural lane run, and its sixteen model lanes run on a second thread.
 
 | part | before | now | run |
 |---|---|---|---|
-| table builds in a run | 9 | 5 | configuration |
+| table builds in a run, trainings | 5, 3 with the store | 9, 6 | configuration |
 | lane bench at tt after training, pulse and trip decks | 39 s and 236 s in series | beside other runs | `python3 -m simulation.lane --corner tt` |
 | logic bench wall time, two drift builds and the cases | 2017 s | 901 s | `python3 -m logic.bench --tables` on the tt tables of `make ber`, both on the same machine with other runs |
+
+## Cost of each bench's own tables
+
+The clean-clone `.ci/run` of 915a2e5, with the store, ran on this machine at a niceness of 10 beside other runs. It took 67.8 minutes and 10,125 CPU seconds, and ended SIGNOFF OPEN with the faults passed. Its table builds are the figures before the change in the table below. The run after it is estimated from them: each build a run now makes, at its CPU before times the ratio of the spliced clock decks' builds to the old ones at the same corner (351.8 against 408.6 CPU seconds at tt and 300.0 against 375.5 at ss, `make ber TARGET=1e-12 CORNER=c DECKS=1` at both commits, started together), plus three more trainings at 70.6 CPU seconds each (`python3 -m model.ber --target 1e-12 --tables build/run/model/ber-tt/tables.npz`, which trains on the tt tables and runs the figures). The ff builds and the logic bench's typical-device builds take the tt ratio, and the logic bench's own tt build the mean CPU of its two drift builds.
+
+| build | CPU seconds in the run of 915a2e5 | estimate with each bench's own tables |
+|---|---|---|
+| lane and model benches, tt | 432.6, once | 372.5, twice |
+| lane and model benches, ss | 406.7, once | 325.0, twice |
+| lane and model benches, ff | 452.5, once | 389.6, twice |
+| logic bench, tt | read from the store | 468.5 |
+| logic bench, cold and hot | 578.0 and 510.3 | 497.7 and 439.4 |
+| rx_dac fault, model bench at ss | 19.5, the clock and slicer parts read | 325.0 |
+| all builds | 2,399.6 | 3,904.8 |
+| three more trainings | | 211.8 |
+| whole run | 10,125 | about 11,840 |
+
+The run's CPU thus rises by about 17 %, against the 10 % that the design review allows (case M4). With the spliced decks of 915a2e5 the same nine builds and the fault's would have made it about 12,560, 24 % more. The logic bench's drift builds ran at a niceness of 5 with two decks at a time and took 510 to 578 CPU seconds against 407 to 453 for the lane benches' builds, so the estimate moves with the load on the cores as much as with the decks. The clean-clone run with this change has not been made.
 
 ## Delay codes in four runs
 
@@ -110,7 +124,5 @@ Both columns are `python3 -m logic.bench --tables T --cold C --hot H` on the cle
 The bench with its table builds was not run again. There the drift case waits for the later of the two drift builds, which took 1324 s of wall time in the clean-clone run, so those builds now set the bench's wall time and most of its CPU.
 
 ## Failures met on the way
-
-The first clean-clone run with shared tables built six tables at once instead of three. signoff writes the name of the asking bench into the first comment line of each netlist it hands out, so the lane and model benches of a corner named the same tables differently. The names now leave out the netlist's comment lines, and the model test for shared tables gives the second bench a netlist with another comment.
 
 The first version of the logic bench's parallel cases passed each case its tables under the keys tt, cold and hot, while the cases read tables, cold and hot. The sixteen-lane case then found no tables and trained sixteen behavioural lanes in 147 s, and passed. The bench now maps the keys to the cases' names, and the module of model lanes refuses to start without tables.
