@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from model import blocks, link
-from simulation import measure, spice
+from simulation import measure
 
 FORMAT = "nepad-dfe-rx model tables 1"
 SLICERS = blocks.SLICERS
