@@ -1,0 +1,484 @@
+import sys
+import klayout.db as db
+
+# device sizes as in cells/rx_slicer_pair.sch: total width, fingers drawn, length (um)
+SIZES = {
+    "cal_p": (0.84, 1, 0.15),
+    "cal_n": (0.42, 1, 0.15),
+    "clock_p": (16, 4, 0.15),
+    "clock_n": (8, 2, 0.15),
+    "pass_in": (3, 1, 0.15),
+    "pass_cal": (2.85, 1, 0.15),
+    "pass_reference": (3, 1, 0.15),
+    "tail": (40, 8, 0.15),
+    "input": (16, 4, 0.15),
+    "latch_p": (8, 2, 0.15),
+    "latch_n": (3, 1, 0.15),
+    "reset_drain": (0.84, 1, 0.15),
+    "reset_latch": (1.68, 1, 0.15),
+    "line0": (0.42, 1, 0.15),
+    "line1": (0.84, 1, 0.15),
+    "line2": (1.68, 1, 0.15),
+    "line3": (3.36, 1, 0.15),
+    "line4": (6.72, 2, 0.15),
+    "line5": (13.44, 4, 0.15),
+    "varactor": (0.42, 1, 0.17),
+    "invert_p": (4, 1, 0.15),
+    "invert_n": (2, 1, 0.15),
+    "up": (10, 2, 0.15),
+    "down": (3, 1, 0.15),
+    "keep": (0.42, 1, 0.5),
+}
+# trim varactor units of bits 0 to 5; the sense side carries the same units, these on vdd
+UNITS = [1, 2, 4, 8, 16, 32]
+SENSE_VDD = {1, 5}
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "lvtn": (125, 44), "met2_label": (69, 5),
+}
+SHARED = {"in", "clk", "cal", "cal_bar", "vdd", "vss"}
+PORTS = ["in", "vth_hi", "vth_lo", "clk", "cal"] + [f"trim_{s}{k}" for s in ("hi", "lo") for k in range(5, -1, -1)] \
+    + ["q_hi", "q_lo", "vdd", "vss"]
+
+# all lengths below in nm
+GAP = 600          # between devices in a row
+TRACK = 440        # metal2 track pitch
+X0 = 3200          # first device from the clock axis
+# metal3 risers, local x in nm from the clock axis; each joins its net's tracks in every channel
+RISERS = {
+    "clk": 0, "vss": 700, "vdd": 1400, "cal": 2100, "cal_bar": 2800,
+    "clock": 3500, "set_bar": 3500, "sense": 4200, "reset_bar": 4200, "reference": 4900, "tail": 5600,
+    "latch_sense": 5600, "drain_sense": 6300, "drain_reference": 7000, "latch_reference": 7700, "q": 8400,
+    "q_bar": 9100, "trim5_bar": 4200, "trim4_bar": 4900, "trim3_bar": 9100, "trim2_bar": 10500,
+    "trim1_bar": 11900, "trim0_bar": 13300,
+}
+
+
+def um(value):
+    return int(round(value * 1000 / 5)) * 5
+
+
+def finger_width(key):
+    width, fingers, _ = SIZES[key]
+    per = um(width / fingers)
+    assert abs(per * fingers - width * 1000) <= 0.01 * width * 1000, key
+    return per
+
+
+def fingers(drain, gate, source, count):
+    seq = [drain]
+    for k in range(count):
+        seq += [gate, source if k % 2 == 0 else drain]
+    return seq
+
+
+def strip(kind, key, seq, lvt=False, well="vdd"):
+    return {"type": "strip", "kind": kind, "key": key, "seq": seq, "lvt": lvt, "well": well,
+            "w": finger_width(key), "l": um(SIZES[key][2])}
+
+
+def tap(net, kind, well=None):
+    return {"type": "tap", "kind": kind, "net": net, "well": well or net}
+
+
+def gap(dx):
+    return {"type": "gap", "dx": dx}
+
+
+def varactor_row(gate, groups):
+    items = []
+    for net, units in groups:
+        items += [strip("n", "varactor", [net] + [gate, net] * units), gap(300)]
+    return items[:-1] + [tap("vss", "n")]
+
+
+def rows():
+    n = lambda key, *a: strip("n", key, *a)
+    p = lambda key, *a: strip("p", key, *a)
+    line_n = [n(f"line{k}", fingers(f"trim{k}_bar", f"trim{k}", "vss", SIZES[f"line{k}"][1])) for k in range(6)]
+    line_p = [p(f"line{k}", fingers(f"trim{k}_bar", f"trim{k}", "vdd", SIZES[f"line{k}"][1])) for k in range(6)]
+    ref_bits = [(f"trim{k}_bar", UNITS[k]) for k in range(6)]
+    sense_bits = [("vdd" if k in SENSE_VDD else "vss", UNITS[k]) for k in range(6)]
+    pair = lambda a, b: ["tail", "tail", "tail", a, f"drain_{a}", a, "tail", b, f"drain_{b}", b, "tail", "tail", "tail"]
+    return [
+        # shared calibration inverter astride the axis
+        {"items": [dict(tap("vss", "n"), side=-1), dict(n("cal_n", ["cal_bar", "cal", "vss"]), side=-1),
+                   dict(p("cal_p", ["cal_bar", "cal", "vdd"]), side=1), dict(tap("vdd", "p"), side=1)]},
+        {"items": [tap("vss", "n")] + line_n[::-1] + [gap(1000)] + line_p + [tap("vdd", "p")]},
+        {"items": varactor_row("drain_reference", ref_bits[5:])},
+        {"items": varactor_row("drain_sense", sense_bits[5:])},
+        {"items": varactor_row("drain_sense", sense_bits[4::-1])},
+        {"items": varactor_row("drain_reference", ref_bits[4::-1])},
+        {"items": [n("clock_n", fingers("vss", "clk", "clock", 2)[::-1]),
+                   n("pass_in", ["in", "cal_bar", "sense"]), n("pass_cal", ["sense", "cal", "vth"]),
+                   n("pass_reference", ["vth", "vdd", "reference"]), tap("vss", "n")]},
+        {"items": [p("clock_p", fingers("vdd", "clk", "clock", 4)), p("tail", fingers("vdd", "clock", "tail", 8))],
+         "ring": "vdd"},
+        {"items": [p("input", pair("sense", "reference"))], "ring": "vdd"},
+        {"items": [p("input", pair("reference", "sense"))], "ring": "vdd", "after": 1100},
+        {"items": [tap("drain_sense", "p"),
+                   strip("p", "latch_p", ["latch_sense", "latch_reference", "drain_sense", "latch_reference",
+                                          "latch_sense"], well="drain_sense"), gap(2000),
+                   strip("p", "latch_p", ["latch_reference", "latch_sense", "drain_reference", "latch_sense",
+                                          "latch_reference"], well="drain_reference"),
+                   tap("drain_reference", "p")]},
+        {"items": [strip("n", "latch_n", ["latch_sense", "latch_reference", "vss", "latch_sense", "latch_reference"],
+                         lvt=True),
+                   n("reset_latch", ["latch_sense", "clock", "vss", "clock", "latch_reference"]),
+                   n("reset_drain", ["drain_sense", "clock", "vss", "clock", "drain_reference"])],
+         "ring": "vss"},
+        {"items": [n("invert_n", ["set_bar", "latch_reference", "vss", "latch_sense", "reset_bar"]),
+                   n("down", ["q", "latch_sense", "vss", "latch_reference", "q_bar"]),
+                   n("keep", ["q", "q_bar", "vss", "q", "q_bar"]), tap("vss", "n")]},
+        {"items": [p("invert_p", ["set_bar", "latch_reference", "vdd", "latch_sense", "reset_bar"]),
+                   p("up", fingers("q", "set_bar", "vdd", 2)), p("up", fingers("q_bar", "reset_bar", "vdd", 2)),
+                   p("keep", ["q", "q_bar", "vdd", "q", "q_bar"]), tap("vdd", "p")]},
+    ]
+
+
+def global_name(net, suffix):
+    if net in SHARED:
+        return net
+    if net.startswith("trim") and net[4:5].isdigit():
+        return f"trim_{suffix}{net[4]}" + ("_bar" if net.endswith("_bar") else "")
+    return f"{net}_{suffix}"
+
+
+class Layout:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("rx_slicer_pair")
+        self.layer = {k: self.layout.layer(*v) for k, v in LAYERS.items()}
+        self.side = 1
+
+    def box(self, name, x1, y1, x2, y2):
+        if self.side < 0:
+            x1, x2 = -x2, -x1
+        self.top.shapes(self.layer[name]).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def square(self, name, x, y, half):
+        self.box(name, x - half, y - half, x + half, y + half)
+
+    def label(self, text, x, y):
+        self.top.shapes(self.layer["met2_label"]).insert(db.Text(text, db.Trans(x * self.side, y)))
+
+
+def contacts(y0, height):
+    count = max(1, (height - 120 - 170) // 360 + 1)
+    start = y0 + (height - (count - 1) * 360 - 170) // 2 // 5 * 5
+    return [start + k * 360 for k in range(count)]
+
+
+def place(rowlist):
+    """x of every item and its columns, local to one half"""
+    for row in rowlist:
+        cursor = {}
+        for item in row["items"]:
+            side = item.get("side")
+            x = cursor.get(side, X0)
+            if item["type"] == "gap":
+                cursor[side] = x + item["dx"] - GAP
+                continue
+            item["x"] = x
+            if item["type"] == "tap":
+                item["cols"] = [x + 205]
+                item["x2"] = x + 410
+            else:
+                pitch = item["l"] + 280
+                cols = len(item["seq"]) // 2 + 1
+                item["cols"] = [x + 145 + k * pitch for k in range(cols)]
+                item["x2"] = item["cols"][-1] + 145
+            cursor[side] = item["x2"] + GAP
+        row["height"] = max(i["w"] for i in row["items"] if i["type"] == "strip")
+        row["x1"] = min(i["x"] for i in row["items"] if "x" in i)
+        row["x2"] = max(i["x2"] for i in row["items"] if "x2" in i)
+
+
+def gate_groups(item):
+    """runs of fingers with one gate net: (net, first finger, last finger)"""
+    gates = item["seq"][1::2]
+    groups, start = [], 0
+    for k in range(1, len(gates) + 1):
+        if k == len(gates) or gates[k] != gates[start]:
+            groups.append((gates[start], start, k - 1))
+            start = k
+    return groups
+
+
+def stack(rowlist):
+    """y of every row and every track, bottom up"""
+    count = len(rowlist)
+    channels = []
+    y = 0
+    for c in range(-1, count):
+        below = rowlist[c] if c >= 0 else None
+        above = rowlist[c + 1] if c + 1 < count else None
+        channel = {"bands": [], "tracks": {}}
+        y += 300 if below else 0
+        ring_start = above and above.get("ring") and not (below and below.get("ring") == above["ring"])
+        ring_end = below and below.get("ring") and not (above and above.get("ring") == below["ring"])
+        if ring_start:
+            y += 200
+            channel["bands"].append(("bottom", y))
+            y += 610
+        lower, upper = [], []
+        for item in below["items"] if below else []:
+            if item["type"] == "gap":
+                continue
+            for net in item["seq"][0::2] if item["type"] == "strip" else [item["net"]]:
+                if net not in lower:
+                    lower.append(net)
+        for item in above["items"] if above else []:
+            if item["type"] == "strip":
+                for net, _, _ in gate_groups(item):
+                    if net not in upper:
+                        upper.append(net)
+        for net in lower:
+            channel["tracks"][("lower", net)] = y + 140
+            y += TRACK
+        if lower and upper:
+            y += 120
+        for net in upper:
+            channel["tracks"][("upper", net)] = y + 140
+            y += TRACK
+        if ring_end:
+            y += 200
+            channel["bands"].append(("top", y))
+            y += 410 + below.get("after", 300)
+        else:
+            y += 300
+        channels.append(channel)
+        if above:
+            above["y0"] = y + 570
+            y = above["y0"] + above["height"] + 130
+    return channels
+
+
+def draw_strip(out, item, y0, track_of, stub_track_of, connect):
+    w, l = item["w"], item["l"]
+    cols = item["cols"]
+    out.box("diff", item["x"], y0, item["x2"], y0 + w)
+    ys = contacts(y0, w)
+    for k, cx in enumerate(cols):
+        net = item["seq"][2 * k]
+        for yc in ys:
+            out.box("licon", cx - 85, yc, cx + 85, yc + 170)
+            out.box("mcon", cx - 85, yc, cx + 85, yc + 170)
+        out.box("li", cx - 85, ys[0] - 80, cx + 85, ys[-1] + 250)
+        ty = track_of(net)
+        out.box("met1", cx - 130, ys[0] - 60, cx + 130, ty + 160)
+        connect(net, cx, ty)
+    fingers_x = [cols[k] + 140 for k in range(len(cols) - 1)]
+    for px in fingers_x:
+        out.box("poly", px, y0 - 520, px + l, y0 + w + 130)
+    groups = gate_groups(item)
+    for net, first, last in groups:
+        x1, x2 = fingers_x[first], fingers_x[last] + l
+        if first == last:
+            centre = (x1 + x2) // 2
+            if len(groups) == 1:
+                x1, x2 = centre - 170, centre + 170
+            elif first == 0:
+                x1 = x2 - 340
+            else:
+                x2 = x1 + 340
+            licons = [(x1 + x2) // 2]
+        else:
+            licons = cols[first + 1:last + 1]
+        out.box("poly", x1, y0 - 520, x2, y0 - 250)
+        for lx in licons:
+            out.box("licon", lx - 85, y0 - 470, lx + 85, y0 - 300)
+            out.box("mcon", lx - 85, y0 - 470, lx + 85, y0 - 300)
+        out.box("li", min(x1, licons[0] - 170), y0 - 470, max(x2, licons[-1] + 170), y0 - 300)
+        out.box("met1", licons[0] - 145, y0 - 500, licons[-1] + 145, y0 - 270)
+        sx = licons[len(licons) // 2]
+        ty = stub_track_of(net)
+        out.box("met1", sx - 130, ty - 160, sx + 130, y0 - 270)
+        connect(net, sx, ty)
+
+
+def draw_tap(out, item, y0, height, track_of, connect):
+    x, cx = item["x"], item["cols"][0]
+    out.box("tap", x, y0, x + 410, y0 + height)
+    ys = contacts(y0, height)
+    for yc in ys:
+        out.box("licon", cx - 85, yc, cx + 85, yc + 170)
+        out.box("mcon", cx - 85, yc, cx + 85, yc + 170)
+    out.box("li", cx - 85, ys[0] - 80, cx + 85, ys[-1] + 250)
+    ty = track_of(item["net"])
+    out.box("met1", cx - 130, ys[0] - 60, cx + 130, ty + 160)
+    connect(item["net"], cx, ty)
+    out.box("psdm" if item["kind"] == "n" else "nsdm", x - 125, y0 - 125, x + 535, y0 + height + 125)
+
+
+def draw_half(out, rowlist, channels, suffix):
+    tracks = {}    # (channel, group, net) -> [y, xs]
+    name = lambda net: global_name(net, suffix)
+    for r, row in enumerate(rowlist):
+        y0, height = row["y0"], row["height"]
+        items = [i for i in row["items"] if i["type"] != "gap" and i.get("side", out.side) == out.side]
+        if not items:
+            continue
+
+        def connect_in(group, channel):
+            def connect(net, x, y):
+                tracks.setdefault((channel, group, name(net)), [y, []])[1].append(x)
+            return connect
+
+        above = lambda net: channels[r + 1]["tracks"][("lower", net)]
+        below = lambda net: channels[r]["tracks"][("upper", net)]
+        for item in items:
+            if item["type"] == "tap":
+                draw_tap(out, item, y0, height, above, connect_in("lower", r + 1))
+                continue
+            # gates connect below, diffusion above
+            def connect(net, x, y, item=item):
+                group = "lower" if y > y0 else "upper"
+                channel = r + 1 if y > y0 else r
+                tracks.setdefault((channel, group, name(net)), [y, []])[1].append(x)
+            draw_strip(out, item, y0, above, below, connect)
+        for kind, implant in (("n", "nsdm"), ("p", "psdm")):
+            strips = [i for i in items if i["type"] == "strip" and i["kind"] == kind]
+            if strips:
+                out.box(implant, strips[0]["x"] - 125, y0 - 125, strips[-1]["x2"] + 125, y0 + height + 125)
+        for item in items:
+            if item["type"] == "strip" and item["lvt"]:
+                out.box("lvtn", item["x"] - 180, y0 - 180, item["x2"] + 180, y0 + item["w"] + 180)
+        # npc over the gate contacts
+        out.box("npc", row["x1"], y0 - 570, row["x2"], y0 - 200)
+        # nwell of each group of p devices and their taps
+        wells = {}
+        for item in items:
+            if item["kind"] == "p":
+                wells.setdefault(item["well"], []).append(item)
+        for well, group in wells.items():
+            top = max(y0 + (i["w"] if i["type"] == "strip" else height) for i in group)
+            out.box("nwell", group[0]["x"] - 180, y0 - 180, group[-1]["x2"] + 180, top + 180)
+    return tracks
+
+
+def draw_rings(out, rowlist, channels, tracks, suffix):
+    runs = []
+    for r, row in enumerate(rowlist):
+        if row.get("ring"):
+            if runs and runs[-1][2] == row["ring"] and runs[-1][1] == r - 1:
+                runs[-1][1] = r
+            else:
+                runs.append([r, r, row["ring"]])
+    for first, last, net in runs:
+        bottom = [y for kind, y in channels[first]["bands"] if kind == "bottom"][0]
+        top = [y for kind, y in channels[last + 1]["bands"] if kind == "top"][0] + 410
+        near = rowlist[max(first - 1, 0):last + 2]
+        x1 = min(r["x1"] for r in near) - GAP - 410
+        x2 = max(r["x2"] for r in near) + GAP + 410
+        for bx1, by1, bx2, by2, vertical in ((x1, bottom, x2, bottom + 410, False), (x1, top - 410, x2, top, False),
+                                             (x1, bottom, x1 + 410, top, True), (x2 - 410, bottom, x2, top, True)):
+            out.box("tap", bx1, by1, bx2, by2)
+            if vertical:
+                cx = bx1 + 205
+                for yc in range(by1 + 120, by2 - 290, 360):
+                    out.box("licon", cx - 85, yc, cx + 85, yc + 170)
+                    out.box("mcon", cx - 85, yc, cx + 85, yc + 170)
+                out.box("li", cx - 85, by1 + 40, cx + 85, by2 - 40)
+                out.box("met1", cx - 130, by1 + 60, cx + 130, by2 - 60)
+                for (channel, group, tnet), (ty, xs) in tracks.items():
+                    if tnet == net and by1 < ty < by2:
+                        xs.append(cx)
+                        out.square("via", cx, ty, 75)
+            else:
+                cy = by1 + 120
+                for xc in range(bx1 + 460, bx2 - 460, 340):
+                    out.box("licon", xc, cy, xc + 170, cy + 170)
+                out.box("li", bx1 + 40, cy, bx2 - 40, cy + 170)
+        implant = "nsdm" if net == "vdd" else "psdm"
+        for bx1, by1, bx2, by2 in ((x1, bottom, x2, bottom + 410), (x1, top - 410, x2, top),
+                                   (x1, bottom, x1 + 410, top), (x2 - 410, bottom, x2, top)):
+            out.box(implant, bx1 - 125, by1 - 125, bx2 + 125, by2 + 125)
+        if net == "vdd":
+            out.box("nwell", x1 - 180, bottom - 180, x2 + 180, top + 180)
+
+
+def draw_tracks(out, tracks, suffix, risers):
+    for (channel, group, net), (y, xs) in tracks.items():
+        xs = list(xs)
+        if net in risers:
+            xs.append(risers[net])
+        if net in SHARED:
+            xs.append(0)
+        x1, x2 = min(xs) - 300, max(xs) + 300
+        if net in SHARED:
+            x1 = min(x1, -300)
+        out.box("met2", x1, y - 140, x2, y + 140)
+        for x in set(tracks[(channel, group, net)][1]):
+            out.square("via", x, y, 75)
+
+
+def draw_risers(out, tracks, risers):
+    spans = {}
+    for (channel, group, net), (y, xs) in tracks.items():
+        spans.setdefault(net, []).append(y)
+    for net, ys in spans.items():
+        if len(ys) < 2 or net not in risers:
+            continue
+        x = risers[net]
+        out.box("met3", x - 165, min(ys) - 400, x + 165, max(ys) + 400)
+        for y in ys:
+            out.square("via2", x, y, 100)
+
+
+def main(path):
+    out = Layout()
+    rowlist = rows()
+    place(rowlist)
+    channels = stack(rowlist)
+    halves = {}
+    for side, suffix in ((-1, "hi"), (1, "lo")):
+        out.side = side
+        halves[suffix] = draw_half(out, rowlist, channels, suffix)
+        draw_rings(out, rowlist, channels, halves[suffix], suffix)
+    # a net on tracks of more than one channel needs a riser
+    needed = {}
+    for suffix, tracks in halves.items():
+        for (channel, group, net), (y, xs) in tracks.items():
+            needed.setdefault((suffix, net), set()).add((channel, group))
+    missing = []
+    risers = {}
+    for (suffix, net), where in sorted(needed.items()):
+        local = net if net in SHARED else net.replace(f"_{suffix}", "").replace(f"trim_{suffix}", "trim")
+        shared_count = len(set().union(*(needed.get((s, net), set()) for s in ("hi", "lo"))))
+        if (len(where) > 1 or (net in SHARED and shared_count > 1)):
+            if local in RISERS:
+                risers.setdefault(suffix, {})[net] = RISERS[local]
+            else:
+                ys = sorted(halves[suffix][k + (net,)][0] for k in where)
+                xs = sorted(x for k in where for x in halves[suffix][k + (net,)][1])
+                missing.append((local, ys[0], ys[-1], xs[0], xs[-1]))
+    if missing:
+        for entry in sorted(set(missing)):
+            print("riser needed:", *entry)
+        sys.exit(1)
+    for side, suffix in ((-1, "hi"), (1, "lo")):
+        out.side = side
+        draw_tracks(out, halves[suffix], suffix, risers.get(suffix, {}))
+        draw_risers(out, halves[suffix], risers.get(suffix, {}))
+    # port labels on metal2, at the first track of each port's net
+    out.side = 1
+    for port in PORTS:
+        for suffix, tracks in halves.items():
+            found = [(y, xs) for (c, g, net), (y, xs) in sorted(tracks.items()) if net == port]
+            if found:
+                y, xs = found[0]
+                x = 0 if port in SHARED else (-1 if suffix == "hi" else 1) * xs[0]
+                out.label(port, x, y)
+                break
+        else:
+            sys.exit(f"port {port} has no metal")
+    out.layout.write(path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout/rx_slicer_pair.gds")
