@@ -6,32 +6,33 @@ SIZES = {
     "cal_p": (0.84, 1, 0.15),
     "cal_n": (0.42, 1, 0.15),
     "clock_p": (16, 4, 0.15),
-    "clock_n": (8, 2, 0.15),
+    "clock_n": (8, 4, 0.15),
     "pass_in": (3, 1, 0.15),
     "pass_cal": (2.85, 1, 0.15),
     "pass_reference": (3, 1, 0.15),
-    "tail": (40, 8, 0.15),
+    "tail": (40, 10, 0.15),
     "input": (16, 4, 0.15),
-    "latch_p": (8, 2, 0.15),
-    "latch_n": (3, 1, 0.15),
+    "latch_p": (8, 4, 0.15),
+    "latch_n": (3, 2, 0.15),
     "reset_drain": (0.84, 1, 0.15),
     "reset_latch": (1.68, 1, 0.15),
     "line0": (0.42, 1, 0.15),
     "line1": (0.84, 1, 0.15),
     "line2": (1.68, 1, 0.15),
-    "line3": (3.36, 1, 0.15),
-    "line4": (6.72, 2, 0.15),
-    "line5": (13.44, 4, 0.15),
+    "line3": (3.36, 2, 0.15),
+    "line4": (6.72, 4, 0.15),
+    "line5": (13.44, 8, 0.15),
     "varactor": (0.42, 1, 0.17),
-    "invert_p": (4, 1, 0.15),
+    "invert_p": (4, 2, 0.15),
     "invert_n": (2, 1, 0.15),
-    "up": (10, 2, 0.15),
-    "down": (3, 1, 0.15),
+    "up": (10, 4, 0.15),
+    "down": (3, 2, 0.15),
     "keep": (0.42, 1, 0.5),
 }
 # trim varactor units of bits 0 to 5; the sense side carries the same units, these on vdd
 UNITS = [1, 2, 4, 8, 16, 32]
 SENSE_VDD = {1, 5}
+
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -45,15 +46,15 @@ PORTS = ["in", "vth_hi", "vth_lo", "clk", "cal"] + [f"trim_{s}{k}" for s in ("hi
 
 # all lengths below in nm
 GAP = 600          # between devices in a row
-TRACK = 440        # metal2 track pitch
+TRACK = 560        # metal2 track pitch
 X0 = 3200          # first device from the clock axis
 # metal3 risers, local x in nm from the clock axis; each joins its net's tracks in every channel
 RISERS = {
     "clk": 0, "vss": 700, "vdd": 1400, "cal": 2100, "cal_bar": 2800,
-    "clock": 3500, "set_bar": 3500, "sense": 4200, "reset_bar": 4200, "reference": 4900, "tail": 5600,
-    "latch_sense": 5600, "drain_sense": 6300, "drain_reference": 7000, "latch_reference": 7700, "q": 8400,
-    "q_bar": 9100, "trim5_bar": 4200, "trim4_bar": 4900, "trim3_bar": 9100, "trim2_bar": 10500,
-    "trim1_bar": 11900, "trim0_bar": 13300,
+    "clock": 3500, "sense": 4200, "reference": 4900, "tail": 5600, "drain_sense": 6300, "drain_reference": 7700,
+    "latch_sense": 10500, "latch_reference": 11900, "set_bar": 3500, "reset_bar": 4900, "q": 6300, "q_bar": 7700,
+    "trim5_bar": 20000, "trim4_bar": 20700, "trim3_bar": 21400, "trim2_bar": 22100, "trim1_bar": 22800,
+    "trim0_bar": 23500,
 }
 
 
@@ -75,9 +76,9 @@ def fingers(drain, gate, source, count):
     return seq
 
 
-def strip(kind, key, seq, lvt=False, well="vdd"):
+def strip(kind, key, seq, lvt=False, well="vdd", width=None):
     return {"type": "strip", "kind": kind, "key": key, "seq": seq, "lvt": lvt, "well": well,
-            "w": finger_width(key), "l": um(SIZES[key][2])}
+            "w": width or finger_width(key), "l": um(SIZES[key][2])}
 
 
 def tap(net, kind, well=None):
@@ -88,11 +89,14 @@ def gap(dx):
     return {"type": "gap", "dx": dx}
 
 
-def varactor_row(gate, groups):
+def varactors(bits, first):
+    """trim varactors of both sides, one unit a finger, bit by bit with the side drawn first alternating"""
     items = []
-    for net, units in groups:
-        items += [strip("n", "varactor", [net] + [gate, net] * units), gap(300)]
-    return items[:-1] + [tap("vss", "n")]
+    sides = [("drain_reference", lambda k: f"trim{k}_bar"), ("drain_sense", lambda k: "vdd" if k in SENSE_VDD else "vss")]
+    for n, k in enumerate(bits):
+        for gate, net in sides[::1 if (n + first) % 2 == 0 else -1]:
+            items += [strip("n", "varactor", [net(k)] + [gate, net(k)] * UNITS[k]), gap(300)]
+    return items[:-1]
 
 
 def rows():
@@ -100,42 +104,41 @@ def rows():
     p = lambda key, *a: strip("p", key, *a)
     line_n = [n(f"line{k}", fingers(f"trim{k}_bar", f"trim{k}", "vss", SIZES[f"line{k}"][1])) for k in range(6)]
     line_p = [p(f"line{k}", fingers(f"trim{k}_bar", f"trim{k}", "vdd", SIZES[f"line{k}"][1])) for k in range(6)]
-    ref_bits = [(f"trim{k}_bar", UNITS[k]) for k in range(6)]
-    sense_bits = [("vdd" if k in SENSE_VDD else "vss", UNITS[k]) for k in range(6)]
     pair = lambda a, b: ["tail", "tail", "tail", a, f"drain_{a}", a, "tail", b, f"drain_{b}", b, "tail", "tail", "tail"]
+    outer = lambda items: [dict(i, outer=True) for i in items]
+    latch_p = lambda a, b: strip("p", "latch_p", fingers(f"latch_{a}", f"latch_{b}", f"drain_{a}", 4), well=f"drain_{a}")
+    latch_n = lambda a, b: strip("n", "latch_n", fingers(f"latch_{a}", f"latch_{b}", "vss", 2), lvt=True)
     return [
         # shared calibration inverter astride the axis
         {"items": [dict(tap("vss", "n"), side=-1), dict(n("cal_n", ["cal_bar", "cal", "vss"]), side=-1),
                    dict(p("cal_p", ["cal_bar", "cal", "vdd"]), side=1), dict(tap("vdd", "p"), side=1)]},
-        {"items": [tap("vss", "n")] + line_n[::-1] + [gap(1000)] + line_p + [tap("vdd", "p")]},
-        {"items": varactor_row("drain_reference", ref_bits[5:])},
-        {"items": varactor_row("drain_sense", sense_bits[5:])},
-        {"items": varactor_row("drain_sense", sense_bits[4::-1])},
-        {"items": varactor_row("drain_reference", ref_bits[4::-1])},
-        {"items": [n("clock_n", fingers("vss", "clk", "clock", 2)[::-1]),
+        {"items": [tap("vss", "n")] + line_n + [gap(1000)] + line_p + [tap("vdd", "p")]},
+        {"items": [n("clock_n", fingers("vss", "clk", "clock", 4)),
                    n("pass_in", ["in", "cal_bar", "sense"]), n("pass_cal", ["sense", "cal", "vth"]),
                    n("pass_reference", ["vth", "vdd", "reference"]), tap("vss", "n")]},
-        {"items": [p("clock_p", fingers("vdd", "clk", "clock", 4)), p("tail", fingers("vdd", "clock", "tail", 8))],
+        # input pair and tail in an n-tap ring, the two rows of the pair common-centroid
+        {"items": [p("clock_p", fingers("vdd", "clk", "clock", 4)), p("tail", fingers("vdd", "clock", "tail", 10))],
          "ring": "vdd"},
         {"items": [p("input", pair("sense", "reference"))], "ring": "vdd"},
-        {"items": [p("input", pair("reference", "sense"))], "ring": "vdd", "after": 1100},
-        {"items": [tap("drain_sense", "p"),
-                   strip("p", "latch_p", ["latch_sense", "latch_reference", "drain_sense", "latch_reference",
-                                          "latch_sense"], well="drain_sense"), gap(2000),
-                   strip("p", "latch_p", ["latch_reference", "latch_sense", "drain_reference", "latch_sense",
-                                          "latch_reference"], well="drain_reference"),
-                   tap("drain_reference", "p")]},
-        {"items": [strip("n", "latch_n", ["latch_sense", "latch_reference", "vss", "latch_sense", "latch_reference"],
-                         lvt=True),
+        {"items": [p("input", pair("reference", "sense"))]
+         + outer([gap(0)] + varactors([5], 0) + [tap("vss", "n")]),
+         "ring": "vdd", "flip": True},
+        # latch and its resets in a p-tap ring
+        {"items": [tap("drain_sense", "p"), latch_p("sense", "reference"), gap(2000),
+                   latch_p("reference", "sense"), tap("drain_reference", "p"),
+                   latch_n("sense", "reference"), latch_n("reference", "sense"),
                    n("reset_latch", ["latch_sense", "clock", "vss", "clock", "latch_reference"]),
-                   n("reset_drain", ["drain_sense", "clock", "vss", "clock", "drain_reference"])],
+                   n("reset_drain", ["drain_sense", "clock", "vss", "clock", "drain_reference"])]
+         + outer([gap(0)] + varactors([4, 3, 2, 1, 0], 1) + [tap("vss", "n")]),
          "ring": "vss"},
-        {"items": [n("invert_n", ["set_bar", "latch_reference", "vss", "latch_sense", "reset_bar"]),
-                   n("down", ["q", "latch_sense", "vss", "latch_reference", "q_bar"]),
+        {"items": [tap("vss", "n"), n("invert_n", ["set_bar", "latch_reference", "vss", "latch_sense", "reset_bar"]),
+                   n("down", fingers("q", "latch_sense", "vss", 2)[::-1]),
+                   n("down", fingers("q_bar", "latch_reference", "vss", 2)), gap(1500),
+                   p("invert_p", fingers("set_bar", "latch_reference", "vdd", 2)[::-1]),
+                   p("invert_p", fingers("reset_bar", "latch_sense", "vdd", 2)), tap("vdd", "p")]},
+        {"items": [p("up", fingers("q", "set_bar", "vdd", 4)), p("up", fingers("q_bar", "reset_bar", "vdd", 4)),
+                   p("keep", ["q", "q_bar", "vdd", "q", "q_bar"]), tap("vdd", "p"), gap(1500),
                    n("keep", ["q", "q_bar", "vss", "q", "q_bar"]), tap("vss", "n")]},
-        {"items": [p("invert_p", ["set_bar", "latch_reference", "vdd", "latch_sense", "reset_bar"]),
-                   p("up", fingers("q", "set_bar", "vdd", 2)), p("up", fingers("q_bar", "reset_bar", "vdd", 2)),
-                   p("keep", ["q", "q_bar", "vdd", "q", "q_bar"]), tap("vdd", "p")]},
     ]
 
 
@@ -154,10 +157,13 @@ class Layout:
         self.top = self.layout.create_cell("rx_slicer_pair")
         self.layer = {k: self.layout.layer(*v) for k, v in LAYERS.items()}
         self.side = 1
+        self.flip = None
 
     def box(self, name, x1, y1, x2, y2):
         if self.side < 0:
             x1, x2 = -x2, -x1
+        if self.flip is not None:
+            y1, y2 = self.flip - y2, self.flip - y1
         self.top.shapes(self.layer[name]).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
     def square(self, name, x, y, half):
@@ -175,12 +181,39 @@ def contacts(y0, height):
 
 def place(rowlist):
     """x of every item and its columns, local to one half"""
+    spans = ring_spans(rowlist)
+    for first, last, net in spans:
+        place_items(rowlist[first:last + 1], lambda item: not item.get("outer"))
+        inner = [i for row in rowlist[first:last + 1] for i in row["items"] if "x2" in i]
+        fence = max(i["x2"] for i in inner) + GAP + 410 + 900
+        place_items(rowlist[first:last + 1], lambda item: item.get("outer"), fence)
+    place_items([row for row in rowlist if not row.get("ring")], lambda item: True)
+    for row in rowlist:
+        row["height"] = max(i["w"] for i in row["items"] if i["type"] == "strip")
+        row["x1"] = min(i["x"] for i in row["items"] if "x" in i)
+        row["x2"] = max(i["x2"] for i in row["items"] if "x2" in i)
+
+
+def ring_spans(rowlist):
+    spans = []
+    for r, row in enumerate(rowlist):
+        if row.get("ring"):
+            if spans and spans[-1][2] == row["ring"] and spans[-1][1] == r - 1:
+                spans[-1][1] = r
+            else:
+                spans.append([r, r, row["ring"]])
+    return spans
+
+
+def place_items(rowlist, chosen, start=X0):
     for row in rowlist:
         cursor = {}
-        for item in row["items"]:
+        for item in [i for i in row["items"] if chosen(i)]:
             side = item.get("side")
-            x = cursor.get(side, X0)
+            x = cursor.get(side, start)
             if item["type"] == "gap":
+                if x == start and start != X0:
+                    continue
                 cursor[side] = x + item["dx"] - GAP
                 continue
             item["x"] = x
@@ -193,9 +226,6 @@ def place(rowlist):
                 item["cols"] = [x + 145 + k * pitch for k in range(cols)]
                 item["x2"] = item["cols"][-1] + 145
             cursor[side] = item["x2"] + GAP
-        row["height"] = max(i["w"] for i in row["items"] if i["type"] == "strip")
-        row["x1"] = min(i["x"] for i in row["items"] if "x" in i)
-        row["x2"] = max(i["x2"] for i in row["items"] if "x2" in i)
 
 
 def gate_groups(item):
@@ -209,8 +239,27 @@ def gate_groups(item):
     return groups
 
 
+def diffusion_nets(row):
+    nets = []
+    for item in row["items"]:
+        for net in item.get("seq", [])[0::2] if item["type"] == "strip" else [item.get("net")]:
+            if net and net not in nets:
+                nets.append(net)
+    return nets
+
+
+def gate_nets(row):
+    nets = []
+    for item in row["items"]:
+        if item["type"] == "strip":
+            for net, _, _ in gate_groups(item):
+                if net not in nets:
+                    nets.append(net)
+    return nets
+
+
 def stack(rowlist):
-    """y of every row and every track, bottom up"""
+    """y of every row and every track, bottom up; a flipped row has its gates above"""
     count = len(rowlist)
     channels = []
     y = 0
@@ -218,25 +267,14 @@ def stack(rowlist):
         below = rowlist[c] if c >= 0 else None
         above = rowlist[c + 1] if c + 1 < count else None
         channel = {"bands": [], "tracks": {}}
-        y += 300 if below else 0
-        ring_start = above and above.get("ring") and not (below and below.get("ring") == above["ring"])
-        ring_end = below and below.get("ring") and not (above and above.get("ring") == below["ring"])
-        if ring_start:
+        if below:
+            y += 300
+        if below and below.get("ring") and not (above and above.get("ring") == below["ring"]):
             y += 200
-            channel["bands"].append(("bottom", y))
+            channel["bands"].append(("top", y))
             y += 610
-        lower, upper = [], []
-        for item in below["items"] if below else []:
-            if item["type"] == "gap":
-                continue
-            for net in item["seq"][0::2] if item["type"] == "strip" else [item["net"]]:
-                if net not in lower:
-                    lower.append(net)
-        for item in above["items"] if above else []:
-            if item["type"] == "strip":
-                for net, _, _ in gate_groups(item):
-                    if net not in upper:
-                        upper.append(net)
+        lower = (gate_nets(below) if below.get("flip") else diffusion_nets(below)) if below else []
+        upper = (diffusion_nets(above) if above.get("flip") else gate_nets(above)) if above else []
         for net in lower:
             channel["tracks"][("lower", net)] = y + 140
             y += TRACK
@@ -245,20 +283,19 @@ def stack(rowlist):
         for net in upper:
             channel["tracks"][("upper", net)] = y + 140
             y += TRACK
-        if ring_end:
+        if above and above.get("ring") and not (below and below.get("ring") == above["ring"]):
             y += 200
-            channel["bands"].append(("top", y))
-            y += 410 + below.get("after", 300)
-        else:
-            y += 300
+            channel["bands"].append(("bottom", y))
+            y += 410 + 300
+        y += 300
         channels.append(channel)
         if above:
-            above["y0"] = y + 570
-            y = above["y0"] + above["height"] + 130
+            above["y0"] = y + (130 if above.get("flip") else 570)
+            y = above["y0"] + above["height"] + (570 if above.get("flip") else 130)
     return channels
 
 
-def draw_strip(out, item, y0, track_of, stub_track_of, connect):
+def draw_strip(out, item, y0, sd_track, gate_track, connect_sd, connect_gate):
     w, l = item["w"], item["l"]
     cols = item["cols"]
     out.box("diff", item["x"], y0, item["x2"], y0 + w)
@@ -269,9 +306,9 @@ def draw_strip(out, item, y0, track_of, stub_track_of, connect):
             out.box("licon", cx - 85, yc, cx + 85, yc + 170)
             out.box("mcon", cx - 85, yc, cx + 85, yc + 170)
         out.box("li", cx - 85, ys[0] - 80, cx + 85, ys[-1] + 250)
-        ty = track_of(net)
+        ty = sd_track(net)
         out.box("met1", cx - 130, ys[0] - 60, cx + 130, ty + 160)
-        connect(net, cx, ty)
+        connect_sd(net, cx, ty)
     fingers_x = [cols[k] + 140 for k in range(len(cols) - 1)]
     for px in fingers_x:
         out.box("poly", px, y0 - 520, px + l, y0 + w + 130)
@@ -296,12 +333,12 @@ def draw_strip(out, item, y0, track_of, stub_track_of, connect):
         out.box("li", min(x1, licons[0] - 170), y0 - 470, max(x2, licons[-1] + 170), y0 - 300)
         out.box("met1", licons[0] - 145, y0 - 500, licons[-1] + 145, y0 - 270)
         sx = licons[len(licons) // 2]
-        ty = stub_track_of(net)
+        ty = gate_track(net)
         out.box("met1", sx - 130, ty - 160, sx + 130, y0 - 270)
-        connect(net, sx, ty)
+        connect_gate(net, sx, ty)
 
 
-def draw_tap(out, item, y0, height, track_of, connect):
+def draw_tap(out, item, y0, height, sd_track, connect_sd):
     x, cx = item["x"], item["cols"][0]
     out.box("tap", x, y0, x + 410, y0 + height)
     ys = contacts(y0, height)
@@ -309,10 +346,20 @@ def draw_tap(out, item, y0, height, track_of, connect):
         out.box("licon", cx - 85, yc, cx + 85, yc + 170)
         out.box("mcon", cx - 85, yc, cx + 85, yc + 170)
     out.box("li", cx - 85, ys[0] - 80, cx + 85, ys[-1] + 250)
-    ty = track_of(item["net"])
+    ty = sd_track(item["net"])
     out.box("met1", cx - 130, ys[0] - 60, cx + 130, ty + 160)
-    connect(item["net"], cx, ty)
-    out.box("psdm" if item["kind"] == "n" else "nsdm", x - 125, y0 - 125, x + 535, y0 + height + 125)
+    connect_sd(item["net"], cx, ty)
+
+
+def runs(items, key):
+    """consecutive strips that share key(item)"""
+    out = []
+    for item in items:
+        if out and key(out[-1][-1]) == key(item):
+            out[-1].append(item)
+        else:
+            out.append([item])
+    return out
 
 
 def draw_half(out, rowlist, channels, suffix):
@@ -323,33 +370,37 @@ def draw_half(out, rowlist, channels, suffix):
         items = [i for i in row["items"] if i["type"] != "gap" and i.get("side", out.side) == out.side]
         if not items:
             continue
+        flip = row.get("flip")
+        out.flip = 2 * y0 + height if flip else None
+        local = (lambda y: out.flip - y) if flip else (lambda y: y)
+        sd_at = (r, "upper") if flip else (r + 1, "lower")
+        gate_at = (r + 1, "lower") if flip else (r, "upper")
 
-        def connect_in(group, channel):
-            def connect(net, x, y):
-                tracks.setdefault((channel, group, name(net)), [y, []])[1].append(x)
-            return connect
+        def track(at):
+            return lambda net: local(channels[at[0]]["tracks"][(at[1], net)])
 
-        above = lambda net: channels[r + 1]["tracks"][("lower", net)]
-        below = lambda net: channels[r]["tracks"][("upper", net)]
+        def connect(at):
+            def join(net, x, y):
+                tracks.setdefault((at[0], at[1], name(net)), [local(y), []])[1].append(x)
+            return join
+
         for item in items:
             if item["type"] == "tap":
-                draw_tap(out, item, y0, height, above, connect_in("lower", r + 1))
-                continue
-            # gates connect below, diffusion above
-            def connect(net, x, y, item=item):
-                group = "lower" if y > y0 else "upper"
-                channel = r + 1 if y > y0 else r
-                tracks.setdefault((channel, group, name(net)), [y, []])[1].append(x)
-            draw_strip(out, item, y0, above, below, connect)
-        for kind, implant in (("n", "nsdm"), ("p", "psdm")):
-            strips = [i for i in items if i["type"] == "strip" and i["kind"] == kind]
-            if strips:
-                out.box(implant, strips[0]["x"] - 125, y0 - 125, strips[-1]["x2"] + 125, y0 + height + 125)
+                draw_tap(out, item, y0, height, track(sd_at), connect(sd_at))
+            else:
+                draw_strip(out, item, y0, track(sd_at), track(gate_at), connect(sd_at), connect(gate_at))
+        # one implant over each run of devices and taps that need the same one
+        implant = lambda i: "nsdm" if (i["kind"] == "n") == (i["type"] == "strip") else "psdm"
+        for run in runs(items, implant):
+            out.box(implant(run[0]), run[0]["x"] - 125, y0 - 125, run[-1]["x2"] + 125, y0 + height + 125)
+        for run in runs(items, lambda i: i.get("lvt")):
+            if run[0].get("lvt"):
+                top = max(i["w"] for i in run)
+                out.box("lvtn", run[0]["x"] - 180, y0 - 180, run[-1]["x2"] + 180, y0 + top + 180)
+        # npc over the gate contacts of each device
         for item in items:
-            if item["type"] == "strip" and item["lvt"]:
-                out.box("lvtn", item["x"] - 180, y0 - 180, item["x2"] + 180, y0 + item["w"] + 180)
-        # npc over the gate contacts
-        out.box("npc", row["x1"], y0 - 570, row["x2"], y0 - 200)
+            if item["type"] == "strip":
+                out.box("npc", item["x"], y0 - 570, item["x2"], y0 - 200)
         # nwell of each group of p devices and their taps
         wells = {}
         for item in items:
@@ -358,42 +409,40 @@ def draw_half(out, rowlist, channels, suffix):
         for well, group in wells.items():
             top = max(y0 + (i["w"] if i["type"] == "strip" else height) for i in group)
             out.box("nwell", group[0]["x"] - 180, y0 - 180, group[-1]["x2"] + 180, top + 180)
+        out.flip = None
     return tracks
 
 
-def draw_rings(out, rowlist, channels, tracks, suffix):
-    runs = []
-    for r, row in enumerate(rowlist):
-        if row.get("ring"):
-            if runs and runs[-1][2] == row["ring"] and runs[-1][1] == r - 1:
-                runs[-1][1] = r
-            else:
-                runs.append([r, r, row["ring"]])
-    for first, last, net in runs:
+def draw_rings(out, rowlist, channels):
+    for first, last, net in ring_spans(rowlist):
         bottom = [y for kind, y in channels[first]["bands"] if kind == "bottom"][0]
         top = [y for kind, y in channels[last + 1]["bands"] if kind == "top"][0] + 410
-        near = rowlist[max(first - 1, 0):last + 2]
-        x1 = min(r["x1"] for r in near) - GAP - 410
-        x2 = max(r["x2"] for r in near) + GAP + 410
-        for bx1, by1, bx2, by2, vertical in ((x1, bottom, x2, bottom + 410, False), (x1, top - 410, x2, top, False),
-                                             (x1, bottom, x1 + 410, top, True), (x2 - 410, bottom, x2, top, True)):
+        inner = [i for row in rowlist[first:last + 1] for i in row["items"] if "x2" in i and not i.get("outer")]
+        x1 = RISERS[net] - 205
+        x2 = max(i["x2"] for i in inner) + GAP + 410
+        # the ring's side on the axis carries metal1 and meets its net's riser; the rest is li alone
+        for bx1, by1, bx2, by2, axis in ((x1, bottom, x2, bottom + 410, False), (x1, top - 410, x2, top, False),
+                                         (x1, bottom, x1 + 410, top, True), (x2 - 410, bottom, x2, top, False)):
             out.box("tap", bx1, by1, bx2, by2)
-            if vertical:
+            if by2 - by1 > bx2 - bx1:
                 cx = bx1 + 205
                 for yc in range(by1 + 120, by2 - 290, 360):
                     out.box("licon", cx - 85, yc, cx + 85, yc + 170)
-                    out.box("mcon", cx - 85, yc, cx + 85, yc + 170)
+                    if axis:
+                        out.box("mcon", cx - 85, yc, cx + 85, yc + 170)
                 out.box("li", cx - 85, by1 + 40, cx + 85, by2 - 40)
-                out.box("met1", cx - 130, by1 + 60, cx + 130, by2 - 60)
-                for (channel, group, tnet), (ty, xs) in tracks.items():
-                    if tnet == net and by1 < ty < by2:
-                        xs.append(cx)
-                        out.square("via", cx, ty, 75)
             else:
                 cy = by1 + 120
-                for xc in range(bx1 + 460, bx2 - 460, 340):
+                for xc in range(bx1 + 460, bx2 - 460, 360):
                     out.box("licon", xc, cy, xc + 170, cy + 170)
                 out.box("li", bx1 + 40, cy, bx2 - 40, cy + 170)
+            if axis:
+                out.box("met1", cx - 130, by1 + 60, cx + 130, by2 - 60)
+                for row in rowlist[first:last + 1]:
+                    cy = row["y0"] + row["height"] // 2
+                    out.square("via", cx, cy, 75)
+                    out.box("met2", cx - 160, cy - 200, cx + 160, cy + 200)
+                    out.square("via2", cx, cy, 100)
         implant = "nsdm" if net == "vdd" else "psdm"
         for bx1, by1, bx2, by2 in ((x1, bottom, x2, bottom + 410), (x1, top - 410, x2, top),
                                    (x1, bottom, x1 + 410, top), (x2 - 410, bottom, x2, top)):
@@ -402,18 +451,15 @@ def draw_rings(out, rowlist, channels, tracks, suffix):
             out.box("nwell", x1 - 180, bottom - 180, x2 + 180, top + 180)
 
 
-def draw_tracks(out, tracks, suffix, risers):
+def draw_tracks(out, tracks, risers):
     for (channel, group, net), (y, xs) in tracks.items():
-        xs = list(xs)
+        ends = list(xs)
         if net in risers:
-            xs.append(risers[net])
+            ends.append(risers[net])
         if net in SHARED:
-            xs.append(0)
-        x1, x2 = min(xs) - 300, max(xs) + 300
-        if net in SHARED:
-            x1 = min(x1, -300)
-        out.box("met2", x1, y - 140, x2, y + 140)
-        for x in set(tracks[(channel, group, net)][1]):
+            ends.append(-300)
+        out.box("met2", min(ends) - 300, y - 140, max(ends) + 300, y + 140)
+        for x in set(xs):
             out.square("via", x, y, 75)
 
 
@@ -421,13 +467,23 @@ def draw_risers(out, tracks, risers):
     spans = {}
     for (channel, group, net), (y, xs) in tracks.items():
         spans.setdefault(net, []).append(y)
+    drawn = []
     for net, ys in spans.items():
         if len(ys) < 2 or net not in risers:
             continue
-        x = risers[net]
-        out.box("met3", x - 165, min(ys) - 400, x + 165, max(ys) + 400)
+        x, y1, y2 = risers[net], min(ys) - 400, max(ys) + 400
+        for other, ox, oy1, oy2 in drawn:
+            assert abs(ox - x) >= 700 or oy2 < y1 or y2 < oy1, (net, other)
+        drawn.append((net, x, y1, y2))
+        out.box("met3", x - 165, y1, x + 165, y2)
         for y in ys:
             out.square("via2", x, y, 100)
+
+
+def local_name(net, suffix):
+    if net in SHARED:
+        return net
+    return net.replace(f"trim_{suffix}", "trim").replace(f"_{suffix}", "")
 
 
 def main(path):
@@ -439,31 +495,32 @@ def main(path):
     for side, suffix in ((-1, "hi"), (1, "lo")):
         out.side = side
         halves[suffix] = draw_half(out, rowlist, channels, suffix)
-        draw_rings(out, rowlist, channels, halves[suffix], suffix)
-    # a net on tracks of more than one channel needs a riser
-    needed = {}
+    out.side = 1
+    draw_rings(out, rowlist, channels)
+    out.side = -1
+    draw_rings(out, rowlist, channels)
+    # a net on tracks in more than one place needs a riser
+    missing, risers = set(), {}
     for suffix, tracks in halves.items():
+        places = {}
         for (channel, group, net), (y, xs) in tracks.items():
-            needed.setdefault((suffix, net), set()).add((channel, group))
-    missing = []
-    risers = {}
-    for (suffix, net), where in sorted(needed.items()):
-        local = net if net in SHARED else net.replace(f"_{suffix}", "").replace(f"trim_{suffix}", "trim")
-        shared_count = len(set().union(*(needed.get((s, net), set()) for s in ("hi", "lo"))))
-        if (len(where) > 1 or (net in SHARED and shared_count > 1)):
-            if local in RISERS:
-                risers.setdefault(suffix, {})[net] = RISERS[local]
+            places.setdefault(net, []).append((y, xs))
+        for net, where in places.items():
+            if len(where) < 2:
+                continue
+            if local_name(net, suffix) in RISERS:
+                risers.setdefault(suffix, {})[net] = RISERS[local_name(net, suffix)]
             else:
-                ys = sorted(halves[suffix][k + (net,)][0] for k in where)
-                xs = sorted(x for k in where for x in halves[suffix][k + (net,)][1])
-                missing.append((local, ys[0], ys[-1], xs[0], xs[-1]))
+                ys = sorted(y for y, xs in where)
+                xs = sorted(x for y, xs in where for x in xs)
+                missing.add((local_name(net, suffix), ys[0], ys[-1], xs[0], xs[-1]))
     if missing:
-        for entry in sorted(set(missing)):
+        for entry in sorted(missing, key=lambda e: e[1]):
             print("riser needed:", *entry)
         sys.exit(1)
     for side, suffix in ((-1, "hi"), (1, "lo")):
         out.side = side
-        draw_tracks(out, halves[suffix], suffix, risers.get(suffix, {}))
+        draw_tracks(out, halves[suffix], risers.get(suffix, {}))
         draw_risers(out, halves[suffix], risers.get(suffix, {}))
     # port labels on metal2, at the first track of each port's net
     out.side = 1
