@@ -6,14 +6,14 @@ SIZES = {
     "cal_p": (0.84, 1, 0.15),
     "cal_n": (0.42, 1, 0.15),
     "clock_p": (16, 4, 0.15),
-    "clock_n": (8, 4, 0.15),
+    "clock_n": (16, 4, 0.15),
     "pass_in": (3, 1, 0.15),
     "pass_cal": (2.85, 1, 0.15),
     "pass_reference": (3, 1, 0.15),
     "tail": (40, 10, 0.15),
     "input": (16, 4, 0.15),
-    "latch_p": (8, 4, 0.15),
-    "latch_n": (3, 2, 0.15),
+    "latch_p": (5, 2, 0.15),
+    "latch_n": (5, 2, 0.15),
     "reset_drain": (0.84, 1, 0.15),
     "reset_latch": (1.68, 1, 0.15),
     "line0": (0.42, 1, 0.15),
@@ -23,10 +23,15 @@ SIZES = {
     "line4": (6.72, 4, 0.15),
     "line5": (13.44, 8, 0.15),
     "varactor": (0.42, 1, 0.17),
-    "invert_p": (4, 2, 0.15),
-    "invert_n": (2, 1, 0.15),
-    "up": (10, 4, 0.15),
-    "down": (3, 2, 0.15),
+    "invert_p_set": (0.8, 1, 0.15),
+    "invert_n_set": (4, 2, 0.15),
+    "precharge_set": (1, 1, 0.15),
+    "invert_p_reset": (0.42, 1, 0.15),
+    "invert_n_reset": (0.42, 1, 0.15),
+    "up_q": (14, 4, 0.15),
+    "up_q_bar": (1, 1, 0.15),
+    "down_q": (4.5, 2, 0.15),
+    "down_q_bar": (0.42, 1, 0.15),
     "keep": (0.42, 1, 0.5),
 }
 # trim varactor units of bits 0 to 5; the sense side carries the same units, these on vdd
@@ -47,14 +52,16 @@ PORTS = ["in", "vth_hi", "vth_lo", "clk", "cal"] + [f"trim_{s}{k}" for s in ("hi
 # all lengths below in nm
 GAP = 600          # between devices in a row
 TRACK = 560        # metal2 track pitch
-X0 = 3200          # first device from the clock axis
-# metal3 risers, local x in nm from the clock axis; each joins its net's tracks in every channel
+X0 = 10500         # first device from the clock axis, past the risers
+# metal3 risers, local x in nm from the clock axis; each joins its net's tracks in every channel.
+# Those of the input pair's gates, drains and latch nodes stand apart from the devices, each side
+# in the same surroundings; the clock's stands beyond the devices, away from them.
 RISERS = {
     "clk": 0, "vss": 700, "vdd": 1400, "cal": 2100, "cal_bar": 2800,
-    "clock": 3500, "sense": 4200, "reference": 4900, "tail": 5600, "drain_sense": 6300, "drain_reference": 7700,
-    "latch_sense": 10500, "latch_reference": 11900, "set_bar": 3500, "reset_bar": 4900, "q": 6300, "q_bar": 7700,
-    "trim5_bar": 20000, "trim4_bar": 20700, "trim3_bar": 21400, "trim2_bar": 22100, "trim1_bar": 22800,
-    "trim0_bar": 23500,
+    "clock": 30000, "sense": 4900, "tail": 5600, "reference": 6300, "drain_sense": 7700, "drain_reference": 9100,
+    "latch_sense": 4900, "latch_reference": 6300, "set_bar": 3500, "reset_bar": 4900, "q": 6300, "q_bar": 7700,
+    "trim5_bar": 25000, "trim4_bar": 25700, "trim3_bar": 26400, "trim2_bar": 27100, "trim1_bar": 27800,
+    "trim0_bar": 28500,
 }
 
 
@@ -89,13 +96,11 @@ def gap(dx):
     return {"type": "gap", "dx": dx}
 
 
-def varactors(bits, first):
-    """trim varactors of both sides, one unit a finger, bit by bit with the side drawn first alternating"""
+def varactors(gate, net):
+    """one side's trim varactors, one unit a finger, bit 5 nearest the axis"""
     items = []
-    sides = [("drain_reference", lambda k: f"trim{k}_bar"), ("drain_sense", lambda k: "vdd" if k in SENSE_VDD else "vss")]
-    for n, k in enumerate(bits):
-        for gate, net in sides[::1 if (n + first) % 2 == 0 else -1]:
-            items += [strip("n", "varactor", [net(k)] + [gate, net(k)] * UNITS[k]), gap(300)]
+    for k in range(5, -1, -1):
+        items += [strip("n", "varactor", [net(k)] + [gate, net(k)] * UNITS[k]), gap(300)]
     return items[:-1]
 
 
@@ -106,37 +111,40 @@ def rows():
     line_p = [p(f"line{k}", fingers(f"trim{k}_bar", f"trim{k}", "vdd", SIZES[f"line{k}"][1])) for k in range(6)]
     pair = lambda a, b: ["tail", "tail", "tail", a, f"drain_{a}", a, "tail", b, f"drain_{b}", b, "tail", "tail", "tail"]
     outer = lambda items: [dict(i, outer=True) for i in items]
-    latch_p = lambda a, b: strip("p", "latch_p", fingers(f"latch_{a}", f"latch_{b}", f"drain_{a}", 4), well=f"drain_{a}")
-    latch_n = lambda a, b: strip("n", "latch_n", fingers(f"latch_{a}", f"latch_{b}", "vss", 2), lvt=True)
+    latch_p = lambda a, b: strip("p", "latch_p", fingers(f"latch_{a}", f"latch_{b}", f"drain_{a}", SIZES["latch_p"][1]), well=f"drain_{a}")
+    latch_n = lambda a, b: strip("n", "latch_n", fingers(f"latch_{a}", f"latch_{b}", "vss", SIZES["latch_n"][1]), lvt=True)
     return [
         # shared calibration inverter astride the axis
         {"items": [dict(tap("vss", "n"), side=-1), dict(n("cal_n", ["cal_bar", "cal", "vss"]), side=-1),
                    dict(p("cal_p", ["cal_bar", "cal", "vdd"]), side=1), dict(tap("vdd", "p"), side=1)]},
         {"items": [tap("vss", "n")] + line_n + [gap(1000)] + line_p + [tap("vdd", "p")]},
-        {"items": [n("clock_n", fingers("vss", "clk", "clock", 4)),
+        {"items": [n("clock_n", fingers("vss", "clk", "clock", SIZES["clock_n"][1])),
                    n("pass_in", ["in", "cal_bar", "sense"]), n("pass_cal", ["sense", "cal", "vth"]),
                    n("pass_reference", ["vth", "vdd", "reference"]), tap("vss", "n")]},
         # input pair and tail in an n-tap ring, the two rows of the pair common-centroid
-        {"items": [p("clock_p", fingers("vdd", "clk", "clock", 4)), p("tail", fingers("vdd", "clock", "tail", 10))],
+        {"items": [p("clock_p", fingers("vdd", "clk", "clock", SIZES["clock_p"][1])), p("tail", fingers("vdd", "clock", "tail", SIZES["tail"][1]))],
          "ring": "vdd"},
         {"items": [p("input", pair("sense", "reference"))], "ring": "vdd"},
-        {"items": [p("input", pair("reference", "sense"))]
-         + outer([gap(0)] + varactors([5], 0) + [tap("vss", "n")]),
-         "ring": "vdd", "flip": True},
+        {"items": [p("input", pair("reference", "sense"))], "ring": "vdd", "flip": True},
+        # trim varactors of each side in a row, the two rows mirrored about a channel of the drains
+        {"items": varactors("drain_reference", lambda k: f"trim{k}_bar") + [tap("vss", "n")],
+         "bar": True, "flip": True},
+        {"items": varactors("drain_sense", lambda k: "vdd" if k in SENSE_VDD else "vss") + [tap("vss", "n")],
+         "bar": True},
         # latch and its resets in a p-tap ring
         {"items": [tap("drain_sense", "p"), latch_p("sense", "reference"), gap(2000),
                    latch_p("reference", "sense"), tap("drain_reference", "p"),
                    latch_n("sense", "reference"), latch_n("reference", "sense"),
                    n("reset_latch", ["latch_sense", "clock", "vss", "clock", "latch_reference"]),
-                   n("reset_drain", ["drain_sense", "clock", "vss", "clock", "drain_reference"])]
-         + outer([gap(0)] + varactors([4, 3, 2, 1, 0], 1) + [tap("vss", "n")]),
+                   n("reset_drain", ["drain_sense", "clock", "vss", "clock", "drain_reference"])],
          "ring": "vss"},
-        {"items": [tap("vss", "n"), n("invert_n", ["set_bar", "latch_reference", "vss", "latch_sense", "reset_bar"]),
-                   n("down", fingers("q", "latch_sense", "vss", 2)[::-1]),
-                   n("down", fingers("q_bar", "latch_reference", "vss", 2)), gap(1500),
-                   p("invert_p", fingers("set_bar", "latch_reference", "vdd", 2)[::-1]),
-                   p("invert_p", fingers("reset_bar", "latch_sense", "vdd", 2)), tap("vdd", "p")]},
-        {"items": [p("up", fingers("q", "set_bar", "vdd", 4)), p("up", fingers("q_bar", "reset_bar", "vdd", 4)),
+        {"items": [tap("vss", "n"), n("invert_n_set", fingers("set_bar", "latch_reference", "vss", 2)[::-1]),
+                   n("invert_n_reset", ["vss", "latch_sense", "reset_bar"]),
+                   n("down_q", fingers("q", "latch_sense", "vss", 2)[::-1]),
+                   n("down_q_bar", ["vss", "latch_reference", "q_bar"]), gap(1500),
+                   p("invert_p_set", ["set_bar", "latch_reference", "vdd"]), p("precharge_set", ["vdd", "clk", "set_bar"]),
+                   p("invert_p_reset", ["reset_bar", "latch_sense", "vdd"]), tap("vdd", "p")]},
+        {"items": [p("up_q", fingers("q", "set_bar", "vdd", 4)), p("up_q_bar", ["q_bar", "reset_bar", "vdd"]),
                    p("keep", ["q", "q_bar", "vdd", "q", "q_bar"]), tap("vdd", "p"), gap(1500),
                    n("keep", ["q", "q_bar", "vss", "q", "q_bar"]), tap("vss", "n")]},
     ]
@@ -275,6 +283,9 @@ def stack(rowlist):
             y += 610
         lower = (gate_nets(below) if below.get("flip") else diffusion_nets(below)) if below else []
         upper = (diffusion_nets(above) if above.get("flip") else gate_nets(above)) if above else []
+        # each side's nets at either end of a group, so that the two sides' tracks do not run side by side
+        side = lambda net: 0 if "sense" in net else 2 if "reference" in net else 1
+        lower, upper = sorted(lower, key=side), sorted(upper, key=side)
         for net in lower:
             channel["tracks"][("lower", net)] = y + 140
             y += TRACK
@@ -295,7 +306,7 @@ def stack(rowlist):
     return channels
 
 
-def draw_strip(out, item, y0, sd_track, gate_track, connect_sd, connect_gate):
+def draw_strip(out, item, y0, sd_track, gate_track, connect_sd, connect_gate, bars=True):
     w, l = item["w"], item["l"]
     cols = item["cols"]
     out.box("diff", item["x"], y0, item["x2"], y0 + w)
@@ -312,7 +323,7 @@ def draw_strip(out, item, y0, sd_track, gate_track, connect_sd, connect_gate):
     fingers_x = [cols[k] + 140 for k in range(len(cols) - 1)]
     for px in fingers_x:
         out.box("poly", px, y0 - 520, px + l, y0 + w + 130)
-    groups = gate_groups(item)
+    groups = gate_groups(item) if bars else []
     for net, first, last in groups:
         x1, x2 = fingers_x[first], fingers_x[last] + l
         if first == last:
@@ -388,7 +399,25 @@ def draw_half(out, rowlist, channels, suffix):
             if item["type"] == "tap":
                 draw_tap(out, item, y0, height, track(sd_at), connect(sd_at))
             else:
-                draw_strip(out, item, y0, track(sd_at), track(gate_at), connect(sd_at), connect(gate_at))
+                draw_strip(out, item, y0, track(sd_at), track(gate_at), connect(sd_at), connect(gate_at),
+                           not row.get("bar"))
+        if row.get("bar"):
+            # one gate bar along the whole row, met at its end nearest the axis
+            strips = [i for i in items if i["type"] == "strip"]
+            net = strips[0]["seq"][1]
+            assert all(set(i["seq"][1::2]) == {net} for i in strips)
+            x1, x2 = strips[0]["cols"][0] + 140, strips[-1]["cols"][-1] - 140
+            out.box("poly", x1, y0 - 520, x2, y0 - 250)
+            licons = [c for i in strips for c in i["cols"][1:-1]] or [(x1 + x2) // 2]
+            for lx in licons:
+                out.box("licon", lx - 85, y0 - 470, lx + 85, y0 - 300)
+                out.box("mcon", lx - 85, y0 - 470, lx + 85, y0 - 300)
+            out.box("li", x1, y0 - 470, x2, y0 - 300)
+            out.box("met1", x1, y0 - 500, x2, y0 - 270)
+            sx = licons[0]
+            ty = track(gate_at)(net)
+            out.box("met1", sx - 130, ty - 160, sx + 130, y0 - 270)
+            connect(gate_at)(net, sx, ty)
         # one implant over each run of devices and taps that need the same one
         implant = lambda i: "nsdm" if (i["kind"] == "n") == (i["type"] == "strip") else "psdm"
         for run in runs(items, implant):
@@ -433,7 +462,7 @@ def draw_rings(out, rowlist, channels):
                 out.box("li", cx - 85, by1 + 40, cx + 85, by2 - 40)
             else:
                 cy = by1 + 120
-                for xc in range(bx1 + 460, bx2 - 460, 360):
+                for xc in range(bx1 + 460, bx2 - 630, 360):
                     out.box("licon", xc, cy, xc + 170, cy + 170)
                 out.box("li", bx1 + 40, cy, bx2 - 40, cy + 170)
             if axis:
