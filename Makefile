@@ -8,7 +8,7 @@ CORNER ?= tt
 PYTHON_PREFIX := $(shell $(PYTHON) -c 'import sys; print(sys.prefix)' 2>/dev/null)
 PACKAGES := build/requirements$(subst /,-,$(PYTHON_PREFIX)).stamp
 
-.PHONY: netlist packages block lane test
+.PHONY: netlist packages block lane test layout slicer-layout
 
 netlist: $(CELLS:%=build/netlist/%.spice)
 
@@ -27,15 +27,28 @@ build/netlist/%.spice: cells/%.sch
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.subckt/,/^[^*]/s/^\*+/+/' $@
 	grep -q '^\.subckt $* ' $@
 
+# the slicer pair's GDS from its own drawing script, in a Python that has KLayout's module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+layout: build/layout/rx_slicer_pair.gds
+
+build/layout/rx_slicer_pair.gds: layout/rx_slicer_pair.py
+	@mkdir -p build/layout
+	$(LAYOUT_PYTHON) layout/rx_slicer_pair.py $@
+
+# draws, checks and extracts the slicer pair, then reruns the lane on it at CORNER
+slicer-layout: netlist layout $(PACKAGES)
+	signoff run signoff/slicer_pair.toml
+	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
 block: $(PACKAGES)
 	$(PYTHON) -m simulation.block $(BENCH) --corner $(CORNER)
 
-lane: netlist $(PACKAGES)
+lane: netlist layout $(PACKAGES)
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 
 # every configuration in signoff/, then the open items
 # the tests run beside the sign-off run, and their log is printed when it ends
-test: netlist $(PACKAGES)
+test: netlist layout $(PACKAGES)
 	@mkdir -p build; $(PYTHON) -m pytest -q tests > build/tests.log 2>&1 & tests=$$!; \
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; \
@@ -69,7 +82,7 @@ clock-table-check: netlist $(PACKAGES)
 # note on calibration in the slicer benches
 SAMPLES ?= 5
 .PHONY: slicer-majority-check
-slicer-majority-check: netlist $(PACKAGES)
+slicer-majority-check: netlist layout $(PACKAGES)
 	signoff sim signoff/lane.toml slicer_offset --corner $(CORNER) --samples $(SAMPLES) --at majority=3,64 -j 3 \
 	  --out build/run/slicer-majority-$(CORNER)
 
