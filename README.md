@@ -1,6 +1,6 @@
 # nepad-dfe-rx
 
-nepad-dfe-rx is a 1.6 Gb/s NRZ single-ended die-to-die receiver lane for chiplets on an organic package, in SKY130 at 1.8 V with a 0.6 V low rail. A half-rate 800 MHz clock is forwarded beside the data, and a loop-unrolled one-tap decision-feedback equaliser makes the decision. The far-end driver, the package channel and the receiver of one data bit and its clock path are transistors. SystemVerilog logic calibrates, trains and tracks each lane of a 16-lane module, and a Python model estimates the error rate by improved importance sampling from tables that its own block runs make at the corner. The slicer pair's layout, the logic's flow and the datasheet are not built yet (see Status).
+nepad-dfe-rx is a 1.6 Gb/s NRZ single-ended die-to-die receiver lane for chiplets on an organic package, in SKY130 at 1.8 V with a 0.6 V low rail. A half-rate 800 MHz clock is forwarded beside the data, and a loop-unrolled one-tap decision-feedback equaliser makes the decision. The far-end driver, the package channel and the receiver of one data bit and its clock path are transistors. SystemVerilog logic calibrates, trains and tracks each lane of a 16-lane module, and a Python model estimates the error rate by improved importance sampling from tables that its own block runs make at the corner. The slicer pair is drawn, checked and extracted, and every bench simulates its extracted netlist. The logic's flow and the datasheet are not built yet (see Status).
 
 ## Block diagram
 
@@ -70,7 +70,7 @@ Each figure names its source (schematic or model), its corner and the run that m
 | return loss, 50 to 800 MHz | 28.3 dB | 21.2 dB | 21.9 dB | at least 12 | schematic, ci |
 | logic bench failures, cases, lanes trained, unknowns after reset | 0, 16, 16, 0 | | | 0, at least 4, 16, 0 | model and logic, ci |
 
-`doc/plots/channel_loss.png` shows the channel's loss, `doc/plots/eye_tt.png` the lane's eye at tt and `doc/plots/training_trace.png` one lane's training sweep on the tt tables of the clean-clone run of b6e05c7 (`python3 doc/plots/training_trace.py --tables` on those tables), which picked delay 37 and h1 7. The crossed corners of `benches/crossed_corners.toml` are described in the design notes.
+`doc/plots/channel_loss.png` shows the channel's loss, `doc/plots/eye_tt.png` the lane's eye at tt and `doc/plots/training_trace.png` one lane's training sweep on the tt tables of the clean-clone run of b6e05c7 (`python3 doc/plots/training_trace.py --tables` on those tables), which picked delay 37 and h1 7. `doc/plots/slicer_pair_layout.png` shows the drawn slicer pair, rendered from the GDS of `make layout` by `doc/plots/slicer_pair_layout.py` in batch KLayout (the command is in the script). The crossed corners of `benches/crossed_corners.toml` are described in the design notes.
 
 The clock path's supply sensitivity in the table is from a 1 % step of the receiver's vdd at tt. Interpolated in the code, the typical trained codes of about 30 to 60 see 1.8 to 2.2 ps/mV, so 2.2 to 2.8 mV rms of noise on the receiver's vdd alone would use the whole 5 ps rms clock jitter that the model assumes, with none of it shared with the data path (design note "Clock path supply sensitivity").
 
@@ -82,7 +82,8 @@ The project needs ngspice, xschem, Verilator, Icarus Verilog, the SKY130 kit und
 make lane CORNER=tt       # block runs, model tables, training on the model, then PRBS7 on transistors
 make train LANES=16       # the logic trained around the model in Verilator
 make ber TARGET=1e-12     # the model's error-rate estimate at the trained codes
-make test                 # netlists, tests, signoff run on each configuration, open items
+make slicer-layout CORNER=tt  # draws, checks and extracts the slicer pair, then reruns the lane
+make test                 # netlists, the slicer pair's GDS, tests, signoff run on each configuration, open items
 ```
 
 Each target installs the packages of `requirements.txt` into the Python it runs (`PYTHON`, python3 by default) once, before its first use. `make block BENCH=name CORNER=tt` runs one block bench from `benches/` in its own folder under `build/run/`. Two checks are longer than CI allows and are run by hand, with their results in the design notes. `make logic-check` trains two lanes of the RTL around the behavioural lane, and is the short test that catches the logic fault.
@@ -97,6 +98,7 @@ Each target installs the packages of `requirements.txt` into the Python it runs 
 | cells | xschem leaf schematics, one block each, and the generators of the delay line and the DAC |
 | spice | hand-written levels above the leaves, and the package channel |
 | benches | block benches as plain ngspice decks |
+| layout | the slicer pair's drawing script, which writes its GDS under build/layout |
 | simulation | ngspice run helpers, the lane bench, its decks and its measurement code |
 | model | the error-rate model, its table decks and `make ber` |
 | rtl | the SystemVerilog logic, one module a file |
