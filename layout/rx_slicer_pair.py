@@ -65,6 +65,12 @@ RISERS = {
 }
 
 
+# metal2 added past the far end of a net's longest track, nm: the trim follows the difference
+# between the latch nodes' wiring at about 8 codes a femtofarad, and the sense node's tracks run
+# further to their riser
+BALANCE = {"latch_reference": 11000}
+
+
 def um(value):
     return int(round(value * 1000 / 5)) * 5
 
@@ -480,14 +486,19 @@ def draw_rings(out, rowlist, channels):
             out.box("nwell", x1 - 180, bottom - 180, x2 + 180, top + 180)
 
 
-def draw_tracks(out, tracks, risers):
+def draw_tracks(out, tracks, risers, suffix):
+    longest = {}
+    for key, (y, xs) in tracks.items():
+        if max(xs) - min(xs) >= longest.get(key[2], (-1, None))[0]:
+            longest[key[2]] = (max(xs) - min(xs), key)
     for (channel, group, net), (y, xs) in tracks.items():
         ends = list(xs)
         if net in risers:
             ends.append(risers[net])
         if net in SHARED:
             ends.append(-300)
-        out.box("met2", min(ends) - 300, y - 140, max(ends) + 300, y + 140)
+        extra = BALANCE.get(local_name(net, suffix), 0) if longest[net][1] == (channel, group, net) else 0
+        out.box("met2", min(ends) - 300, y - 140, max(ends) + 300 + extra, y + 140)
         for x in set(xs):
             out.square("via", x, y, 75)
 
@@ -549,7 +560,7 @@ def main(path):
         sys.exit(1)
     for side, suffix in ((-1, "hi"), (1, "lo")):
         out.side = side
-        draw_tracks(out, halves[suffix], risers.get(suffix, {}))
+        draw_tracks(out, halves[suffix], risers.get(suffix, {}), suffix)
         draw_risers(out, halves[suffix], risers.get(suffix, {}))
     # port labels on metal2, at the first track of each port's net
     out.side = 1
