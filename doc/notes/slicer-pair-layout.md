@@ -25,7 +25,7 @@ The two varactor rows face each other across one channel, which holds only the d
 
 | part | arrangement |
 |---|---|
-| input pair | each side's four 4 um fingers in two rows, sense-sense-reference-reference above reference-reference-sense-sense, common-centroid; a dummy finger at each end of each row, its gate and both diffusions on the tail, which LVS drops |
+| input pair | each side's four 4 um fingers in two rows, reference-reference-sense-sense above sense-sense-reference-reference, common-centroid; a dummy finger at each end of each row, its gate and both diffusions on the tail, which LVS drops |
 | trim varactors | one unit (0.42 by 0.17 um) a finger as in the schematic, bit 5 nearest the axis; the sense side's row is the reference side's row mirrored about their channel, finger for finger |
 | slicers | mirrored about the clock axis, so the clock reaches both along equal paths |
 | guard rings | an n-tap ring on vdd around the tail and the input pair, a p-tap ring on vss around the latch and its resets, each strapped to its supply's riser |
