@@ -153,7 +153,9 @@ destroy all
 * one transient: untrimmed trip points in mission mode at code 32, calibration, trimmed trip points
 * Each phase's decision is read about 940 ps after its sampling edge, and the input for its next
 * edge is set then, midway between the other phase's edge and its own.
-let majority = @vmajority[dc]
+* the parameter reads back a hair above its integer, which made a majority of zeros need one
+* decision more than a majority of ones, so it is rounded
+let majority = floor(@vmajority[dc] + 0.5)
 let needed_ones = floor(majority/2) + 1
 let needed_zeros = majority - floor(majority/2)
 let settle_edges = 4

@@ -186,7 +186,9 @@ alterparam level_11=$&level_11
 alterparam calibrate=1
 alterparam pattern_delay=1u
 reset
-let majority = @vmajority[dc]
+* the parameter reads back a hair above its integer, which made a majority of zeros need one
+* decision more than a majority of ones, so it is rounded
+let majority = floor(@vmajority[dc] + 0.5)
 let needed_ones = floor(majority/2) + 1
 let needed_zeros = majority - floor(majority/2)
 let settle_cycles = 8

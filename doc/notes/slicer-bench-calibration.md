@@ -32,6 +32,10 @@ With the calibration switch open and both phases running, the input is set befor
 
 The transient's time step is capped at 20 ps, which was not compared with a finer cap, and the demux flip-flops, which load only d, are left out of this bench.
 
+## Majority read back from the deck
+
+`slicer_offset` and `slicer_timing` read the majority's length from a source whose value is the deck's parameter `majority`. ngspice gives it back as 3 + 4.4e-16, so the number of zeros that ended a step came out at 2 + 4.4e-16 and a step ended on two ones or on three zeros. A slicer whose decision alternated at its trip point then took four decisions a step instead of three. On the extracted slicer pair at ss, where each slicer alternated at its trip point through most of the search, `slicer_timing` used 89 decisions and ran past its calibration transient, which is sized for three a step (`signoff sim signoff/lane.toml slicer_timing --corner ss` on the first drawn layout, traced by echoing each decision in a copy of its deck). The benches now round the majority to an integer, so a majority of ones and a majority of zeros each take two of three decisions, as in the sequencer.
+
 ## Results
 
 All on the schematic.
