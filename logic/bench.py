@@ -50,7 +50,8 @@ def model_tables(folder, decks=2):
     else:
         header, netlist = spice.setup(folder, "tt", lane.CELLS)
     path = folder / "tables.npz"
-    tables.build("tt", folder, header, netlist, decks=decks)
+    # the bench reads no pulse error, so the whole pulse deck is not run
+    tables.build("tt", folder, header, netlist, decks=decks, pulse=False)
     return path
 
 
@@ -83,7 +84,8 @@ def drift_tables(folder, end, decks=2):
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
     path = folder / "tables.npz"
     name = f"{DRIFT_DEVICES} at {supply['vdd']} V {supply['temp']} C"
-    tables.build(name, folder, header, netlist, decks=decks)
+    # the drift case reads no pulse error, so the whole pulse deck is not run
+    tables.build(name, folder, header, netlist, decks=decks, pulse=False)
     return path
 
 

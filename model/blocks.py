@@ -212,11 +212,13 @@ def delays_by_code(outputs, inputs, applied):
     return table, worst
 
 
-# The clock path is split at the spines. The whole path runs WHOLE periods at code 0 after the
-# missing period, and gives the far-end edge to clka and clkb, the levels that the clock legs deliver
-# across their terminations and the receiver's spine edges. The codes are stepped in decks of the
-# delay line alone, driven by those spine edges, and each code adds its difference from code 0. The
-# stepped reference deck keeps the pads, terminations and receiver, driven by the legs' far ends.
+# The clock path is split at the spines. The path to the spines runs WHOLE periods after the
+# missing period, and gives the far-end edge to each spine, the levels that the clock legs deliver
+# across their terminations and the spines' edges. The anchor deck gives the spines to the clocks at
+# code 0, and the codes are stepped in decks of the delay line alone, all driven by those spine
+# edges, and each code adds its difference from code 0. The stepped reference deck keeps the pads,
+# terminations and receiver, driven by the legs' far ends, and the whole path with the line at code 0
+# anchors it.
 WHOLE_SKIP = 3
 # The RC clock legs still settle after the missing period, so at ss the last three of six periods
 # spread 3.0 ps and those of eight 0.6 ps.
@@ -254,32 +256,45 @@ def settled_delay(outputs, inputs):
     return float(np.mean(settled))
 
 
-def whole_clock(bench):
-    """Far-end edge to clka and clkb at code 0, each received leg's low and high level, and the
-    threshold at which the slicer clocks are timed."""
+def whole_clock(bench, line=False):
+    """Far-end edge to each spine at its mid level, or with line to clka and clkb at code 0, each
+    received leg's low and high level, and the threshold at which the clocks are timed."""
     cycles = WHOLE_SKIP + 1 + WHOLE
     ck, ckb = clock_sources(cycles, skip=WHOLE_SKIP)
-    codes = "vcode_high code_high 0 {vdd}\n" + static_lines("code", 7, 0)
     stop = START + cycles * PERIOD
-    _, output = bench.run("clock", "clock_whole", CK=ck, CKB=ckb, CODES=codes, STOP=f"{stop * 1e9:.4f}n")
-    return whole_figures(measure.read_wrdata(output))
+    if line:
+        codes = "vcode_high code_high 0 {vdd}\n" + static_lines("code", 7, 0)
+        _, output = bench.run("clock", "clock_whole", CK=ck, CKB=ckb, CODES=codes, STOP=f"{stop * 1e9:.4f}n")
+        return whole_figures(measure.read_wrdata(output), "xclock.", ("clka", "clkb"))
+    _, output = bench.run("clock_spine", "clock_spine", CK=ck, CKB=ckb, STOP=f"{stop * 1e9:.4f}n")
+    return whole_figures(measure.read_wrdata(output), "", ("spine_a", "spine_b"), spines=True)
 
 
-def whole_figures(data):
+def whole_figures(data, prefix, outputs, spines=False):
+    """whole_clock's figures from its record, with each spine's open-circuit period when spines."""
     cycles = WHOLE_SKIP + 1 + WHOLE
     stop = START + cycles * PERIOD
     check_end(data, stop)
     t = data["time"]
     half = float(np.median(data["v(ck)"][data["v(ck)"] > 0.5 * data["v(ck)"].max()])) / 2
     edges = clock_edges(cycles, skip=WHOLE_SKIP)
-    delays = [settled_delay(measure.crossings(t, data[name], half), [time for time, value in edges if value == level])
-              for name, level in (("v(clka)", 1), ("v(clkb)", 0))]
-    levels = [received_levels(t, data[name], stop) for name in ("v(xclock.rxp_core)", "v(xclock.rxn_core)")]
-    spines = {phase: spine_period(t, data["v(xclock.rxp_core)"], data[f"v(xclock.spine_{phase})"], levels[0], stop)
-              for phase in "ab"}
-    return np.array(delays), levels, half, spines
+    # spine_b, like clkb, rises on the far end's falling edge
+    delays = [settled_delay(measure.crossings(t, data[f"v({name})"], half), [time for time, value in edges if value == level])
+              for name, level in zip(outputs, (1, 0))]
+    levels = [received_levels(t, data[f"v({prefix}{name})"], stop) for name in ("rxp_core", "rxn_core")]
+    periods = None
+    if spines:
+        # The spliced deck drives each spine through SPINE_RESISTANCE into the same load, so its
+        # source is the spine plus the drop that the recorded current makes across that resistance.
+        periods = {phase: spine_period(t, data["v(rxp_core)"],
+                                       data[f"v(spine_{phase})"] + SPINE_RESISTANCE * data[f"i(vsense_{phase})"],
+                                       levels[0], stop)
+                   for phase in "ab"}
+    return np.array(delays), levels, half, periods
 
 
+# the spliced deck's source resistance of each spine, about the receiver's output resistance
+SPINE_RESISTANCE = 50.0
 # largest difference between a kept point's line and the record
 SPINE_FIT = 2e-3
 
@@ -380,12 +395,12 @@ def stepped_finish(output, clock):
     return np.array(table), max(spreads)
 
 
-# Spliced decks: the codes are split over SPLICE_DECKS decks that run side by side, two because each
-# deck's first and last codes and its start cost 18 periods and 9 CPU seconds. A deck holds its
+# Spliced decks: the codes run in SPLICE_DECKS decks, one because each more deck's first and last
+# codes and its start cost 18 periods and 9 CPU seconds. A deck holds its
 # first code SPLICE_FIRST periods from the operating point, each later code two periods, and its last
 # code long enough that whole edges cross the line. A code's delay is spliced from the edges that
 # cross the line while its loads are settled, each piece following one edge.
-SPLICE_DECKS = 2
+SPLICE_DECKS = 1
 SPLICE_FIRST = 8
 SPLICE_HOLD = 2
 # A code that switches units off is held three periods, because each node is read only after its
@@ -594,10 +609,50 @@ def first_after(t, v, level, start):
     return float(later.min())
 
 
-def splice_table(clock, groups, spliced):
-    """Far-end clock edge to clka and clkb rising for every delay code, from whole_clock's result
-    and splice_delays' result for each group of codes, and the largest difference between a whole
-    edge and the splice at the groups' last codes."""
+# The anchor deck runs the delay line alone at code 0 from the same spine sources, at the whole
+# path's time step, over ANCHOR periods, and gives each spine to its clock at code 0. The spliced
+# deck's 20 ps time step leaves an error on a whole edge that cancels in the difference between codes.
+ANCHOR = 8
+ANCHOR_STEP = 5e-12
+
+
+def anchor_start(bench, clock, step=ANCHOR_STEP):
+    """The delay line at code 0 driven by the spine sources, started in the background."""
+    spine_a, spine_b = spine_sources(clock[3])
+    lines = "vcode_high code_high 0 {vdd}\n" + static_lines("code", 7, 0)
+    nodes = " ".join(f"v({node})" for node in LINE_NODES["a"] + LINE_NODES["b"])
+    stop = START + ANCHOR * PERIOD
+    return bench.start("clock_line", "clock_anchor", SPINE_A=spine_a, SPINE_B=spine_b, CODES=lines, SAVE=nodes,
+                       STOP=f"{stop * 1e9:.4f}n", STEP=f"{step * 1e12:g}p")
+
+
+def anchor_delays(data, threshold):
+    """Spine to clka and clkb at code 0 on the last WHOLE_EDGES edges that cross the whole line,
+    which must agree."""
+    check_end(data, START + ANCHOR * PERIOD)
+    t = data["time"]
+    edges = clock_edges(ANCHOR + 1)
+    delays = []
+    for phase, level in (("a", 1), ("b", 0)):
+        sources = np.array([time for time, value in edges if value == level])
+        crossings = [measure.crossings(t, data[f"v({node})"], threshold, rising=index % 2 == 0)
+                     for index, node in enumerate(LINE_NODES[phase])]
+        trace = trace_edges(sources, crossings)
+        whole = trace[np.isfinite(trace).all(axis=1)]
+        if len(whole) < WHOLE_EDGES:
+            raise DeckError(f"{len(whole)} edges cross the whole line {phase} at code 0, {WHOLE_EDGES} needed")
+        settled = (whole[:, -1] - whole[:, 1])[-WHOLE_EDGES:]
+        if np.ptp(settled) > WHOLE_SPREAD:
+            raise DeckError(f"the line at code 0 does not settle, its last edges differ by {np.ptp(settled) * 1e12:.2f} ps")
+        delays.append(float(np.mean(settled)))
+    return np.array(delays)
+
+
+def splice_table(clock, groups, spliced, anchor):
+    """Far-end clock edge to clka and clkb rising for every delay code, and the largest difference
+    between a whole edge and the splice at the groups' last codes. The far-end edge to the spines
+    comes from whole_clock's result, the spines to the clocks at code 0 from anchor_delays' result,
+    and each code's difference from code 0 from splice_delays' result for each group of codes."""
     whole = clock[0]
     table = np.full((2, sum(len(codes) for codes in groups)), np.nan)
     worst = 0.0
@@ -608,7 +663,7 @@ def splice_table(clock, groups, spliced):
         raise DeckError(f"a whole edge differs from the splice by {worst * 1e12:.2f} ps at a spliced deck's last code")
     if not np.isfinite(table).all():
         raise DeckError("the spliced decks leave a delay code out")
-    return whole[:, None] + table - table[:, :1], worst
+    return whole[:, None] + anchor[:, None] + table - table[:, :1], worst
 
 
 # offset decks: each threshold is moved by a successive approximation in the transient itself,

@@ -17,20 +17,33 @@ def main():
     bench = blocks.Bench(folder, *ber.setup(args.corner, folder))
     began = time.monotonic()
     try:
-        clock = blocks.whole_clock(bench)
         groups = blocks.splice_groups()
         pool = tables.Pool(bench, args.decks)
-        pool.add(0, "stepped", lambda: blocks.stepped_start(bench, clock).wait())
-        # the records are read once every deck has ended, so that a spliced deck that can't be
-        # read does not stop the stepped one
-        for index, codes in enumerate(groups):
-            pool.add(1, f"clock_line_{index}", lambda codes=codes, index=index: blocks.splice_start(
-                bench, clock, codes, f"clock_line_{index}").wait())
+        figures = {}
+
+        # the whole path with the line at code 0 anchors the stepped deck, and the path to the spines
+        # anchors the spliced ones as in a build
+        def line():
+            figures["line"] = blocks.whole_clock(bench, line=True)
+            pool.add(0, "stepped", lambda: blocks.stepped_start(bench, figures["line"]).wait())
+
+        def spines():
+            figures["spines"] = blocks.whole_clock(bench)
+            # the records are read once every deck has ended, so that a spliced deck that can't be
+            # read does not stop the stepped one
+            for index, codes in enumerate(groups):
+                pool.add(1, f"clock_line_{index}", lambda codes=codes, index=index: blocks.splice_start(
+                    bench, figures["spines"], codes, f"clock_line_{index}").wait())
+            pool.add(1, "anchor", lambda: blocks.anchor_start(bench, figures["spines"]).wait())
+
+        pool.add(0, "line", line)
+        pool.add(0, "spines", spines)
         results = pool.run()
-        stepped, _ = blocks.stepped_finish(results["stepped"], clock)
+        line, clock = figures["line"], figures["spines"]
+        stepped, _ = blocks.stepped_finish(results["stepped"], line)
         spliced, spread = blocks.splice_table(clock, groups, [
             blocks.splice_delays(measure.read_wrdata(results[f"clock_line_{index}"]), codes, clock[2])
-            for index, codes in enumerate(groups)])
+            for index, codes in enumerate(groups)], blocks.anchor_delays(measure.read_wrdata(results["anchor"]), clock[2]))
     except (RuntimeError, ValueError, KeyError, OSError) as error:
         print(f"clock_check: {error}", file=sys.stderr)
         return 1
@@ -44,6 +57,8 @@ def main():
         print(f"largest_difference_{name}_code = {code}")
     print(f"whole_edge_check_ps = {spread * 1e12:.2f}")
     print(f"cpu_whole_s = {bench.cpu['clock_whole']:.0f}")
+    print(f"cpu_spine_s = {bench.cpu['clock_spine']:.0f}")
+    print(f"cpu_anchor_s = {bench.cpu['clock_anchor']:.0f}")
     print(f"cpu_stepped_s = {bench.cpu['clock_stepped']:.0f}")
     for index in range(len(groups)):
         print(f"cpu_spliced_{index}_s = {bench.cpu[f'clock_line_{index}']:.0f}")

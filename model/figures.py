@@ -176,6 +176,14 @@ def h1_code_offset(tables, codes, h1):
     return int(codes["h1"]) - (h1 / 2 / step + 0.5)
 
 
+def pulse_error(tables):
+    """The tables' pulse error, which a build without the whole pulse deck leaves unmeasured."""
+    value = float(tables.pulse_error_pct)
+    if not np.isfinite(value):
+        raise ValueError("the tables were built without the whole pulse deck, so they hold no pulse error")
+    return value
+
+
 def figures(tables, codes, target=TARGET, stretch=STRETCH, seed=1):
     """The model's figures at a set of codes, as name: number."""
     lane.check_codes(codes)
@@ -205,7 +213,7 @@ def figures(tables, codes, target=TARGET, stretch=STRETCH, seed=1):
         "decision_h1_mv": decision_h1 * 1e3,
         "h1_code_offset": code_offset,
         "launch_ps": pulses.launch * 1e12,
-        "pulse_error_pct": float(tables.pulse_error_pct),
+        "pulse_error_pct": pulse_error(tables),
         "clock_code_spread_ps": float(tables.clock_spread) * 1e12,
         "cpu_seconds": float(tables.cpu_seconds),
     }

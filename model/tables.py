@@ -40,6 +40,8 @@ FIELDS = {
     "pulse_error_pct": (),
     "cpu_seconds": (),
 }
+# a field that a build may leave unmeasured as nan, for a bench that never reads it
+UNMEASURED = {"pulse_error_pct"}
 COMPLEX = {"driver_spectrum", "driver_impedance", "network", "receiver_impedance", "termination_impedance"}
 TEXT = ("format", "far_corner", "near_corner")
 
@@ -102,7 +104,7 @@ def check(fields, source):
         kind = "c" if name in COMPLEX else "fiu"
         if value.dtype.kind not in kind:
             raise TablesError(f"{source}: {name} holds {value.dtype}, not numbers of kind {kind}")
-        if not np.isfinite(value).all():
+        if not np.isfinite(value).all() and not (name in UNMEASURED and np.isnan(value).all()):
             raise TablesError(f"{source}: {name} holds a value that is not finite")
     frequency = fields["frequency"]
     if len(frequency) < 16 or frequency[0] != 0 or not np.allclose(np.diff(frequency), frequency[1]):
@@ -237,12 +239,14 @@ class Pool:
         return self.results
 
 
-def build(corner, folder, header, netlist, decks=3):
+def build(corner, folder, header, netlist, decks=3, pulse=True):
     """Run the corner's table decks in folder, save the tables there as tables.npz and return them.
 
-    Up to decks ngspice runs at a time, the longest first. The whole clock path starts at once,
-    because the spliced clock decks need its received levels, and those decks go ahead of the rest
+    Up to decks ngspice runs at a time, the longest first. The clock path to the spines starts at
+    once, because the spliced clock deck needs its spine edges, and that deck goes ahead of the rest
     when it ends. Every bench builds its own tables in its own folder and reads none from another.
+    Without pulse the whole pulse deck is not run and pulse_error_pct is nan, for a bench that never
+    reads it.
     """
     if decks not in (1, 2, 3):
         raise ValueError(f"decks at a time is 1 to 3, not {decks}")
@@ -254,6 +258,8 @@ def build(corner, folder, header, netlist, decks=3):
         whole = blocks.whole_clock(bench)
         for index, codes in enumerate(groups):
             pool.add(0, f"clock_line_{index}", lambda codes=codes, index=index: spliced(whole, codes, index))
+        pool.add(0, "anchor", lambda: blocks.anchor_delays(
+            measure.read_wrdata(blocks.anchor_start(bench, whole).wait()), whole[2]))
         return whole
 
     def spliced(whole, codes, index):
@@ -267,7 +273,8 @@ def build(corner, folder, header, netlist, decks=3):
     # ranks from the CPU seconds of each deck at tt
     pool.add(0, "clock", clock)
     pool.add(1, "slicers", slicers)
-    pool.add(2, "pulse", lambda: blocks.whole_pulse(bench))
+    if pulse:
+        pool.add(2, "pulse", lambda: blocks.whole_pulse(bench))
     pool.add(3, "driver", lambda: blocks.driver_table(bench))
     pool.add(4, "network", lambda: blocks.network_table(bench))
     pool.add(5, "receiver", lambda: blocks.receiver_table(bench))
@@ -283,12 +290,13 @@ def build(corner, folder, header, netlist, decks=3):
     (bench.folder / "seconds.txt").write_text("\n".join(lines) + "\n")
 
     clock_delay, clock_spread = blocks.splice_table(
-        results["clock"], groups, [results[f"clock_line_{index}"] for index in range(len(groups))])
+        results["clock"], groups, [results[f"clock_line_{index}"] for index in range(len(groups))], results["anchor"])
     slicer_fields, timing = results["slicers"]
     fields = {"frequency": blocks.frequencies(), **results["driver"], **results["network"], **results["receiver"],
               **results["dac"], **slicer_fields, **timing, "clock_delay": clock_delay, "clock_spread": clock_spread,
-              "pulse_error_pct": 0.0, "cpu_seconds": cpu}
+              "pulse_error_pct": np.nan, "cpu_seconds": cpu}
     tables = Tables(corner, corner, **fields)
-    tables.fields["pulse_error_pct"] = np.asarray(link.pulse_error_pct(tables, results["pulse"]))
+    if pulse:
+        tables.fields["pulse_error_pct"] = np.asarray(link.pulse_error_pct(tables, results["pulse"]))
     tables.save(bench.folder / "tables.npz")
     return tables

@@ -3,7 +3,7 @@ import threading
 import numpy as np
 import pytest
 
-from model import blocks, tables
+from model import blocks, figures, tables
 from simulation import measure
 
 PERIOD = blocks.PERIOD
@@ -114,6 +114,15 @@ def test_nodes_read_after_their_first_transition():
     assert blocks.spliced_delay(trace, start, start + 2.6 * PERIOD, opened) == pytest.approx(2.9e-9, abs=0.01e-12)
 
 
+def test_anchor_at_code_0_from_the_spine():
+    """Spine to clock is the 28 stages after the spine, 110 ps each at code 0."""
+    data = line_record([0], stop=blocks.START + blocks.ANCHOR * PERIOD)
+    assert blocks.anchor_delays(data, HIGH / 2) == pytest.approx([28 * 110e-12] * 2, abs=0.1e-12)
+    short = line_record([0], stop=blocks.START + (blocks.ANCHOR - 1) * PERIOD)
+    with pytest.raises(blocks.DeckError):
+        blocks.anchor_delays(short, HIGH / 2)
+
+
 def test_first_code_read_before_the_first_ramp():
     delays, _ = blocks.splice_delays(line_record([7, 8]), [7, 8], HIGH / 2)
     assert delays[0, 0] == pytest.approx(expected(7), abs=0.1e-12)
@@ -169,12 +178,13 @@ def test_table_from_groups():
     groups = [[0, 1], [2, 3]]
     spliced = [(np.array([[2.0e-9, 2.1e-9], [2.0e-9, 2.2e-9]]), 1e-12),
                (np.array([[2.3e-9, 2.4e-9], [2.3e-9, 2.5e-9]]), 3e-12)]
-    table, spread = blocks.splice_table((np.array([3.0e-9, 3.1e-9]), None, 0.9), groups, spliced)
+    anchor = np.array([1.5e-9, 1.6e-9])
+    table, spread = blocks.splice_table((np.array([1.5e-9, 1.5e-9]), None, 0.9), groups, spliced, anchor)
     assert np.allclose(table, [[3.0e-9, 3.1e-9, 3.3e-9, 3.4e-9], [3.1e-9, 3.3e-9, 3.4e-9, 3.6e-9]])
     assert spread == 3e-12
     spliced[1] = (spliced[1][0], 12e-12)
     with pytest.raises(blocks.DeckError):
-        blocks.splice_table((np.array([3.0e-9, 3.1e-9]), None, 0.9), groups, spliced)
+        blocks.splice_table((np.array([1.5e-9, 1.5e-9]), None, 0.9), groups, spliced, anchor)
 
 
 class Stoppable:
@@ -250,6 +260,8 @@ def patch_decks(monkeypatch, calls):
 
     monkeypatch.setattr(blocks, "whole_clock", lambda bench: (np.array([2.0e-9, 2.1e-9]), None, 0.9))
     monkeypatch.setattr(blocks, "splice_start", lambda bench, clock, codes, name: Finished(codes))
+    monkeypatch.setattr(blocks, "anchor_start", lambda bench, clock: Finished("anchor"))
+    monkeypatch.setattr(blocks, "anchor_delays", lambda record, threshold: np.array([1.0e-9, 1.1e-9]))
     monkeypatch.setattr(tables.measure, "read_wrdata", lambda codes: codes)
     monkeypatch.setattr(blocks, "splice_delays", lambda codes, group, threshold: (
         np.array([1e-9 + 10e-12 * np.array(group), 1e-9 + 11e-12 * np.array(group)]), 1e-12))
@@ -274,12 +286,36 @@ def test_build_assembles_the_tables_from_the_pool(monkeypatch, tmp_path):
     groups = blocks.splice_groups()
     built = tables.build("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
     codes = np.arange(blocks.DELAY_CODES)
-    assert np.allclose(built.clock_delay, [2.0e-9 + 10e-12 * codes, 2.1e-9 + 11e-12 * codes])
+    # far end to spine, then spine to clock at code 0, then each code's difference from code 0
+    assert np.allclose(built.clock_delay, [3.0e-9 + 10e-12 * codes, 3.2e-9 + 11e-12 * codes])
     assert built.clock_spread == 1e-12
     assert float(built.pulse_error_pct) == 0.25
     assert sum(len(codes) for codes in groups) == blocks.DELAY_CODES
     assert (tmp_path / "seconds.txt").read_text().splitlines()[-1].startswith("wall = ")
     assert np.array_equal(tables.load(tmp_path / "tables.npz").clock_delay, built.clock_delay)
+
+
+def test_build_without_the_pulse_deck_leaves_the_pulse_error_unmeasured(monkeypatch, tmp_path):
+    patch_decks(monkeypatch, [])
+
+    def whole_pulse(bench):
+        raise AssertionError("the pulse deck ran")
+
+    monkeypatch.setattr(blocks, "whole_pulse", whole_pulse)
+    built = tables.build("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", pulse=False)
+    assert np.isnan(built.pulse_error_pct)
+    assert "pulse" not in (tmp_path / "seconds.txt").read_text()
+    loaded = tables.load(tmp_path / "tables.npz")
+    with pytest.raises(ValueError, match="pulse"):
+        figures.pulse_error(loaded)
+
+
+def test_unmeasured_is_only_the_pulse_error():
+    from test_model_lane import synthetic_tables
+    fields = dict(synthetic_tables().fields)
+    fields["hysteresis"] = np.full_like(fields["hysteresis"], np.nan)
+    with pytest.raises(tables.TablesError, match="hysteresis"):
+        tables.Tables("tt", "tt", **fields)
 
 
 def test_each_build_runs_every_deck_in_its_own_folder(monkeypatch, tmp_path):
@@ -382,3 +418,25 @@ def test_spine_sources_repeat_the_period_after_every_far_end_edge():
     with pytest.raises(blocks.DeckError):
         blocks.spine_sources({"a": points[:-1], "b": inverted})
 
+
+
+def test_spine_source_leads_the_spine_by_its_load():
+    """A spine load of 300 fF behind 50 ohm moves the source's mid crossing 15 ps ahead of the spine's."""
+    t, received, spine, stop = spine_record()
+    cycles = blocks.WHOLE_SKIP + 1 + blocks.WHOLE
+    far = [(time, HIGH if level else 0.0) for time, level in blocks.clock_edges(cycles, skip=blocks.WHOLE_SKIP)]
+    inverted = [(time, HIGH - level) for time, level in far]
+    data = {"time": t, "v(ck)": ramp_wave(t, far, 0.0, 60e-12), "v(ckb)": ramp_wave(t, inverted, HIGH, 60e-12),
+            "v(rxp_core)": received, "v(rxn_core)": 0.4 - received, "v(spine_a)": HIGH - spine, "v(spine_b)": spine}
+    for phase in "ab":
+        data[f"i(vsense_{phase})"] = 300e-15 * np.gradient(data[f"v(spine_{phase})"], t)
+    delays, levels, half, periods = blocks.whole_figures(data, "", ("spine_a", "spine_b"), spines=True)
+    assert delays == pytest.approx([300e-12 + 250e-12, 300e-12 + 262e-12], abs=0.5e-12)
+    assert levels[0] == pytest.approx((0.05, 0.35), abs=1e-3)
+    grid = np.arange(0.0, PERIOD, 1e-12)
+    wave = np.interp(grid, *np.array(periods["a"]).T)
+    assert measure.crossings(grid, wave, HIGH / 2, True)[0] == pytest.approx(250e-12 - 15e-12, abs=1e-12)
+    # without the current the period is the spine's own
+    data["i(vsense_a)"] = np.zeros_like(t)
+    wave = np.interp(grid, *np.array(blocks.whole_figures(data, "", ("spine_a", "spine_b"), spines=True)[3]["a"]).T)
+    assert measure.crossings(grid, wave, HIGH / 2, True)[0] == pytest.approx(250e-12, abs=0.5e-12)

@@ -2,8 +2,9 @@ nepad-dfe-rx delay line from the receiver's spine edges, delay codes stepped in 
 
 vdd_dly vdd_dly 0 {vdd}
 
-* the receiver's spines as the whole clock deck records them, one period repeated, each through
-* the receiver's output resistance (33 ohm pulling down and 68 ohm pulling up at tt)
+* each spine's open-circuit source, the spine as the clock deck records it plus 50 ohm times the
+* current into it, one period repeated, through the receiver's output resistance (33 ohm pulling
+* down and 68 ohm pulling up at tt)
 bspine_a spine_a_source 0 v = @SPINE_A@
 rspine_a spine_a_source spine_a 50
 bspine_b spine_b_source 0 v = @SPINE_B@
