@@ -47,6 +47,52 @@ The clean-clone `.ci/run` of 915a2e5, with the store, ran on this machine at a n
 
 The run's CPU thus rises by about 17 %, against the 10 % that the design review allows (case M4). With the spliced decks of 915a2e5 the same nine builds and the fault's would have made it about 12,560, 24 % more. The logic bench's drift builds ran at a niceness of 5 with two decks at a time and took 510 to 578 CPU seconds against 407 to 453 for the lane benches' builds, so the estimate moves with the load on the cores as much as with the decks. The clean-clone run with this change has not been made.
 
+## Cuts to the table builds
+
+The clock table now comes from the clock path to the spines, a deck of the delay line alone at code 0 and one spliced deck of every code (design note "Clock table from one transient"). The logic bench's three builds leave out the whole pulse deck, because none of its cases reads the pulse error. The builds of a1c31f6 and of this change ran as `make ber TARGET=1e-12 CORNER=c DECKS=1` on a machine loaded by other runs.
+
+| CPU seconds of a build | a1c31f6 | this change | ratio |
+|---|---|---|---|
+| tt | 366.3 | 322.8 | 0.881 |
+| ss | 321.8 | 273.3 | 0.849 |
+
+The run is estimated as in the section before, each build at its estimate there times the ratio at its corner, the ff builds and the logic bench's builds at the tt ratio, and the logic bench's builds less the pulse deck that they took in the run of 915a2e5 (13.3 and 15.7 CPU seconds in the cold and hot builds, and their mean in its tt build).
+
+| build | estimate with the clock decks of a5d6fe8 | estimate now |
+|---|---|---|
+| lane and model benches, tt | 372.5, twice | 328.3, twice |
+| lane and model benches, ss | 325.0, twice | 276.0, twice |
+| lane and model benches, ff | 389.6, twice | 343.3, twice |
+| logic bench, tt | 468.5 | 398.4 |
+| logic bench, cold and hot | 497.7 and 439.4 | 425.3 and 371.5 |
+| rx_dac fault, model bench at ss | 325.0 | 276.0 |
+| all builds | 3,904.8 | 3,366.4 |
+| whole run | about 11,840 | about 11,300 |
+
+The run's CPU is thus estimated to rise by about 11.6 % for each bench's own tables, against the 10 % of design review case M4, which is not met.
+
+| attempt | change | estimated run, CPU seconds |
+|---|---|---|
+| 915a2e5 | each bench's own tables with the clock decks of the store | about 12,560, 24 % more |
+| a5d6fe8 | spliced clock decks of the delay line alone, two in place of three | about 11,840, 17 % more |
+| this change | clock path to the spines, code-0 anchor of the line, one spliced deck, no pulse deck in the logic bench | about 11,300, 11.6 % more |
+
+The clean-clone run with this change has not been made.
+
+### Cuts weighed and dropped
+
+The offset deck finds each slicer's trip point at all 64 trim codes in about 60 CPU seconds. Linear interpolation between measured codes was checked against the full tables of the clean-clone run of 915a2e5, in trim steps of each table's own mean step.
+
+| codes measured | tt | ss | ff | cold | hot |
+|---|---|---|---|---|---|
+| every second, and 63 | 0.11 | 0.57 | 0.09 | 0.19 | 0.36 |
+| every fourth, and 63 | 0.29 | 1.08 | 0.13 | 0.19 | 0.41 |
+| 0, 1, 2, 4, 8, 16, 32 and 63 | 0.35 | 1.08 | 0.18 | 0.20 | 0.44 |
+
+The full table at ss rises by steps of 0.22 to 3.70 mV around a mean of 1.72 mV, so no interpolation comes within a small fraction of a step of it there, and the trims must land within one step of the bench's own zero crossing (design review, case F3). Bit weights taken from the single-bit codes missed by up to 7.8 steps at ss. The offset and hysteresis decks at a 20 ps time step against 10 ps took 42.6 CPU seconds against 58.5 at tt, run one after the other, and tilted the trip points by about 0.03 mV a code, from 0.8 mV high at code 0 to as much as 1.6 mV low near code 63, 0.7 of a trim step. Both were dropped.
+
+The lane bench's builds still run the whole pulse deck, because the lane bench prints the model's figures, pulse error among them.
+
 ## Delay codes in four runs
 
 rx_dly_codes stepped all 128 codes in one transient of about 1700 CPU seconds at ss. Its rows follow the logic bench's, so that one run started late and could end a sign-off run on its own. The deck now steps count codes up from code first, which the line holds from the start, and the rows run it at first = 0, 31, 63 and 95 with 33 codes each, side by side. Each step between neighbouring codes lies inside one run. A code held from the start reads up to 1.6 ps later than the same code reached by stepping.
