@@ -29,11 +29,17 @@ build/netlist/%.spice: cells/%.sch
 
 # the slicer pair's GDS from its own drawing script, in a Python that has KLayout's module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
-layout: build/layout/rx_slicer_pair.gds
+layout: build/layout/rx_slicer_pair.gds build/layout/rx_slicer_pair_merged.spice
 
 build/layout/rx_slicer_pair.gds: layout/rx_slicer_pair.py
 	@mkdir -p build/layout
 	$(LAYOUT_PYTHON) layout/rx_slicer_pair.py $@
+
+# the lane's benches simulate Magic's extraction with each set of parallel unit devices as one
+# instance, because the 448 drawn devices cost ngspice several times the schematic's CPU
+build/layout/rx_slicer_pair_merged.spice: build/layout/rx_slicer_pair.gds build/netlist/rx_slicer_pair.spice layout/merge_parallel.py
+	signoff extract signoff/slicer_pair.toml rx_slicer_pair
+	$(PYTHON) layout/merge_parallel.py build/extracted/rx_slicer_pair.spice $@
 
 # draws, checks and extracts the slicer pair, then reruns the lane on it at CORNER
 slicer-layout: netlist layout $(PACKAGES)

@@ -69,6 +69,10 @@ The lane's loop bench at ss, `signoff sim signoff/lane.toml slicer_timing --corn
 
 On the extracted pair the bench's calibration ran past its transient without mismatch and in 3 of the 5 samples, so those runs exit with an error after printing their figures and latch_setup gets no value.
 
+## Simulated netlist
+
+Magic extracts every finger and every trim varactor unit as a transistor of its own, 448 in the pair against the schematic's 101 instances, and ngspice evaluates each one. On that netlist one table build of the model at tt took 978 CPU seconds against 352 on the schematic, its offset deck 359 against 60 (`signoff sim signoff/lane.toml lane --corner tt` on the first drawn layout, stopped after the build). `layout/merge_parallel.py` therefore writes Magic's extraction (`signoff extract signoff/slicer_pair.toml rx_slicer_pair`) again with each set of parallel transistors of one model, size and set of nets as one instance with `mult` and `m`. The set's junction areas and perimeters are shared out over its devices, every capacitor stays, and the kit's mismatch takes the set's whole width from `mult`, as the schematic's instances do. The pair then has 102 instances. `make layout` writes it to `build/layout/rx_slicer_pair_merged.spice`, and `signoff/lane.toml` names it as the pair's extracted netlist, which signoff matches against the schematic before any bench uses it. `slicer_timing` at ss on it took 83 CPU seconds (`signoff sim signoff/lane.toml slicer_timing --corner ss --samples 0`).
+
 ## Failures met
 
 | failure | cause | fix |
