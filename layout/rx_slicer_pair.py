@@ -49,26 +49,26 @@ SHARED = {"in", "clk", "cal", "cal_bar", "vdd", "vss"}
 PORTS = ["in", "vth_hi", "vth_lo", "clk", "cal"] + [f"trim_{s}{k}" for s in ("hi", "lo") for k in range(5, -1, -1)] \
     + ["q_hi", "q_lo", "vdd", "vss"]
 
+SHARED_TRACKS = {"latch_sense", "latch_reference"}
+
 # all lengths below in nm
 GAP = 600          # between devices in a row
 TRACK = 560        # metal2 track pitch
 X0 = 10500         # first device from the clock axis, past the risers
+CENTRE = 11935     # each slicer's own centre line, that of its input pair
 # metal3 risers, local x in nm from the clock axis; each joins its net's tracks in every channel.
-# Those of the input pair's gates, drains and latch nodes stand apart from the devices, each side
-# in the same surroundings; the clock's stands beyond the devices, away from them.
+# The input pair's gates stand apart from the devices, each side in the same surroundings, and the
+# clock's beyond the devices. The drains' stand over the pair's drain contacts and the latch nodes'
+# beside them, each pair mirrored about the slicer's centre line.
 RISERS = {
     "clk": 0, "vss": 700, "vdd": 1400, "cal": 2100, "cal_bar": 2800,
-    "clock": 30000, "sense": 4900, "tail": 5600, "reference": 6300, "drain_sense": 7700, "drain_reference": 9100,
-    "latch_sense": 4900, "latch_reference": 6300, "set_bar": 3500, "reset_bar": 4900, "q": 6300, "q_bar": 7700,
+    "clock": 30000, "sense": 4900, "tail": CENTRE, "reference": 6300,
+    "drain_sense": CENTRE - 1150, "drain_reference": CENTRE + 1150,
+    "latch_sense": CENTRE - 430, "latch_reference": CENTRE + 430,
+    "set_bar": 3500, "reset_bar": 4900, "q": 6300, "q_bar": 7700,
     "trim5_bar": 25000, "trim4_bar": 25700, "trim3_bar": 26400, "trim2_bar": 27100, "trim1_bar": 27800,
     "trim0_bar": 28500,
 }
-
-
-# metal2 added past the far end of a net's longest track, nm: the trim follows the difference
-# between the latch nodes' wiring at about 8 codes a femtofarad, and the sense node's tracks run
-# further to their riser
-BALANCE = {"latch_reference": 11000}
 
 
 def um(value):
@@ -117,8 +117,10 @@ def rows():
     line_p = [p(f"line{k}", fingers(f"trim{k}_bar", f"trim{k}", "vdd", SIZES[f"line{k}"][1])) for k in range(6)]
     pair = lambda a, b: ["tail", "tail", "tail", a, f"drain_{a}", a, "tail", b, f"drain_{b}", b, "tail", "tail", "tail"]
     outer = lambda items: [dict(i, outer=True) for i in items]
-    latch_p = lambda a, b: strip("p", "latch_p", fingers(f"latch_{a}", f"latch_{b}", f"drain_{a}", SIZES["latch_p"][1]), well=f"drain_{a}")
-    latch_n = lambda a, b: strip("n", "latch_n", fingers(f"latch_{a}", f"latch_{b}", "vss", SIZES["latch_n"][1]), lvt=True)
+    latch_p = lambda a, b: strip("p", "latch_p", fingers(f"drain_{a}", f"latch_{b}", f"latch_{a}", SIZES["latch_p"][1]), well=f"drain_{a}")
+    # both latch NMOS in one diffusion, each with its drain between its two fingers
+    latch_n = strip("n", "latch_n", ["vss", "latch_reference", "latch_sense", "latch_reference", "vss",
+                                     "latch_sense", "latch_reference", "latch_sense", "vss"], lvt=True)
     return [
         # shared calibration inverter astride the axis
         {"items": [dict(tap("vss", "n"), side=-1), dict(n("cal_n", ["cal_bar", "cal", "vss"]), side=-1),
@@ -137,21 +139,24 @@ def rows():
          "bar": True, "flip": True},
         {"items": varactors("drain_sense", lambda k: "vdd" if k in SENSE_VDD else "vss") + [tap("vss", "n")],
          "bar": True},
-        # latch and its resets in a p-tap ring
-        {"items": [tap("drain_sense", "p"), latch_p("sense", "reference"), gap(2000),
-                   latch_p("reference", "sense"), tap("drain_reference", "p"),
-                   latch_n("sense", "reference"), latch_n("reference", "sense"),
-                   n("reset_latch", ["latch_sense", "clock", "vss", "clock", "latch_reference"]),
-                   n("reset_drain", ["drain_sense", "clock", "vss", "clock", "drain_reference"])],
-         "ring": "vss"},
-        {"items": [tap("vss", "n"), n("invert_n_set", fingers("set_bar", "latch_reference", "vss", 2)[::-1]),
-                   n("invert_n_reset", ["vss", "latch_sense", "reset_bar"]),
-                   n("down_q", fingers("q", "latch_sense", "vss", 2)[::-1]),
-                   n("down_q_bar", ["vss", "latch_reference", "q_bar"]), gap(1500),
-                   p("invert_p_set", ["set_bar", "latch_reference", "vdd"]), p("precharge_set", ["vdd", "clk", "set_bar"]),
-                   p("invert_p_reset", ["reset_bar", "latch_sense", "vdd"]), tap("vdd", "p")]},
+        # latch and its resets in a p-tap ring, the sense half the reference half mirrored about the
+        # slicer's centre line
+        {"items": [n("reset_drain", ["vss", "clock", "drain_sense"]), tap("drain_sense", "p"),
+                   latch_p("sense", "reference"), n("reset_latch", ["vss", "clock", "latch_sense"]), latch_n,
+                   n("reset_latch", ["latch_reference", "clock", "vss"]), latch_p("reference", "sense"),
+                   tap("drain_reference", "p"), n("reset_drain", ["drain_reference", "clock", "vss"])],
+         "ring": "vss", "centre": True},
+        # the latch nodes' loads, those of each node at mirrored places
+        {"items": [tap("vss", "n"), n("down_q", fingers("q", "latch_sense", "vss", 2)[::-1]),
+                   n("invert_n_reset", ["vss", "latch_sense", "reset_bar"]), gap(1500),
+                   p("invert_p_reset", ["reset_bar", "latch_sense", "vdd"]), tap("vdd", "p"),
+                   p("invert_p_set", ["vdd", "latch_reference", "set_bar"]), gap(1500),
+                   n("down_q_bar", ["q_bar", "latch_reference", "vss"]),
+                   n("invert_n_set", fingers("set_bar", "latch_reference", "vss", 2)), tap("vss", "n")],
+         "centre": True},
         {"items": [p("up_q", fingers("q", "set_bar", "vdd", 4)), p("up_q_bar", ["q_bar", "reset_bar", "vdd"]),
-                   p("keep", ["q", "q_bar", "vdd", "q", "q_bar"]), tap("vdd", "p"), gap(1500),
+                   p("keep", ["q", "q_bar", "vdd", "q", "q_bar"]), p("precharge_set", ["vdd", "clk", "set_bar"]),
+                   tap("vdd", "p"), gap(1500),
                    n("keep", ["q", "q_bar", "vss", "q", "q_bar"]), tap("vss", "n")]},
     ]
 
@@ -202,6 +207,14 @@ def place(rowlist):
         fence = max(i["x2"] for i in inner) + GAP + 410 + 900
         place_items(rowlist[first:last + 1], lambda item: item.get("outer"), fence)
     place_items([row for row in rowlist if not row.get("ring")], lambda item: True)
+    for row in rowlist:
+        if row.get("centre"):
+            placed = [i for i in row["items"] if "x" in i]
+            shift = (CENTRE - (min(i["x"] for i in placed) + max(i["x2"] for i in placed)) // 2) // 5 * 5
+            for item in placed:
+                item["x"] += shift
+                item["x2"] += shift
+                item["cols"] = [c + shift for c in item["cols"]]
     for row in rowlist:
         row["height"] = max(i["w"] for i in row["items"] if i["type"] == "strip")
         row["x1"] = min(i["x"] for i in row["items"] if "x" in i)
@@ -292,10 +305,20 @@ def stack(rowlist):
         # each side's nets at either end of a group, so that the two sides' tracks do not run side by side
         side = lambda net: 0 if "sense" in net else 2 if "reference" in net else 1
         lower, upper = sorted(lower, key=side), sorted(upper, key=side)
+        # a latch node on both sides of a channel has one track between the two groups, met
+        # from below and from above at the same distances, so that the two nodes stay equal
+        shared = [net for net in lower if net in upper and net in SHARED_TRACKS]
+        lower = [net for net in lower if net not in shared]
+        upper = [net for net in upper if net not in shared]
         for net in lower:
             channel["tracks"][("lower", net)] = y + 140
             y += TRACK
-        if lower and upper:
+        if lower and (upper or shared):
+            y += 120
+        for net in shared:
+            channel["tracks"][("lower", net)] = channel["tracks"][("upper", net)] = y + 140
+            y += TRACK
+        if shared and upper:
             y += 120
         for net in upper:
             channel["tracks"][("upper", net)] = y + 140
@@ -321,10 +344,12 @@ def draw_strip(out, item, y0, sd_track, gate_track, connect_sd, connect_gate, ba
         net = item["seq"][2 * k]
         for yc in ys:
             out.box("licon", cx - 85, yc, cx + 85, yc + 170)
-            out.box("mcon", cx - 85, yc, cx + 85, yc + 170)
+        # li straps the column and metal1 leaves from its end nearest the track, so that
+        # neighbouring columns do not face each other in metal1 along the whole finger
+        out.box("mcon", cx - 85, ys[-1], cx + 85, ys[-1] + 170)
         out.box("li", cx - 85, ys[0] - 80, cx + 85, ys[-1] + 250)
         ty = sd_track(net)
-        out.box("met1", cx - 130, ys[0] - 60, cx + 130, ty + 160)
+        out.box("met1", cx - 130, ys[-1] - 60, cx + 130, ty + 160)
         connect_sd(net, cx, ty)
     fingers_x = [cols[k] + 140 for k in range(len(cols) - 1)]
     for px in fingers_x:
@@ -408,7 +433,7 @@ def draw_half(out, rowlist, channels, suffix):
                 draw_strip(out, item, y0, track(sd_at), track(gate_at), connect(sd_at), connect(gate_at),
                            not row.get("bar"))
         if row.get("bar"):
-            # one gate bar along the whole row, met at its end nearest the axis
+            # one gate bar along the whole row, met on the slicer's centre line
             strips = [i for i in items if i["type"] == "strip"]
             net = strips[0]["seq"][1]
             assert all(set(i["seq"][1::2]) == {net} for i in strips)
@@ -420,7 +445,7 @@ def draw_half(out, rowlist, channels, suffix):
                 out.box("mcon", lx - 85, y0 - 470, lx + 85, y0 - 300)
             out.box("li", x1, y0 - 470, x2, y0 - 300)
             out.box("met1", x1, y0 - 500, x2, y0 - 270)
-            sx = licons[0]
+            sx = CENTRE
             ty = track(gate_at)(net)
             out.box("met1", sx - 130, ty - 160, sx + 130, y0 - 270)
             connect(gate_at)(net, sx, ty)
@@ -487,20 +512,20 @@ def draw_rings(out, rowlist, channels):
 
 
 def draw_tracks(out, tracks, risers, suffix):
-    longest = {}
-    for key, (y, xs) in tracks.items():
-        if max(xs) - min(xs) >= longest.get(key[2], (-1, None))[0]:
-            longest[key[2]] = (max(xs) - min(xs), key)
+    vias = {}
     for (channel, group, net), (y, xs) in tracks.items():
         ends = list(xs)
         if net in risers:
             ends.append(risers[net])
         if net in SHARED:
             ends.append(-300)
-        extra = BALANCE.get(local_name(net, suffix), 0) if longest[net][1] == (channel, group, net) else 0
-        out.box("met2", min(ends) - 300, y - 140, max(ends) + 300 + extra, y + 140)
-        for x in set(xs):
-            out.square("via", x, y, 75)
+        out.box("met2", min(ends) - 300, y - 140, max(ends) + 300, y + 140)
+        # a shared track's vias from below and above merge where they would overlap
+        placed = vias.setdefault((net, y), [])
+        for x in sorted(set(xs)):
+            if all(abs(x - other) >= 320 for other in placed):
+                placed.append(x)
+                out.square("via", x, y, 75)
 
 
 def draw_risers(out, tracks, risers):
