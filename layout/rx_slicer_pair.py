@@ -303,7 +303,7 @@ def stack(rowlist):
         lower = (gate_nets(below) if below.get("flip") else diffusion_nets(below)) if below else []
         upper = (diffusion_nets(above) if above.get("flip") else gate_nets(above)) if above else []
         # each side's nets at either end of a group, so that the two sides' tracks do not run side by side
-        side = lambda net: 0 if "sense" in net else 2 if "reference" in net else 1
+        side = lambda net: 0 if "sense" in net else 2 if "reference" in net else 3 if net == "clock" else 1
         lower, upper = sorted(lower, key=side), sorted(upper, key=side)
         # a latch node on both sides of a channel has one track between the two groups, met
         # from below and from above at the same distances, so that the two nodes stay equal
