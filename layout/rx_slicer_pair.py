@@ -139,7 +139,7 @@ def rows():
          "bar": True, "flip": True},
         {"items": varactors("drain_sense", lambda k: "vdd" if k in SENSE_VDD else "vss") + [tap("vss", "n")],
          "bar": True},
-        # latch and its resets in a p-tap ring, the sense half the reference half mirrored about the
+        # latch and its resets in a p-tap ring, the sense and reference halves mirrored about the
         # slicer's centre line
         {"items": [n("reset_drain", ["vss", "clock", "drain_sense"]), tap("drain_sense", "p"),
                    latch_p("sense", "reference"), n("reset_latch", ["vss", "clock", "latch_sense"]), latch_n,
@@ -302,7 +302,9 @@ def stack(rowlist):
             y += 610
         lower = (gate_nets(below) if below.get("flip") else diffusion_nets(below)) if below else []
         upper = (diffusion_nets(above) if above.get("flip") else gate_nets(above)) if above else []
-        # each side's nets at either end of a group, so that the two sides' tracks do not run side by side
+        # each side's nets at either end of a group, so that the two sides' tracks do not run side by side.
+        # The clock's track comes last: below the latch row, between or before the latch nodes' tracks,
+        # it coupled unequally to the two nodes and moved the trim 20 to 30 codes.
         side = lambda net: 0 if "sense" in net else 2 if "reference" in net else 3 if net == "clock" else 1
         lower, upper = sorted(lower, key=side), sorted(upper, key=side)
         # a latch node on both sides of a channel has one track between the two groups, met
