@@ -89,6 +89,8 @@ rx_slicer_pair and rx_dfe_sel were run at the four crossings on the schematic, w
 | rx_dfe_sel | gap between the latches (ps) | 100.9 | 67.8 | 69.3 | 72.5 |
 | rx_dfe_sel | selection errors in 32 bits and forced errors in 16 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 
+`benches/crossed_corners.toml` names the drawn pair's GDS, so runs from it simulate the pair's extracted netlist, and the figures above were made on the schematic before it did. slicer_timing at ss_cold on the extracted pair is in the design note "Slicer pair layout", section Check figures. The other crossings have not been run on the extracted pair.
+
 At ss_cold the loop missed the specification's 600 ps for the slow corner in these runs, although every decision was right and the retiming latch kept its setup slack. The row holds at the locked ss corner only, so the crossing is listed in `signoff/pending`. The cells have since been resized for the loop at ss_cold, where it now settles in 544.1 ps with 188.6 ps of setup slack counted to the instant the latch stops passing a new bit (design note "Slicer loop at ss_cold").
 
 The rx_dfe_sel figures above come from the bench as it now stands. It first failed at ss_cold and ss_passive_low, where its falling q-to-d case found d moving 174 to 217 ps before the q edge that the case timed, and its q-to-d cases have since read d from their q edge on. Its bit check then counted 14 selection errors in 32 bits and 2 forced errors in 16 at ss, ss_cold and ss_passive_low, and none at tt, ff and the two fast crossings.

@@ -4,7 +4,7 @@
 
 ## Floorplan
 
-The two slicers are mirror images about a vertical clock axis, the hi slicer on the left. The clk input runs up the axis on metal3. The calibration inverter, which both slicers share, sits astride the axis at the bottom. Each half is a stack of device rows. A row's devices have their gates joined by a poly bar on one side and their diffusions strapped by metal1 on the other. Between two rows a channel of horizontal metal2 tracks takes the diffusion nets of one row and the gate nets of the next, and metal3 risers at fixed places join a net's tracks in different channels. Some rows are drawn upside down so that the nets that must be short share one channel.
+The two slicers are mirror images about a vertical clock axis, the hi slicer on the left. The clk input runs up the axis on metal3. The calibration inverter, which both slicers share, sits astride the axis at the bottom. Each half is a stack of device rows. A row's devices have their gates joined by a poly bar on one side. On the other side each contacted diffusion column is strapped in li, and metal1 leaves it from its contact nearest the channel, so that neighbouring columns do not face each other in metal1 along the whole finger. Between two rows a channel of horizontal metal2 tracks takes the diffusion nets of one row and the gate nets of the next, and metal3 risers at fixed places join a net's tracks in different channels. Some rows are drawn upside down so that the nets that must be short share one channel.
 
 | row, bottom up | devices | ring |
 |---|---|---|
@@ -15,11 +15,33 @@ The two slicers are mirror images about a vertical clock axis, the hi slicer on 
 | 5 | input pair, second row, upside down | n-tap, vdd |
 | 6 | reference side's trim varactors, upside down | |
 | 7 | sense side's varactors | |
-| 8 | latch PMOS in their own wells, latch NMOS, latch and drain resets | p-tap, vss |
-| 9 | SR latch inputs, set precharge | |
-| 10 | SR latch outputs and keepers | |
+| 8 | latch, its resets and the drain resets | p-tap, vss |
+| 9 | the latch nodes' loads: SR latch inputs and q pull-downs | |
+| 10 | SR latch outputs, keepers, set precharge | |
 
-The two varactor rows face each other across one channel, which holds only the drains' tracks. The risers of the input pair's gates, the tail, the drains and the latch nodes stand in a strip between the axis and the devices, so that no riser of one side runs over a device or beside the clock. The clock's riser stands beyond the devices.
+The two varactor rows face each other across one channel, which holds only the drains' tracks. The varactor rows' gate bars meet their tracks on the slicer's centre line, the input pair's centre line.
+
+Rows 8 and 9 are centred on that line, and each is its own mirror image with the sense half toward the clock axis. Row 8, from the centre out on each side:
+
+| place | device | drain at | gate |
+|---|---|---|---|
+| centre | both latch NMOS in one diffusion | between each device's two fingers | |
+| next | latch reset | its inner end | clock |
+| next | latch PMOS in a well on its own drain node | between its two fingers | |
+| next | the well's n-tap | | |
+| end | drain reset | its inner end | clock |
+
+Row 9 holds each latch node's three loads at mirrored places, from the outside in the q pull-down and the reset inverter's NMOS and PMOS on the sense side and the set inverter's NMOS, the q_bar pull-down and the set inverter's PMOS on the reference side, with the PMOS's n-tap on the centre line. The set precharge stands in row 10, so that no clk track runs between rows 8 and 9 past the sense node's loads alone.
+
+A latch node has one metal2 track between rows 8 and 9, met from below by the latch's drains and from above by its loads' gates, and one track below row 8 for the latch gates. A metal3 riser joins the two. Below row 8 the clock's track lies next to the row and the sense node's furthest from it.
+
+| riser | place from the slicer's centre line |
+|---|---|
+| tail | on it |
+| latch nodes | 0.43 um either side, sense toward the axis |
+| drains | 1.15 um either side, sense toward the axis |
+
+The risers of the input pair's gates stand in a strip between the axis and the devices, and the clock's riser beyond the devices.
 
 ## Matching
 
@@ -28,22 +50,23 @@ The two varactor rows face each other across one channel, which holds only the d
 | input pair | each side's four 4 um fingers in two rows, reference-reference-sense-sense above sense-sense-reference-reference, common-centroid; a dummy finger at each end of each row, its gate and both diffusions on the tail, which LVS drops |
 | trim varactors | one unit (0.42 by 0.17 um) a finger as in the schematic, bit 5 nearest the axis; the sense side's row is the reference side's row mirrored about their channel, finger for finger |
 | slicers | mirrored about the clock axis, so the clock reaches both along equal paths |
+| latch | row 8 mirrored about the slicer's centre line and row 9 at mirrored places, each node on one shared track and one riser mirrored with the other's; no wire added to balance them |
 | guard rings | an n-tap ring on vdd around the tail and the input pair, a p-tap ring on vss around the latch and its resets, each strapped to its supply's riser |
 
 ## Check figures
 
-Sizes are the schematic's after the timing and memory branches' settled sizes, with the latch nodes' wiring balanced (section Failures met). Node capacitances are the wiring that `signoff extract signoff/slicer_pair.toml rx_slicer_pair` adds to each node, summed over the extracted netlist's capacitors, hi slicer (the lo slicer's are equal).
+Sizes are the schematic's after the timing and memory branches' settled sizes. Node capacitances are the wiring that `signoff extract signoff/slicer_pair.toml rx_slicer_pair` adds to each node, summed over the extracted netlist's capacitors, hi slicer (the lo slicer's are equal).
 
 | figure | value | run |
 |---|---|---|
-| area | 7966 um2 | `signoff run signoff/slicer_pair.toml`, figure rx_slicer_pair.area_um2 |
-| wiring capacitance, all nets | 753.7 fF | the same run, figure rx_slicer_pair.wiring_fF |
+| area | 7918 um2 | `signoff run signoff/slicer_pair.toml`, figure rx_slicer_pair.area_um2 |
+| wiring capacitance, all nets | 678.0 fF | the same run, figure rx_slicer_pair.wiring_fF |
 | DRC errors, KLayout deck and Magic's full rules | 0, 0 | the same run |
 | LVS | match | the same run |
-| drain nodes, sense and reference | 28.8, 29.4 fF | signoff extract |
-| latch nodes, sense and reference | 18.0, 17.7 fF | signoff extract |
-| tail, clock | 30.9, 22.9 fF | signoff extract |
-| q, q_bar | 14.2, 12.0 fF | signoff extract |
+| drain nodes, sense and reference | 23.6, 24.4 fF | signoff extract |
+| latch nodes, sense and reference | 8.9, 9.1 fF | signoff extract |
+| tail, clock | 17.9, 21.0 fF | signoff extract |
+| q, q_bar | 12.1, 11.8 fF | signoff extract |
 
 The schematic's estimates that the extraction replaced were 2.5 fF on each drain, 1 fF on each latch node, 1.5 fF on the tail, 2 fF on q and 1.2 fF on q_bar.
 
@@ -51,23 +74,24 @@ The row pair_decision_time times the sampling edge at the pair's clock pin to q 
 
 | corner | extracted | schematic | trimmed codes hi, lo, extracted | schematic |
 |---|---|---|---|---|
-| tt | 379.6 ps | 254.7 ps | 32, 32 | 30, 30 |
-| ss | 452.7 ps | 314.9 ps | 32, 32 | 31, 31 |
-| ff | 284.6 ps | 188.2 ps | 32, 31 | 30, 30 |
+| tt | 331.8 ps | 254.7 ps | 34, 35 | 30, 30 |
+| ss | 404.7 ps | 314.9 ps | 37, 37 | 31, 31 |
+| ff | 251.0 ps | 188.2 ps | 34, 35 | 30, 30 |
 
 Extracted figures are from `signoff run signoff/slicer_pair.toml`, schematic ones from `signoff sim signoff/slicer_pair.toml pair_decision --corner c --schematic`.
 
-The lane's loop bench at ss, `signoff sim signoff/lane.toml slicer_timing --corner ss`, on the extracted pair (nominal, then 5 mismatch samples), and with `--schematic`:
+The lane's loop bench on the extracted pair (nominal, then 5 mismatch samples) at ss, `signoff sim signoff/lane.toml slicer_timing --corner ss`, and at ss_cold, `signoff sim benches/crossed_corners.toml slicer_timing --corner ss_cold`. The schematic's figures at ss are from the first command with `--schematic`.
 
-| figure | extracted | schematic | limit |
-|---|---|---|---|
-| settle | 611.0 ps, samples 600.6 to 619.6 | 441.8 ps | at most 600 |
-| slicer's part of it | 494.4 ps | 331.2 ps | |
-| setup slack | 196.8 ps, samples 180.9 to 220.2 | 353.0 ps, samples 339.2 to 357.4 | above 0 |
-| calibration codes, hi a, lo a, hi b, lo b | 40, 39, 40, 39 | 32, 32, 32, 32 | 0 to 63 |
-| selection errors | 0 | 0 | 0 |
+| figure | ss, extracted | ss, schematic | ss_cold, extracted | limit |
+|---|---|---|---|---|
+| settle | 546.1 ps, samples 539.9 to 549.0 | 441.8 ps | 641.1 ps | at most 600 |
+| slicer's part of it | 430.9 ps | 331.2 ps | 528.5 ps | |
+| setup slack | 218.1 ps, samples 202.7 to 234.7 | 353.0 ps, samples 339.2 to 357.4 | 97.5 ps | above 0 |
+| calibration codes without mismatch, hi a, lo a, hi b, lo b | 39, 39, 39, 39 | 32, 32, 32, 32 | 35, 35, 35, 35 | 0 to 63 |
+| calibration codes in the samples | 19 to 57 | | not run | 0 to 63 |
+| selection errors | 0 | 0 | 13 | 0 |
 
-On the extracted pair the bench's calibration ran past its transient without mismatch and in 3 of the 5 samples, so those runs exit with an error after printing their figures and latch_setup gets no value.
+At ss the bench's calibration ran past its transient without mismatch (89 decisions) and in sample 2, so those runs exit with an error after printing their figures, and settle, latch_setup and latch_hold get no value in the command's own rows. At ss_cold the run has no mismatch samples. Its calibration ended in 70 decisions, but 13 selected decisions were wrong (3 from hi a, 3 from lo a, 2 from hi b), so it exits with an error too. On the schematic the same command gives 544.1 ps and 188.6 ps of setup slack (design note "Slicer loop at ss_cold", section Results).
 
 ## Failures met
 
@@ -82,10 +106,16 @@ On the extracted pair the bench's calibration ran past its transient without mis
 | drains 38 to 41 fF and latch nodes 15 to 18 fF in the first two floorplans | one tall stack with the varactors far from the drains, then the varactors beside the pair and the latch, with tracks 0.16 um apart | rows upside down where two rows share nets, the varactors in two rows about one channel with one gate bar each, tracks 0.28 um apart: drains 29 fF, latch nodes still 17 to 18 fF |
 | sense input 3.06 fF to the clock against 0.44 fF for the reference input | the clock's riser ran beside the sense gate's riser for 29 um | the clock's riser beyond the devices, the inner risers apart from the devices |
 | decisions that the row's bench called wrong, on the schematic too | the bench changed the input 90 ps before the sampling edge, and once that was moved, read the level 600 ps after the edge, where the next level stood | levels change 400 ps after each sampling edge and are read at the edge |
-| the extracted pair trimmed at codes 40 to 43 in its bench where the schematic trims at 30, and at 53 and 54 in slicer_timing at ss, where mismatch took 7 of 20 slicers to code 63 | the sense latch node carried 1.4 fF more wiring than the reference one, its tracks running 1.4 um further each to its riser; a copy of the extracted netlist without the latch nodes' capacitors trims at 30, one without the drains' still at 41 | the reference latch node's longest track runs 11 um further, which takes both nodes to 18 fF and the trim to codes 31 and 32 |
+| the extracted pair trimmed at codes 40 to 43 in its bench where the schematic trims at 30, and at 53 and 54 in slicer_timing at ss, where mismatch took 7 of 20 slicers to code 63 | the sense latch node carried 1.4 fF more wiring than the reference one, its tracks running 1.4 um further each to its riser; a copy of the extracted netlist without the latch nodes' capacitors trims at 30, one without the drains' still at 41 | the reference latch node's longest track ran 11 um further, which took both nodes to 18 fF and the trim to codes 31 and 32, until the mirrored latch replaced it |
+| latch nodes 18 fF, drains 29 fF and the tail 31 fF, and the loop 11.0 ps over its 600 ps at ss | the latch nodes' risers stood 5 to 7 um beyond the nearest latch device, each latch node ran three tracks in two channels out to them, the 11 um balance wire sat on one node, and every diffusion column carried metal1 along its whole finger beside its neighbours | rows 8 and 9 centred on the slicer's centre line and mirrored, the risers beside that line, one shared track per latch node between rows 8 and 9, both latch NMOS in one diffusion, columns strapped in li with metal1 from the contact nearest the channel, the balance wire taken out: figures in section Check figures |
+| via.1a_b, 8 errors | on a shared track a via from below and one from above stood 115 nm apart and merged into one long via | one via where two would overlap, the metal1 of both reaching it |
+| after the mirror, trim codes 52 and 53 at tt and 61 and 62 at ss in the pair's bench | the clock's track lay between the two latch tracks below row 8, and the sense node's gate verticals crossed it alone: 0.80 fF from the sense node to the clock against 0.68 fF from the reference node. A copy of the extracted netlist without the latch nodes' capacitors trimmed at 28 at tt, one without the drains' at 42 (outside sign-off). With the clock's track furthest from the row it was 0.73 against 0.41 fF and codes 59 and 61 at tt, 63 at ss | the clock's track next to the row, beyond both latch tracks: 0.52 fF from the sense node to the clock and 0.77 fF from the reference node |
+| LVS shorts with row 8 upside down, and with the shared tracks next to row 8 | the loads' gate verticals then came down past the latch row's own verticals at the same places | row 8 upright and the shared tracks beyond the row's other nets |
 
 A variant with four varactor units a finger was tried while the bench still had that error, so its failing run says nothing. The drawing keeps one unit a finger, so that each unit is simulated at the schematic's width. Balancing the drains instead (the sense drain 0.86 fF heavier) moved the code the wrong way, from 41 to 45.
 
 ## Open
 
-The loop misses its 600 ps at ss on the extracted pair by 11.0 ps, and slicer_timing's calibration needs more decisions than its transient holds there, trimming 7 and 8 codes above the schematic's where the pair's own bench trims 1 or 2 above. The wiring on the drains and latch nodes is ten to eighteen times the schematic's estimate, and the latch nodes' 18 fF did not fall with any floorplan tried. Before the balance, at tt, the latch nodes' wiring alone cost 75 ps of the pair's decision time and the drains' 42 ps (the row's bench at tt on copies of the extracted netlist without those capacitors, outside sign-off: 378.0 ps with all, 302.8 without the latch nodes', 335.9 without the drains', 246.5 without any).
+The latch nodes carry 8.9 and 9.1 fF against about 5 fF aimed for, and the drains 23.6 and 24.4 fF against about 15 fF. A latch node still has a track in each of two channels and a riser of about 10 um across row 8 and its ring's two bands. Reaching 5 fF needs the cross-coupling wired in li and metal1 within the latch, which the script's scheme of rows and channels does not draw. Each drain meets a varactor row whose gate bar runs 31 um along 63 one-unit fingers, and its riser runs about 29 um from the input pair's channel to the one above row 8; shortening them needs the varactors beside the drains, not two rows away. The two drains differ by 0.75 fF, since the reference side's varactor diffusions are the trim lines and the sense side's are the supplies.
+
+The trim settles 4 to 7 codes above the schematic's in both benches, and slicer_timing's calibration at ss still runs past its transient without mismatch and in 1 of 5 samples, so its settle, latch_setup and latch_hold rows get no value at ss although every run prints its figures. At ss_cold the loop on the extracted pair settles over the specification's 600 ps and makes wrong selected decisions; the cause of the wrong decisions is not found.
