@@ -91,7 +91,7 @@ The lane's loop bench on the extracted pair (nominal, then 5 mismatch samples) a
 | calibration codes in the samples | 19 to 57 | | not run | 0 to 63 |
 | selection errors | 0 | 0 | 13 | 0 |
 
-At ss the bench's calibration ran past its transient without mismatch (89 decisions) and in sample 2, so those runs exit with an error after printing their figures, and settle, latch_setup and latch_hold get no value in the command's own rows. At ss_cold the run has no mismatch samples. Its calibration ended in 70 decisions, but 13 selected decisions were wrong (3 from hi a, 3 from lo a, 2 from hi b), so it exits with an error too. On the schematic the same command gives 544.1 ps and 188.6 ps of setup slack (design note "Slicer loop at ss_cold", section Results).
+At ss the bench's calibration ran past its transient without mismatch (89 decisions) and in sample 2, so those runs exit with an error after printing their figures, and settle, latch_setup and latch_hold get no value in the command's own rows. At ss_cold the run has no mismatch samples. Its calibration ended in 70 decisions, but 13 selected decisions were wrong (3 from hi a, 3 from lo a, 2 from hi b), so it exits with an error too. On the schematic the same command gives 544.1 ps and 188.6 ps of setup slack (design note "Slicer loop at ss_cold", section Results). The drawing before the mirrored latch, run the same way from a copy of the configuration that named its GDS, outside sign-off, settled in 701.6 ps with -65.8 ps of setup slack, trimmed at codes 31, 32, 32, 32 and made 9 wrong selected decisions, so the wrong decisions at ss_cold predate this drawing.
 
 ## Failures met
 
