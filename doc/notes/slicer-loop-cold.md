@@ -91,3 +91,15 @@ The slicer bench alone, `signoff sim signoff/lane.toml slicer --corner tt,ss,ff`
 | the same before | 0.866 pJ | | 0.975 pJ |
 
 The aperture delay is 55.5 ps at tt, 71.9 ps at ss and 35.9 ps at ff (`signoff sim signoff/lane.toml slicer_aperture --corner tt,ss,ff`). rx_dfe_sel at tt, ss and ff (`signoff sim signoff/lane.toml rx_dfe_sel --corner tt,ss,ff`) made no selection or forced error, with 16 differing bits, and its latch gap is 71.2, 73.2 and 64.7 ps.
+
+## Extracted pair
+
+On the drawn pair the loop at ss_cold is not closed. Each drawing below was run with `signoff sim benches/crossed_corners.toml slicer_timing --corner ss_cold`, the first two through a configuration that named the pair's GDS, the last with the merged extraction that the lane simulates and the slicer benches' majority rounded (design note "Calibration in the slicer benches").
+
+| attempt | settle | setup slack | wrong held decisions of 28 |
+|---|---|---|---|
+| schematic resized as above | 544.1 ps | 188.6 ps | 0 |
+| first drawing, latch nodes 18 fF of wiring | 701.6 ps | -65.8 ps | 9 |
+| compacted drawing, latch nodes 9 fF | 641.1 ps | 97.6 ps | 13 |
+
+On the compacted drawing three decisions of the phase a hi slicer, three of the lo slicer and two of the phase b hi slicer are wrong at the slicer itself, and in those bits q does not reach its settled level before the measure's window ends, so the retiming latch holds the previous bit. The slack of 97.6 ps is that of the slowest decision that did settle. The drawn latch nodes still carry 9 fF of wiring each and the drains 24 fF (design note "Slicer pair layout"), against the 1 and 2.5 fF that the schematic's loop was closed with, and at 0 C the latch regenerates 1.2 times slower than at ss. The loop at ss_cold therefore needs latch nodes wired inside the latch in li and metal1, or a faster regeneration, before the lane can hold its bits at 1.71 V and 0 C.
