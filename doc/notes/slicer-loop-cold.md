@@ -94,7 +94,7 @@ The aperture delay is 55.5 ps at tt, 71.9 ps at ss and 35.9 ps at ff (`signoff s
 
 ## Extracted pair
 
-On the drawn pair the loop at ss_cold is not closed. Each drawing below was run with `signoff sim benches/crossed_corners.toml slicer_timing --corner ss_cold`, the first two through a configuration that named the pair's GDS, the last with the merged extraction that the lane simulates and the slicer benches' majority rounded (design note "Calibration in the slicer benches").
+On the drawn pair the loop at ss_cold is not closed. Each row below is `signoff sim benches/crossed_corners.toml slicer_timing --corner ss_cold`. The first drawing ran from a copy of that configuration that named the pair's GDS, and the compacted one from the configuration itself, with the merged extraction that the lane simulates and the slicer benches' majority rounded (design note "Calibration in the slicer benches").
 
 | attempt | settle | setup slack | wrong held decisions of 28 |
 |---|---|---|---|
