@@ -240,6 +240,11 @@ let settle[1] = 1e12*(fall_hi - edge_zero)
 let settle[2] = 1e12*(rise_lo - edge_one)
 let settle[3] = 1e12*(fall_lo - edge_zero)
 let settle_ps = vecmax(settle)
+* kickback, the input's largest move from its 50 ohm source over the cycle that decides a one
+let kick_start = edge_one - 200e-12
+let kick_stop = edge_one + 500e-12
+let inside = (time ge kick_start) * (time le kick_stop)
+let kickback_mv = vecmax(abs(1000*(v(in) - v(data_kick))*inside))
 let energy_pj_per_decision = -1e12*charge*supply/4
 let supply_current_ua = -1e6*charge/(edge_end - edge_one)
 let settle_rise_hi_ps = settle[0]
@@ -251,6 +256,7 @@ echo settle_fall_hi_ps = $&settle_fall_hi_ps
 echo settle_rise_lo_ps = $&settle_rise_lo_ps
 echo settle_fall_lo_ps = $&settle_fall_lo_ps
 echo settle_ps = $&settle_ps
+echo kickback_mv = $&kickback_mv
 echo energy_pj_per_decision = $&energy_pj_per_decision
 echo supply_current_ua = $&supply_current_ua
 setplot const
