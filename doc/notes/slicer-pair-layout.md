@@ -118,6 +118,27 @@ Magic extracts every finger and every trim varactor unit as a transistor of its 
 
 A variant with four varactor units a finger was tried while the bench still had that error, so its failing run says nothing. The drawing keeps one unit a finger, so that each unit is simulated at the schematic's width. Balancing the drains instead (the sense drain 0.86 fF heavier) moved the code the wrong way, from 41 to 45.
 
+## Trim step on the extracted pair
+
+Each drain carries about 24 fF of wiring against the schematic's 2.5 fF estimate (section Check figures). The trim varactors sit on the same node, so the wiring dilutes every unit's share of the drain's capacitance, and the extracted pair's step and range fall below the schematic's. At tt the extracted pair gives a 1.46 mV step and 44.9 mV above code 32, against 2.46 and 74.1 mV on the schematic (`signoff sim signoff/lane.toml slicer --corner tt`, then with `--schematic`).
+
+Larger units were tried on the extracted pair, the same size in the schematic and in the script's table, each run with `signoff sim signoff/lane.toml slicer --corner c`. Hysteresis is the bench's figure hysteresis_hi_mv, the trip point at code 32 after a zero less that after a one.
+
+| unit, W by L | corner | step | range above code 32 | range below code 32 | hysteresis |
+|---|---|---|---|---|---|
+| 0.42 by 0.17 um | ss | 1.05 mV | 30.8 mV | -35.5 mV | -2.9 mV |
+| 0.84 by 0.17 um | tt | 1.79 mV | 52.6 mV | -63.0 mV | -1.8 mV |
+| 0.84 by 0.17 um | ss | 0.94 mV | 19.9 mV | -38.0 mV | -11.8 mV |
+| 0.84 by 0.17 um | ff | 2.31 mV | 71.0 mV | -79.3 mV | -0.5 mV |
+| 0.42 by 0.25 um | tt | 2.23 mV | 66.6 mV | -75.7 mV | -0.5 mV |
+| 0.42 by 0.25 um | ss | 1.49 mV | 38.0 mV | -54.5 mV | -5.9 mV |
+| 0.42 by 0.25 um | ff | 2.72 mV | 83.9 mV | -93.1 mV | -0.4 mV |
+| 0.42 by 0.28 um | ss | 1.52 mV | 36.2 mV | -57.6 mV | -7.0 mV |
+
+A wider unit adds inversion and overlap capacitance alike, and at tt the step gains only a fifth for twice the width. A longer unit adds mostly inversion capacitance and does better, but the longer gate bar adds wiring too, 26.3 fF on the reference drain at 0.25 um (the merged extraction's capacitors summed). At ss every larger unit deepens the slicer's memory, and the range above code 32 is larger at 0.25 um than at 0.28 um. At 0.42 by 0.25 um the step at ff is 1.8 times that at ss, so a step of at least 1.5 mV at ss leaves ff near the 3.0 mV limit. The 46 mV range above code 32 at ss is not reached at any size tried. The drawing keeps the 0.42 by 0.17 um unit.
+
+The longer unit costs the loop little. With 0.42 by 0.25 um units the loop at ss on the extracted pair settles in 546.9 ps, the slicer's part 431.7 ps, with 217.3 ps of setup slack and calibration codes 37, 37, 40, 37 (`signoff sim signoff/lane.toml slicer_timing --corner ss --samples 0`, no mismatch samples).
+
 ## Open
 
 The latch nodes carry 8.9 and 9.1 fF against about 5 fF aimed for, and the drains 23.6 and 24.4 fF against about 15 fF. A latch node still has a track in each of two channels and a riser of about 10 um across row 8 and its ring's two bands. Reaching 5 fF needs the cross-coupling wired in li and metal1 within the latch, which the script's scheme of rows and channels does not draw. Each drain meets a varactor row whose gate bar runs 31 um along 63 one-unit fingers, and its riser runs about 29 um from the input pair's channel to the one above row 8; shortening them needs the varactors beside the drains, not two rows away. The two drains differ by 0.75 fF, since the reference side's varactor diffusions are the trim lines and the sense side's are the supplies.
