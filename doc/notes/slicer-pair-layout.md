@@ -133,9 +133,11 @@ Larger units were tried on the extracted pair, the same size in the schematic an
 | 0.42 by 0.25 um | tt | 2.23 mV | 66.6 mV | -75.7 mV | -0.5 mV |
 | 0.42 by 0.25 um | ss | 1.49 mV | 38.0 mV | -54.5 mV | -5.9 mV |
 | 0.42 by 0.25 um | ff | 2.72 mV | 83.9 mV | -93.1 mV | -0.4 mV |
+| 0.42 by 0.28 um | tt | 2.40 mV | 71.4 mV | -82.9 mV | -0.6 mV |
 | 0.42 by 0.28 um | ss | 1.52 mV | 36.2 mV | -57.6 mV | -7.0 mV |
+| 0.42 by 0.28 um | ff | 3.003 mV | 91.5 mV | -102.2 mV | -0.4 mV |
 
-A wider unit adds inversion and overlap capacitance alike, and at tt the step gains only a fifth for twice the width. A longer unit adds mostly inversion capacitance and does better, but the longer gate bar adds wiring too, 26.3 fF on the reference drain at 0.25 um (the merged extraction's capacitors summed). At ss every larger unit deepens the slicer's memory, and the range above code 32 is larger at 0.25 um than at 0.28 um. At 0.42 by 0.25 um the step at ff is 1.8 times that at ss, so a step of at least 1.5 mV at ss leaves ff near the 3.0 mV limit. The 46 mV range above code 32 at ss is not reached at any size tried. The drawing keeps the 0.42 by 0.17 um unit.
+A wider unit adds inversion and overlap capacitance alike, and at tt the step gains only a fifth for twice the width. A longer unit adds mostly inversion capacitance and does better, but the longer gate bar adds wiring too, 26.3 fF on the reference drain at 0.25 um (the merged extraction's capacitors summed). At ss every larger unit deepens the slicer's memory, and the range above code 32 is larger at 0.25 um than at 0.28 um. The step at ff is 1.8 times that at ss with 0.25 um units and 2.0 times with 0.28 um units, the whole width of the row's window, so no length meets the step row at both ss and ff with any margin. The 46 mV range above code 32 at ss is not reached at any size tried. The drawing keeps the 0.42 by 0.17 um unit.
 
 The longer unit costs the loop little. With 0.42 by 0.25 um units the loop at ss on the extracted pair settles in 546.9 ps, the slicer's part 431.7 ps, with 217.3 ps of setup slack and calibration codes 37, 37, 40, 37 (`signoff sim signoff/lane.toml slicer_timing --corner ss --samples 0`, no mismatch samples).
 
