@@ -97,6 +97,33 @@ At ss the bench's calibration ran past its transient without mismatch (89 decisi
 
 Magic extracts every finger and every trim varactor unit as a transistor of its own, 448 in the pair against the schematic's 101 instances, and ngspice evaluates each one. On that netlist one table build of the model at tt took 978 CPU seconds against 352 on the schematic, its offset deck 359 against 60 (`signoff sim signoff/lane.toml lane --corner tt` on the first drawn layout, stopped after the build). `layout/merge_parallel.py` therefore writes Magic's extraction (`signoff extract signoff/slicer_pair.toml rx_slicer_pair`) again with each set of parallel transistors of one model, size and set of nets as one instance with `mult` and `m`. The set's junction areas and perimeters are shared out over its devices, every capacitor stays, and the kit's mismatch takes the set's whole width from `mult`, as the schematic's instances do. The pair then has 102 instances. `make layout` writes it to `build/layout/rx_slicer_pair_merged.spice`, and `signoff/lane.toml` names it as the pair's extracted netlist, which signoff matches against the schematic before any bench uses it. `slicer_timing` at ss on it took 83 CPU seconds (`signoff sim signoff/lane.toml slicer_timing --corner ss --samples 0`).
 
+## Extracted against schematic
+
+The same benches on the schematic, which has no wire loads once the pair is drawn, and on the merged extraction. Extracted figures are from the clean-clone sign-off run of b419abe unless the row says otherwise, schematic figures from `signoff sim signoff/lane.toml BENCH --corner c --schematic`. The slicer bench drives one pair from a 50 ohm source with 20 mV about each trip point and no mismatch, and slicer_offset reads trip points in mission mode through the lane's input network with 10 mismatch samples.
+
+| figure | corner | schematic | extracted |
+|---|---|---|---|
+| decision time, slicer bench | tt | 264.3 ps | 337.7 ps |
+| decision time, slicer bench | ss | 322.7 ps | 405.8 ps |
+| decision time, slicer bench | ff | 201.6 ps | 264.1 ps |
+| sampling edge to settled selected decision, slicer_timing | ss | 441.9 ps | 542.5 ps |
+| retiming latch setup slack, slicer_timing | ss | 307.9 ps | 221.6 ps |
+| offset of the hi slicer at code 32, slicer bench | tt | -6.50 mV | -8.61 mV |
+| offset of the hi slicer at code 32, slicer bench | ss | -6.68 mV | -5.51 mV |
+| offset of the hi slicer at code 32, slicer bench | ff | -10.84 mV | -14.00 mV |
+| hysteresis, slicer bench | tt | -0.47 mV | -0.23 mV |
+| hysteresis, slicer bench | ss | -0.82 mV | -2.93 mV |
+| hysteresis, slicer bench | ff | 0 mV | -0.47 mV |
+| largest hysteresis of 10 samples, slicer_offset | ff | 6.04 mV | 15.17 mV |
+| kickback, the input's largest move from its 50 ohm source over a decision, slicer bench | tt | 40.8 mV | 30.7 mV |
+| input capacitance in reset at 100 MHz, slicer bench | tt | 39.4 fF | 62.4 fF |
+| energy a decision, slicer bench | tt | 0.827 pJ | 1.202 pJ |
+| energy a decision, slicer bench | ss | 0.771 pJ | 1.097 pJ |
+| energy a decision, slicer bench | ff | 0.924 pJ | 1.341 pJ |
+| slicer energy a bit, both pairs, slicer_timing | ss | 1.482 pJ | 2.058 pJ |
+
+The kickback and the input capacitance on the extracted pair are from `signoff sim signoff/lane.toml slicer --corner tt`, since the kickback figure was added to the bench after that sign-off run. The drawn wiring adds about a quarter to the decision time and two fifths to the energy. The extracted input carries 23 fF more capacitance, the likely reason that its kickback is smaller, which was not isolated.
+
 ## Failures met
 
 | failure | cause | fix |
@@ -145,4 +172,4 @@ The longer unit costs the loop little. With 0.42 by 0.25 um units the loop at ss
 
 The latch nodes carry 8.9 and 9.1 fF against about 5 fF aimed for, and the drains 23.6 and 24.4 fF against about 15 fF. A latch node still has a track in each of two channels and a riser of about 10 um across row 8 and its ring's two bands. Reaching 5 fF needs the cross-coupling wired in li and metal1 within the latch, which the script's scheme of rows and channels does not draw. Each drain meets a varactor row whose gate bar runs 31 um along 63 one-unit fingers, and its riser runs about 29 um from the input pair's channel to the one above row 8; shortening them needs the varactors beside the drains, not two rows away. The two drains differ by 0.75 fF, since the reference side's varactor diffusions are the trim lines and the sense side's are the supplies.
 
-The trim settles 4 to 7 codes above the schematic's in both benches, and slicer_timing's calibration at ss still runs past its transient without mismatch and in 1 of 5 samples, so its settle, latch_setup and latch_hold rows get no value at ss although every run prints its figures. At ss_cold the loop on the extracted pair settles over the specification's 600 ps and makes wrong selected decisions; the cause of the wrong decisions is not found.
+The trim settles 6 to 8 codes above the schematic's. With the majority rounded (design note "Calibration in the slicer benches"), slicer_timing calibrates inside its transient at ss, and its one run without a value is sample 4, whose lo_a slicer needs more trim than the extracted pair reaches at ss (section Trim step on the extracted pair). At ss_cold the loop on the extracted pair settles over the specification's 600 ps and makes wrong decisions (design note "Slicer loop at ss_cold", section Extracted pair).
