@@ -25,53 +25,59 @@ Training runs in the logic around the model. The sequencer calibrates the four s
 
 ## Results
 
-Each figure names its source (schematic or model), its corner and the run that made it. `ci` is the clean-clone `.ci/run` of b6e05c7 with an empty HOME, `sim BENCH` is `signoff sim signoff/lane.toml BENCH --corner c`, and `block BENCH` is `make block BENCH=BENCH CORNER=c`. The lane bench trains the codes with the logic on the model at its corner before its transient. Model figures are estimates that assume 2 mV rms noise at the slicer input and 5 ps rms clock jitter. A lane run compares about 130 bits, which proves no low error rate.
+Each figure names its source (schematic, extracted or model), its corner and the run that made it. `ci` is the clean-clone `.ci/run` of b419abe with an empty HOME, `sim BENCH` is `signoff sim signoff/lane.toml BENCH --corner c`, and `block BENCH` is `make block BENCH=BENCH CORNER=c`. Every bench simulates the slicer pair's merged extraction, and the other blocks' schematics with their estimated wire loads. The lane bench trains the codes with the logic on the model at its corner before its transient. Model figures are estimates that assume 2 mV rms noise at the slicer input and 5 ps rms clock jitter. A lane run compares about 130 bits, which proves no low error rate. At ss the lane bench stops in its mission trip deck on the extracted pair, so it has no transistor figures there (see Status).
 
 | figure | tt | ss | ff | limit | source and run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors at the codes trained on the model, bits compared | 0 in 136 | 0 in 128 | 0 in 136 | 0 in at least 127 | schematic, ci |
-| selection errors, selections checked | 0 of 143 | 0 of 143 | 0 of 143 | 0 | schematic, ci |
-| selector bench, selection errors in 32 bits with 16 differing, forced errors in 16 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, ci |
-| codes trained on the model, delay, h1, ref | 37, 7, 4 | 34, 8, 4 | 87, 5, 4 | | model and logic, ci |
-| trained h1 less half the post-cursor at the decision instant, in DAC codes | 0.05 | 0.07 | -0.68 | within 1 | model, ci |
-| eye height at the slicer input, decision instant, trained codes | 160.6 mV | 131.8 mV | 180.5 mV | | schematic, ci |
-| the model's eye height against the transistors' | 1.35 % | 1.28 % | 3.27 % | at most 20 | model and schematic, ci |
-| decision instant, transistors less the model, against the pulse's peak | 18.0 ps | 26.2 ps | 33.3 ps | within 62.5 | model and schematic, ci |
-| energy per bit, clock driver and receiver divided by 16 | 8.55 pJ | 7.92 pJ | 11.01 pJ | at most 20 at tt | schematic, ci |
-| CPU time of the whole-lane transient, with other runs on the same cores | 1561 s | 1510 s | 1579 s | | ci |
-| eye width at an estimated 1e-12, trained codes | 0.833 UI | 0.766 UI | 0.848 UI | at least 0.30 | model, ci |
-| eye width at an estimated 1e-15, trained codes | 0.813 UI | 0.743 UI | 0.830 UI | at least 0.40 (stretch) | model, ci |
-| eye width at an estimated 1e-12, h1 at code 0 | 0.764 UI | 0.644 UI | 0.803 UI | | model, ci |
-| composed pulse against the whole pulse deck | 0.58 % | 0.24 % | 1.03 % | at most 2 | model, ci |
-| CPU time of the model's table runs | 1427 s | 1267 s | 1509 s | at most 300 | model, ci |
+| PRBS7 bit errors at the codes trained on the model, bits compared | 0 in 136 | | 0 in 136 | 0 in at least 127 | extracted, ci |
+| selection errors, selections checked | 0 of 143 | | 0 of 143 | 0 | extracted, ci |
+| selector bench, selection errors in 32 bits with 16 differing, forced errors in 16 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | extracted, ci |
+| codes trained on the model, delay, h1, ref | 35, 8, 4 | 35, 8, 4 | 83, 6, 4 | | model and logic, ci |
+| trained h1 less half the post-cursor at the decision instant, in DAC codes | 0.77 | -0.07 | 0.22 | within 1 | model, ci |
+| eye height at the slicer input, decision instant, trained codes | 155.3 mV | | 178.4 mV | | extracted, ci |
+| the model's eye height against the transistors' | 2.00 % | | 0.98 % | at most 20 | model and extracted, ci |
+| decision instant, transistors less the model, against the pulse's peak | 47.8 ps | | 54.4 ps | within 62.5 | model and extracted, ci |
+| energy per bit, clock driver and receiver divided by 16 | 9.36 pJ | | 11.96 pJ | at most 20 at tt | extracted, ci |
+| CPU time of the whole-lane transient, with other runs on the same cores | 931 s | | 944 s | | ci |
+| eye width at an estimated 1e-12, trained codes | 0.844 UI | 0.816 UI | 0.852 UI | at least 0.30 | model, ci |
+| eye width at an estimated 1e-15, trained codes | 0.824 UI | 0.793 UI | 0.833 UI | at least 0.40 (stretch) | model, ci |
+| eye width at an estimated 1e-12, h1 at code 0 | 0.773 UI | 0.706 UI | 0.810 UI | | model, ci |
+| composed pulse against the whole pulse deck | 0.65 % | 0.33 % | 1.11 % | at most 2 | model, ci |
+| CPU time of the model bench's own table build | 538 s | 499 s | 557 s | at most 300 | model, ci |
 | victim loss at 800 MHz, at 10 MHz | 7.10, 3.10 dB | 8.17, 3.86 dB | 6.71, 2.83 dB | at least 7 at 800 MHz at tt | schematic, ci |
 | loss rise from 10 MHz to 800 MHz | 4.00 dB | 4.31 dB | 3.89 dB | at least 3.5 at tt | schematic, ci |
 | line impedance over its cross-section formula's, delay | 1.036, 6.45 ps/mm | 1.037, 6.45 ps/mm | 1.036, 6.45 ps/mm | 0.9 to 1.1, 5.8 to 7 ps/mm | schematic, ci |
-| pulse h0, h1, h2 at the peak | 189.4, 16.78, 2.02 mV | 184.5, 21.89, 3.13 mV | 181.0, 12.65, 1.32 mV | h1 at least 10 at tt | schematic, sim channel_pulse |
-| pulse h0, h1, h2 at the decision instant that training's rules pick on the pulse, and that instant against the peak | 168.5, 35.46, 3.96 mV at -207.0 ps | 163.5, 40.25, 5.50 mV at -186.5 ps | 162.0, 30.02, 2.81 mV at -220.0 ps | | schematic, sim channel_pulse |
-| pad and ESD capacitance | 214 fF | 246 fF | 184 fF | at least 200 at tt | schematic, ci |
+| pulse h0, h1, h2 at the peak | 189.4, 16.77, 2.02 mV | 184.5, 21.89, 3.13 mV | 181.0, 12.65, 1.32 mV | h1 at least 10 at tt | schematic, ci at tt, sim channel_pulse at ss and ff |
+| pulse h0, h1, h2 at the decision instant that training's rules pick on the pulse, and that instant against the peak | 168.5, 35.51, 3.96 mV at -207.5 ps | 163.5, 40.25, 5.50 mV at -186.5 ps | 162.0, 30.02, 2.81 mV at -220.0 ps | | schematic, ci at tt, sim channel_pulse at ss and ff |
+| pad and ESD capacitance | 212 fF | 244 fF | 184 fF | at least 200 at tt | schematic, ci |
 | received mid level | 104.1 mV | 94.1 mV | 109.4 mV | | schematic, block channel_level |
 | h1 threshold at the lowest and top code | -1.42, 86.4 mV | -1.34, 82.0 mV | -1.49, 90.8 mV | at most 0, at least 80 | schematic, ci |
 | largest h1 step | 2.83 mV | 2.69 mV | 2.98 mV | at most 4 | schematic, ci |
 | Vref over vddl at ref_code 0, 4 and 7 | 0.0736, 0.1653, 0.2321 | 0.0735, 0.1651, 0.2318 | 0.0736, 0.1655, 0.2325 | at most 0.0749, 0.163 to 0.167, at least 0.231 | schematic, ci |
 | largest Vref step between ref_codes | 13.8 mV | 13.1 mV | 14.6 mV | at most 15.3 | schematic, ci |
-| slicer offset after calibration, worst of 10 mismatch samples, before calibration | 2.94, 30.1 mV | 6.58, 24.2 mV | 4.34, 33.2 mV | at most 10 after | schematic, ci |
-| slicer trim step | 2.29 mV | 1.73 mV | 2.81 mV | 1.5 to 3.0 | schematic, ci |
-| sampling edge to settled selected decision, 20 mV | | 524.4 ps | 314.5 ps | at most 600 at ss | schematic, ci |
-| retiming latch setup slack, other edge 15 ps early, 5 mismatch samples | | 221.4 to 241.7 ps | | above 0 in every sample at ss | schematic, ci |
-| slicer aperture delay | 69.5 ps | 72.7 ps | 53.1 ps | | schematic, ci |
-| delay-line range | | | 1348 ps | at least 1250 at ff | schematic, ci |
-| largest delay step over 128 codes in four runs of 33, codes that lose the clock | | 31.8 ps, 0 | | at most 40 ps, 0 | schematic, ci |
-| shortest clock pulse across a Gray code step | | 588.8 ps | | at least 585 | schematic, ci |
-| clka to clkb, 3 mismatch samples, rx_dly alone | 624.2 to 637.9 ps | | | 610 to 640 | schematic, ci |
-| cka to ckb at the clock spine, 3 mismatch samples | 616.2 to 633.8 ps | | | 610 to 640 | schematic, ci |
-| clka to clkb, 3 mismatch samples, whole clock path | 609.9 to 640.1 ps | | | 610 to 640 | schematic, ci |
-| receiver pads to clka at code 0 | 1635 ps | | | at most 1000 | schematic, ci |
-| clock path supply sensitivity at codes 0, 64 and 127 | 1.32, 2.31, 3.32 ps/mV | | | | schematic, ci |
-| return loss, 50 to 800 MHz | 28.3 dB | 21.2 dB | 21.9 dB | at least 12 | schematic, ci |
-| logic bench failures, cases, lanes trained, unknowns after reset | 0, 16, 16, 0 | | | 0, at least 4, 16, 0 | model and logic, ci |
+| slicer offset after calibration at the worse trip point, worst of 10 mismatch samples, before calibration | 5.9, 29.4 mV | | 16.2, 31.3 mV | at most 10 after | extracted, ci |
+| largest hysteresis of any slicer, 10 mismatch samples | 5.45 mV | | 15.17 mV | at most 5 | extracted, ci |
+| slicer trim step, trim range above and below code 32 | 1.46, 44.9, -48.8 mV | 1.05, 30.8, -35.5 mV | 1.82, 56.3, -61.0 mV | 1.5 to 3.0, at least 46 each way | extracted, ci |
+| sampling edge to settled selected decision, 20 mV | | 542.5 ps | 329.1 ps | at most 600 at ss | extracted, ci |
+| retiming latch setup slack to where the latch stops passing a new bit, other edge 15 ps early, mismatch samples | | 213.2 to 238.9 ps | | above 0 in every sample at ss | extracted, ci |
+| retiming latch hold margin | | | 96.2 ps | above 0 at ff | extracted, ci |
+| slicer aperture delay | 72.7 ps | 89.1 ps | 50.0 ps | | extracted, ci |
+| delay-line range | | | 1352 ps | at least 1250 at ff | schematic, ci |
+| largest delay step over 128 codes in four runs of 33, codes that lose the clock | | 31.4 ps, 0 | | at most 40 ps, 0 | schematic, ci |
+| shortest clock pulse across a Gray code step | | 586.9 ps | | at least 585 | schematic, ci |
+| clka to clkb, 3 mismatch samples, rx_dly alone | 622.5 to 637.0 ps | | | 610 to 640 | schematic, ci |
+| cka to ckb at the clock spine, 3 mismatch samples | 617.3 to 632.7 ps | | | 610 to 640 | schematic, ci |
+| clka to clkb, 3 mismatch samples, whole clock path | 612.2 to 637.8 ps | | | 610 to 640 | schematic, ci |
+| receiver pads to clka at code 0 | 1653 ps | | | at most 1000 | schematic, ci |
+| clock path supply sensitivity at codes 0, 64 and 127 | 1.33, 2.32, 3.34 ps/mV | | | | schematic, ci |
+| return loss, 50 to 800 MHz | 27.3 dB | 20.9 dB | 21.7 dB | at least 12 | schematic, ci |
+| logic bench failures, cases, lanes trained, unknowns after reset | 1, 16, 16, 0 | | | 0, at least 4, 16, 0 | model and logic, ci |
 
-`doc/plots/channel_loss.png` shows the channel's loss, `doc/plots/eye_tt.png` the lane's eye at tt and `doc/plots/training_trace.png` one lane's training sweep on the tt tables of the clean-clone run of b6e05c7 (`python3 doc/plots/training_trace.py --tables` on those tables), which picked delay 37 and h1 7. `doc/plots/slicer_pair_layout.png` shows the drawn slicer pair, rendered from the GDS of `make layout` by `doc/plots/slicer_pair_layout.py` in batch KLayout (the command is in the script). The crossed corners of `benches/crossed_corners.toml` are described in the design notes.
+The slicer offset and hysteresis at ss are left out above because one of the 10 samples, whose lo_a slicer needs more trim than the extracted pair reaches at ss, gives no value. The other nine reach 4.9 mV after calibration and 7.0 mV of hysteresis. The logic bench's failure is its drift case, which trains every trim to the top of its range on the cold tables of the extracted pair.
+
+`doc/plots/channel_loss.png` shows the channel's loss, `doc/plots/eye_tt.png` the lane's eye at tt and `doc/plots/training_trace.png` one lane's training sweep on the tt tables of the clean-clone run of b6e05c7 (`python3 doc/plots/training_trace.py --tables` on those tables), which picked delay 37 and h1 7. `doc/plots/slicer_pair_layout.png`, below, shows the drawn slicer pair, rendered from the GDS of `make layout` by `doc/plots/slicer_pair_layout.py` in batch KLayout (the command is in the script). The crossed corners of `benches/crossed_corners.toml` are described in the design notes.
+
+![slicer pair layout](doc/plots/slicer_pair_layout.png)
 
 The clock path's supply sensitivity in the table is from a 1 % step of the receiver's vdd at tt. Interpolated in the code, the typical trained codes of about 30 to 60 see 1.8 to 2.2 ps/mV, so 2.2 to 2.8 mV rms of noise on the receiver's vdd alone would use the whole 5 ps rms clock jitter that the model assumes, with none of it shared with the data path (design note "Clock path supply sensitivity").
 
@@ -99,7 +105,7 @@ Each target installs the packages of `requirements.txt` into the Python it runs 
 | cells | xschem leaf schematics, one block each, and the generators of the delay line and the DAC |
 | spice | hand-written levels above the leaves, and the package channel |
 | benches | block benches as plain ngspice decks |
-| layout | the slicer pair's drawing script, which writes its GDS under build/layout |
+| layout | the slicer pair's drawing script, which writes its GDS under build/layout, and the merge of its extraction's parallel devices |
 | simulation | ngspice run helpers, the lane bench, its decks and its measurement code |
 | model | the error-rate model, its table decks and `make ber` |
 | rtl | the SystemVerilog logic, one module a file |
@@ -110,3 +116,5 @@ Each target installs the packages of `requirements.txt` into the Python it runs 
 ## Status
 
 Every limit of the specification that is not met, and every part not built yet, is listed in `signoff/pending`, which `make test` prints after the sign-off run.
+
+The slicer pair is drawn, checked and extracted (`signoff run signoff/slicer_pair.toml` ends SIGNOFF PASS), and the lane carries its bits with no error on the extraction at tt and ff. Its drawn drains carry about ten times the wiring that the schematic's loop was sized with, which shrinks the trim range below the rows at tt and ss, and the extracted slicers remember their last decision by up to 15 mV at ff. Both stop runs at ss and the logic bench's drift case, and the loop at ss_cold is not closed on the extraction (design notes "Slicer pair layout", "Slicer memory of its previous decision" and "Slicer loop at ss_cold").
