@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by reading and arithmetic. A second reading of the plan against the specification added the cases R1 to R4, a review of the first lane on transistors added G1 to G6, a review of the revised plan added H1 to H5, a review of the lane trained at three corners added J1 to J6, a review of the plan revised for them added K1 to K5, a review of the repaired lane added L1 to L8, and a review of the plan revised for them added M1 to M5. Each finding below is designed in or planned, and none eases a limit. A test or run named as not yet run belongs to a part that is not built, and the part stands in ``signoff/pending``. The runs that cover L1, L2, L7, L8 and M1 to M4 are named here and not yet recorded.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by reading and arithmetic. A second reading of the plan against the specification added the cases R1 to R4, a review of the first lane on transistors added G1 to G6, a review of the revised plan added H1 to H5, a review of the lane trained at three corners added J1 to J6, a review of the plan revised for them added K1 to K5, a review of the repaired lane added L1 to L8, and a review of the plan revised for them added M1 to M5. Each finding below is designed in or planned, and none eases a limit. A test or run named as not yet run belongs to a part that is not built, and the part stands in ``signoff/pending``. The runs that cover L1, L2, L7, L8 and M1 to M4 were made in the clean-clone run of b419abe and in the runs that the design notes name. L2 and L8 hold there. L1, L7, M1, M2 and M3 are not met on the extracted slicer pair, and M4's 10 % is not met, and each stands in ``signoff/pending`` with its figures.
 
 .. list-table::
    :header-rows: 1
