@@ -93,6 +93,22 @@ The full table at ss rises by steps of 0.22 to 3.70 mV around a mean of 1.72 mV,
 
 The lane bench's builds still run the whole pulse deck, because the lane bench prints the model's figures, pulse error among them.
 
+## Clean-clone runs of 915a2e5 and b419abe
+
+Both ran as `HOME= CI=true /usr/bin/time -v bash .ci/run` in a clone beside `shared` on one machine of eight cores. The run of 915a2e5 had the store and ran at a niceness of 10 while other runs shared the cores. The run of b419abe has every bench building its own tables and training its own lane, the cuts above, and the lane's benches on the slicer pair's merged extraction, and ran with less besides it.
+
+| figure | 915a2e5 | b419abe |
+|---|---|---|
+| wall time | 67.8 minutes | 38.9 minutes |
+| CPU seconds, user and system | 10,125 | 14,031 |
+| table builds at tt, ss and ff, lane bench | 432.6, 406.7, 452.5 | 546.2 at tt |
+| model bench's build, model_cpu | read from the store | 538.4, 498.9, 557.2 |
+| slicer offset deck of a build at tt | 60.2 | 108.2 |
+| one spliced clock deck at tt | 280.9 for three | 320.0 |
+| verdict of signoff/lane.toml | SIGNOFF OPEN | SIGNOFF FAIL, every miss on the extracted pair |
+
+The 39 % more CPU has two parts that one run can't separate. The removal of the store was estimated at 11.6 % on the schematic (section Cuts to the table builds). The extracted pair, even with its parallel devices merged (design note "Slicer pair layout", section Simulated netlist), makes the slicer decks of every build, the 30 slicer_offset samples and the lane's transients dearer, and the offset deck alone went from 60 to 108 CPU seconds a build. The spliced clock deck took 320 CPU seconds in the run against 209 in the quieter build of the section before, so a part of the rise is the load on the cores. The 10 % of case M4 is not met.
+
 ## Delay codes in four runs
 
 rx_dly_codes stepped all 128 codes in one transient of about 1700 CPU seconds at ss. Its rows follow the logic bench's, so that one run started late and could end a sign-off run on its own. The deck now steps count codes up from code first, which the line holds from the start, and the rows run it at first = 0, 31, 63 and 95 with 33 codes each, side by side. Each step between neighbouring codes lies inside one run. A code held from the start reads up to 1.6 ps later than the same code reached by stepping.
