@@ -101,11 +101,11 @@ Both ran as `HOME= CI=true /usr/bin/time -v bash .ci/run` in a clone beside `sha
 |---|---|---|
 | wall time | 67.8 minutes | 38.9 minutes |
 | CPU seconds, user and system | 10,125 | 14,031 |
-| table builds at tt, ss and ff, lane bench | 432.6, 406.7, 452.5 | 546.2 at tt |
+| table builds at tt, ss and ff, lane bench | 432.6, 406.7, 452.5 | 546.2, 495.5, 564.1 |
 | model bench's build, model_cpu | read from the store | 538.4, 498.9, 557.2 |
 | slicer offset deck of a build at tt | 60.2 | 108.2 |
 | one spliced clock deck at tt | 280.9 for three | 320.0 |
-| verdict of signoff/lane.toml | SIGNOFF OPEN | SIGNOFF FAIL, every miss on the extracted pair |
+| verdict of signoff/lane.toml | SIGNOFF OPEN | SIGNOFF FAIL, on misses of the extracted pair that the open items did not yet list |
 
 The 39 % more CPU has two parts that one run can't separate. The removal of the store was estimated at 11.6 % on the schematic (section Cuts to the table builds). The extracted pair, even with its parallel devices merged (design note "Slicer pair layout", section Simulated netlist), makes the slicer decks of every build, the 30 slicer_offset samples and the lane's transients dearer, and the offset deck alone went from 60 to 108 CPU seconds a build. The spliced clock deck took 320 CPU seconds in the run against 209 in the quieter build of the section before, so a part of the rise is the load on the cores. The 10 % of case M4 is not met.
 
