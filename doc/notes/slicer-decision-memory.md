@@ -99,16 +99,19 @@ Over the 10 samples of every corner, copies of the same sign-off run's decks wit
 | ss | -7.88 to 0.23 mV | -7.98 to -1.03 mV | 8.46 (sample 4) |
 | ff | -1.13 to 15.17 mV | -0.68 to 1.14 mV | 3.68 (sample 4) |
 
-The loop at ss without mismatch, from `signoff sim signoff/lane.toml slicer_timing --corner ss --samples 0 --out build/run/timing-ss` and a plain ngspice run of a copy of its deck with the capacitors added:
+The loop at ss, from `signoff sim signoff/lane.toml slicer_timing --corner ss --samples 0 --out build/run/timing-ss` without mismatch and the same command with `--samples 5 -j 1 --out build/run/timing-ss5`, and plain ngspice runs of copies of their decks with the capacitors added:
 
 | figure | extracted | with the capacitors |
 |---|---|---|
 | settle | 542.5 ps | 548.7 ps |
+| settle in the 5 samples | 538.0 to 545.3 ps | 537.4 to 551.7 ps |
 | slicer's part of it | 427.4 ps | 433.2 ps |
 | setup slack | 221.6 ps | 215.7 ps |
 | hold margin | 148.2 ps | 143.1 ps |
 | slicer energy, both pairs, a bit | 2.058 pJ | 2.068 pJ |
 | calibration codes, all four slicers | 37 | 37 |
+
+Sample 4 trims slicer lo_a at code 63 with and without the capacitors, and its run exits with an error after printing its figures. At ss_cold the loop on the extracted pair is not closed (design note "Slicer loop at ss_cold", section "Extracted pair"). A copy of the deck of `signoff sim benches/crossed_corners.toml slicer_timing --corner ss_cold --samples 0` with the capacitors settled in 648.4 ps against 641.1 ps, with 90.6 ps of setup slack against 97.6 ps and 16 wrong selected decisions against 13.
 
 With 0.8 fF in place of 1.2 fF ff sample 6 gives 1.00, -0.07, -0.62 and 0.71 mV and tt sample 8 gives 1.12, 0.64, 0.86 and 0.97 mV. With 1.6 fF they give 0.91, 1.59, -0.10 and -0.58 mV and 0.13, -1.47, 0.70 and 0.79 mV. The trim codes stay within 3 of the sign-off run's, so a drawn value a third off either way still holds every slicer within 1.6 mV in these two samples.
 
@@ -130,7 +133,7 @@ The memory at ss has the other sign, and cutting the selector's path does not re
 
 ### Not run
 
-The capacitors are in neither the schematic nor `layout/rx_slicer_pair.py`, so neither changes here. A drawn version might run q's track beside the reference latch node's and q_bar's beside the sense node's for the length that extracts to 1.2 fF, which was not tried. Not run with the capacitors: extraction, LVS and the pair's sign-off, the loop at ss_cold, `slicer_timing` with mismatch samples, the `slicer` and `pair_decision` benches, and the lane bench at ss, whose mission trip deck stops on slicer lo_b.
+The capacitors are in neither the schematic nor `layout/rx_slicer_pair.py`, so neither changes here. A drawn version might run q's track beside the reference latch node's and q_bar's beside the sense node's for the length that extracts to 1.2 fF, which was not tried. Not run with the capacitors: extraction, LVS and the pair's sign-off, the `slicer`, `slicer_aperture` and `pair_decision` benches, and the lane bench at ss, whose mission trip deck stops on slicer lo_b.
 
 ## Effect on the trained h1
 
