@@ -109,6 +109,8 @@ Both ran as `HOME= CI=true /usr/bin/time -v bash .ci/run` in a clone beside `sha
 
 The 39 % more CPU has two parts that one run can't separate. The removal of the store was estimated at 11.6 % on the schematic (section Cuts to the table builds). The extracted pair, even with its parallel devices merged (design note "Slicer pair layout", section Simulated netlist), makes the slicer decks of every build, the 30 slicer_offset samples and the lane's transients dearer, and the offset deck alone went from 60 to 108 CPU seconds a build. The spliced clock deck took 320 CPU seconds in the run against 209 in the quieter build of the section before, so a part of the rise is the load on the cores. The 10 % of case M4 is not met.
 
+The run of 013b77d, which adds the slicer bench's kickback figure and the open items to b419abe, took 46.2 minutes and 13,814 CPU seconds with a `make slicer-layout` run and other deck runs beside it. Every figure but model_cpu equalled b419abe's, and it ended SIGNOFF OPEN for the lane and SIGNOFF PASS for the slicer pair.
+
 ## Delay codes in four runs
 
 rx_dly_codes stepped all 128 codes in one transient of about 1700 CPU seconds at ss. Its rows follow the logic bench's, so that one run started late and could end a sign-off run on its own. The deck now steps count codes up from code first, which the line holds from the start, and the rows run it at first = 0, 31, 63 and 95 with 33 codes each, side by side. Each step between neighbouring codes lies inside one run. A code held from the start reads up to 1.6 ps later than the same code reached by stepping.
