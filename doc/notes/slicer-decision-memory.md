@@ -135,6 +135,10 @@ The memory at ss has the other sign, and cutting the selector's path does not re
 
 The capacitors are in neither the schematic nor `layout/rx_slicer_pair.py`, so neither changes here. A drawn version might run q's track beside the reference latch node's and q_bar's beside the sense node's for the length that extracts to 1.2 fF, which was not tried. Not run with the capacitors: extraction, LVS and the pair's sign-off, the `slicer`, `slicer_aperture` and `pair_decision` benches, and the lane bench at ss, whose mission trip deck stops on slicer lo_b.
 
+### At ss in the lane
+
+At ss the extracted slicers lean toward changing their decision, the other way from tt and ff (slicer bench hysteresis -2.9 mV at ss against -0.8 mV on the schematic). With the input held at a trip point they decide 1, 0, 1 in turn, as the echoed decisions of slicer_timing's calibration at ss showed. In the lane bench's mission trip deck this makes slicer lo_b decide both ways over 75.6 to 78.1 mV of the input ramp, wider than the 2 mV that the trip measure accepts, so the lane bench at ss stops before its transient (clean-clone run of b419abe, `build/signoff/lane/spec/lane/ss/command.log`). The trip measure's 2 mV stays, because a wider band would hide this memory from the lane's own figures. The path of the memory at ss is not traced.
+
 ## Effect on the trained h1
 
 Training on the model centres h1 on the eye that the slicers' tables give, and those tables hold each slicer's hysteresis. A slicer that trips lower after a 1 lowers vth_hi's trip point exactly when vth_hi is selected, so the DAC must set a larger offset to put the effective threshold at half the post-cursor. With the 0.84 um latch-node resets the lane at ss trained on the model at delay 34 and h1 code 10, where half the post-cursor one UI after the decision instant (40.0 mV) is 7.93 of the DAC's 2.69 mV steps, so the DAC code sat 2.07 codes high while the eye was centred (`signoff sim signoff/lane.toml lane --corner ss`, which then carried 128 bits with no bit or selection error). The larger cause of that offset was that h1 was centred at the first pick's delay and kept after the delay moved (design note "h1 centring", section "h1 centred at the first pick's delay"). With h1 centred again at the trained delay, one lane on the ss tables of `make ber TARGET=1e-12 CORNER=ss` trains h1 code 8, 0.03 codes below half the post-cursor.
