@@ -116,7 +116,6 @@ def rows():
     line_n = [n(f"line{k}", fingers(f"trim{k}_bar", f"trim{k}", "vss", SIZES[f"line{k}"][1])) for k in range(6)]
     line_p = [p(f"line{k}", fingers(f"trim{k}_bar", f"trim{k}", "vdd", SIZES[f"line{k}"][1])) for k in range(6)]
     pair = lambda a, b: ["tail", "tail", "tail", a, f"drain_{a}", a, "tail", b, f"drain_{b}", b, "tail", "tail", "tail"]
-    outer = lambda items: [dict(i, outer=True) for i in items]
     latch_p = lambda a, b: strip("p", "latch_p", fingers(f"drain_{a}", f"latch_{b}", f"latch_{a}", SIZES["latch_p"][1]), well=f"drain_{a}")
     # both latch NMOS in one diffusion, each with its drain between its two fingers
     latch_n = strip("n", "latch_n", ["vss", "latch_reference", "latch_sense", "latch_reference", "vss",
