@@ -15,6 +15,8 @@ xdb db_in vss vss vdrive vdrive db sky130_fd_sc_hd__inv_2
 vrst rst_source vss pwl(0 {vdd} 9330p {vdd} 9390p 0)
 rrst rst_source rst 1k
 
+* the demux is a level above its kit cells, which signoff gives extracted from the kit's layouts
+.include $ROOT/build/netlist/rx_demux.spice
 xdemux da db clka rst dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 clk200 vdemux vss rx_demux
 
 * rtl inputs and wire
@@ -63,8 +65,8 @@ echo "clk200_duty = $&clk200_duty"
 echo "demux_supply_ua = $&demux_supply_ua"
 echo "demux_energy_pj_bit = $&demux_energy_pj_bit"
 
-* each word against sent bits 2n-14 to 2n-7, n the clka edge just before its clk200 edge,
-* at the edge and 1 ns either side
+* each word against sent bits 2n-14 to 2n-7, n the clka edge just before its clk200 edge; a bit is
+* wrong if it is wrong at the edge or 1 ns either side, where the logic's clock tree may read it
 linearize v(vdemux) v(clk200) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 let half = 0.5 * v(vdemux)[1]
 let t0 = 9330e-12
@@ -86,15 +88,17 @@ while k le 8
   end
   let n = floor((tc - first) / cycle)
   let base = 2 * n - 14
-  foreach shift -1e-9 0 1e-9
-    let index = floor((tc + $shift) / step + 0.5)
-    let m = 0
-    while m lt 8
-      let expected = sent[base + m]
+  let m = 0
+  while m lt 8
+    let expected = sent[base + m]
+    let wrong = 0
+    foreach shift -1e-9 0 1e-9
+      let index = floor((tc + $shift) / step + 0.5)
       let got = v(dout$&m)[index] gt half
-      let errors = errors + (got ne expected)
-      let m = m + 1
+      let wrong = wrong + (got ne expected)
     end
+    let errors = errors + (wrong gt 0)
+    let m = m + 1
   end
   let checked = checked + 8
   let k = k + 1

@@ -9,7 +9,7 @@ from model import blocks, figures, lane, link, tables
 from simulation import spice
 
 CELLS = ["tx_mux2", "tx_sst", "tx_ckdrv", "pad_esd", "rx_term", "rx_ckrx", "rx_dly", "rx_dac",
-         "rx_slicer_pair", "rx_dfe_sel", "rx_demux"]
+         "rx_slicer_pair", "rx_dfe_sel"]
 NOTE = "estimates from the model, with 2 mV rms noise at the slicer input and 5 ps rms clock jitter"
 
 

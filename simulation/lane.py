@@ -16,7 +16,7 @@ import numpy as np
 from simulation import measure, spice
 
 CELLS = ["tx_mux2", "tx_sst", "tx_ckdrv", "pad_esd", "rx_term", "rx_ckrx", "rx_dly", "rx_dac",
-         "rx_slicer_pair", "rx_dfe_sel", "rx_demux"]
+         "rx_slicer_pair", "rx_dfe_sel"]
 DECKS = Path(__file__).resolve().parent / "decks"
 
 UI = 625e-12

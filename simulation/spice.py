@@ -43,7 +43,8 @@ def header(name, vdd=None, temp=None):
 
 
 def netlist(cells):
-    # leaf netlists with the kit's standard cells, as signoff hands them to a command bench
+    # leaf netlists with the kit's standard cells from its SPICE netlist; signoff hands a command bench
+    # those cells extracted from the kit's layouts instead
     text = [(ROOT / "build/netlist" / f"{cell}.spice").read_text() for cell in cells]
     stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     return f".include {stdcells}\n" + "\n".join(text)
@@ -69,10 +70,12 @@ def run_bench(name, corner, folder=None):
 def cells_used(deck):
     """Netlisted leaf cells named in a deck or in the levels it includes."""
     text = deck
-    for level in re.findall(r"^\.include\s+\$ROOT/(\S+)", deck, re.M):
+    levels = re.findall(r"^\.include\s+\$ROOT/(\S+)", deck, re.M)
+    for level in levels:
         text += (ROOT / level).read_text()
     words = set(re.findall(r"\w+", text))
-    return sorted(p.stem for p in (ROOT / "build/netlist").glob("*.spice") if p.stem in words)
+    return sorted(p.stem for p in (ROOT / "build/netlist").glob("*.spice")
+                  if p.stem in words and f"build/netlist/{p.name}" not in levels)
 
 
 def compose(header_file, netlist_file, deck):

@@ -1,3 +1,6 @@
+* rx_demux's kit cells are leaves that the simulator is given, extracted; the demux is a level above them
+.include ../build/netlist/rx_demux.spice
+
 .subckt rx_lane in clka clkb clka_d clkb_d cal force_en force_val rst
 + h1_code4 h1_code3 h1_code2 h1_code1 h1_code0 ref_code2 ref_code1 ref_code0
 + trim_hi_a5 trim_hi_a4 trim_hi_a3 trim_hi_a2 trim_hi_a1 trim_hi_a0

@@ -19,7 +19,7 @@ The far end, the demux and the receiver's return loss were run at all four cross
 |---|---|---|---|---|---|
 | tx | driver output impedance, high and low (ohm) | 54.5, 54.4 | 46.6, 46.9 | 46.3, 46.4 | 52.9, 52.4 |
 | tx | PRBS7 bit errors in 127 bits | 0 | 0 | 0 | 0 |
-| rx_demux | bit errors in 64 bits | 0 | 0 | 0 | 0 |
+| rx_demux | bit errors in 64 bits, kit cells from the kit's SPICE netlist with no junction areas or wiring, with which rx_demux fails at ss | 0 | 0 | 0 | 0 |
 | rx_rl | lowest return loss, 50 to 800 MHz (dB) | 23.0 | 23.8 | 23.3 | 22.7 |
 
 The channel and rx_dac were run at the four crossings after they were rebuilt, on the schematic, the channel with its 14 ohm cross-section. Both work there. The channel rows channel_loss and pad_cap hold at tt only, because the trace and the pad have no process corner, so the crossings show how far the copper's temperature and the passives move them.

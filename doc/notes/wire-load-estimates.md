@@ -58,6 +58,6 @@ Schematic, each from the run named. The figures before the change are the README
 | far end energy per bit | tt | 1.659 pJ | 1.635 pJ | `signoff sim benches/crossed_corners.toml tx --corner tt` |
 | far end PRBS7 bit errors in 127 bits | tt | 0 | 0 | the same |
 | demux energy per bit | tt | 0.334 pJ | 0.339 pJ | `signoff sim benches/crossed_corners.toml rx_demux --corner tt` |
-| demux bit errors in 64 bits | tt, ss | 0 | 0 | the same, and at `--corner ss` |
+| demux bit errors in 64 bits, kit cells from the kit's SPICE netlist with no junction areas or wiring, with which rx_demux fails at ss | tt, ss | 0 | 0 | the same, and at `--corner ss` |
 
 The stepped runs of all 128 codes at ss also give a clka to clkb spacing of 623.6 to 631.3 ps without mismatch, no reversal, and at least 104.1 ps between the retiming latches.
