@@ -8,7 +8,7 @@ CORNER ?= tt
 PYTHON_PREFIX := $(shell $(PYTHON) -c 'import sys; print(sys.prefix)' 2>/dev/null)
 PACKAGES := build/requirements$(subst /,-,$(PYTHON_PREFIX)).stamp
 
-.PHONY: netlist packages block lane test layout slicer-layout
+.PHONY: netlist packages block lane test layout slicer-layout demux-timing
 
 netlist: $(CELLS:%=build/netlist/%.spice)
 
@@ -45,6 +45,10 @@ build/layout/rx_slicer_pair_merged.spice: build/layout/rx_slicer_pair.gds build/
 slicer-layout: netlist layout $(PACKAGES)
 	signoff run signoff/slicer_pair.toml
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+# rx_demux's 800 MHz paths in OpenSTA against the kit's Liberty, beside its transistor bench
+demux-timing: build/netlist/rx_demux.spice
+	$(PYTHON) benches/demux_timing.py
 
 block: $(PACKAGES)
 	$(PYTHON) -m simulation.block $(BENCH) --corner $(CORNER)

@@ -52,6 +52,27 @@ let t1 = second - 10e-12
 meas tran high trig v(clk200) val=$&half td=$&t1 rise=1 targ v(clk200) val=$&half td=$&t1 fall=1
 let supply = 0
 meas tran supply avg i(vdemux) from=16000p to=57250p
+
+* the phase a output flops' enable against the clock_rise edge that samples it, both edges
+let load_rise = 1
+let load_fall = 1
+let rise_capture = 1
+let fall_capture = 1
+meas tran load_rise when v(xdemux.load)=$&half td=20000p rise=1
+meas tran load_fall when v(xdemux.load)=$&half td=20000p fall=1
+meas tran rise_capture when v(xdemux.clock_rise)=$&half td=$&load_rise rise=1
+meas tran fall_capture when v(xdemux.clock_rise)=$&half td=$&load_fall rise=1
+if load_rise ge 1 or load_fall ge 1 or rise_capture ge 1 or fall_capture ge 1
+  echo "a measure found no event"
+  quit 1
+end
+let lead = rise_capture - load_rise
+if fall_capture - load_fall lt lead
+  let lead = fall_capture - load_fall
+end
+let load_lead_ps = 1e12 * lead
+echo "load_lead_ps = $&load_lead_ps"
+
 if period ge 1 or second ge 1 or high ge 1 or supply ge 0
   echo "a measure found no event"
   quit 1

@@ -24,19 +24,19 @@ N 160.0 200.0 140.0 200.0 {lab=clka}
 C {lab_pin.sym} 140.0 200.0 0 0 {name=l23 sig_type=std_logic lab=clka}
 N 240.0 200.0 260.0 200.0 {lab=clock_rise}
 C {lab_pin.sym} 260.0 200.0 0 0 {name=l25 sig_type=std_logic lab=clock_rise}
-T {12 flop clocks} 140 250 0 0 0.2 0.2 {}
+T {14 flop clocks} 140 250 0 0 0.2 0.2 {}
 C {sky130_stdcells/clkinv_2.sym} 460 200 0 0 {name=x2  VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 N 420.0 200.0 400.0 200.0 {lab=clka}
 C {lab_pin.sym} 400.0 200.0 0 0 {name=l29 sig_type=std_logic lab=clka}
 N 500.0 200.0 520.0 200.0 {lab=clock_fall}
 C {lab_pin.sym} 520.0 200.0 0 0 {name=l31 sig_type=std_logic lab=clock_fall}
 T {4 flop clocks, phase b} 400 250 0 0 0.2 0.2 {}
-C {capa.sym} 720 200 0 0 {name=Cwire_clock_rise m=1 value=8f}
+C {capa.sym} 720 200 0 0 {name=Cwire_clock_rise m=1 value=9f}
 N 720.0 170.0 720.0 150.0 {lab=clock_rise}
 C {lab_pin.sym} 720.0 150.0 0 0 {name=l35 sig_type=std_logic lab=clock_rise}
 N 720.0 230.0 720.0 250.0 {lab=vss}
 C {lab_pin.sym} 720.0 250.0 0 0 {name=l37 sig_type=std_logic lab=vss}
-T {wire, 80 um of metal} 660 250 0 0 0.2 0.2 {}
+T {wire, 90 um of metal} 660 250 0 0 0.2 0.2 {}
 C {capa.sym} 980 200 0 0 {name=Cwire_clock_fall m=1 value=3f}
 N 980.0 170.0 980.0 150.0 {lab=clock_fall}
 C {lab_pin.sym} 980.0 150.0 0 0 {name=l41 sig_type=std_logic lab=clock_fall}
@@ -69,49 +69,41 @@ C {lab_pin.sym} 90.0 420.0 0 0 {name=l67 sig_type=std_logic lab=rst_n}
 N 290.0 380.0 310.0 380.0 {lab=release}
 C {lab_pin.sym} 310.0 380.0 0 0 {name=l69 sig_type=std_logic lab=release}
 T {two-flop release} 140 450 0 0 0.2 0.2 {}
-C {sky130_stdcells/dfrbp_1.sym} 460 400 0 0 {name=x6  VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-N 370.0 380.0 350.0 380.0 {lab=clock_rise}
-C {lab_pin.sym} 350.0 380.0 0 0 {name=l73 sig_type=std_logic lab=clock_rise}
-N 370.0 400.0 350.0 400.0 {lab=count1_n}
-C {lab_pin.sym} 350.0 400.0 0 0 {name=l75 sig_type=std_logic lab=count1_n}
-N 370.0 420.0 350.0 420.0 {lab=release}
-C {lab_pin.sym} 350.0 420.0 0 0 {name=l77 sig_type=std_logic lab=release}
-N 550.0 380.0 570.0 380.0 {lab=count0}
-C {lab_pin.sym} 570.0 380.0 0 0 {name=l79 sig_type=std_logic lab=count0}
-N 550.0 400.0 570.0 400.0 {lab=count0_n}
-C {lab_pin.sym} 570.0 400.0 0 0 {name=l81 sig_type=std_logic lab=count0_n}
-T {count0 is the 200 MHz phase} 400 450 0 0 0.2 0.2 {}
-C {sky130_stdcells/dfrbp_1.sym} 720 400 0 0 {name=x7  VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-N 630.0 380.0 610.0 380.0 {lab=clock_rise}
-C {lab_pin.sym} 610.0 380.0 0 0 {name=l85 sig_type=std_logic lab=clock_rise}
-N 630.0 400.0 610.0 400.0 {lab=count0}
-C {lab_pin.sym} 610.0 400.0 0 0 {name=l87 sig_type=std_logic lab=count0}
-N 630.0 420.0 610.0 420.0 {lab=release}
-C {lab_pin.sym} 610.0 420.0 0 0 {name=l89 sig_type=std_logic lab=release}
-N 810.0 380.0 830.0 380.0 {lab=count1}
-C {lab_pin.sym} 830.0 380.0 0 0 {name=l91 sig_type=std_logic lab=count1}
-N 810.0 400.0 830.0 400.0 {lab=count1_n}
-C {lab_pin.sym} 830.0 400.0 0 0 {name=l93 sig_type=std_logic lab=count1_n}
+C {sky130_stdcells/dfxtp_1.sym} 460 400 0 0 {name=x6  VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+N 370.0 390.0 350.0 390.0 {lab=clock_rise}
+C {lab_pin.sym} 350.0 390.0 0 0 {name=l301 sig_type=std_logic lab=clock_rise}
+N 370.0 410.0 350.0 410.0 {lab=count0_next}
+C {lab_pin.sym} 350.0 410.0 0 0 {name=l302 sig_type=std_logic lab=count0_next}
+N 550.0 390.0 570.0 390.0 {lab=count0}
+C {lab_pin.sym} 570.0 390.0 0 0 {name=l303 sig_type=std_logic lab=count0}
+T {count0 leads} 400 450 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfxtp_1.sym} 720 400 0 0 {name=x7  VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+N 630.0 390.0 610.0 390.0 {lab=clock_rise}
+C {lab_pin.sym} 610.0 390.0 0 0 {name=l304 sig_type=std_logic lab=clock_rise}
+N 630.0 410.0 610.0 410.0 {lab=count0}
+C {lab_pin.sym} 610.0 410.0 0 0 {name=l305 sig_type=std_logic lab=count0}
+N 810.0 390.0 830.0 390.0 {lab=count1}
+C {lab_pin.sym} 830.0 390.0 0 0 {name=l306 sig_type=std_logic lab=count1}
 T {count1 lags by one clka} 660 450 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_1.sym} 980 400 0 0 {name=x8  VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 N 920.0 380.0 900.0 380.0 {lab=count0}
-C {lab_pin.sym} 900.0 380.0 0 0 {name=l97 sig_type=std_logic lab=count0}
+C {lab_pin.sym} 900.0 380.0 0 0 {name=l307 sig_type=std_logic lab=count0}
 N 920.0 420.0 900.0 420.0 {lab=count1}
-C {lab_pin.sym} 900.0 420.0 0 0 {name=l99 sig_type=std_logic lab=count1}
-N 1040.0 400.0 1060.0 400.0 {lab=load}
-C {lab_pin.sym} 1060.0 400.0 0 0 {name=l101 sig_type=std_logic lab=load}
-T {load in state 00} 920 450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900.0 420.0 0 0 {name=l308 sig_type=std_logic lab=count1}
+N 1040.0 400.0 1060.0 400.0 {lab=load_next}
+C {lab_pin.sym} 1060.0 400.0 0 0 {name=l309 sig_type=std_logic lab=load_next}
+T {state 00 decoded} 920 450 0 0 0.2 0.2 {}
 C {sky130_stdcells/clkbuf_2.sym} 1240 400 0 0 {name=x9  VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-N 1200.0 400.0 1180.0 400.0 {lab=count0}
-C {lab_pin.sym} 1180.0 400.0 0 0 {name=l105 sig_type=std_logic lab=count0}
+N 1200.0 400.0 1180.0 400.0 {lab=count1}
+C {lab_pin.sym} 1180.0 400.0 0 0 {name=l310 sig_type=std_logic lab=count1}
 N 1280.0 400.0 1300.0 400.0 {lab=word_clock}
-C {lab_pin.sym} 1300.0 400.0 0 0 {name=l107 sig_type=std_logic lab=word_clock}
+C {lab_pin.sym} 1300.0 400.0 0 0 {name=l311 sig_type=std_logic lab=word_clock}
 T {phase b word clock} 1180 450 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkbuf_2.sym} 1500 400 0 0 {name=x10  VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-N 1460.0 400.0 1440.0 400.0 {lab=count0_n}
-C {lab_pin.sym} 1440.0 400.0 0 0 {name=l111 sig_type=std_logic lab=count0_n}
+C {sky130_stdcells/clkinv_2.sym} 1500 400 0 0 {name=x10  VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+N 1460.0 400.0 1440.0 400.0 {lab=count1}
+C {lab_pin.sym} 1440.0 400.0 0 0 {name=l312 sig_type=std_logic lab=count1}
 N 1540.0 400.0 1560.0 400.0 {lab=clk200}
-C {lab_pin.sym} 1560.0 400.0 0 0 {name=l113 sig_type=std_logic lab=clk200}
+C {lab_pin.sym} 1560.0 400.0 0 0 {name=l313 sig_type=std_logic lab=clk200}
 T {10 fF of rtl and wire} 1440 450 0 0 0.2 0.2 {}
 C {capa.sym} 200 600 0 0 {name=Cwire_word_clock m=1 value=3f}
 N 200.0 570.0 200.0 550.0 {lab=word_clock}
@@ -122,8 +114,8 @@ T {wire, 30 um of metal} 140 650 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfxtp_1.sym} 460 600 0 0 {name=x11  VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 N 370.0 590.0 350.0 590.0 {lab=clock_rise}
 C {lab_pin.sym} 350.0 590.0 0 0 {name=l123 sig_type=std_logic lab=clock_rise}
-N 370.0 610.0 350.0 610.0 {lab=da}
-C {lab_pin.sym} 350.0 610.0 0 0 {name=l125 sig_type=std_logic lab=da}
+N 370.0 610.0 350.0 610.0 {lab=da_late}
+C {lab_pin.sym} 350.0 610.0 0 0 {name=l125 sig_type=std_logic lab=da_late}
 N 550.0 590.0 570.0 590.0 {lab=a_shift0}
 C {lab_pin.sym} 570.0 590.0 0 0 {name=l127 sig_type=std_logic lab=a_shift0}
 T {phase a shift} 400 650 0 0 0.2 0.2 {}
@@ -243,4 +235,41 @@ N 1150.0 1010.0 1130.0 1010.0 {lab=b_shift0}
 C {lab_pin.sym} 1130.0 1010.0 0 0 {name=l242 sig_type=std_logic lab=b_shift0}
 N 1330.0 990.0 1350.0 990.0 {lab=dout7}
 C {lab_pin.sym} 1350.0 990.0 0 0 {name=l244 sig_type=std_logic lab=dout7}
-T {the phase b word is clocked by count0, half a clka cycle clear of its falling-edge shift, because a clka edge would race it} 140 1250 0 0 0.3 0.3 {}
+T {the phase b word is clocked by count1, half a clka cycle clear of its falling-edge shift, because a clka edge would race it} 140 1250 0 0 0.3 0.3 {}
+C {sky130_stdcells/inv_1.sym} 200 1400 0 0 {name=x27  VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+N 160.0 1400.0 140.0 1400.0 {lab=release}
+C {lab_pin.sym} 140.0 1400.0 0 0 {name=l314 sig_type=std_logic lab=release}
+N 240.0 1400.0 260.0 1400.0 {lab=stopping}
+C {lab_pin.sym} 260.0 1400.0 0 0 {name=l315 sig_type=std_logic lab=stopping}
+C {sky130_stdcells/dfxtp_1.sym} 460 1400 0 0 {name=x28  VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+N 370.0 1390.0 350.0 1390.0 {lab=clock_rise}
+C {lab_pin.sym} 350.0 1390.0 0 0 {name=l316 sig_type=std_logic lab=clock_rise}
+N 370.0 1410.0 350.0 1410.0 {lab=stopping}
+C {lab_pin.sym} 350.0 1410.0 0 0 {name=l317 sig_type=std_logic lab=stopping}
+N 550.0 1390.0 570.0 1390.0 {lab=stopped}
+C {lab_pin.sym} 570.0 1390.0 0 0 {name=l318 sig_type=std_logic lab=stopped}
+T {holds the count at 00} 400 1450 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 720 1400 0 0 {name=x29  VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+N 660.0 1380.0 640.0 1380.0 {lab=count1}
+C {lab_pin.sym} 640.0 1380.0 0 0 {name=l319 sig_type=std_logic lab=count1}
+N 660.0 1420.0 640.0 1420.0 {lab=stopped}
+C {lab_pin.sym} 640.0 1420.0 0 0 {name=l320 sig_type=std_logic lab=stopped}
+N 780.0 1400.0 800.0 1400.0 {lab=count0_next}
+C {lab_pin.sym} 800.0 1400.0 0 0 {name=l321 sig_type=std_logic lab=count0_next}
+T {Johnson feedback} 660 1450 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfxtp_2.sym} 980 1400 0 0 {name=x30  VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+N 890.0 1390.0 870.0 1390.0 {lab=clock_rise}
+C {lab_pin.sym} 870.0 1390.0 0 0 {name=l322 sig_type=std_logic lab=clock_rise}
+N 890.0 1410.0 870.0 1410.0 {lab=load_next}
+C {lab_pin.sym} 870.0 1410.0 0 0 {name=l323 sig_type=std_logic lab=load_next}
+N 1070.0 1390.0 1090.0 1390.0 {lab=load}
+C {lab_pin.sym} 1090.0 1390.0 0 0 {name=l324 sig_type=std_logic lab=load}
+T {drives four enable pins} 920 1450 0 0 0.2 0.2 {}
+T {load is registered so that the enable pins see a flop output alone; decoded straight from the counter it reached them too late for their setup at ss} 140 1550 0 0 0.3 0.3 {}
+C {sky130_stdcells/dlygate4sd1_1.sym} 1240 1400 0 0 {name=x31  VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+N 1200.0 1400.0 1180.0 1400.0 {lab=da}
+C {lab_pin.sym} 1180.0 1400.0 0 0 {name=l320 sig_type=std_logic lab=da}
+N 1280.0 1400.0 1300.0 1400.0 {lab=da_late}
+C {lab_pin.sym} 1300.0 1400.0 0 0 {name=l321 sig_type=std_logic lab=da_late}
+T {hold delay} 1180 1450 0 0 0.2 0.2 {}
+T {da may move 180 ps after clka, sooner than clock_rise at ss, so the first phase a flop sees it through a delay gate} 140 1600 0 0 0.3 0.3 {}

@@ -277,3 +277,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - medium
      - CI hardens rx_lane and then the module top with 16 rx_lane abstracts and rx_registers, and the flow rows take the worse of the two.
      - the flow rows at the slow and fast corners for rx_lane and the module top, not built yet
+   * - N1
+     - The demux's phase a enables, decoded by a NOR from its counter, missed their setup at ss.
+     - high
+     - The enable is registered, the counter uses dfxtp flops, and da passes a delay gate.
+     - row demux_errors at tt, ss and ff; make demux-timing

@@ -25,13 +25,14 @@ Training runs in the logic around the model. The sequencer calibrates the four s
 
 ## Results
 
-Each figure names its source (schematic, extracted or model), its corner and the run that made it. `ci` is the clean-clone `.ci/run` of b419abe with an empty HOME, `sim BENCH` is `signoff sim signoff/lane.toml BENCH --corner c`, and `block BENCH` is `make block BENCH=BENCH CORNER=c`. Every bench simulates the slicer pair's merged extraction, and the other blocks' schematics with their estimated wire loads. The lane bench trains the codes with the logic on the model at its corner before its transient. Model figures are estimates that assume 2 mV rms noise at the slicer input and 5 ps rms clock jitter. A lane run compares about 130 bits, which proves no low error rate. At ss the lane bench stops in its mission trip deck on the extracted pair, so it has no transistor figures there (see Status).
+Each figure names its source (schematic, extracted or model), its corner and the run that made it. `ci` is the clean-clone `.ci/run` of b419abe with an empty HOME, `sim BENCH` is `signoff sim signoff/lane.toml BENCH --corner c`, and `block BENCH` is `make block BENCH=BENCH CORNER=c`. Every bench simulates the slicer pair's merged extraction, rx_demux's kit cells as extracted from the kit's layouts, and the other blocks' schematics with their estimated wire loads. The lane bench trains the codes with the logic on the model at its corner before its transient. Model figures are estimates that assume 2 mV rms noise at the slicer input and 5 ps rms clock jitter. A lane run compares about 130 bits, which proves no low error rate. At ss the lane bench stops in its mission trip deck on the extracted pair, so it has no transistor figures there (see Status).
 
 | figure | tt | ss | ff | limit | source and run |
 |---|---|---|---|---|---|
 | PRBS7 bit errors at the codes trained on the model, bits compared | 0 in 136 | | 0 in 136 | 0 in at least 127 | extracted, ci |
 | selection errors, selections checked | 0 of 143 | | 0 of 143 | 0 | extracted, ci |
 | selector bench, selection errors in 32 bits with 16 differing, forced errors in 16 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | extracted, ci |
+| demux bench, dout bits wrong in 64 | 0 | 0 | 0 | 0 | schematic with extracted kit cells, sim rx_demux |
 | codes trained on the model, delay, h1, ref | 35, 8, 4 | 35, 8, 4 | 83, 6, 4 | | model and logic, ci |
 | trained h1 less half the post-cursor at the decision instant, in DAC codes | 0.77 | -0.07 | 0.22 | within 1 | model, ci |
 | eye height at the slicer input, decision instant, trained codes | 155.3 mV | | 178.4 mV | | extracted, ci |
@@ -83,13 +84,14 @@ The clock path's supply sensitivity in the table is from a 1 % step of the recei
 
 ## Use
 
-The project needs ngspice, xschem, Verilator, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt` (numba for the model and cocotb for the logic bench), and the sign-off command `signoff`. `signoff` judges every figure against the specification, and only a run whose last line is SIGNOFF PASS is signed off.
+The project needs ngspice, xschem, Verilator, Icarus Verilog, OpenSTA (`sta`), the SKY130 kit under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt` (numba for the model and cocotb for the logic bench), and the sign-off command `signoff`. `signoff` judges every figure against the specification, and only a run whose last line is SIGNOFF PASS is signed off.
 
 ```
 make lane CORNER=tt       # block runs, model tables, training on the model, then PRBS7 on transistors
 make train LANES=16       # the logic trained around the model in Verilator
 make ber TARGET=1e-12     # the model's error-rate estimate at the trained codes
 make slicer-layout CORNER=tt  # draws, checks and extracts the slicer pair, then reruns the lane
+make demux-timing         # rx_demux's 800 MHz paths in OpenSTA at four of the kit's Liberty corners
 make test                 # netlists, the slicer pair's GDS, tests, signoff run on each configuration, open items
 ```
 

@@ -13,13 +13,13 @@ A bench runs at them with `signoff sim benches/crossed_corners.toml BENCH --corn
 
 ## Results
 
-The far end, the demux and the receiver's return loss were run at all four crossings, on the schematic, with the far-end cells, pads, termination and demux that the lane still uses. The tx runs overlapped the refit of the package line that tx.sp drives, so their line may be the first or the refitted one. Nothing stopped working and no row was missed. Neither is the present 14 ohm line, and the tx runs have not been repeated on it.
+The far end, the demux and the receiver's return loss were run at all four crossings, on the schematic, with the far-end cells, pads, termination and demux that the lane still uses. The tx runs overlapped the refit of the package line that tx.sp drives, so their line may be the first or the refitted one. Nothing stopped working and no row was missed. Neither is the present 14 ohm line, and the tx runs have not been repeated on it. The rx_demux row is from the present demux, with its kit cells extracted from the kit's layouts (design note "Demux enable setup at the slow corner").
 
 | bench | figure | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|
 | tx | driver output impedance, high and low (ohm) | 54.5, 54.4 | 46.6, 46.9 | 46.3, 46.4 | 52.9, 52.4 |
 | tx | PRBS7 bit errors in 127 bits | 0 | 0 | 0 | 0 |
-| rx_demux | bit errors in 64 bits, kit cells from the kit's SPICE netlist with no junction areas or wiring, with which rx_demux fails at ss | 0 | 0 | 0 | 0 |
+| rx_demux | bit errors in 64 bits | 0 | 0 | 0 | 0 |
 | rx_rl | lowest return loss, 50 to 800 MHz (dB) | 23.0 | 23.8 | 23.3 | 22.7 |
 
 The channel and rx_dac were run at the four crossings after they were rebuilt, on the schematic, the channel with its 14 ohm cross-section. Both work there. The channel rows channel_loss and pad_cap hold at tt only, because the trace and the pad have no process corner, so the crossings show how far the copper's temperature and the passives move them.

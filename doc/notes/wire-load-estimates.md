@@ -24,7 +24,7 @@ A plain capacitor does not follow the corner's capacitance setting, while the MI
 | pad_esd | core | end of the pad to core strap to the cell's edge | 40 um | 4 fF |
 | rx_ckrx | y_a, y_b | drains of the 32-finger pair and the mirror, first inverter's gate | 50 um | 5 fF |
 | rx_ckrx | x3_a, x3_b | third inverter to the 84 um output inverter and the cross pair | 40 um | 4 fF |
-| rx_demux | clock_rise | clkbuf_4 to twelve flop clocks | 80 um | 8 fF |
+| rx_demux | clock_rise | clkbuf_4 to fourteen flop clocks | 90 um | 9 fF |
 | rx_demux | clock_fall, word_clock | a buffer to four flop clocks | 30 um | 3 fF |
 | rx_dly | clock, clock_bar | register clock past 21 flops in seven bit rows | 100 um | 10 fF |
 | rx_dly | line0 to line6 | line driver along both lines' 24 stages | 200 um | 20 fF |
@@ -57,7 +57,7 @@ Schematic, each from the run named. The figures before the change are the README
 | return loss, 50 to 800 MHz | tt | 28.3 dB | 28.4 dB | `signoff sim signoff/lane.toml rx_rl --corner tt` |
 | far end energy per bit | tt | 1.659 pJ | 1.635 pJ | `signoff sim benches/crossed_corners.toml tx --corner tt` |
 | far end PRBS7 bit errors in 127 bits | tt | 0 | 0 | the same |
-| demux energy per bit | tt | 0.334 pJ | 0.339 pJ | `signoff sim benches/crossed_corners.toml rx_demux --corner tt` |
-| demux bit errors in 64 bits, kit cells from the kit's SPICE netlist with no junction areas or wiring, with which rx_demux fails at ss | tt, ss | 0 | 0 | the same, and at `--corner ss` |
+| demux energy per bit, kit cells extracted from the kit's layouts | tt | not run | 0.724 pJ | `signoff sim signoff/lane.toml rx_demux --corner tt` |
+| demux bit errors in 64 bits, kit cells extracted from the kit's layouts | tt, ss | not run | 0 | the same, and at `--corner ss` |
 
 The stepped runs of all 128 codes at ss also give a clka to clkb spacing of 623.6 to 631.3 ps without mismatch, no reversal, and at least 104.1 ps between the retiming latches.
