@@ -25,26 +25,26 @@ Training runs in the logic around the model. The sequencer calibrates the four s
 
 ## Results
 
-Each figure names its source (schematic, extracted or model), its corner and the run that made it. `ci` is the clean-clone `.ci/run` of b419abe with an empty HOME, `sim BENCH` is `signoff sim signoff/lane.toml BENCH --corner c`, and `block BENCH` is `make block BENCH=BENCH CORNER=c`. Every bench simulates the slicer pair's merged extraction, rx_demux's kit cells as extracted from the kit's layouts, and the other blocks' schematics with their estimated wire loads. The lane bench trains the codes with the logic on the model at its corner before its transient. Model figures are estimates that assume 2 mV rms noise at the slicer input and 5 ps rms clock jitter. A lane run compares about 130 bits, which proves no low error rate. At ss the lane bench stops in its mission trip deck on the extracted pair, so it has no transistor figures there (see Status).
+Each figure names its source (schematic, extracted or model), its corner and the run that made it. `ci` is the clean-clone `.ci/run` of 95fd6ec with an empty HOME, on a machine where the model's table decks, which the change since b419abe leaves alone, took 1.85 to 1.91 times the CPU seconds of the clean-clone run of b419abe on an earlier machine, `sim BENCH` is `signoff sim signoff/lane.toml BENCH --corner c`, and `block BENCH` is `make block BENCH=BENCH CORNER=c`. Every bench simulates the slicer pair's merged extraction, rx_demux's kit cells as extracted from the kit's layouts, and the other blocks' schematics with their estimated wire loads. The lane bench trains the codes with the logic on the model at its corner before its transient. Model figures are estimates that assume 2 mV rms noise at the slicer input and 5 ps rms clock jitter. A lane run compares about 130 bits, which proves no low error rate. At ss the lane bench stops in its mission trip deck on the extracted pair, so it has no transistor figures there (see Status).
 
 | figure | tt | ss | ff | limit | source and run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors at the codes trained on the model, bits compared | 0 in 136 | | 0 in 136 | 0 in at least 127 | extracted, ci |
+| PRBS7 bit errors at the codes trained on the model, bits compared | 0 in 128 | | 0 in 128 | 0 in at least 127 | extracted, ci |
 | selection errors, selections checked | 0 of 143 | | 0 of 143 | 0 | extracted, ci |
 | selector bench, selection errors in 32 bits with 16 differing, forced errors in 16 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | extracted, ci |
 | demux bench, dout bits wrong in 64 | 0 | 0 | 0 | 0 | schematic with extracted kit cells, sim rx_demux |
 | codes trained on the model, delay, h1, ref | 35, 8, 4 | 35, 8, 4 | 83, 6, 4 | | model and logic, ci |
 | trained h1 less half the post-cursor at the decision instant, in DAC codes | 0.77 | -0.07 | 0.22 | within 1 | model, ci |
 | eye height at the slicer input, decision instant, trained codes | 155.3 mV | | 178.4 mV | | extracted, ci |
-| the model's eye height against the transistors' | 2.00 % | | 0.98 % | at most 20 | model and extracted, ci |
-| decision instant, transistors less the model, against the pulse's peak | 47.8 ps | | 54.4 ps | within 62.5 | model and extracted, ci |
-| energy per bit, clock driver and receiver divided by 16 | 9.36 pJ | | 11.96 pJ | at most 20 at tt | extracted, ci |
-| CPU time of the whole-lane transient, with other runs on the same cores | 931 s | | 944 s | | ci |
+| the model's eye height against the transistors' | 2.00 % | | 0.97 % | at most 20 | model and extracted, ci |
+| decision instant, transistors less the model, against the pulse's peak | 48.1 ps | | 54.6 ps | within 62.5 | model and extracted, ci |
+| energy per bit, clock driver and receiver divided by 16 | 9.74 pJ | | 12.38 pJ | at most 20 at tt | extracted, ci |
+| CPU time of the whole-lane transient, with other runs on the same cores | 1542 s | | 1555 s | | ci |
 | eye width at an estimated 1e-12, trained codes | 0.844 UI | 0.816 UI | 0.852 UI | at least 0.30 | model, ci |
 | eye width at an estimated 1e-15, trained codes | 0.824 UI | 0.793 UI | 0.833 UI | at least 0.40 (stretch) | model, ci |
 | eye width at an estimated 1e-12, h1 at code 0 | 0.773 UI | 0.706 UI | 0.810 UI | | model, ci |
 | composed pulse against the whole pulse deck | 0.65 % | 0.33 % | 1.11 % | at most 2 | model, ci |
-| CPU time of the model bench's own table build | 538 s | 499 s | 557 s | at most 300 | model, ci |
+| CPU time of the model bench's own table build | 999 s | 924 s | 1064 s | at most 300 | model, ci |
 | victim loss at 800 MHz, at 10 MHz | 7.10, 3.10 dB | 8.17, 3.86 dB | 6.71, 2.83 dB | at least 7 at 800 MHz at tt | schematic, ci |
 | loss rise from 10 MHz to 800 MHz | 4.00 dB | 4.31 dB | 3.89 dB | at least 3.5 at tt | schematic, ci |
 | line impedance over its cross-section formula's, delay | 1.036, 6.45 ps/mm | 1.037, 6.45 ps/mm | 1.036, 6.45 ps/mm | 0.9 to 1.1, 5.8 to 7 ps/mm | schematic, ci |
@@ -59,9 +59,9 @@ Each figure names its source (schematic, extracted or model), its corner and the
 | slicer offset after calibration at the worse trip point, worst of 10 mismatch samples, before calibration | 5.9, 29.4 mV | | 16.2, 31.3 mV | at most 10 after | extracted, ci |
 | largest hysteresis of any slicer, 10 mismatch samples | 5.45 mV | | 15.17 mV | at most 5 | extracted, ci |
 | slicer trim step, trim range above and below code 32 | 1.46, 44.9, -48.8 mV | 1.05, 30.8, -35.5 mV | 1.82, 56.3, -61.0 mV | 1.5 to 3.0, at least 46 each way | extracted, ci |
-| sampling edge to settled selected decision, 20 mV | | 542.5 ps | 329.1 ps | at most 600 at ss | extracted, ci |
-| retiming latch setup slack to where the latch stops passing a new bit, other edge 15 ps early, mismatch samples | | 213.2 to 238.9 ps | | above 0 in every sample at ss | extracted, ci |
-| retiming latch hold margin | | | 96.2 ps | above 0 at ff | extracted, ci |
+| sampling edge to settled selected decision, 20 mV | | 545.3 ps | 330.7 ps | at most 600 at ss | extracted, ci |
+| retiming latch setup slack to where the latch stops passing a new bit, other edge 15 ps early, mismatch samples | | 214.4 to 237.5 ps | | above 0 in every sample at ss | extracted, ci |
+| retiming latch hold margin | | | 97.0 ps | above 0 at ff | extracted, ci |
 | slicer aperture delay | 72.7 ps | 89.1 ps | 50.0 ps | | extracted, ci |
 | delay-line range | | | 1352 ps | at least 1250 at ff | schematic, ci |
 | largest delay step over 128 codes in four runs of 33, codes that lose the clock | | 31.4 ps, 0 | | at most 40 ps, 0 | schematic, ci |
