@@ -2,13 +2,13 @@
 
 ## Failure
 
-With its kit cells extracted from the kit's layouts, rx_demux gave 13 wrong dout bits in 64 at ss and at ss_cold, and none at tt and ff. Every wrong bit was a phase a bit, and dout0, dout2, dout4 and dout6 never changed after reset.
+With its kit cells extracted from the kit's layouts, rx_demux gave 13 wrong dout bits in 64 at ss and at ss_cold, and none at tt and ff (schematic of bc300ab, `signoff sim signoff/lane.toml rx_demux --corner C` and the crossed corners' configuration at ss_cold). Every wrong bit was a phase a bit, and dout0, dout2, dout4 and dout6 never changed after reset.
 
 ## Cause
 
 The phase a output flops are edfxtp_1 cells, which load a new word where their enable pin DE is high. load was NOR(count0, count1), decoded from the dfrbp_1 divider that clock_rise advances, and the output flops sampled it on the next clock_rise, one 1.25 ns period later. The dfrbp_1's clock to Q, the NOR rising into four enable pins and the enable's own setup did not fit in that period at ss.
 
-OpenSTA against the kit's Liberty gives the same answer for the old schematic. Its worst setup slack is on the four DE pins.
+OpenSTA against the kit's Liberty gives the same answer for the schematic of 16a8290 (benches/demux_timing.py on its netlist). Its worst setup slack is on the four DE pins.
 
 | Liberty | worst setup slack |
 |---|---|
@@ -27,7 +27,7 @@ Once the enable met its setup, 3 bits in 64 were still wrong at ss. The bench's 
 
 ## Results
 
-`signoff sim signoff/lane.toml rx_demux --corner C` at tt, ss and ff, and `signoff sim benches/crossed_corners.toml rx_demux --corner C` at the crossings, each with the kit cells extracted from the kit's layouts. load lead is the time from load crossing half the supply to the clock_rise edge that samples it, the smaller of its rising and falling edges.
+Schematic of 95fd6ec, `signoff sim signoff/lane.toml rx_demux --corner C` at tt, ss and ff, and `signoff sim benches/crossed_corners.toml rx_demux --corner C` at the crossings, each with the kit cells extracted from the kit's layouts. load lead is the time from load crossing half the supply to the clock_rise edge that samples it, the smaller of its rising and falling edges.
 
 | corner | dout bits wrong in 64 | load lead | energy per bit |
 |---|---|---|---|
@@ -39,7 +39,7 @@ Once the enable met its setup, 3 bits in 64 were still wrong at ss. The bench's 
 | ss_passive_low | 0 | 703.0 ps | 0.649 pJ |
 | ff_passive_high | 0 | 963.4 ps | 0.808 pJ |
 
-`make demux-timing` times every register to register path of the clka domain with the clock buffers' delays. The worst setup slack is on the enable pins at the slow Liberty and the worst hold slack lies between the two shift registers.
+`make demux-timing` on the schematic of 95fd6ec times every register to register path of the clka domain with the clock buffers' delays. The worst setup slack is on the enable pins at the slow Liberty and the worst hold slack lies between the two shift registers.
 
 | Liberty | worst setup slack | worst hold slack |
 |---|---|---|
