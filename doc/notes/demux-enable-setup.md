@@ -23,7 +23,7 @@ The benches had passed because every deck took the kit's cells from its SPICE ne
 
 The enable is registered. A dfxtp_2 takes NOR(count0, count1) and holds load high for the state after 00, so the enable pins see a flop output alone. The divider is two dfxtp_1 flops in a Johnson loop, whose feedback NOR also holds the count at 00 until a third flop has passed the synchronised release. A dfxtp_1 reaches Q in 0.56 ns at ss_100C_1v60 against 0.86 ns for the dfrbp_1. The phase b word clock and clk200 now come from count1, one clka cycle later, so each word still holds the same eight bits in time order and clk200 still rises two cycles after the words load.
 
-Once the enable met its setup, 3 bits in 64 were still wrong at ss. The bench's da moves 180 ps after clka, and clock_rise comes out of its clkbuf_4 257 ps after clka at ss, so the first phase a flop sometimes took the next bit. da now reaches that flop through a dlygate4sd1_1. db needs none, because clock_fall comes from a single inverter.
+Once the enable met its setup, 3 bits in 64 were still wrong at ss, in a schematic between the two commits that was not kept. The bench's da moves 180 ps after clka, and clock_rise comes out of its clkbuf_4 257 ps after clka at ss, so the first phase a flop sometimes took the next bit. da now reaches that flop through a dlygate4sd1_1. db needs none, because clock_fall comes from a single inverter.
 
 ## Results
 
